@@ -1,0 +1,44 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export OMP_NUM_THREADS := 1
+
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all build test characterise layout-sky130
+
+all: characterise
+
+# PYTHON ENVIRONMENT
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# SCHEMATICS AND BENCHES
+include xschem/netlist.mk
+
+# LAYOUT
+SKY130_LAYOUT := $(wildcard layout/sky130/*.tcl)
+
+build/sky130/read_stage.gds: layout/sky130/read_stage.tcl $(SKY130_LAYOUT) build/sky130/read_stage.spice
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sky130/read_stage.tcl </dev/null
+	test -s $@ || { echo "layout: $@ was not written" >&2; exit 1; }
+
+layout-sky130: build/sky130/read_stage.gds
+
+build: netlists-sky130 layout-sky130
+
+# MAIN JOB
+characterise: $(VENV)/.installed netlists-sky130
+	$(PYTHON) -m bomsen.characterise --kit sky130 --corner tt
+
+# TESTS AND SIGN-OFF
+test: $(VENV)/.installed build
+	$(PYTHON) -m pytest -q
+	$(PYTHON) layout/guard_ring.py build/sky130/read_stage.gds --top read_stage
+	signoff run signoff/read_stage_sky130.toml; status=$$?; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status

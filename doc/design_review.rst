@@ -1,0 +1,120 @@
+Design review of the read stage
+===============================
+
+The plan of the read stage was reviewed before design work, and a second review of the plan followed. Each finding below is a failing case worked against the plan, with the fix taken and what covers it now. Where nothing covers a finding yet, the row says so. Figures quoted for the SKY130 block come from the runs named in the last column.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - O1
+     - The noise equations of "Development of a CMOS Preamplifier for Single Ended Magnetoresistive Heads" (section 6.3) refer the output noise by Rmr² instead of the squared gain (Rmr + 1/gm2)², and g_do has no source in the operating point. R2 alone came out at 3.14 µV against ngspice's 4.69 µV.
+     - breaks the crosscheck
+     - Refer noise by the gain squared, fit each device's thermal and flicker factor from a lone-device run, and compare the equations with the M1, M2 and R2 shares only.
+     - Nothing yet. The equations and the crosscheck are not built (signoff/pending, bomsen:equations and bomsen:prediction_sky130).
+   * - O2
+     - The bias row took its set value at the IDAC probe, while the block sets the DAC's pin voltage. At slow_hot the sensor got 11.6 % less than programmed and the row still read met.
+     - a binding row reads met while missed
+     - The op bench takes the set value from the programmed reference and the nominal N, the DAC stand-in is a cascoded mirror, and the pin margin is a row (op.idac_margin_mv ≥ 50 mV). op.ratio_error_pct is printed apart.
+     - op bench at every corner of the sign-off run.
+   * - O3
+     - At power-up a plain GM slews into C1 and the gate capacitance of M2 for about 27 µs.
+     - fails the 20 µs start-up row
+     - GM has a start-up boost: two offset pairs (one unit against 31 units) that add up to 32 units of tail current to the output only while the inputs are more than about 0.1 V apart.
+     - startup bench (startup.settle_us ≤ 20 µs, startup.peak_pct ≤ 110 %) at every corner of the sign-off run.
+   * - O4
+     - Operating-point capacitances alone put f high at 3.9 GHz against ngspice's 1.28 GHz, because the bench loads set the poles, and the low pole misses gmb2 and the gate capacitance of M2.
+     - breaks the crosscheck
+     - The pole equations include the bench loads, gm2 + gmb2 and the gate capacitance of M2.
+     - Nothing yet. The equations are not built (bomsen:equations).
+   * - O5
+     - On PSP the operating point has no vdsat, the intrinsic cgs is less than half the total, and the input-referred device entries of .noise hold output-referred totals.
+     - breaks SG13G2 headroom, poles and shares
+     - A per-kit mapping in kits.py with one test per kit against a hand value.
+     - Nothing yet. The SG13G2 block and kits.py are not built (bomsen:block_sg13g2, bomsen:equations).
+   * - L1
+     - M2 cut to a quarter of its width stays inside the specification's 6 dB and 30 µV rows at every corner.
+     - a planted fault goes uncaught
+     - Datasheet rows set once from the worst extracted corner with the stated guard bands catch it. A fault that no row catches stays listed with its figure.
+     - The fault entries of signoff/read_stage_sky130.toml.
+   * - L2
+     - A locked wildcard row lets a row that was met and later missed be listed again, so CI passes with SIGNOFF OPEN.
+     - a met row can regress silently
+     - The wildcard stands only until the block's first whole sign-off run. After it the open items are listed one by one.
+     - signoff/pending lists each open item of read_stage_sky130 under its own key. Narrowing the locked copy is the lock owner's step.
+   * - L3
+     - As O3, with a current-limited GM: 23.4 µs at tt and 24.6 µs at ss, 1.62 V, −40 °C.
+     - fails the start-up row
+     - As O3.
+     - As O3, and the ss cold low-supply crossing run outside CI (see below).
+   * - L4
+     - 1 nH and 0.5 Ω of supply with no decoupling rings near 4.2 GHz, and the supply row had no stated band.
+     - the supply row is undefined
+     - Decoupling in the block (a MIM array from VDD to VSS), decap cells in the logic block, rti_uv over 1 to 100 MHz.
+     - The block's decoupling is built. The supply bench is not (bomsen:bench_supply_sky130).
+   * - L5
+     - At the cold slow corner M2 has less than 50 mV over v(DSAT), the stand-in is in triode, and GM's input pair cannot saturate with both inputs near VDD.
+     - below the headroom rule
+     - CAS tracks v(GS) of M1. GM's PMOS loads are wide so that the input pair keeps its v(DS) above v(DSAT) at the operating point.
+     - The op bench prints op.dac_headroom_mv and op.dac_compliance_mv. `bomsen check` over every transistor is not built.
+   * - B1
+     - Start-up and the low-pole stretch row pull against each other, and a fixed IBIAS loses a quarter of Gm at 125 °C.
+     - fails the start-up row or the low-pole stretch
+     - Start-up boost in GM and a constant-gm bias of GM's own.
+     - startup bench and ac bench (ac.f_low_khz) at every corner of the sign-off run.
+   * - B2
+     - A 100 MHz square clock puts only the band-edge line inside 1 to 100 MHz, so the supply row cannot tell C2 to VDD from C2 to VSS.
+     - the supply row cannot see the decision it guards
+     - PRBS drive and a whole-band figure.
+     - Nothing yet. The supply bench is not built (bomsen:bench_supply_sky130).
+   * - B3
+     - No fixed CAS on SG13G2 leaves 50 mV to both M1 and M2 at the crossings.
+     - headroom rule fails at a crossing
+     - CAS tracks v(GS) of M1 through a stack fed from a current proportional to I_DAC.
+     - The SKY130 stack is built and runs in every op bench. SG13G2 is not built.
+   * - B4
+     - The 3σ bias budget is thin, and 1 Ω of metal in R2's path costs 0.67 %, which an extraction without resistance never shows.
+     - thin margin on a binding row
+     - GM's inputs connect at the resistor array, one VDD strap feeds R1 and R2, and the block is extracted with resistance.
+     - bias_error_mc row (40 samples at tt) on the netlist extracted with resistance.
+   * - B5
+     - The plan's own counts give 25 to 88 minutes of CI on two cores, and ngspice used 1.7 cores by default.
+     - CI over its time limit
+     - One ngspice thread everywhere, a time budget per step, and `make test` timed on two cores.
+     - The time of `make test` under `taskset -c 0,1`, reported with each issue.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - The pin row was relative to a stand-in that the block's designers size. A wide stand-in with a low compliance lets the pin sit where a real cascoded DAC with two 0.15 V saturation voltages goes into triode.
+     - a real DAC can fail while every row passes
+     - The block owes any DAC at least 0.40 V at the IDAC pin on SKY130 (op.idac_pin_mv ≥ 400), and the stand-in must work 50 mV below that (op.dac_compliance_mv ≤ 350) besides the relative row.
+     - op bench at every corner of the sign-off run.
+   * - S2
+     - A guard-ring check that only proves a closed ring on VSS passes on a layout whose ring sits around M3 or GM and not around M2.
+     - the required ring can be missing
+     - layout/guard_ring.py finds M2 as the NMOS channels on the SENSE net and requires one closed P+ tap ring on VSS that encloses all of them and the SENSE labels.
+     - tests/test_guard_ring.py, with a closed ring elsewhere as a failing case, and the check on the built GDS in `make test`.
+   * - S3
+     - One IBIAS cannot both hold GM's transconductance over temperature and make CAS track M1, whose current is N·I_DAC.
+     - CAS off by about 40 mV or Gm drifting by 20 %
+     - GM has its own constant-gm bias with a start-up circuit. IBIAS feeds only the CAS stack and is stated as I_DAC/4 within ±25 %, tracking I_DAC.
+     - op and startup benches at every corner. The ±25 % tolerance was run once at all corners and crossings on the schematic (below).

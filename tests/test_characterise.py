@@ -1,0 +1,117 @@
+import shutil
+
+import pytest
+
+from bomsen import characterise
+from bomsen.characterise import CharacteriseError, parse_figures
+
+OP_LOG = """
+Circuit: * op bench
+bias_error_pct = -0.39
+ratio_error_pct = -0.37
+supply_ma = 0.18
+idac_pin_mv = 695.8
+idac_margin_mv = 431.7
+dac_compliance_mv = 264.0
+dac_headroom_mv = 87.9
+"""
+
+
+def test_parse_reads_every_figure():
+    figures = parse_figures(OP_LOG, characterise.FIGURES["op"])
+    assert figures["bias_error_pct"] == pytest.approx(-0.39)
+    assert figures["idac_pin_mv"] == pytest.approx(695.8)
+
+
+def test_parse_reads_meas_layout():
+    log = "gain_db             =  1.052260e+01\nf_high_mhz = 748.9\nf_low_khz = 140.2\n"
+    assert parse_figures(log, ["gain_db"])["gain_db"] == pytest.approx(10.5226)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 2.0), (2.0, 1.0)])
+def test_parse_keeps_last_value(first, second):
+    log = f"gain_db = {first}\ngain_db = {second}\n"
+    assert parse_figures(log, ["gain_db"])["gain_db"] == second
+
+
+def test_parse_fails_on_missing_figure():
+    with pytest.raises(CharacteriseError, match="not printed: dac_headroom_mv"):
+        parse_figures(OP_LOG.replace("dac_headroom_mv = 87.9", ""), characterise.FIGURES["op"])
+
+
+@pytest.mark.parametrize("value", ["", "nan?", "1.2.3", "$&gain_db"])
+def test_parse_fails_on_garbled_value(value):
+    with pytest.raises(CharacteriseError, match="not a number"):
+        parse_figures(f"gain_db = {value}\n", ["gain_db"])
+
+
+def test_parse_fails_on_ngspice_error():
+    log = "Error: RHS \"i(vsig)\" invalid\ngain_db = 1\n"
+    with pytest.raises(CharacteriseError, match="ngspice reported"):
+        parse_figures(log, ["gain_db"])
+
+
+def test_unknown_kit_names_known_kits():
+    with pytest.raises(CharacteriseError, match="unknown kit nokit: the kits known are sky130"):
+        characterise.kit_facts("nokit")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(CharacteriseError, match="unknown corner"):
+        characterise.corner_header("sky130", "nocorner")
+
+
+def test_header_follows_title_line():
+    deck = characterise.wrap_deck("* title\nr1 a 0 1\n.end\n", ".temp 27")
+    assert deck.splitlines()[:2] == ["* title", ".temp 27"]
+
+
+def test_missing_deck_names_file(tmp_path, monkeypatch):
+    monkeypatch.setitem(characterise.KITS["sky130"], "benches", tmp_path)
+    with pytest.raises(CharacteriseError, match=f"{tmp_path}/op.spice not found"):
+        characterise.run_bench("sky130", "op", "tt", tmp_path / "runs")
+
+
+# NGSPICE RUNS
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def _bench(tmp_path, monkeypatch, body):
+    benches = tmp_path / "tb"
+    benches.mkdir()
+    (benches / "psrr.spice").write_text(body)
+    monkeypatch.setitem(characterise.KITS["sky130"], "benches", benches)
+
+
+@needs_ngspice
+def test_divider_against_hand_value(tmp_path, monkeypatch):
+    # 10 k over 30 k from vdd: the tap is 0.75 vdd, 1.35 V at tt
+    _bench(tmp_path, monkeypatch, """* divider
+v1 top 0 {vdd}
+r1 top tap 10k
+r2 tap 0 30k
+.control
+op
+let psrr_10meg_db = v(tap)
+echo "psrr_10meg_db = $&psrr_10meg_db"
+.endc
+.end
+""")
+    figures = characterise.run_bench("sky130", "psrr", "tt", tmp_path / "runs")
+    assert figures["psrr_10meg_db"] == pytest.approx(1.35, rel=1e-6)
+
+
+@needs_ngspice
+def test_failed_measure_is_an_error(tmp_path, monkeypatch):
+    _bench(tmp_path, monkeypatch, """* failing measure
+v1 top 0 {vdd}
+r1 top 0 1k
+.control
+op
+let psrr_10meg_db = v(nowhere)
+echo "psrr_10meg_db = $&psrr_10meg_db"
+.endc
+.end
+""")
+    with pytest.raises(CharacteriseError):
+        characterise.run_bench("sky130", "psrr", "tt", tmp_path / "runs")
