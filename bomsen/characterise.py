@@ -9,11 +9,24 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
+SKY130_MODELS = "$PDK_ROOT/sky130A/libs.tech/combined"
+
 KITS = {
     "sky130": {
-        "library": "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
-        "corners": {"tt": {"section": "tt", "vdd": 1.8, "temp": 27}},
+        "models": SKY130_MODELS,
+        "library": f"{SKY130_MODELS}/sky130.lib.spice",
+        "corners": {
+            "tt": {"section": "tt", "vdd": 1.8, "temp": 27},
+            "slow_hot": {"fet": "ss", "res": "high", "cap": "high", "vdd": 1.62, "temp": 125},
+            "fast_cold": {"fet": "ff", "res": "low", "cap": "low", "vdd": 1.98, "temp": -40},
+            "ss_cold_low": {"fet": "ss", "res": "nom", "cap": "nom", "vdd": 1.62, "temp": -40},
+            "ff_hot_low": {"fet": "ff", "res": "nom", "cap": "nom", "vdd": 1.62, "temp": 125},
+            "ff_res_high": {"fet": "ff", "res": "high", "cap": "high", "vdd": 1.8, "temp": 27},
+            "ss_res_low": {"fet": "ss", "res": "low", "cap": "low", "vdd": 1.8, "temp": 27},
+        },
+        "crossings": ["ss_cold_low", "ff_hot_low", "ff_res_high", "ss_res_low"],
         "benches": ROOT / "build" / "sky130" / "tb",
+        "cells": ["read_stage", "gm", "cas_stack"],
     },
 }
 
@@ -52,11 +65,60 @@ def corner_header(kit, corner):
     library = os.path.expandvars(facts["library"])
     if "$" in library or not Path(library).is_file():
         raise CharacteriseError(f"model library {library} not found (is PDK_ROOT set?)")
-    return "\n".join([
-        f".lib {library} {point['section']}",
-        f".param vdd={point['vdd']}",
-        f".temp {point['temp']}",
-    ])
+    if "section" in point:
+        models = [f".lib {library} {point['section']}"]
+    else:
+        models = _composed_corner(os.path.expandvars(facts["models"]), point)
+    return "\n".join([*models, f".param vdd={point['vdd']}", f".temp {point['temp']}"])
+
+
+def _composed_corner(models, point):
+    # The combined library has no section for mixed transistor and passive
+    # corners, so the corner is composed from its parts as its sections are.
+    switches = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
+                "process_mc_factor=1", "mismatch_factor=1"]
+    parts = [
+        f"continuous/parameters_fet_{point['fet']}.spice",
+        f"continuous/parameters_res_{point['res']}.spice",
+        f"continuous/parameters_cap_{point['cap']}.spice",
+        "continuous/models_global.spice",
+        "continuous/models_fet.spice",
+        "continuous/models_bjt.spice",
+        "continuous/models_diodes.spice",
+        "continuous/models_resistors.spice",
+        "continuous/models_capacitors.spice",
+        f"corners/{point['fet']}.spice",
+        "rescap/sky130_fd_pr__model__res.model.spice",
+    ]
+    for part in parts:
+        if not Path(models, part).is_file():
+            raise CharacteriseError(f"model file {models}/{part} not found")
+    return [f".param {switch}" for switch in switches] + [f".include {models}/{part}" for part in parts]
+
+
+def replace_cells(text, cells, netlist):
+    """Drop the deck's own copies of the cells and include another netlist of them."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise CharacteriseError(f"netlist {netlist} not found")
+    kept = []
+    inside = None
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if inside is None and keyword == ".subckt" and len(words) > 1 and words[1].lower() in cells:
+            inside = words[1].lower()
+            continue
+        if inside is not None:
+            if keyword == ".ends":
+                inside = None
+            continue
+        kept.append(line)
+    if inside is not None:
+        raise CharacteriseError(f"subcircuit {inside} has no .ends")
+    if not re.search(rf"^\s*\.subckt\s+{cells[0]}\b", netlist.read_text(), re.IGNORECASE | re.MULTILINE):
+        raise CharacteriseError(f"{netlist} holds no subcircuit {cells[0]}")
+    return wrap_deck("\n".join(kept), f".include {netlist.resolve()}")
 
 
 def wrap_deck(text, header):
@@ -86,7 +148,7 @@ def parse_figures(log, expected):
     return {name: found[name] for name in expected}
 
 
-def run_bench(kit, bench, corner, workdir):
+def run_bench(kit, bench, corner, workdir, netlist=None):
     facts = kit_facts(kit)
     if bench not in FIGURES:
         raise CharacteriseError(f"unknown bench {bench}")
@@ -95,7 +157,10 @@ def run_bench(kit, bench, corner, workdir):
         raise CharacteriseError(f"bench deck {deck} not found: run make build first")
     rundir = Path(workdir) / f"{bench}_{corner}"
     rundir.mkdir(parents=True, exist_ok=True)
-    (rundir / "deck.spice").write_text(wrap_deck(deck.read_text(), corner_header(kit, corner)))
+    text = deck.read_text()
+    if netlist is not None:
+        text = replace_cells(text, facts["cells"], netlist)
+    (rundir / "deck.spice").write_text(wrap_deck(text, corner_header(kit, corner)))
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
@@ -117,19 +182,47 @@ def run_bench(kit, bench, corner, workdir):
         raise CharacteriseError(f"{bench} at {corner}: {error}, see {rundir}/ngspice.log") from None
 
 
+def report(args, command, corners, table):
+    source = args.netlist or "the schematic netlist"
+    lines = [
+        f"<!-- Generated by `{command}`; do not edit. -->",
+        "",
+        f"# {args.kit} read stage with plain ngspice",
+        "",
+        f"The benches ran on {source} with one ngspice thread per run.",
+        "",
+        "| Figure | " + " | ".join(corners) + " |",
+        "|---|" + "---|" * len(corners),
+    ]
+    for figure, values in table.items():
+        lines.append(f"| {figure} | " + " | ".join(f"{values[corner]:.4g}" for corner in corners) + " |")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--kit", default="sky130")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", action="append", help="default tt; 'crossings' runs the kit's crossings")
+    parser.add_argument("--netlist", help="a netlist of the cells to use in place of the schematic's")
     parser.add_argument("--bench", action="append", choices=sorted(FIGURES))
     parser.add_argument("--workdir", default=str(ROOT / "build" / "characterise"))
+    parser.add_argument("--report", help="also write the figures as a Markdown table to this file")
     args = parser.parse_args(argv)
 
     try:
-        for bench in args.bench or list(FIGURES):
-            figures = run_bench(args.kit, bench, args.corner, Path(args.workdir) / args.kit)
-            for name, value in figures.items():
-                print(f"{args.kit} {args.corner} {bench}.{name} = {value:.4g}")
+        corners = []
+        for corner in args.corner or ["tt"]:
+            corners += kit_facts(args.kit)["crossings"] if corner == "crossings" else [corner]
+        table = {}
+        for corner in corners:
+            for bench in args.bench or list(FIGURES):
+                figures = run_bench(args.kit, bench, corner, Path(args.workdir) / args.kit, args.netlist)
+                for name, value in figures.items():
+                    print(f"{args.kit} {corner} {bench}.{name} = {value:.4g}")
+                    table.setdefault(f"{bench}.{name}", {})[corner] = value
+        if args.report:
+            command = " ".join(["python -m bomsen.characterise", *(sys.argv[1:] if argv is None else argv)])
+            Path(args.report).write_text(report(args, command, corners, table))
     except CharacteriseError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
