@@ -27,6 +27,10 @@ DRAWING = 20
 LABEL_DATATYPES = (5, 16)
 
 
+# A ring further than this from M2 and SENSE on any side guards the block, not the input
+MAX_GAP_UM = 50.0
+
+
 class GuardRingError(Exception):
     pass
 
@@ -145,7 +149,7 @@ def _net_names(nets_by_label, cluster_id):
     return ", ".join(names) if names else "an unlabelled net"
 
 
-def check(gds_path, top="read_stage", sense="SENSE", ground="VSS"):
+def check(gds_path, top="read_stage", sense="SENSE", ground="VSS", max_gap=MAX_GAP_UM):
     layout, cell = _load(gds_path, top)
     dbu = layout.dbu
 
@@ -220,6 +224,9 @@ def check(gds_path, top="read_stage", sense="SENSE", ground="VSS"):
 
     # ENCLOSURE
     channel_count = sense_channels.count()
+    guarded_box = sense_channels.bbox()
+    for label in sense_labels:
+        guarded_box += label.position
     misses = []
     for ring in sorted(ground_rings, key=lambda polygon: polygon.area()):
         holes = [kdb.Polygon(list(ring.each_point_hole(index))) for index in range(ring.holes())]
@@ -230,6 +237,14 @@ def check(gds_path, top="read_stage", sense="SENSE", ground="VSS"):
         ]
         box = ring.bbox().to_dtype(dbu)
         if inside == channel_count and len(guarded) == len(sense_labels):
+            hole = next(hole.bbox() for hole in holes if hole.bbox().contains(guarded_box.center()))
+            gap = max(
+                guarded_box.left - hole.left, guarded_box.bottom - hole.bottom,
+                hole.right - guarded_box.right, hole.top - guarded_box.top,
+            ) * dbu
+            if gap > max_gap:
+                misses.append(f"ring {box} lies {gap:.2f} um from M2 and {sense}, over {max_gap:g} um")
+                continue
             return GuardRingResult(
                 ring=box,
                 channels=[polygon.bbox().to_dtype(dbu) for polygon in sense_channels.each()],
@@ -254,10 +269,13 @@ def main(argv=None):
     parser.add_argument("--top", default="read_stage")
     parser.add_argument("--sense", default="SENSE")
     parser.add_argument("--ground", default="VSS")
+    parser.add_argument("--max-gap", type=float, default=MAX_GAP_UM,
+                        help="widest allowed space between the ring and M2 or SENSE, um")
     args = parser.parse_args(argv)
 
     try:
-        result = check(args.gds, top=args.top, sense=args.sense, ground=args.ground)
+        result = check(args.gds, top=args.top, sense=args.sense, ground=args.ground,
+                       max_gap=args.max_gap)
     except GuardRingError as error:
         print(f"guard_ring: FAIL {error}", file=sys.stderr)
         return 1

@@ -71,7 +71,7 @@ def ring(cell, x1, y1, x2, y2, gap=False, width=500):
 
 def write_stage(tmp_path, gap=False, ring_net="VSS", ring_box=RING, sense=True,
                 sense_outside=False, second_device=False, loose_vss=False,
-                name="read_stage.gds"):
+                outer_ring=None, name="read_stage.gds"):
     layout = kdb.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("read_stage")
@@ -83,6 +83,11 @@ def write_stage(tmp_path, gap=False, ring_net="VSS", ring_box=RING, sense=True,
         x, y = ring_box[0] + 250, (ring_box[1] + ring_box[3]) // 2
         contact(top, x, y)
         label(top, ring_net, x, y)
+    if outer_ring is not None:
+        ring(top, *outer_ring)
+        x, y = outer_ring[0] + 250, (outer_ring[1] + outer_ring[3]) // 2
+        contact(top, x, y)
+        label(top, "VSS", x, y)
     if loose_vss:
         rect(top, "met1", 20000, 0, 21000, 1000)
         label(top, "VSS", 20500, 500)
@@ -137,6 +142,23 @@ def test_ring_around_other_transistor_fails(tmp_path):
 def test_sense_label_outside_ring_fails(tmp_path):
     path = write_stage(tmp_path, sense_outside=True)
     with pytest.raises(guard_ring.GuardRingError, match="1/1 channel.*0/1 SENSE"):
+        guard_ring.check(path)
+
+
+# The channel and the SENSE label span x 3.4 to 4.15 um and y 3 to 4 um, and the
+# ring's hole is 0.5 to 7.5 um by 0.5 to 6.5 um, so the widest gap is 3.35 um.
+def test_ring_just_inside_gap_limit_passes(tmp_path):
+    assert guard_ring.check(write_stage(tmp_path), max_gap=3.36).ring == kdb.DBox(0, 0, 8, 7)
+
+
+def test_ring_just_past_gap_limit_fails(tmp_path):
+    with pytest.raises(guard_ring.GuardRingError, match="lies 3.35 um from M2 and SENSE, over 3.34 um"):
+        guard_ring.check(write_stage(tmp_path), max_gap=3.34)
+
+
+def test_outer_ring_does_not_hide_gap(tmp_path):
+    path = write_stage(tmp_path, gap=True, outer_ring=(-60000, -60000, 70000, 70000))
+    with pytest.raises(guard_ring.GuardRingError, match="over 50 um"):
         guard_ring.check(path)
 
 

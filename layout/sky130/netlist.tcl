@@ -31,7 +31,7 @@ proc netlist::read {path} {
     set devices [dict create]
     set current ""
     foreach line $lines {
-        set words [regexp -all -inline {\S+} [string map {" = " "=" " =" "=" "= " "="} $line]]
+        set words [netlist::words $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt"} {
             set current [string tolower [lindex $words 1]]
@@ -57,6 +57,30 @@ proc netlist::read {path} {
     }
     if {[dict size $devices] == 0} { error "$path: no subcircuit found" }
     set source $path
+}
+
+# Quoted expressions such as nrd='0.14 / W' hold spaces, so they stay one word
+proc netlist::words {line} {
+    set line [string map {" = " "=" " =" "=" "= " "="} $line]
+    set words {}
+    set word ""
+    set quote ""
+    foreach char [split $line ""] {
+        if {$quote ne ""} {
+            if {$char ne " "} { append word $char }
+            if {$char eq $quote} { set quote "" }
+        } elseif {$char eq "'" || $char eq "\""} {
+            append word $char
+            set quote $char
+        } elseif {[string is space $char]} {
+            if {$word ne ""} { lappend words $word; set word "" }
+        } else {
+            append word $char
+        }
+    }
+    if {$quote ne ""} { error "unbalanced $quote in: $line" }
+    if {$word ne ""} { lappend words $word }
+    return $words
 }
 
 # Instance names match without case, with or without the leading x
