@@ -6,7 +6,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build test characterise layout-sky130
+.PHONY: all build test characterise crossings layout-sky130
 
 all: characterise
 
@@ -42,3 +42,10 @@ test: $(VENV)/.installed build
 	$(PYTHON) layout/guard_ring.py build/sky130/read_stage.gds --top read_stage
 	signoff run signoff/read_stage_sky130.toml; status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# CROSSINGS, OUTSIDE CI
+# Runs on the netlist that the last sign-off extraction wrote.
+crossings: $(VENV)/.installed netlists-sky130
+	test -f build/extracted/read_stage.spice || { echo "build/extracted/read_stage.spice not found: run signoff extract signoff/read_stage_sky130.toml" >&2; exit 1; }
+	$(PYTHON) -m bomsen.characterise --kit sky130 --corner crossings --bench op --bench ac --bench startup \
+	  --netlist build/extracted/read_stage.spice --report doc/crossings_sky130.md

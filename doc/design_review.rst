@@ -1,7 +1,7 @@
 Design review of the read stage
 ===============================
 
-The plan of the read stage was reviewed before design work, and a second review of the plan followed. Each finding below is a failing case worked against the plan, with the fix taken and what covers it now. Where nothing covers a finding yet, the row says so. Figures quoted for the SKY130 block come from the runs named in the last column.
+The plan of the read stage was reviewed before design work, and a second review of the plan followed. Each finding below is a failing case worked against the plan, with the fix taken and what covers it now. Where nothing covers a finding yet, the row says so. Figures quoted for the SKY130 block come from the block's first whole sign-off run after extraction (SIGNOFF PASS, 2026-12-22 20:32 UTC) unless a row names another run.
 
 First review
 ------------
@@ -24,12 +24,12 @@ First review
      - The bias row took its set value at the IDAC probe, while the block sets the DAC's pin voltage. At slow_hot the sensor got 11.6 % less than programmed and the row still read met.
      - a binding row reads met while missed
      - The op bench takes the set value from the programmed reference and the nominal N, the DAC stand-in is a cascoded mirror, and the pin margin is a row (op.idac_margin_mv ≥ 50 mV). op.ratio_error_pct is printed apart.
-     - op bench at every corner of the sign-off run.
+     - op bench at every corner of the sign-off run. The bias error was −0.39 to −0.44 %, the pin margin 274 mV or more.
    * - O3
      - At power-up a plain GM slews into C1 and the gate capacitance of M2 for about 27 µs.
      - fails the 20 µs start-up row
      - GM has a start-up boost: two offset pairs (one unit against 31 units) that add up to 32 units of tail current to the output only while the inputs are more than about 0.1 V apart.
-     - startup bench (startup.settle_us ≤ 20 µs, startup.peak_pct ≤ 110 %) at every corner of the sign-off run.
+     - startup bench (startup.settle_us ≤ 20 µs, startup.peak_pct ≤ 110 %) at every corner of the sign-off run: 12.5 to 14.5 µs, no overshoot.
    * - O4
      - Operating-point capacitances alone put f high at 3.9 GHz against ngspice's 1.28 GHz, because the bench loads set the poles, and the low pole misses gmb2 and the gate capacitance of M2.
      - breaks the crosscheck
@@ -44,17 +44,17 @@ First review
      - M2 cut to a quarter of its width stays inside the specification's 6 dB and 30 µV rows at every corner.
      - a planted fault goes uncaught
      - Datasheet rows set once from the worst extracted corner with the stated guard bands catch it. A fault that no row catches stays listed with its figure.
-     - The fault entries of signoff/read_stage_sky130.toml.
+     - The datasheet rows and the fault entries of signoff/read_stage_sky130.toml. On the schematic, M2 at a quarter gave 7.99 dB at fast_cold and 15.9 to 17.1 µV, against datasheet rows of 8.464 dB and 16.49 µV. Which entries catch it on the extracted netlist is the faults check of each sign-off run.
    * - L2
      - A locked wildcard row lets a row that was met and later missed be listed again, so CI passes with SIGNOFF OPEN.
      - a met row can regress silently
      - The wildcard stands only until the block's first whole sign-off run. After it the open items are listed one by one.
-     - signoff/pending lists each open item of read_stage_sky130 under its own key. Narrowing the locked copy is the lock owner's step.
+     - After the first whole run nothing of read_stage_sky130 is open, so its wildcard row is dropped from signoff/pending. Narrowing the locked copy is the lock owner's step.
    * - L3
      - As O3, with a current-limited GM: 23.4 µs at tt and 24.6 µs at ss, 1.62 V, −40 °C.
      - fails the start-up row
      - As O3.
-     - As O3, and the ss cold low-supply crossing run outside CI (see below).
+     - As O3. At the crossings (ss, 1.62 V, −40 °C among them) the startup bench ran once outside CI, on the extracted netlist (the crossing report that `make crossings` writes).
    * - L4
      - 1 nH and 0.5 Ω of supply with no decoupling rings near 4.2 GHz, and the supply row had no stated band.
      - the supply row is undefined
@@ -64,12 +64,12 @@ First review
      - At the cold slow corner M2 has less than 50 mV over v(DSAT), the stand-in is in triode, and GM's input pair cannot saturate with both inputs near VDD.
      - below the headroom rule
      - CAS tracks v(GS) of M1. GM's PMOS loads are wide so that the input pair keeps its v(DS) above v(DSAT) at the operating point.
-     - The op bench prints op.dac_headroom_mv and op.dac_compliance_mv. `bomsen check` over every transistor is not built.
+     - The op bench holds the stand-in's lower device at 50 mV over v(DSAT) (op.dac_headroom_mv, 75 mV or more). `bomsen check` over every transistor is not built, so the GM pair and the CAS stack have no headroom row yet. On the schematic at tt the pair had 0.21 V over v(DSAT).
    * - B1
      - Start-up and the low-pole stretch row pull against each other, and a fixed IBIAS loses a quarter of Gm at 125 °C.
      - fails the start-up row or the low-pole stretch
      - Start-up boost in GM and a constant-gm bias of GM's own.
-     - startup bench and ac bench (ac.f_low_khz) at every corner of the sign-off run.
+     - startup bench and ac bench (ac.f_low_khz) at every corner of the sign-off run: 12.5 to 14.5 µs and 111 to 155 kHz.
    * - B2
      - A 100 MHz square clock puts only the band-edge line inside 1 to 100 MHz, so the supply row cannot tell C2 to VDD from C2 to VSS.
      - the supply row cannot see the decision it guards
@@ -84,7 +84,7 @@ First review
      - The 3σ bias budget is thin, and 1 Ω of metal in R2's path costs 0.67 %, which an extraction without resistance never shows.
      - thin margin on a binding row
      - GM's inputs connect at the resistor array, one VDD strap feeds R1 and R2, and the block is extracted with resistance.
-     - bias_error_mc row (40 samples at tt) on the netlist extracted with resistance.
+     - bias_error_mc row (40 samples at tt) on the netlist extracted with resistance: −3.34 to 3.07 % as mean and 3σ.
    * - B5
      - The plan's own counts give 25 to 88 minutes of CI on two cores, and ngspice used 1.7 cores by default.
      - CI over its time limit
@@ -107,12 +107,12 @@ Second review
      - The pin row was relative to a stand-in that the block's designers size. A wide stand-in with a low compliance lets the pin sit where a real cascoded DAC with two 0.15 V saturation voltages goes into triode.
      - a real DAC can fail while every row passes
      - The block owes any DAC at least 0.40 V at the IDAC pin on SKY130 (op.idac_pin_mv ≥ 400), and the stand-in must work 50 mV below that (op.dac_compliance_mv ≤ 350) besides the relative row.
-     - op bench at every corner of the sign-off run.
+     - op bench at every corner of the sign-off run: the pin sat at 607 to 750 mV and the stand-in's compliance at 214 to 333 mV.
    * - S2
      - A guard-ring check that only proves a closed ring on VSS passes on a layout whose ring sits around M3 or GM and not around M2.
      - the required ring can be missing
-     - layout/guard_ring.py finds M2 as the NMOS channels on the SENSE net and requires one closed P+ tap ring on VSS that encloses all of them and the SENSE labels.
-     - tests/test_guard_ring.py, with a closed ring elsewhere as a failing case, and the check on the built GDS in `make test`.
+     - layout/guard_ring.py finds M2 as the NMOS channels on the SENSE net and requires one closed P+ tap ring on VSS that encloses all of them and the SENSE labels, no further than 50 µm from them, so that a substrate ring around the whole block cannot stand in for it.
+     - tests/test_guard_ring.py (a closed ring around another transistor, and a broken ring inside a closed outer ring, both fail) and the check on the built GDS in `make test`.
    * - S3
      - One IBIAS cannot both hold GM's transconductance over temperature and make CAS track M1, whose current is N·I_DAC.
      - CAS off by about 40 mV or Gm drifting by 20 %

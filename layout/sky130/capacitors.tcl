@@ -4,6 +4,7 @@ namespace eval capacitors {
     variable gap_y 2.4
     variable bus_gap 1.2       ;# unit bottom edge to the top-plate bus
     variable bus_width 6.0
+    variable own_return {cdec} ;# bottom plates joined to no neighbour
 }
 
 # Capacitors west to east, each {name top bottom count w l}
@@ -79,7 +80,9 @@ proc capacitors::draw {x0 y0 rows {order {}}} {
     # PLATES
     # Top plates join down each column on metal 4, clear of the bottom-plate
     # contact strip that the generator puts at the east edge of every unit.
-    # Bottom plates of one net join on metal 3 across every gap.
+    # Bottom plates of one net join on metal 3 across every gap, except where
+    # one side belongs to a capacitor in own_return.
+    variable own_return
     for {set column 0} {$column < $column_count} {incr column} {
         set left [expr {$x0 + $column * $pitch_x}]
         set right [expr {$left + $unit_w}]
@@ -98,8 +101,12 @@ proc capacitors::draw {x0 y0 rows {order {}}} {
                 }
             }
             set next [expr {$column + 1}]
-            if {[dict exists $grid $next,$row] && [lindex [dict get $grid $next,$row] 2] eq $bottom} {
-                rs::paint m3 $right $bottom_y [expr {$right + $gap_x}] $top_y
+            if {[dict exists $grid $next,$row]} {
+                lassign [dict get $grid $next,$row] next_name - next_bottom
+                set apart [expr {$next_name ne $name && ($name in $own_return || $next_name in $own_return)}]
+                if {$next_bottom eq $bottom && !$apart} {
+                    rs::paint m3 $right $bottom_y [expr {$right + $gap_x}] $top_y
+                }
             }
         }
     }

@@ -369,15 +369,46 @@ proc rs::assemble {resistor_cell gm_ports cas_ports} {
     rs::via m2 m3 1.0 [expr {$north + 0.6}] [expr {$ring_x1 - 1.0}] [expr {$ring_y1 - 0.6}]
 
     # VSS
+    # The decoupling array returns to the VSS port on its own metal 5 and
+    # never touches the tap ring. Its supply current would otherwise flow in
+    # the ring and move the plates of C1 and Ccas against the sensor return.
+    set return_x0 [expr {$bx + 10.0}]
+    set return_x1 [expr {$bx + 30.0}]
+    set return_east $return_x1
+    lassign [dict get $array pitch] pitch_x pitch_y
+    set gap_y [expr {$pitch_y - [lindex [dict get $array unit] 1]}]
     dict for {name cap} [dict get $array caps] {
         if {[dict get $cap bottom] ne "VSS"} continue
-        foreach column [dict get $cap columns] {
-            lassign $column a c units
-            if {$units == $rows} {
-                rs::paint m3 $a [expr {$array_y1 - 1.0}] $c [expr {$north + 1.0}]
+        set columns [dict get $cap columns]
+        if {$name ni $capacitors::own_return} {
+            foreach column $columns {
+                lassign $column a c units
+                if {$units == $rows} {
+                    rs::paint m3 $a [expr {$array_y1 - 1.0}] $c [expr {$north + 1.0}]
+                }
             }
+            continue
+        }
+        if {[llength $columns] < 2} {
+            error "capacitor $name needs two columns for its own return straps"
+        }
+
+        # Strap over each gap between two of its columns, on the generator's
+        # bottom-plate strip along the east edge of every unit
+        foreach west [lrange $columns 0 end-1] east [lrange $columns 1 end] {
+            lassign $west - right west_units
+            set next_left [lindex $east 0]
+            set top [expr {$array_y + min($west_units, [lindex $east 2]) * $pitch_y - $gap_y}]
+            rs::paint m4 [expr {$right - 0.5}] $array_y [expr {$next_left - 0.05}] $top
+            rs::via m4 m5 [expr {$right - 0.3}] [expr {$array_y + 0.5}] [expr {$next_left - 0.15}] [expr {$top - 0.5}]
+            set centre [expr {($right + $next_left) / 2.0}]
+            rs::paint m5 [expr {$centre - 4.0}] $row_top [expr {$centre + 4.0}] $top
+            set return_east [expr {max($return_east, $centre + 4.0)}]
         }
     }
+    rs::paint m5 $return_x0 $row_top $return_east [expr {$array_y - 0.5}]
+    rs::paint m5 $return_x0 0.45 $return_x1 $row_top
+    rs::via m2 m5 [expr {$return_x0 + 1.0}] 0.6 [expr {$return_x1 - 1.0}] 2.4
     rs::paint m1 [expr {$bx + 5.0}] 2.0 [expr {$branch_x1 - 5.0}] [expr {$by + 0.5}]
     lassign [rs::rect $res_vss] a b c d
     rs::paint m1 [expr {$a + 1.0}] 2.0 [expr {$a + 3.0}] [expr {$b + 0.3}]

@@ -213,17 +213,23 @@ C {devices/vsource.sym} 1460 -540 0 0 {name=vbprobe value=0 savecurrent=false}
 C {devices/lab_pin.sym} 1460 -490 0 1 {name=l53 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1500 -600 0 1 {name=l54 sig_type=std_logic lab=bo}
 C {devices/code_shown.sym} 1700 -740 0 0 {name=control only_toplevel=false value=".param idac_set=62.5u
+.nodeset v(xdut.gate)=0.85 v(xdut.cas)=1.55 v(xdut.d2)=0.7 v(outn)=1.2 v(outp)=1.2
+* The sensor sits in series with vsig, so its own noise adds 4kTR at the input. The
+* total is computed from that rather than by a second .noise run, which takes minutes
+* on the extracted netlist.
+btemp tcelsius 0 v=temper
+rtemp tcelsius 0 1meg
 .control
 set num_threads=1
+op
+let kelvin = v(tcelsius) + 273.15
 noise v(outp,outn) vsig dec 50 1e6 100e6
 setplot noise2
 let input_uv = inoise_total*1e6
+let sensor_uv = sqrt(4*1.380649e-23*op1.kelvin*30*(100e6 - 1e6))*1e6
+let total_uv = sqrt(input_uv^2 + sensor_uv^2)
 echo \\"input_uv = $&input_uv\\"
 echo \\"ngspice_uv = $&input_uv\\"
-alter rsensor noisy=1
-noise v(outp,outn) vsig dec 50 1e6 100e6
-setplot noise4
-let total_uv = inoise_total*1e6
 echo \\"total_uv = $&total_uv\\"
 .endc
 "}

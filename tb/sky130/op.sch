@@ -213,6 +213,9 @@ C {devices/vsource.sym} 1460 -540 0 0 {name=vbprobe value=0 savecurrent=false}
 C {devices/lab_pin.sym} 1460 -490 0 1 {name=l53 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1500 -600 0 1 {name=l54 sig_type=std_logic lab=bo}
 C {devices/code_shown.sym} 1700 -740 0 0 {name=control only_toplevel=false value=".param idac_set=62.5u nominal_n=64
+* KLU factors the extracted netlist several times faster; ngspice has no .noise with it
+.options klu
+.nodeset v(xdut.gate)=0.85 v(xdut.cas)=1.55 v(xdut.d2)=0.7 v(outn)=1.2 v(outp)=1.2
 .csparam idac_set=\{idac_set\}
 .csparam nominal_n=\{nominal_n\}
 .control
@@ -234,7 +237,5 @@ let dac_compliance_mv = (v(dos) + @m.xmoc.msky130_fd_pr__nfet_01v8[vdsat])*1e3
 let dac_headroom_mv = (v(dos) - @m.xmo.msky130_fd_pr__nfet_01v8[vdsat])*1e3
 echo \\"dac_compliance_mv = $&dac_compliance_mv\\"
 echo \\"dac_headroom_mv = $&dac_headroom_mv\\"
-print @m.xdut.xgm.xma.msky130_fd_pr__nfet_01v8[id] @m.xdut.xgm.xma.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xgm.xmkpa.msky130_fd_pr__nfet_01v8[id] @m.xdut.xgm.xmb1.msky130_fd_pr__nfet_01v8[id]
-print @m.xdut.xgm.xma.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xgm.xma.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm2.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 .endc
 "}

@@ -1,0 +1,43 @@
+import re
+import shutil
+
+import pytest
+
+from bomsen import characterise
+
+DECKS = characterise.KITS["sky130"]["benches"]
+
+pytestmark = [
+    pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed"),
+    pytest.mark.skipif(not (DECKS / "noise.spice").is_file(), reason="run make build first"),
+]
+
+
+def test_total_noise_against_noisy_sensor_run(tmp_path, monkeypatch):
+    # The noise bench adds the sensor's 4kTR by formula; a second .noise run with
+    # the sensor noisy must give the same total.
+    figures = characterise.run_bench("sky130", "noise", "tt", tmp_path / "formula")
+
+    deck = (DECKS / "noise.spice").read_text()
+    control = """.control
+set num_threads=1
+alter rsensor noisy=1
+noise v(outp,outn) vsig dec 50 1e6 100e6
+setplot noise2
+let total_uv = inoise_total*1e6
+let input_uv = total_uv
+let ngspice_uv = total_uv
+echo "input_uv = $&input_uv"
+echo "ngspice_uv = $&input_uv"
+echo "total_uv = $&total_uv"
+.endc"""
+    deck, count = re.subn(r"^\.control$.*?^\.endc$", control, deck, flags=re.S | re.M)
+    assert count == 1
+    benches = tmp_path / "tb"
+    benches.mkdir()
+    (benches / "noise.spice").write_text(deck)
+    monkeypatch.setitem(characterise.KITS["sky130"], "benches", benches)
+    simulated = characterise.run_bench("sky130", "noise", "tt", tmp_path / "simulated")
+
+    assert figures["total_uv"] == pytest.approx(simulated["total_uv"], rel=0.005)
+    assert figures["total_uv"] > figures["input_uv"]
