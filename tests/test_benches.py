@@ -7,10 +7,13 @@ from bomsen import characterise
 
 DECKS = characterise.KITS["sky130"]["benches"]
 
-pytestmark = [
-    pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed"),
-    pytest.mark.skipif(not (DECKS / "noise.spice").is_file(), reason="run make build first"),
-]
+
+
+@pytest.fixture(autouse=True)
+def built_decks():
+    # A missing tool or deck fails here, never skips
+    assert shutil.which("ngspice"), "ngspice not found on PATH"
+    assert (DECKS / "noise.spice").is_file(), f"{DECKS}/noise.spice not found: run make build first"
 
 
 def test_total_noise_against_noisy_sensor_run(tmp_path, monkeypatch):

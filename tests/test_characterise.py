@@ -73,7 +73,11 @@ def test_missing_deck_names_file(tmp_path, monkeypatch):
 
 
 # NGSPICE RUNS
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+@pytest.fixture
+def ngspice():
+    assert shutil.which("ngspice"), "ngspice not found on PATH"
 
 
 def _bench(tmp_path, monkeypatch, body):
@@ -83,8 +87,7 @@ def _bench(tmp_path, monkeypatch, body):
     monkeypatch.setitem(characterise.KITS["sky130"], "benches", benches)
 
 
-@needs_ngspice
-def test_divider_against_hand_value(tmp_path, monkeypatch):
+def test_divider_against_hand_value(tmp_path, monkeypatch, ngspice):
     # 10 k over 30 k from vdd: the tap is 0.75 vdd, 1.35 V at tt
     _bench(tmp_path, monkeypatch, """* divider
 v1 top 0 {vdd}
@@ -101,8 +104,7 @@ echo "psrr_10meg_db = $&psrr_10meg_db"
     assert figures["psrr_10meg_db"] == pytest.approx(1.35, rel=1e-6)
 
 
-@needs_ngspice
-def test_failed_measure_is_an_error(tmp_path, monkeypatch):
+def test_failed_measure_is_an_error(tmp_path, monkeypatch, ngspice):
     _bench(tmp_path, monkeypatch, """* failing measure
 v1 top 0 {vdd}
 r1 top 0 1k

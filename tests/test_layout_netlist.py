@@ -6,7 +6,11 @@ import pytest
 
 HELPER = Path(__file__).resolve().parents[1] / "layout" / "sky130" / "netlist.tcl"
 
-pytestmark = pytest.mark.skipif(shutil.which("tclsh") is None, reason="tclsh is not installed")
+
+
+@pytest.fixture(autouse=True)
+def tclsh():
+    assert shutil.which("tclsh"), "tclsh not found on PATH"
 
 NETLIST = """** sch_path: read_stage.sch
 .subckt read_stage VDD VSS OUTN

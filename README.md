@@ -41,3 +41,24 @@ GM biases itself from its own constant-gm reference with a start-up circuit, so 
 | layout/guard_ring.py | proves a closed VSS tap ring around M2 and SENSE |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/design_review.rst | the design review findings and what covers each |
+
+## SKY130 results
+
+Figures after extraction with resistance, from the whole sign-off run of `make test` on a clean clone at commit 03ddbe3 (2026-12-22, SIGNOFF PASS). The Monte Carlo row took 40 mismatch samples at tt.
+
+| Figure | Limit | tt | slow_hot | fast_cold |
+|---|---|---|---|---|
+| op.bias_error_pct | ±5 % | −0.39 | −0.39 | −0.44 |
+| op.bias_error_pct, mean and 3σ of 40 samples | ±5 % | −3.34 to 3.07 | | |
+| ac.gain_db | ≥ 6 dB (datasheet ≥ 8.464) | 10.66 | 11.68 | 9.46 |
+| ac.f_high_mhz | ≥ 150 MHz (datasheet ≥ 321.7) | 524 | 401 | 646 |
+| ac.f_low_khz | stretch ≤ 200 kHz (datasheet ≤ 185.8) | 133 | 110 | 155 |
+| noise.input_uv | ≤ 30 µV (datasheet ≤ 16.49) | 12.8 | 13.8 | 12.8 |
+| psrr.psrr_10meg_db | ≥ 20 dB (datasheet ≥ 24.52) | 42.6 | 42.7 | 41.4 |
+| op.supply_ma | ≤ 1.5 mA | 0.179 | 0.175 | 0.183 |
+| startup.settle_us | ≤ 20 µs | 13.2 | 14.5 | 12.5 |
+| startup.peak_pct | ≤ 110 % | 100 | 100 | 100 |
+| op.idac_pin_mv | ≥ 400 mV | 696 | 607 | 750 |
+| op.idac_margin_mv | ≥ 50 mV | 432 | 274 | 535 |
+
+The gain stretch row (≥ 11 dB) is missed at tt and fast_cold. The datasheet rows were set once from the block's first whole sign-off run after extraction. That run had the decoupling array's return current in the VSS metal that references C1 and the CAS capacitor, which held PSRR to 27.5 dB. The decoupling now returns on its own metal 5 strap to the VSS port, so the PSRR row was set well below what the block now reaches. The crossings ran once outside CI on the extracted netlist (`make crossings`, doc/crossings_sky130.md).
