@@ -52,6 +52,17 @@ proc branch::place {w l nf x y} {
     return [dict create left $left right $right y $y w $w pitch $pitch columns $columns]
 }
 
+# Rows of one device, bottom up, one row per entry of split
+proc branch::stack {w l split x y} {
+    variable row_gap
+    set rows {}
+    foreach nf $split {
+        lappend rows [branch::place $w $l $nf $x $y]
+        set y [expr {$y + $w + $row_gap + 0.78}]
+    }
+    return $rows
+}
+
 proc branch::terminal_columns {row terminal} {
     set parity [expr {$terminal eq "drain" ? 0 : 1}]
     set result {}
@@ -184,14 +195,9 @@ proc branch::draw {x0 y0} {
     # M1 ROWS
     set split1 [branch::split_rows $size(m1,m) [branch::fit_fingers $w1 $size(m1,l) $width2]]
     set y [expr {$cas_top + 0.16 + $hw1}]
-    set rows1 {}
+    set rows1 [branch::stack $w1 $size(m1,l) $split1 $device_left $y]
     set right1 $device_left
-    foreach nf $split1 {
-        set row [branch::place $w1 $size(m1,l) $nf $device_left $y]
-        lappend rows1 $row
-        set right1 [expr {max($right1, [dict get $row right])}]
-        set y [expr {$y + $w1 + $row_gap + 0.78}]
-    }
+    foreach row $rows1 { set right1 [expr {max($right1, [dict get $row right])}] }
     set first1 [lindex $rows1 0]
     set last1 [lindex $rows1 end]
     for {set i 0} {$i < [llength $rows1] - 1} {incr i} {
@@ -203,13 +209,8 @@ proc branch::draw {x0 y0} {
 
     # M2 ROWS
     set y [expr {[dict get $last1 y] + $hw1 + 0.39 + 2.8 + 0.39 + $hw2}]
-    set rows2 {}
-    foreach nf $split2 {
-        set row [branch::place $w2 $size(m2,l) $nf $device_left $y]
-        lappend rows2 $row
-        set right2 [expr {max($right2, [dict get $row right])}]
-        set y [expr {$y + $w2 + $row_gap + 0.78}]
-    }
+    set rows2 [branch::stack $w2 $size(m2,l) $split2 $device_left $y]
+    foreach row $rows2 { set right2 [expr {max($right2, [dict get $row right])}] }
     set first2 [lindex $rows2 0]
     set last2 [lindex $rows2 end]
     for {set i 0} {$i < [llength $rows2] - 1} {incr i} {
