@@ -8,28 +8,7 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-
-SKY130_MODELS = "$PDK_ROOT/sky130A/libs.tech/combined"
-
-KITS = {
-    "sky130": {
-        "models": SKY130_MODELS,
-        "library": f"{SKY130_MODELS}/sky130.lib.spice",
-        "corners": {
-            "tt": {"section": "tt", "vdd": 1.8, "temp": 27},
-            "slow_hot": {"fet": "ss", "res": "high", "cap": "high", "vdd": 1.62, "temp": 125},
-            "fast_cold": {"fet": "ff", "res": "low", "cap": "low", "vdd": 1.98, "temp": -40},
-            "ss_cold_low": {"fet": "ss", "res": "nom", "cap": "nom", "vdd": 1.62, "temp": -40},
-            "ff_hot_low": {"fet": "ff", "res": "nom", "cap": "nom", "vdd": 1.62, "temp": 125},
-            "ff_res_high": {"fet": "ff", "res": "high", "cap": "high", "vdd": 1.8, "temp": 27},
-            "ss_res_low": {"fet": "ss", "res": "low", "cap": "low", "vdd": 1.8, "temp": 27},
-        },
-        "crossings": ["ss_cold_low", "ff_hot_low", "ff_res_high", "ss_res_low"],
-        "benches": ROOT / "build" / "sky130" / "tb",
-        "cells": ["read_stage", "gm", "cas_stack"],
-    },
-}
+from bomsen.kits import KITS, ROOT, BomsenError, corner_header, expand_corners, kit_facts
 
 FIGURES = {
     "op": ["bias_error_pct", "ratio_error_pct", "supply_ma", "idac_pin_mv",
@@ -46,55 +25,8 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 TIMEOUT_S = 600
 
 
-class CharacteriseError(Exception):
+class CharacteriseError(BomsenError):
     pass
-
-
-def kit_facts(kit):
-    if kit not in KITS:
-        known = ", ".join(sorted(KITS))
-        raise CharacteriseError(f"unknown kit {kit}: the kits known are {known}")
-    return KITS[kit]
-
-
-def corner_header(kit, corner):
-    facts = kit_facts(kit)
-    if corner not in facts["corners"]:
-        known = ", ".join(sorted(facts["corners"]))
-        raise CharacteriseError(f"unknown corner {corner} for {kit}: known are {known}")
-    point = facts["corners"][corner]
-    library = os.path.expandvars(facts["library"])
-    if "$" in library or not Path(library).is_file():
-        raise CharacteriseError(f"model library {library} not found (is PDK_ROOT set?)")
-    if "section" in point:
-        models = [f".lib {library} {point['section']}"]
-    else:
-        models = _composed_corner(os.path.expandvars(facts["models"]), point)
-    return "\n".join([*models, f".param vdd={point['vdd']}", f".temp {point['temp']}"])
-
-
-def _composed_corner(models, point):
-    # The combined library has no section for mixed transistor and passive
-    # corners, so the corner is composed from its parts as its sections are.
-    switches = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
-                "process_mc_factor=1", "mismatch_factor=1"]
-    parts = [
-        f"continuous/parameters_fet_{point['fet']}.spice",
-        f"continuous/parameters_res_{point['res']}.spice",
-        f"continuous/parameters_cap_{point['cap']}.spice",
-        "continuous/models_global.spice",
-        "continuous/models_fet.spice",
-        "continuous/models_bjt.spice",
-        "continuous/models_diodes.spice",
-        "continuous/models_resistors.spice",
-        "continuous/models_capacitors.spice",
-        f"corners/{point['fet']}.spice",
-        "rescap/sky130_fd_pr__model__res.model.spice",
-    ]
-    for part in parts:
-        if not Path(models, part).is_file():
-            raise CharacteriseError(f"model file {models}/{part} not found")
-    return [f".param {switch}" for switch in switches] + [f".include {models}/{part}" for part in parts]
 
 
 def replace_cells(text, cells, netlist):
@@ -149,20 +81,11 @@ def parse_figures(log, expected):
     return {name: found[name] for name in expected}
 
 
-def run_bench(kit, bench, corner, workdir, netlist=None):
-    facts = kit_facts(kit)
-    if bench not in FIGURES:
-        raise CharacteriseError(f"unknown bench {bench}")
-    deck = facts["benches"] / f"{bench}.spice"
-    if not deck.is_file():
-        raise CharacteriseError(f"bench deck {deck} not found: run make build first")
-    rundir = Path(workdir) / f"{bench}_{corner}"
+def run_deck(text, rundir, label):
+    """Run one deck in its own folder with one thread and return what ngspice printed."""
+    rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
-    text = deck.read_text()
-    if netlist is not None:
-        text = replace_cells(text, facts["cells"], netlist)
-    (rundir / "deck.spice").write_text(wrap_deck(text, corner_header(kit, corner)))
-
+    (rundir / "deck.spice").write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(
@@ -172,11 +95,30 @@ def run_bench(kit, bench, corner, workdir, netlist=None):
     except FileNotFoundError:
         raise CharacteriseError("ngspice not found on PATH") from None
     except subprocess.TimeoutExpired:
-        raise CharacteriseError(f"{bench} at {corner} ran over {TIMEOUT_S} s") from None
+        raise CharacteriseError(f"{label} ran over {TIMEOUT_S} s") from None
     log = result.stdout + result.stderr
     (rundir / "ngspice.log").write_text(log)
     if result.returncode != 0:
-        raise CharacteriseError(f"ngspice failed on {bench} at {corner} (exit {result.returncode}), see {rundir}/ngspice.log")
+        raise CharacteriseError(f"ngspice failed on {label} (exit {result.returncode}), see {rundir}/ngspice.log")
+    return log
+
+
+def bench_deck(kit, bench, corner, netlist=None):
+    facts = kit_facts(kit)
+    deck = facts["benches"] / f"{bench}.spice"
+    if not deck.is_file():
+        raise CharacteriseError(f"bench deck {deck} not found: run make build first")
+    text = deck.read_text()
+    if netlist is not None:
+        text = replace_cells(text, facts["cells"], netlist)
+    return wrap_deck(text, corner_header(kit, corner))
+
+
+def run_bench(kit, bench, corner, workdir, netlist=None):
+    if bench not in FIGURES:
+        raise CharacteriseError(f"unknown bench {bench}")
+    rundir = Path(workdir) / f"{bench}_{corner}"
+    log = run_deck(bench_deck(kit, bench, corner, netlist), rundir, f"{bench} at {corner}")
     try:
         return parse_figures(log, FIGURES[bench])
     except CharacteriseError as error:
@@ -218,9 +160,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        corners = []
-        for corner in args.corner or ["tt"]:
-            corners += kit_facts(args.kit)["crossings"] if corner == "crossings" else [corner]
+        corners = expand_corners(args.kit, args.corner or ["tt"])
         table = {}
         for corner in corners:
             for bench in args.bench or list(FIGURES):
@@ -231,7 +171,7 @@ def main(argv=None):
         if args.report:
             command = " ".join(["python -m bomsen.characterise", *(sys.argv[1:] if argv is None else argv)])
             Path(args.report).write_text(report(args, command, corners, table))
-    except CharacteriseError as error:
+    except BomsenError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     return 0

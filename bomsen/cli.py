@@ -1,18 +1,21 @@
 import argparse
 import sys
 
-from bomsen import characterise
+from bomsen import characterise, crosscheck
+
+COMMANDS = {
+    "characterise": (characterise.main, "run the benches at one corner with plain ngspice"),
+    "crosscheck": (crosscheck.main, "hold the thesis equations against ngspice"),
+}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bomsen")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("characterise", help="run the benches at one corner with plain ngspice",
-                        add_help=False)
+    for name, (_, about) in COMMANDS.items():
+        commands.add_parser(name, help=about, add_help=False)
     args, rest = parser.parse_known_args(argv)
-    if args.command == "characterise":
-        return characterise.main(rest)
-    return 2
+    return COMMANDS[args.command][0](rest)
 
 
 if __name__ == "__main__":

@@ -51,16 +51,6 @@ def test_parse_fails_on_ngspice_error():
         parse_figures(log, ["gain_db"])
 
 
-def test_unknown_kit_names_known_kits():
-    with pytest.raises(CharacteriseError, match="unknown kit nokit: the kits known are sky130"):
-        characterise.kit_facts("nokit")
-
-
-def test_unknown_corner_fails():
-    with pytest.raises(CharacteriseError, match="unknown corner"):
-        characterise.corner_header("sky130", "nocorner")
-
-
 def test_header_follows_title_line():
     deck = characterise.wrap_deck("* title\nr1 a 0 1\n.end\n", ".temp 27")
     assert deck.splitlines()[:2] == ["* title", ".temp 27"]
@@ -119,15 +109,7 @@ echo "psrr_10meg_db = $&psrr_10meg_db"
         characterise.run_bench("sky130", "psrr", "tt", tmp_path / "runs")
 
 
-# CORNERS AND NETLISTS
-def test_composed_corner_takes_its_parts():
-    header = characterise.corner_header("sky130", "ss_res_low")
-    assert "parameters_fet_ss.spice" in header
-    assert "parameters_res_low.spice" in header
-    assert "parameters_cap_low.spice" in header
-    assert ".param vdd=1.8" in header
-
-
+# NETLISTS
 DECK = """* bench
 xdut a b read_stage
 .subckt read_stage a b

@@ -1,0 +1,142 @@
+"""Facts of each process kit: models, corners, devices and the operating-point mapping."""
+
+import os
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+class BomsenError(Exception):
+    pass
+
+
+class KitError(BomsenError):
+    pass
+
+
+SKY130_MODELS = "$PDK_ROOT/sky130A/libs.tech/combined"
+
+# BSIM4 in ngspice reports the intrinsic charge derivatives c<x><y> = dQx/dVy and
+# keeps overlap and junction capacitances apart, all with the instance's m included.
+BSIM4_OPERATING_POINT = {
+    "gm": "gm",
+    "gmb": "gmbs",
+    "gds": "gds",
+    "id": "id",
+    "vdsat": "vdsat",
+    "vds": "vds",
+    "vgs": "vgs",
+    "vbs": "vbs",
+    "intrinsic": {f"{row}{column}": f"c{row}{column}" for row in "dgsb" for column in "dgsb"},
+    "overlap": {"gs": "cgso", "gd": "cgdo", "gb": "cgbo"},
+    "junction": {"db": "capbd", "sb": "capbs"},
+}
+
+KITS = {
+    "sky130": {
+        "models": SKY130_MODELS,
+        "library": f"{SKY130_MODELS}/sky130.lib.spice",
+        "corners": {
+            "tt": {"section": "tt", "vdd": 1.8, "temp": 27},
+            "slow_hot": {"fet": "ss", "res": "high", "cap": "high", "vdd": 1.62, "temp": 125},
+            "fast_cold": {"fet": "ff", "res": "low", "cap": "low", "vdd": 1.98, "temp": -40},
+            "ss_cold_low": {"fet": "ss", "res": "nom", "cap": "nom", "vdd": 1.62, "temp": -40},
+            "ff_hot_low": {"fet": "ff", "res": "nom", "cap": "nom", "vdd": 1.62, "temp": 125},
+            "ff_res_high": {"fet": "ff", "res": "high", "cap": "high", "vdd": 1.8, "temp": 27},
+            "ss_res_low": {"fet": "ss", "res": "low", "cap": "low", "vdd": 1.8, "temp": 27},
+        },
+        "crossings": ["ss_cold_low", "ff_hot_low", "ff_res_high", "ss_res_low"],
+        "benches": ROOT / "build" / "sky130" / "tb",
+        "cells": ["read_stage", "gm", "cas_stack"],
+        # Kit subcircuits by role. Each holds the elements that ngspice names inside
+        # it, and on which of the subcircuit's terminals each capacitor element sits.
+        "devices": {
+            "sky130_fd_pr__nfet_01v8": {
+                "kind": "nmos", "terminals": ["d", "g", "s", "b"],
+                "element": "m.{path}.msky130_fd_pr__nfet_01v8",
+            },
+            "sky130_fd_pr__pfet_01v8": {
+                "kind": "pmos", "terminals": ["d", "g", "s", "b"],
+                "element": "m.{path}.msky130_fd_pr__pfet_01v8",
+            },
+            "sky130_fd_pr__res_high_po": {
+                "kind": "resistor", "terminals": ["r0", "r1", "b"],
+                "resistors": ["r.{path}.rhead", "r.{path}.rbody"],
+                "capacitors": {"c.{path}.xc0.c0": ["r0", "b"], "c.{path}.xc1.c0": ["r1", "b"]},
+            },
+            "sky130_fd_pr__cap_mim_m3_1": {
+                "kind": "capacitor", "terminals": ["c0", "c1"],
+                "capacitors": {"c.{path}.c1": ["c0", "c1"]},
+            },
+        },
+        "operating_point": BSIM4_OPERATING_POINT,
+    },
+}
+
+
+def kit_facts(kit):
+    if kit not in KITS:
+        known = ", ".join(sorted(KITS))
+        raise KitError(f"unknown kit {kit}: the kits known are {known}")
+    return KITS[kit]
+
+
+def corner_point(kit, corner):
+    facts = kit_facts(kit)
+    if corner not in facts["corners"]:
+        known = ", ".join(sorted(facts["corners"]))
+        raise KitError(f"unknown corner {corner} for {kit}: known are {known}")
+    return facts["corners"][corner]
+
+
+def expand_corners(kit, names):
+    corners = []
+    for name in names:
+        corners += kit_facts(kit)["crossings"] if name == "crossings" else [name]
+    for corner in corners:
+        corner_point(kit, corner)
+    return corners
+
+
+def corner_header(kit, corner):
+    facts = kit_facts(kit)
+    point = corner_point(kit, corner)
+    library = os.path.expandvars(facts["library"])
+    if "$" in library or not Path(library).is_file():
+        raise KitError(f"model library {library} not found (is PDK_ROOT set?)")
+    if "section" in point:
+        models = [f".lib {library} {point['section']}"]
+    else:
+        models = _composed_corner(os.path.expandvars(facts["models"]), point)
+    return "\n".join([*models, f".param vdd={point['vdd']}", f".temp {point['temp']}"])
+
+
+def _composed_corner(models, point):
+    # The combined library has no section for mixed transistor and passive
+    # corners, so the corner is composed from its parts as its sections are.
+    switches = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
+                "process_mc_factor=1", "mismatch_factor=1"]
+    parts = [
+        f"continuous/parameters_fet_{point['fet']}.spice",
+        f"continuous/parameters_res_{point['res']}.spice",
+        f"continuous/parameters_cap_{point['cap']}.spice",
+        "continuous/models_global.spice",
+        "continuous/models_fet.spice",
+        "continuous/models_bjt.spice",
+        "continuous/models_diodes.spice",
+        "continuous/models_resistors.spice",
+        "continuous/models_capacitors.spice",
+        f"corners/{point['fet']}.spice",
+        "rescap/sky130_fd_pr__model__res.model.spice",
+    ]
+    for part in parts:
+        if not Path(models, part).is_file():
+            raise KitError(f"model file {models}/{part} not found")
+    return [f".param {switch}" for switch in switches] + [f".include {models}/{part}" for part in parts]
+
+
+def device_facts(kit, model):
+    devices = kit_facts(kit)["devices"]
+    if model.lower() not in devices:
+        raise KitError(f"{model} is not a device of {kit}: known are {', '.join(sorted(devices))}")
+    return devices[model.lower()]

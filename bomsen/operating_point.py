@@ -1,0 +1,185 @@
+"""Operating point of every device in a bench, mapped to the same quantities on every kit."""
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from bomsen import characterise, netlist
+from bomsen.kits import BomsenError, corner_point, kit_facts
+
+PRINTED = re.compile(r"^\s*(@\S+\[\w+\]|v\(\S+\))\s*=\s*(\S+)\s*$", re.IGNORECASE)
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+BOLTZMANN = 1.380649e-23
+TIGHT = "reltol=1e-6 vntol=1e-9 abstol=1e-15"
+
+
+class OperatingPointError(BomsenError):
+    pass
+
+
+@dataclass
+class Device:
+    path: str
+    model: str
+    kind: str
+    nodes: dict
+    params: dict
+    values: dict = field(default_factory=dict)
+    capacitance: dict = field(default_factory=dict)   # (row, column) terminal -> dQrow/dVcol
+
+    def __getitem__(self, name):
+        if name not in self.values:
+            raise OperatingPointError(f"{self.path} has no {name}")
+        return self.values[name]
+
+    def charge(self, row, column):
+        return self.capacitance.get((row, column), 0.0)
+
+
+@dataclass
+class OperatingPoint:
+    kit: str
+    corner: str
+    temp: float
+    devices: dict
+    voltages: dict                                   # flat node -> V
+
+    def terminal_voltage(self, device, first, second):
+        """Voltage between two terminals of a device at its nodes, outside any series resistance."""
+        return self.voltages[device.nodes[first]] - self.voltages[device.nodes[second]]
+
+    @property
+    def kelvin(self):
+        return self.temp + 273.15
+
+    def device(self, path):
+        if path not in self.devices:
+            raise OperatingPointError(f"no device {path} at {self.corner}")
+        return self.devices[path]
+
+
+def _stamp(matrix, first, second, value):
+    matrix[(first, first)] = matrix.get((first, first), 0.0) + value
+    matrix[(second, second)] = matrix.get((second, second), 0.0) + value
+    matrix[(first, second)] = matrix.get((first, second), 0.0) - value
+    matrix[(second, first)] = matrix.get((second, first), 0.0) - value
+
+
+def requests(kit, leaf):
+    """The ngspice quantities that one leaf needs, as @name[parameter]."""
+    facts = kit_facts(kit)
+    if leaf.model in ("r", "c"):
+        name = netlist.ngspice_name(leaf.path)
+        return _resistor_requests(name) if leaf.model == "r" else [f"@{name}[capacitance]"]
+    device = facts["devices"][leaf.model]
+    if device["kind"] in ("nmos", "pmos"):
+        mapping = facts["operating_point"]
+        element = device["element"].format(path=leaf.path)
+        names = [mapping[key] for key in ("gm", "gmb", "gds", "id", "vdsat", "vds", "vgs", "vbs")]
+        names += [*mapping["intrinsic"].values(), *mapping["overlap"].values(), *mapping["junction"].values()]
+        return [f"@{element}[{name}]" for name in names]
+    wanted = []
+    for resistor in device.get("resistors", []):
+        wanted += _resistor_requests(resistor.format(path=leaf.path))
+    for capacitor in device.get("capacitors", {}):
+        wanted.append(f"@{capacitor.format(path=leaf.path)}[capacitance]")
+    return wanted
+
+
+def _resistor_requests(element):
+    return [f"@{element}[{name}]" for name in ("r", "m", "i", "p")]
+
+
+def _resistance(element, printed):
+    # ngspice reports r at the model's nominal temperature, so a resistor that carries
+    # current takes its resistance from power and current, which hold the corner's.
+    current, power = printed[f"@{element}[i]"], printed[f"@{element}[p]"]
+    if abs(current) > 1e-12:
+        return power / current**2
+    return printed[f"@{element}[r]"] / printed[f"@{element}[m]"]
+
+
+def parse_prints(log, wanted):
+    """Values printed by ngspice's print, by request; a missing or garbled one fails."""
+    found = {}
+    for line in log.splitlines():
+        if re.match(r"^\s*(error|fatal)\b", line, re.IGNORECASE):
+            raise OperatingPointError(f"ngspice reported: {line.strip()}")
+        match = PRINTED.match(line)
+        if match:
+            name, value = match.groups()
+            if not NUMBER.fullmatch(value):
+                raise OperatingPointError(f"{name} printed as '{value}', not a number")
+            found[name.lower()] = float(value)
+    missing = [name for name in wanted if name.lower() not in found]
+    if missing:
+        raise OperatingPointError(f"not printed: {', '.join(missing[:5])}{' and more' if len(missing) > 5 else ''}")
+    return {name: found[name.lower()] for name in wanted}
+
+
+def map_leaf(kit, leaf, printed):
+    facts = kit_facts(kit)
+    if leaf.model in ("r", "c"):
+        name = netlist.ngspice_name(leaf.path)
+        device = Device(leaf.path, leaf.model, {"r": "resistor", "c": "capacitor"}[leaf.model], leaf.nodes, leaf.params)
+        if leaf.model == "r":
+            device.values["r"] = _resistance(name, printed)
+        else:
+            _stamp(device.capacitance, "a", "b", printed[f"@{name}[capacitance]"])
+        return device
+
+    facts_device = facts["devices"][leaf.model]
+    device = Device(leaf.path, leaf.model, facts_device["kind"], leaf.nodes, leaf.params)
+    if device.kind in ("nmos", "pmos"):
+        mapping = facts["operating_point"]
+        element = facts_device["element"].format(path=leaf.path)
+        for key in ("gm", "gmb", "gds", "id", "vdsat", "vds", "vgs", "vbs"):
+            device.values[key] = printed[f"@{element}[{mapping[key]}]"]
+        for pair, name in mapping["intrinsic"].items():
+            device.capacitance[(pair[0], pair[1])] = printed[f"@{element}[{name}]"]
+        for pair, name in [*mapping["overlap"].items(), *mapping["junction"].items()]:
+            _stamp(device.capacitance, pair[0], pair[1], printed[f"@{element}[{name}]"])
+        return device
+
+    resistance = 0.0
+    for resistor in facts_device.get("resistors", []):
+        resistance += _resistance(resistor.format(path=leaf.path), printed)
+    if facts_device.get("resistors"):
+        device.values["r"] = resistance
+    # ngspice reports a capacitor's value with its m already applied
+    for capacitor, (first, second) in facts_device.get("capacitors", {}).items():
+        _stamp(device.capacitance, first, second, printed[f"@{capacitor.format(path=leaf.path)}[capacitance]"])
+    return device
+
+
+def op_deck(kit, corner, netlist_path=None, bench="op"):
+    """The bench deck with its control block replaced by an op and the prints."""
+    text = characterise.bench_deck(kit, bench, corner, netlist_path)
+    leaves = netlist.flatten(text, kit)
+    wanted = [name for leaf in leaves for name in requests(kit, leaf)]
+    nodes = sorted({node for leaf in leaves for node in leaf.nodes.values()} - {"0"})
+    wanted += [f"v({node})" for node in nodes]
+    # Tight tolerances, so that the small-signal values belong to the printed voltages
+    control = ["set num_threads=1", f"option {TIGHT}", "op"]
+    control += [f"print {name}" for name in wanted]
+    text, count = re.subn(r"^\.control\s*$.*?^\.endc\s*$", lambda _: "\n".join([".control", *control, ".endc"]),
+                          text, flags=re.S | re.M | re.I)
+    if count != 1:
+        raise OperatingPointError(f"the {bench} bench has {count} control blocks, not one")
+    return text, leaves, wanted
+
+
+def run(kit, corner, workdir, netlist_path=None):
+    """Operating point of every device at one corner, from the op bench."""
+    point = corner_point(kit, corner)
+    text, leaves, wanted = op_deck(kit, corner, netlist_path)
+    rundir = Path(workdir) / f"op_{corner}"
+    log = characterise.run_deck(text, rundir, f"op at {corner}")
+    try:
+        printed = parse_prints(log, wanted)
+    except OperatingPointError as error:
+        raise OperatingPointError(f"op at {corner}: {error}, see {rundir}/ngspice.log") from None
+    devices = {leaf.path: map_leaf(kit, leaf, printed) for leaf in leaves}
+    voltages = {"0": 0.0}
+    voltages.update({name[2:-1]: value for name, value in printed.items() if name.startswith("v(")})
+    return OperatingPoint(kit, corner, point["temp"], devices, voltages)

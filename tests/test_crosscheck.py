@@ -1,0 +1,136 @@
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bomsen import characterise, crosscheck
+from bomsen.crosscheck import CrosscheckError
+from bomsen.operating_point import Device, OperatingPoint
+
+PENDING = Path(__file__).parents[1] / "signoff" / "pending"
+
+
+# TOLERANCES
+@pytest.mark.parametrize("difference, ok", [(0.999, True), (-0.999, True), (1.001, False), (-1.001, False)])
+def test_gain_tolerance(difference, ok):
+    assert crosscheck.gain_row(10.0 + difference, 10.0).ok is ok
+    assert crosscheck.gain_row(10.0, 10.0 + difference).ok is ok
+
+
+@pytest.mark.parametrize("tolerance", [crosscheck.POLE_TOLERANCE, crosscheck.DEVICE_TOLERANCE, crosscheck.TOTAL_TOLERANCE])
+@pytest.mark.parametrize("offset, ok", [(-0.001, True), (0.001, False)])
+def test_ratio_tolerance_both_ways(tolerance, offset, ok):
+    assert crosscheck.ratio_row("figure", 1 + tolerance + offset, 1.0, tolerance).ok is ok
+    assert crosscheck.ratio_row("figure", 1 - tolerance - offset, 1.0, tolerance).ok is ok
+
+
+def test_factor_of_two_fails_every_tolerance():
+    for tolerance in (crosscheck.POLE_TOLERANCE, crosscheck.DEVICE_TOLERANCE, crosscheck.TOTAL_TOLERANCE):
+        assert not crosscheck.ratio_row("figure", 2.0, 1.0, tolerance).ok
+        assert not crosscheck.ratio_row("figure", 0.5, 1.0, tolerance).ok
+
+
+@pytest.mark.parametrize("predicted, simulated", [(1.0, 0.0), (1.0, -1.0), (float("nan"), 1.0), (1.0, float("inf"))])
+def test_garbled_figures_fail(predicted, simulated):
+    with pytest.raises(CrosscheckError):
+        crosscheck.ratio_row("figure", predicted, simulated, 0.25)
+
+
+def test_garbled_gain_fails():
+    with pytest.raises(CrosscheckError):
+        crosscheck.gain_row(float("nan"), 10.0)
+
+
+# POLE CAPACITANCES
+def _series_pair():
+    # 1 pF from a to m and 3 pF from m to ground
+    first = Device("c1", "c", "capacitor", {"a": "a", "b": "m"}, {})
+    second = Device("c2", "c", "capacitor", {"a": "m", "b": "0"}, {})
+    for device, value in ((first, 1e-12), (second, 3e-12)):
+        device.capacitance = {("a", "a"): value, ("b", "b"): value, ("a", "b"): -value, ("b", "a"): -value}
+    return OperatingPoint("sky130", "tt", 27.0, {"c1": first, "c2": second}, {})
+
+
+def test_floating_node_puts_capacitors_in_series():
+    assert crosscheck.node_capacitance(_series_pair(), "a", ["m"]) == pytest.approx(0.75e-12)
+
+
+def test_grounded_node_keeps_its_own_capacitance():
+    assert crosscheck.node_capacitance(_series_pair(), "a") == pytest.approx(1e-12)
+    assert crosscheck.node_capacitance(_series_pair(), "m") == pytest.approx(4e-12)
+
+
+def test_unknown_net_fails():
+    with pytest.raises(CrosscheckError, match="no net outx"):
+        crosscheck.node_capacitance(_series_pair(), "outx")
+
+
+# LONE-DEVICE FIT
+def test_fit_recovers_thermal_and_flicker():
+    frequencies = np.logspace(3, 9, 61)
+    thermal, flicker, slope = crosscheck.fit_drain_noise(frequencies, 2e-22 + 3e-16 / frequencies**0.89)
+    assert thermal == pytest.approx(2e-22, rel=1e-4)
+    assert flicker == pytest.approx(3e-16, rel=1e-3)
+    assert slope == pytest.approx(0.89, rel=1e-4)
+
+
+def test_fit_refuses_another_shape():
+    frequencies = np.logspace(3, 9, 61)
+    with pytest.raises(CrosscheckError, match="fits the lone device only within"):
+        crosscheck.fit_drain_noise(frequencies, 2e-22 * (1 + (frequencies / 1e8) ** 2))
+
+
+@pytest.mark.parametrize("densities", [[1e-22, 0.0, 1e-22, 1e-22], [1e-22, float("nan"), 1e-22, 1e-22], [1e-22] * 2])
+def test_fit_fails_on_garbled_spectrum(densities):
+    with pytest.raises(CrosscheckError):
+        crosscheck.fit_drain_noise(np.logspace(3, 3 + len(densities) - 1, len(densities)), densities)
+
+
+# NGSPICE OUTPUT
+@pytest.fixture
+def ngspice():
+    assert shutil.which("ngspice"), "ngspice not found on PATH"
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(CrosscheckError, match="ngspice wrote no"):
+        crosscheck.noise_traces(tmp_path / "noise.raw", ["m.xdut.xm2"])
+
+
+def test_raw_without_the_device_fails(tmp_path, ngspice):
+    deck = "* divider\nv1 a 0 dc 0 ac 1\nr1 a b 1k\nr2 b 0 1k\n.control\nnoise v(b) v1 dec 5 1e3 1e6 1\n" \
+           "setplot noise1\nwrite noise.raw\n.endc\n.end\n"
+    characterise.run_deck(deck, tmp_path, "divider noise")
+    traces = crosscheck.noise_traces(tmp_path / "noise.raw", ["r1"], ["onoise_spectrum"])
+    # Each resistor gives half of the 2 kT R of the divider's output: 4kT * 500 ohm / 2
+    assert traces["r1"][0] ** 2 == pytest.approx(4 * 1.380649e-23 * 300.15 * 500 / 2, rel=1e-3)
+    with pytest.raises(CrosscheckError, match="lists no output noise of r9"):
+        crosscheck.noise_traces(tmp_path / "noise.raw", ["r9"])
+
+
+def test_missing_bench_fails(tmp_path, monkeypatch):
+    monkeypatch.setitem(characterise.KITS["sky130"], "benches", tmp_path / "tb")
+    with pytest.raises(characterise.CharacteriseError, match="op.spice not found"):
+        crosscheck.run("sky130", "tt", tmp_path / "runs")
+
+
+def test_unknown_kit_fails():
+    assert crosscheck.main(["--kit", "nokit"]) == 1
+
+
+# CROSSCHECK ON THE SCHEMATIC
+def listed_misses(corner):
+    pattern = re.compile(rf"^miss:crosscheck_sky130_{corner}_(\S+)")
+    return {match.group(1) for line in PENDING.read_text().splitlines() if (match := pattern.match(line))}
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow_hot"])
+def test_crosscheck_holds(corner, tmp_path, ngspice):
+    rows, _ = crosscheck.run("sky130", corner, tmp_path)
+    print(crosscheck.table("sky130", corner, rows))
+    outside = {row.figure for row in rows if not row.ok}
+    listed = listed_misses(corner)
+    assert not outside - listed, f"outside tolerance at {corner} and not listed in signoff/pending: {sorted(outside - listed)}"
+    assert not listed - outside, f"listed in signoff/pending but within tolerance at {corner}: {sorted(listed - outside)}"

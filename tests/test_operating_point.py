@@ -1,0 +1,142 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from bomsen import characterise, netlist, operating_point
+from bomsen.netlist import NetlistError
+from bomsen.operating_point import OperatingPointError
+
+CASES = Path(__file__).parent / "cases"
+M2 = "@m.xdut.xm2.msky130_fd_pr__nfet_01v8"
+
+
+# FLATTENING
+def test_flatten_names_devices_and_nets():
+    leaves = {leaf.path: leaf for leaf in netlist.flatten((CASES / "flatten_deck.spice").read_text(), "sky130")}
+    assert sorted(leaves) == ["cload", "xdut.xinner.r5", "xdut.xinner.xc1", "xdut.xm1", "xdut.xr1"]
+    assert leaves["xdut.xm1"].nodes == {"d": "out", "g": "in", "s": "xdut.mid", "b": "0"}
+    assert leaves["xdut.xm1"].params["m"] == "4"
+    assert leaves["xdut.xm1"].params["nrd"] == "'0.14 / W'"
+    assert leaves["xdut.xinner.xc1"].nodes == {"c0": "xdut.mid", "c1": "0"}
+    assert netlist.ngspice_name("xdut.xinner.r5") == "r.xdut.xinner.r5"
+    assert netlist.ngspice_name("cload") == "cload"
+
+
+def test_flatten_fails_on_unknown_subcircuit():
+    with pytest.raises(NetlistError, match="subcircuit nokit_nfet is neither"):
+        netlist.flatten("* deck\nx1 a b c d nokit_nfet\n.end\n", "sky130")
+
+
+def test_flatten_fails_on_wrong_node_count():
+    with pytest.raises(NetlistError, match="takes 4 nodes, got 3"):
+        netlist.flatten("* deck\nx1 a b c sky130_fd_pr__nfet_01v8 W=1 L=1\n.end\n", "sky130")
+
+
+def test_flatten_fails_on_open_subcircuit():
+    with pytest.raises(NetlistError, match="has no .ends"):
+        netlist.flatten("* deck\n.subckt stage a b\nr1 a b 1k\n", "sky130")
+
+
+@pytest.mark.parametrize("text, value", [("2p", 2e-12), ("1.5meg", 1.5e6), ("30", 30.0), ("10uF", 1e-5)])
+def test_spice_numbers(text, value):
+    assert netlist.spice_number(text) == pytest.approx(value)
+
+
+def test_spice_number_fails_on_garbage():
+    with pytest.raises(NetlistError):
+        netlist.spice_number("{w*2}")
+
+
+# PRINTED VALUES
+def test_parse_prints_fails_on_missing_value():
+    with pytest.raises(OperatingPointError, match=r"not printed: @m.x\[gm\]"):
+        operating_point.parse_prints("@m.x[id] = 1e-3\n", ["@m.x[gm]", "@m.x[id]"])
+
+
+@pytest.mark.parametrize("value", ["nan?", "1.2.3", "-", "inf0"])
+def test_parse_prints_fails_on_garbled_value(value):
+    with pytest.raises(OperatingPointError, match="not a number"):
+        operating_point.parse_prints(f"@m.x[gm] = {value}\n", ["@m.x[gm]"])
+
+
+def test_parse_prints_fails_on_ngspice_error():
+    log = "Error: no such device m.x\n@m.x[gm] = 1e-3\n"
+    with pytest.raises(OperatingPointError, match="ngspice reported"):
+        operating_point.parse_prints(log, ["@m.x[gm]"])
+
+
+# MAPPING
+def test_bsim4_mapping_against_hand_values():
+    # M2 at tt: the sums below are worked by hand from the printed parts
+    printed = operating_point.parse_prints((CASES / "op_m2_tt.txt").read_text(),
+                                           operating_point.requests("sky130", _m2_leaf()))
+    device = operating_point.map_leaf("sky130", _m2_leaf(), printed)
+    assert device["gm"] == 6.28077e-2
+    assert device["gmb"] == 1.26555e-2
+    assert device["vdsat"] == 1.00122e-1
+    # source: css + cgso + capbs = 2.21272 + 0.36947 + 0.32516 pF
+    assert device.charge("s", "s") == pytest.approx(2.90735e-12, rel=1e-6)
+    # drain: cdd + cgdo + capbd = 0.00277166 + 0.36947 + 0.230482 pF
+    assert device.charge("d", "d") == pytest.approx(6.0272366e-13, rel=1e-6)
+    # gate charge against the source: cgs - cgso = -3.38234 - 0.36947 pF
+    assert device.charge("g", "s") == pytest.approx(-3.75181e-12, rel=1e-6)
+    # junction only between source and bulk: csb - capbs
+    assert device.charge("s", "b") == pytest.approx(-7.38737e-13, rel=1e-6)
+
+
+def _m2_leaf():
+    return netlist.Leaf("xdut.xm2", "sky130_fd_pr__nfet_01v8", {"d": "xdut.d2", "g": "xdut.gate", "s": "sense", "b": "0"},
+                        {"w": "10", "l": "0.5"})
+
+
+def test_resistor_from_power_and_current():
+    leaf = netlist.Leaf("xdut.xr2", "sky130_fd_pr__res_high_po", {"r0": "vdd", "r1": "outn", "b": "0"})
+    printed = {name: 1.0 for name in operating_point.requests("sky130", leaf)}
+    printed.update({"@r.xdut.xr2.rhead[i]": 3.98442e-3, "@r.xdut.xr2.rhead[p]": 1.1662e-4,
+                    "@r.xdut.xr2.rbody[i]": 3.98442e-3, "@r.xdut.xr2.rbody[p]": 2.27583e-3})
+    # (0.11662 + 2.27583) mW / (3.98442 mA)^2
+    assert operating_point.map_leaf("sky130", leaf, printed)["r"] == pytest.approx(150.6998, rel=1e-5)
+
+
+def test_resistor_without_current_divides_by_m():
+    leaf = netlist.Leaf("rf", "r", {"a": "ibias", "b": "cas"})
+    printed = {"@rf[r]": 2000.0, "@rf[m]": 4.0, "@rf[i]": 0.0, "@rf[p]": 0.0}
+    assert operating_point.map_leaf("sky130", leaf, printed)["r"] == 500.0
+
+
+# NGSPICE RUNS
+@pytest.fixture(scope="module")
+def tt_point(tmp_path_factory):
+    assert shutil.which("ngspice"), "ngspice not found on PATH"
+    return operating_point.run("sky130", "tt", tmp_path_factory.mktemp("op"))
+
+
+def test_op_bench_at_tt(tt_point):
+    m1, m2 = tt_point.device("xdut.xm1"), tt_point.device("xdut.xm2")
+    # The sensor carries N = 64 times the programmed 62.5 uA, as the op bench reports
+    assert m2["id"] == pytest.approx(64 * 62.5e-6, rel=0.01)
+    # R2 from the resistor elements against its drop over the current of M1
+    drop = tt_point.voltages["vdd"] - tt_point.voltages["outn"]
+    assert tt_point.device("xdut.xr2")["r"] == pytest.approx(drop / m1["id"], rel=1e-3)
+    assert tt_point.device("cloadn").charge("a", "a") == pytest.approx(0.5e-12)
+    assert tt_point.kelvin == pytest.approx(300.15)
+
+
+def test_missing_device_fails(tt_point):
+    with pytest.raises(OperatingPointError, match="no device xdut.xm9"):
+        tt_point.device("xdut.xm9")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="not found"):
+        operating_point.run("sky130", "tt", tmp_path, netlist_path=tmp_path / "read_stage.spice")
+
+
+def test_failed_run_fails(tmp_path, monkeypatch):
+    benches = tmp_path / "tb"
+    benches.mkdir()
+    (benches / "op.spice").write_text("* broken\nxdut a b read_stage\n.control\nop\n.endc\n.end\n")
+    monkeypatch.setitem(characterise.KITS["sky130"], "benches", benches)
+    with pytest.raises(NetlistError, match="subcircuit read_stage is neither"):
+        operating_point.run("sky130", "tt", tmp_path / "runs")
