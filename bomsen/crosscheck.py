@@ -28,6 +28,8 @@ GM_ROLES = {
     "g_ma": "xma", "g_mb": "xmb", "g_mkpa": "xmkpa", "g_mkpb": "xmkpb", "g_mkna": "xmkna", "g_mknb": "xmknb",
     "g_pa": "xpa", "g_pao": "xpao", "g_pb": "xpb", "g_pbo": "xpbo", "g_nd": "xnd", "g_ndo": "xndo",
 }
+# The equations hold the noise of M1, M2 and R2 alone, so the total is compared with
+# those three shares and the DAC stand-in, R1, M3 and GM stay out of it.
 NOISY = ["M1", "M2", "R2"]
 
 

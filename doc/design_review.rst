@@ -19,7 +19,7 @@ First review
      - The noise equations of "Development of a CMOS Preamplifier for Single Ended Magnetoresistive Heads" (section 6.3) refer the output noise by Rmr² instead of the squared gain (Rmr + 1/gm2)², and g_do has no source in the operating point. R2 alone came out at 3.14 µV against ngspice's 4.69 µV.
      - breaks the crosscheck
      - Refer noise by the gain squared, fit each device's thermal and flicker factor from a lone-device run, and compare the equations with the M1, M2 and R2 shares only.
-     - Nothing yet. The equations and the crosscheck are not built (signoff/pending, bomsen:equations and bomsen:prediction_sky130).
+     - tests/test_crosscheck.py runs `bomsen crosscheck` on the SKY130 schematic at tt and slow_hot. R2 alone now reads 1.07 and 1.09 of ngspice in power. M1 misses its 30 % at both corners, and the three together miss their 20 %, each listed in signoff/pending with its figures (miss:crosscheck_sky130_*). SG13G2 is not covered yet (bomsen:prediction_sg13g2).
    * - O2
      - The bias row took its set value at the IDAC probe, while the block sets the DAC's pin voltage. At slow_hot the sensor got 11.6 % less than programmed and the row still read met.
      - a binding row reads met while missed
@@ -34,12 +34,12 @@ First review
      - Operating-point capacitances alone put f high at 3.9 GHz against ngspice's 1.28 GHz, because the bench loads set the poles, and the low pole misses gmb2 and the gate capacitance of M2.
      - breaks the crosscheck
      - The pole equations include the bench loads, gm2 + gmb2 and the gate capacitance of M2.
-     - Nothing yet. The equations are not built (bomsen:equations).
+     - tests/test_crosscheck.py at tt and slow_hot on the SKY130 schematic. f high is predicted within 4 % at both corners with GM's input capacitance taken with its inner nets floating, and f low within 3 %.
    * - O5
      - On PSP the operating point has no vdsat, the intrinsic cgs is less than half the total, and the input-referred device entries of .noise hold output-referred totals.
      - breaks SG13G2 headroom, poles and shares
      - A per-kit mapping in kits.py with one test per kit against a hand value.
-     - Nothing yet. The SG13G2 block and kits.py are not built (bomsen:block_sg13g2, bomsen:equations).
+     - kits.py holds the SKY130 mapping, with a test of the BSIM4 sums against hand values (tests/test_operating_point.py). The SG13G2 mapping is not built (bomsen:block_sg13g2, bomsen:prediction_sg13g2).
    * - L1
      - M2 cut to a quarter of its width stays inside the specification's 6 dB and 30 µV rows at every corner.
      - a planted fault goes uncaught

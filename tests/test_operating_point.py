@@ -133,7 +133,18 @@ def test_missing_netlist_fails(tmp_path):
         operating_point.run("sky130", "tt", tmp_path, netlist_path=tmp_path / "read_stage.spice")
 
 
-def test_failed_run_fails(tmp_path, monkeypatch):
+def test_ngspice_failure_fails(tmp_path, monkeypatch):
+    # A length of 30 um has no model bin, so ngspice stops before the op
+    benches = tmp_path / "tb"
+    benches.mkdir()
+    (benches / "op.spice").write_text("* no bin\nv1 d 0 1.8\nxm1 d d 0 0 sky130_fd_pr__nfet_01v8 W=0.1 L=30\n"
+                                      ".control\nop\n.endc\n.end\n")
+    monkeypatch.setitem(characterise.KITS["sky130"], "benches", benches)
+    with pytest.raises(characterise.CharacteriseError, match="ngspice failed on op at tt"):
+        operating_point.run("sky130", "tt", tmp_path / "runs")
+
+
+def test_unflattened_deck_fails(tmp_path, monkeypatch):
     benches = tmp_path / "tb"
     benches.mkdir()
     (benches / "op.spice").write_text("* broken\nxdut a b read_stage\n.control\nop\n.endc\n.end\n")

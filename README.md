@@ -1,12 +1,13 @@
 # bomsen
 
-bomsen sizes the bias-and-read front end of a low-ohm resistive sensor and proves the sizing by building the front end on open PDKs. The block is the read stage of a magnetoresistive preamplifier: a Gm-C loop that forces N times a DAC current through a 30 Ω sensor, with a replica branch that sets the zero of the differential output. The SKY130 block (1.8 V) is built; the SG13G2 block (1.2 V) and most of the sizing tool are not yet.
+bomsen sizes the bias-and-read front end of a low-ohm resistive sensor and proves the sizing by building the front end on open PDKs. The block is the read stage of a magnetoresistive preamplifier: a Gm-C loop that forces N times a DAC current through a 30 Ω sensor, with a replica branch that sets the zero of the differential output. The SKY130 block (1.8 V) is built, and the tool holds the thesis equations against ngspice on it. The SG13G2 block (1.2 V), the noise shares, the batch and the optimiser are not built yet.
 
 ## Set-up
 
 ```
 make        # sets up .venv, netlists the SKY130 schematic, runs its benches at tt with plain ngspice and prints the figures
 make test   # pytest, the SKY130 build from source, the guard ring check, the sign-off run and the pending list
+.venv/bin/bomsen crosscheck --kit sky130 --corner tt   # the thesis equations against ngspice, on the schematic
 ```
 
 `make build` netlists the schematics and benches with xschem and draws the layout with Magic into build/. Nothing under build/ is committed.
@@ -41,6 +42,37 @@ GM biases itself from its own constant-gm reference with a start-up circuit, so 
 | layout/guard_ring.py | proves a closed VSS tap ring around M2 and SENSE |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/design_review.rst | the design review findings and what covers each |
+| bomsen/kits.py | model files, corners, device names and the operating-point mapping of each kit |
+| bomsen/operating_point.py | runs the op bench and returns gm, gmb, gds, id, v(DSAT) and the capacitances of every device |
+| bomsen/equations.py | the thesis equations in sympy |
+| bomsen/crosscheck.py | `bomsen crosscheck`, the equations against ngspice's ac and noise runs |
+
+## Equations against ngspice
+
+`bomsen crosscheck` takes the operating point of every device from the op bench and evaluates the read stage equations of "Development of a CMOS Preamplifier for Single Ended Magnetoresistive Heads" (sections 4, 6.2 and 6.3) on it. It holds them against the ac bench and against ngspice's output-referred noise of M1, M2 and R2, referred to the input by the simulated gain and integrated over 1 to 100 MHz. It fails when a figure falls outside its tolerance, and tests/test_crosscheck.py accepts only the misses listed in signoff/pending.
+
+We depart from the thesis in these places, and equations.py says so where each is made:
+
+- Noise is referred to the input by (Rmr + 1/gm2)², the square of the equation 5 gain, and not by Rmr².
+- The thermal factor and the flicker coefficient and slope of M1 and M2 are fitted from a noise run of each device alone at its operating point.
+- The pole capacitances hold the bench's loads and GM's input. They are the capacitances at OUTN, at the drain of M2 and at SENSE, with the other nets at AC ground and GM's inner nets floating, and f high is the −3 dB point of equation 7 as a whole.
+- The low pole takes gm2 + gmb2 at the source and the gate capacitance of M2 beside C1.
+- The noise is held against the M1, M2 and R2 shares alone.
+- Gm is GM's input pair times its mirror ratio, plus the small devices of the start-up pairs, which conduct at balance.
+
+The figures below come from `bomsen crosscheck --kit sky130 --corner tt --corner slow_hot` on the schematic netlist at commit b20100d. Noise is in µV² over 1 to 100 MHz, and the ratio is the prediction over ngspice's figure.
+
+| Figure | Tolerance | tt predicted | tt ngspice | tt ratio | slow_hot predicted | slow_hot ngspice | slow_hot ratio |
+|---|---|---|---|---|---|---|---|
+| ac.gain_db | 1 dB | 10.32 | 10.61 | −0.29 dB | 11.29 | 11.65 | −0.36 dB |
+| ac.f_low_khz | 25 % | 140.1 | 140.2 | 1.000 | 119.8 | 117.2 | 1.022 |
+| ac.f_high_mhz | 25 % | 778.8 | 748.9 | 1.040 | 584.6 | 562.7 | 1.039 |
+| M1 noise | 30 % | 0.0230 | 0.0675 | 0.340 | 0.0350 | 0.0801 | 0.437 |
+| M2 noise | 30 % | 67.72 | 53.21 | 1.273 | 105.9 | 81.59 | 1.298 |
+| R2 noise | 30 % | 22.96 | 21.42 | 1.072 | 29.27 | 26.86 | 1.090 |
+| M1, M2 and R2 | 20 % | 90.71 | 74.70 | 1.214 | 135.2 | 108.5 | 1.246 |
+
+M1 and the sum of the three miss at both corners and stand in signoff/pending. Equation 14 has no capacitance at the drain of M2, which shunts the degeneration of M1 in the upper part of the band. Equation 11 and the referral take gm2 alone at the source of M2, while the body effect adds gmb2 there, so M2 reads high. M1 carries less than 0.1 % of the noise power.
 
 ## SKY130 results
 
