@@ -123,7 +123,8 @@ def circuit_values(op):
 
 # LONE DEVICES
 def lone_deck(kit, corner, op, roles):
-    """Each device alone at its operating point, its drain current noise summed into v(sum)."""
+    """Each device alone at its terminal voltages, the drain currents summed into one voltage by a chain of 1 ohm
+    transresistances."""
     facts = kit_facts(kit)
     lines = ["* lone devices", corner_header(kit, corner)]
     previous = "0"
