@@ -8,7 +8,7 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-from bomsen.kits import KITS, ROOT, BomsenError, corner_header, expand_corners, kit_facts
+from bomsen.kits import ROOT, BomsenError, corner_header, expand_corners, kit_facts
 
 FIGURES = {
     "op": ["bias_error_pct", "ratio_error_pct", "supply_ma", "idac_pin_mv",
@@ -101,6 +101,15 @@ def run_deck(text, rundir, label):
     if result.returncode != 0:
         raise CharacteriseError(f"ngspice failed on {label} (exit {result.returncode}), see {rundir}/ngspice.log")
     return log
+
+
+def replace_control(text, lines):
+    """The deck with its one control block holding these lines instead."""
+    block = "\n".join([".control", *lines, ".endc"])
+    text, count = re.subn(r"^\.control\s*$.*?^\.endc\s*$", lambda _: block, text, flags=re.S | re.M | re.I)
+    if count != 1:
+        raise CharacteriseError(f"the deck has {count} control blocks, not one")
+    return text
 
 
 def bench_deck(kit, bench, corner, netlist=None):

@@ -1,7 +1,6 @@
 """Hold the read stage equations against ngspice at one corner."""
 
 import argparse
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -216,13 +215,9 @@ def lone_noise(kit, corner, op, workdir):
 
 # CIRCUIT NOISE
 def noise_deck(kit, corner):
-    text = characterise.bench_deck(kit, "noise", corner)
-    control = [".control", "set num_threads=1", "op", f"noise v(outp,outn) vsig dec 50 {BAND_HZ[0]:g} {BAND_HZ[1]:g} 1",
-               "setplot noise1", "write noise.raw", ".endc"]
-    text, count = re.subn(r"^\.control\s*$.*?^\.endc\s*$", lambda _: "\n".join(control), text, flags=re.S | re.M | re.I)
-    if count != 1:
-        raise CrosscheckError(f"the noise bench has {count} control blocks, not one")
-    return text
+    control = ["set num_threads=1", "op", f"noise v(outp,outn) vsig dec 50 {BAND_HZ[0]:g} {BAND_HZ[1]:g} 1",
+               "setplot noise1", "write noise.raw"]
+    return characterise.replace_control(characterise.bench_deck(kit, "noise", corner), control)
 
 
 def device_elements(kit, op, role):

@@ -8,7 +8,6 @@ from bomsen import characterise, netlist
 from bomsen.kits import BomsenError, corner_point, kit_facts
 
 PRINTED = re.compile(r"^\s*(@\S+\[\w+\]|v\(\S+\))\s*=\s*(\S+)\s*$", re.IGNORECASE)
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 BOLTZMANN = 1.380649e-23
 TIGHT = "reltol=1e-6 vntol=1e-9 abstol=1e-15"
 
@@ -103,12 +102,12 @@ def parse_prints(log, wanted):
     """Values printed by ngspice's print, by request; a missing or garbled one fails."""
     found = {}
     for line in log.splitlines():
-        if re.match(r"^\s*(error|fatal)\b", line, re.IGNORECASE):
+        if characterise.ERROR_LINE.match(line):
             raise OperatingPointError(f"ngspice reported: {line.strip()}")
         match = PRINTED.match(line)
         if match:
             name, value = match.groups()
-            if not NUMBER.fullmatch(value):
+            if not re.fullmatch(characterise.NUMBER, value):
                 raise OperatingPointError(f"{name} printed as '{value}', not a number")
             found[name.lower()] = float(value)
     missing = [name for name in wanted if name.lower() not in found]
@@ -160,13 +159,8 @@ def op_deck(kit, corner, netlist_path=None, bench="op"):
     nodes = sorted({node for leaf in leaves for node in leaf.nodes.values()} - {"0"})
     wanted += [f"v({node})" for node in nodes]
     # Tight tolerances, so that the small-signal values belong to the printed voltages
-    control = ["set num_threads=1", f"option {TIGHT}", "op"]
-    control += [f"print {name}" for name in wanted]
-    text, count = re.subn(r"^\.control\s*$.*?^\.endc\s*$", lambda _: "\n".join([".control", *control, ".endc"]),
-                          text, flags=re.S | re.M | re.I)
-    if count != 1:
-        raise OperatingPointError(f"the {bench} bench has {count} control blocks, not one")
-    return text, leaves, wanted
+    control = ["set num_threads=1", f"option {TIGHT}", "op", *[f"print {name}" for name in wanted]]
+    return characterise.replace_control(text, control), leaves, wanted
 
 
 def run(kit, corner, workdir, netlist_path=None):

@@ -3,9 +3,9 @@ import shutil
 
 import pytest
 
-from bomsen import characterise
+from bomsen import characterise, kits
 
-DECKS = characterise.KITS["sky130"]["benches"]
+DECKS = kits.KITS["sky130"]["benches"]
 
 
 
@@ -39,7 +39,7 @@ echo "total_uv = $&total_uv"
     benches = tmp_path / "tb"
     benches.mkdir()
     (benches / "noise.spice").write_text(deck)
-    monkeypatch.setitem(characterise.KITS["sky130"], "benches", benches)
+    monkeypatch.setitem(kits.KITS["sky130"], "benches", benches)
     simulated = characterise.run_bench("sky130", "noise", "tt", tmp_path / "simulated")
 
     assert figures["total_uv"] == pytest.approx(simulated["total_uv"], rel=0.005)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bomsen import characterise, crosscheck
+from bomsen import characterise, crosscheck, kits
 from bomsen.crosscheck import CrosscheckError
 from bomsen.operating_point import Device, OperatingPoint
 
@@ -111,7 +111,7 @@ def test_raw_without_the_device_fails(tmp_path, ngspice):
 
 
 def test_missing_bench_fails(tmp_path, monkeypatch):
-    monkeypatch.setitem(characterise.KITS["sky130"], "benches", tmp_path / "tb")
+    monkeypatch.setitem(kits.KITS["sky130"], "benches", tmp_path / "tb")
     with pytest.raises(characterise.CharacteriseError, match="op.spice not found"):
         crosscheck.run("sky130", "tt", tmp_path / "runs")
 

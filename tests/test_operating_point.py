@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from bomsen import characterise, netlist, operating_point
+from bomsen import characterise, kits, netlist, operating_point
 from bomsen.netlist import NetlistError
 from bomsen.operating_point import OperatingPointError
 
@@ -139,7 +139,7 @@ def test_ngspice_failure_fails(tmp_path, monkeypatch):
     benches.mkdir()
     (benches / "op.spice").write_text("* no bin\nv1 d 0 1.8\nxm1 d d 0 0 sky130_fd_pr__nfet_01v8 W=0.1 L=30\n"
                                       ".control\nop\n.endc\n.end\n")
-    monkeypatch.setitem(characterise.KITS["sky130"], "benches", benches)
+    monkeypatch.setitem(kits.KITS["sky130"], "benches", benches)
     with pytest.raises(characterise.CharacteriseError, match="ngspice failed on op at tt"):
         operating_point.run("sky130", "tt", tmp_path / "runs")
 
@@ -148,6 +148,6 @@ def test_unflattened_deck_fails(tmp_path, monkeypatch):
     benches = tmp_path / "tb"
     benches.mkdir()
     (benches / "op.spice").write_text("* broken\nxdut a b read_stage\n.control\nop\n.endc\n.end\n")
-    monkeypatch.setitem(characterise.KITS["sky130"], "benches", benches)
+    monkeypatch.setitem(kits.KITS["sky130"], "benches", benches)
     with pytest.raises(NetlistError, match="subcircuit read_stage is neither"):
         operating_point.run("sky130", "tt", tmp_path / "runs")
