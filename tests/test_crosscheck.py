@@ -134,3 +134,19 @@ def test_crosscheck_holds(corner, tmp_path, ngspice):
     listed = listed_misses(corner)
     assert not outside - listed, f"outside tolerance at {corner} and not listed in signoff/pending: {sorted(outside - listed)}"
     assert not listed - outside, f"listed in signoff/pending but within tolerance at {corner}: {sorted(listed - outside)}"
+
+
+def test_main_fails_and_names_each_miss(monkeypatch, capsys):
+    rows = [crosscheck.gain_row(10.0, 10.5), crosscheck.ratio_row("f_high_mhz", 1300.0, 1000.0, 0.25)]
+    monkeypatch.setattr(crosscheck, "run", lambda kit, corner, workdir: (rows, {}))
+    assert crosscheck.main(["--corner", "tt"]) == 1
+    out = capsys.readouterr().out
+    assert "sky130 tt gain_db" in out and "-0.50 dB" in out
+    assert "crosscheck: outside tolerance: tt f_high_mhz" in out
+
+
+def test_main_passes_within_tolerance(monkeypatch, capsys):
+    rows = [crosscheck.gain_row(10.0, 10.5), crosscheck.ratio_row("f_high_mhz", 1200.0, 1000.0, 0.25)]
+    monkeypatch.setattr(crosscheck, "run", lambda kit, corner, workdir: (rows, {}))
+    assert crosscheck.main(["--corner", "tt", "--corner", "slow_hot"]) == 0
+    assert "every prediction within tolerance" in capsys.readouterr().out
