@@ -134,9 +134,3 @@ def _composed_corner(models, point):
             raise KitError(f"model file {models}/{part} not found")
     return [f".param {switch}" for switch in switches] + [f".include {models}/{part}" for part in parts]
 
-
-def device_facts(kit, model):
-    devices = kit_facts(kit)["devices"]
-    if model.lower() not in devices:
-        raise KitError(f"{model} is not a device of {kit}: known are {', '.join(sorted(devices))}")
-    return devices[model.lower()]

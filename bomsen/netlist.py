@@ -6,7 +6,6 @@ from dataclasses import dataclass, field
 from bomsen.kits import BomsenError, kit_facts
 
 TOKEN = re.compile(r"""(?:[^\s'"{]|'[^']*'|"[^"]*"|\{[^}]*\})+""")
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 class NetlistError(BomsenError):
@@ -19,13 +18,6 @@ class Leaf:
     model: str                    # kit subcircuit, or the element letter for plain elements
     nodes: dict                   # terminal -> flat node name
     params: dict = field(default_factory=dict)
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.strip().lower())
-    if not match:
-        raise NetlistError(f"'{text}' is not a number")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
 def logical_lines(text):
@@ -132,7 +124,6 @@ def flatten(text, kit):
             elif name[0] in "rc":
                 if len(positional) < 3:
                     raise NetlistError(f"{here}: element needs two nodes and a value")
-                params["value"] = positional[2]
                 leaves.append(Leaf(here, name[0], {"a": node(positional[0]), "b": node(positional[1])}, params))
 
     walk(top, [], {})

@@ -10,6 +10,7 @@ from bomsen.kits import BomsenError, corner_point, kit_facts
 PRINTED = re.compile(r"^\s*(@\S+\[\w+\]|v\(\S+\))\s*=\s*(\S+)\s*$", re.IGNORECASE)
 BOLTZMANN = 1.380649e-23
 TIGHT = "reltol=1e-6 vntol=1e-9 abstol=1e-15"
+SMALL_SIGNAL = ("gm", "gmb", "gds", "id", "vdsat", "vds", "vgs", "vbs")
 
 
 class OperatingPointError(BomsenError):
@@ -74,7 +75,7 @@ def requests(kit, leaf):
     if device["kind"] in ("nmos", "pmos"):
         mapping = facts["operating_point"]
         element = device["element"].format(path=leaf.path)
-        names = [mapping[key] for key in ("gm", "gmb", "gds", "id", "vdsat", "vds", "vgs", "vbs")]
+        names = [mapping[key] for key in SMALL_SIGNAL]
         names += [*mapping["intrinsic"].values(), *mapping["overlap"].values(), *mapping["junction"].values()]
         return [f"@{element}[{name}]" for name in names]
     wanted = []
@@ -132,7 +133,7 @@ def map_leaf(kit, leaf, printed):
     if device.kind in ("nmos", "pmos"):
         mapping = facts["operating_point"]
         element = facts_device["element"].format(path=leaf.path)
-        for key in ("gm", "gmb", "gds", "id", "vdsat", "vds", "vgs", "vbs"):
+        for key in SMALL_SIGNAL:
             device.values[key] = printed[f"@{element}[{mapping[key]}]"]
         for pair, name in mapping["intrinsic"].items():
             device.capacitance[(pair[0], pair[1])] = printed[f"@{element}[{name}]"]
@@ -151,9 +152,9 @@ def map_leaf(kit, leaf, printed):
     return device
 
 
-def op_deck(kit, corner, netlist_path=None, bench="op"):
-    """The bench deck with its control block replaced by an op and the prints."""
-    text = characterise.bench_deck(kit, bench, corner, netlist_path)
+def op_deck(kit, corner, netlist_path=None):
+    """The op bench with its control block replaced by an op and the prints."""
+    text = characterise.bench_deck(kit, "op", corner, netlist_path)
     leaves = netlist.flatten(text, kit)
     wanted = [name for leaf in leaves for name in requests(kit, leaf)]
     nodes = sorted({node for leaf in leaves for node in leaf.nodes.values()} - {"0"})

@@ -32,11 +32,3 @@ def test_missing_models_fail(monkeypatch, tmp_path):
     with pytest.raises(KitError, match="none.lib.spice not found"):
         kits.corner_header("sky130", "tt")
 
-
-def test_unknown_device_names_known_ones():
-    with pytest.raises(KitError, match="nokit_nfet is not a device of sky130"):
-        kits.device_facts("sky130", "nokit_nfet")
-
-
-def test_device_lookup_ignores_case():
-    assert kits.device_facts("sky130", "SKY130_FD_PR__NFET_01V8")["kind"] == "nmos"

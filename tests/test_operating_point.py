@@ -38,16 +38,6 @@ def test_flatten_fails_on_open_subcircuit():
         netlist.flatten("* deck\n.subckt stage a b\nr1 a b 1k\n", "sky130")
 
 
-@pytest.mark.parametrize("text, value", [("2p", 2e-12), ("1.5meg", 1.5e6), ("30", 30.0), ("10uF", 1e-5)])
-def test_spice_numbers(text, value):
-    assert netlist.spice_number(text) == pytest.approx(value)
-
-
-def test_spice_number_fails_on_garbage():
-    with pytest.raises(NetlistError):
-        netlist.spice_number("{w*2}")
-
-
 # PRINTED VALUES
 def test_parse_prints_fails_on_missing_value():
     with pytest.raises(OperatingPointError, match=r"not printed: @m.x\[gm\]"):
