@@ -8,19 +8,22 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
+from bomsen import noise
 from bomsen.kits import ROOT, BomsenError, corner_header, expand_corners, kit_facts
 
+# Figures that each deck prints, and those that a post script prints from what the deck wrote
 FIGURES = {
     "op": ["bias_error_pct", "ratio_error_pct", "supply_ma", "idac_pin_mv",
            "idac_margin_mv", "dac_compliance_mv", "dac_headroom_mv"],
     "ac": ["gain_db", "f_high_mhz", "f_low_khz"],
-    "noise": ["input_uv", "ngspice_uv", "total_uv"],
+    "noise": ["ngspice_uv", "total_uv"],
     "psrr": ["psrr_10meg_db"],
     "startup": ["settle_us", "peak_pct"],
 }
+POSTS = {"noise": noise.bench_figures}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 TIMEOUT_S = 600
 
@@ -129,9 +132,15 @@ def run_bench(kit, bench, corner, workdir, netlist=None):
     rundir = Path(workdir) / f"{bench}_{corner}"
     log = run_deck(bench_deck(kit, bench, corner, netlist), rundir, f"{bench} at {corner}")
     try:
-        return parse_figures(log, FIGURES[bench])
+        figures = parse_figures(log, FIGURES[bench])
     except CharacteriseError as error:
         raise CharacteriseError(f"{bench} at {corner}: {error}, see {rundir}/ngspice.log") from None
+    if bench in POSTS:
+        try:
+            figures = {**POSTS[bench](rundir), **figures}
+        except BomsenError as error:
+            raise CharacteriseError(f"{bench} at {corner}: {error}") from None
+    return figures
 
 
 def report(args, command, corners, table):

@@ -1,11 +1,12 @@
 import argparse
 import sys
 
-from bomsen import characterise, crosscheck
+from bomsen import characterise, crosscheck, shares
 
 COMMANDS = {
     "characterise": (characterise.main, "run the benches at one corner with plain ngspice"),
     "crosscheck": (crosscheck.main, "hold the thesis equations against ngspice"),
+    "noise": (shares.main, "integrated input noise and each device's share of it"),
 }
 
 

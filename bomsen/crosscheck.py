@@ -7,12 +7,10 @@ from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
-from spicelib import RawRead
 
-from bomsen import characterise, equations, noise, operating_point
+from bomsen import characterise, equations, noise, operating_point, shares
 from bomsen.kits import ROOT, BomsenError, corner_header, expand_corners, kit_facts
 
-BAND_HZ = (1e6, 100e6)
 GAIN_TOLERANCE_DB = 1.0
 POLE_TOLERANCE = 0.25
 DEVICE_TOLERANCE = 0.30        # in power
@@ -167,26 +165,15 @@ def fit_drain_noise(frequencies, densities):
     return float(np.exp(fit.x[0])), float(np.exp(fit.x[1])), float(fit.x[2])
 
 
-def noise_traces(path, elements, extra=()):
-    """Frequency, the named vectors and each element's output noise density from a noise raw file."""
-    if not Path(path).is_file():
-        raise CrosscheckError(f"ngspice wrote no {path}")
-    raw = RawRead(str(path))
-    found = {name.lower(): name for name in raw.get_trace_names()}
-
-    def trace(name):
-        return np.abs(np.asarray(raw.get_trace(found[name]).get_wave()))
-
-    missing = [name for name in ["frequency", *extra] if name not in found]
-    if missing:
-        raise CrosscheckError(f"{path} lacks {', '.join(missing)}")
-    traces = {name: trace(name) for name in ["frequency", *extra]}
+def noise_traces(path, elements):
+    """Frequency and each named element's output noise density from a noise raw file."""
+    vectors = noise.read_noise_raw(path)
+    totals = noise.element_totals(vectors)
+    traces = {name: vectors[name] for name in ("frequency", "onoise_spectrum", "inoise_spectrum")}
     for element in elements:
-        # ngspice joins a MOS device's name to onoise with a dot and a resistor's with an underscore
-        names = [name for name in (f"onoise.{element}", f"onoise_{element}") if name in found]
-        if not names:
+        if element not in totals:
             raise CrosscheckError(f"{path} lists no output noise of {element}")
-        traces[element] = trace(names[0])
+        traces[element] = totals[element]
     return traces
 
 
@@ -214,12 +201,6 @@ def lone_noise(kit, corner, op, workdir):
 
 
 # CIRCUIT NOISE
-def noise_deck(kit, corner):
-    control = ["set num_threads=1", "op", f"noise v(outp,outn) vsig dec 50 {BAND_HZ[0]:g} {BAND_HZ[1]:g} 1",
-               "setplot noise1", "write noise.raw"]
-    return characterise.replace_control(characterise.bench_deck(kit, "noise", corner), control)
-
-
 def device_elements(kit, op, role):
     device = op.device(ROLES[role])
     facts = kit_facts(kit)["devices"][device.model]
@@ -231,10 +212,9 @@ def device_elements(kit, op, role):
 def simulated_noise(kit, corner, op, workdir):
     """Input-referred power density of M1, M2 and R2 from ngspice's output-referred list."""
     rundir = Path(workdir) / f"noise_{corner}"
-    characterise.run_deck(noise_deck(kit, corner), rundir, f"noise at {corner}")
+    characterise.run_deck(shares.noise_deck(kit, corner), rundir, f"noise at {corner}")
     elements = {role: device_elements(kit, op, role) for role in NOISY}
-    traces = noise_traces(rundir / "noise.raw", [name for names in elements.values() for name in names],
-                          ["onoise_spectrum", "inoise_spectrum"])
+    traces = noise_traces(rundir / "noise.raw", [name for names in elements.values() for name in names])
     gain = traces["onoise_spectrum"] / traces["inoise_spectrum"]
     densities = {role: sum(traces[element] ** 2 for element in names) / gain**2
                  for role, names in elements.items()}
@@ -263,8 +243,8 @@ def run(kit, corner, workdir):
     predicted_total = simulated_total = 0.0
     for role in NOISY:
         predicted = noise.integrate_power(frequencies, equations.spectrum(equations.input_noise[role], values, frequencies),
-                                          *BAND_HZ)
-        simulated_power = noise.integrate_power(frequencies, simulated[role], *BAND_HZ)
+                                          *noise.BAND_HZ)
+        simulated_power = noise.integrate_power(frequencies, simulated[role], *noise.BAND_HZ)
         rows.append(ratio_row(f"noise_{role}_uv2", predicted * 1e12, simulated_power * 1e12, DEVICE_TOLERANCE))
         predicted_total += predicted
         simulated_total += simulated_power

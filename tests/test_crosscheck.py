@@ -7,6 +7,7 @@ import pytest
 
 from bomsen import characterise, crosscheck, kits
 from bomsen.crosscheck import CrosscheckError
+from bomsen.noise import NoiseError
 from bomsen.operating_point import Device, OperatingPoint
 
 PENDING = Path(__file__).parents[1] / "signoff" / "pending"
@@ -95,7 +96,7 @@ def ngspice():
 
 
 def test_missing_raw_fails(tmp_path):
-    with pytest.raises(CrosscheckError, match="ngspice wrote no"):
+    with pytest.raises(NoiseError, match="ngspice wrote no"):
         crosscheck.noise_traces(tmp_path / "noise.raw", ["m.xdut.xm2"])
 
 
@@ -103,7 +104,7 @@ def test_raw_without_the_device_fails(tmp_path, ngspice):
     deck = "* divider\nv1 a 0 dc 0 ac 1\nr1 a b 1k\nr2 b 0 1k\n.control\nnoise v(b) v1 dec 5 1e3 1e6 1\n" \
            "setplot noise1\nwrite noise.raw\n.endc\n.end\n"
     characterise.run_deck(deck, tmp_path, "divider noise")
-    traces = crosscheck.noise_traces(tmp_path / "noise.raw", ["r1"], ["onoise_spectrum"])
+    traces = crosscheck.noise_traces(tmp_path / "noise.raw", ["r1"])
     # Each resistor gives half of the 2 kT R of the divider's output: 4kT * 500 ohm / 2
     assert traces["r1"][0] ** 2 == pytest.approx(4 * 1.380649e-23 * 300.15 * 500 / 2, rel=1e-3)
     with pytest.raises(CrosscheckError, match="lists no output noise of r9"):

@@ -217,6 +217,7 @@ C {devices/code_shown.sym} 1700 -740 0 0 {name=control only_toplevel=false value
 * The sensor sits in series with vsig, so its own noise adds 4kTR at the input. The
 * total is computed from that rather than by a second .noise run, which takes minutes
 * on the extracted netlist.
+* input_uv is printed by the bench's post script, which integrates noise_spectrum.txt.
 btemp tcelsius 0 v=temper
 rtemp tcelsius 0 1meg
 .control
@@ -224,12 +225,16 @@ set num_threads=1
 op
 let kelvin = v(tcelsius) + 273.15
 noise v(outp,outn) vsig dec 50 1e6 100e6
+setplot noise1
+set wr_vecnames
+set wr_singlescale
+option numdgt=12
+wrdata noise_spectrum.txt inoise_spectrum
 setplot noise2
-let input_uv = inoise_total*1e6
+let ngspice_uv = inoise_total*1e6
 let sensor_uv = sqrt(4*1.380649e-23*op1.kelvin*30*(100e6 - 1e6))*1e6
-let total_uv = sqrt(input_uv^2 + sensor_uv^2)
-echo \\"input_uv = $&input_uv\\"
-echo \\"ngspice_uv = $&input_uv\\"
+let total_uv = sqrt(ngspice_uv^2 + sensor_uv^2)
+echo \\"ngspice_uv = $&ngspice_uv\\"
 echo \\"total_uv = $&total_uv\\"
 .endc
 "}

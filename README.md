@@ -1,6 +1,6 @@
 # bomsen
 
-bomsen sizes the bias-and-read front end of a low-ohm resistive sensor and proves the sizing by building the front end on open PDKs. The block is the read stage of a magnetoresistive preamplifier: a Gm-C loop that forces N times a DAC current through a 30 Ω sensor, with a replica branch that sets the zero of the differential output. The SKY130 block (1.8 V) is built, and the tool holds the thesis equations against ngspice on it. The SG13G2 block (1.2 V), the noise shares, the batch and the optimiser are not built yet.
+bomsen sizes the bias-and-read front end of a low-ohm resistive sensor and proves the sizing by building the front end on open PDKs. The block is the read stage of a magnetoresistive preamplifier: a Gm-C loop that forces N times a DAC current through a 30 Ω sensor, with a replica branch that sets the zero of the differential output. The SKY130 block (1.8 V) is built, and the tool holds the thesis equations against ngspice on it and reports each device's share of its noise. The SG13G2 block (1.2 V), the batch and the optimiser are not built yet.
 
 ## Set-up
 
@@ -8,6 +8,7 @@ bomsen sizes the bias-and-read front end of a low-ohm resistive sensor and prove
 make        # sets up .venv, netlists the SKY130 schematic, runs its benches at tt with plain ngspice and prints the figures
 make test   # pytest, the SKY130 build from source, the guard ring check, the sign-off run and the pending list
 .venv/bin/bomsen crosscheck --kit sky130 --corner tt   # the thesis equations against ngspice, on the schematic
+.venv/bin/bomsen noise --kit sky130 --corner tt        # integrated input noise and each device's share, with a plot
 ```
 
 `make build` netlists the schematics and benches with xschem and draws the layout with Magic into build/. Nothing under build/ is committed.
@@ -46,6 +47,9 @@ GM biases itself from its own constant-gm reference with a start-up circuit, so 
 | bomsen/operating_point.py | runs the op bench and returns gm, gmb, gds, id, v(DSAT) and the capacitances of every device |
 | bomsen/equations.py | the thesis equations in sympy |
 | bomsen/crosscheck.py | `bomsen crosscheck`, the equations against ngspice's ac and noise runs |
+| bomsen/noise.py | the noise integrator and the device shares |
+| bomsen/shares.py | `bomsen noise`, the integrated noise, the shares table and the spectrum plot |
+| bomsen/post.py | the noise bench's post script, which prints noise.input_uv |
 
 ## Equations against ngspice
 
