@@ -39,7 +39,7 @@ First review
      - On PSP the operating point has no vdsat, the intrinsic cgs is less than half the total, and the input-referred device entries of .noise hold output-referred totals.
      - breaks SG13G2 headroom, poles and shares
      - A per-kit mapping in kits.py with one test per kit against a hand value.
-     - kits.py holds the SKY130 mapping, with a test of the BSIM4 sums against hand values (tests/test_operating_point.py). The SG13G2 mapping is not built (bomsen:block_sg13g2, bomsen:prediction_sg13g2).
+     - kits.py holds the SKY130 mapping, with a test of the BSIM4 sums against hand values (tests/test_operating_point.py). `bomsen noise` takes the shares from the spectral output-referred list and fails when they do not add up to the integrated output within 1 %. tests/test_shares.py holds that sum and R2's density against 4kT·R2 on the SKY130 schematic. The SG13G2 mapping and shares are not built (bomsen:block_sg13g2, bomsen:prediction_sg13g2).
    * - L1
      - M2 cut to a quarter of its width stays inside the specification's 6 dB and 30 µV rows at every corner.
      - a planted fault goes uncaught

@@ -78,6 +78,30 @@ The figures below come from `bomsen crosscheck --kit sky130 --corner tt --corner
 
 M1 and the sum of the three miss at both corners and stand in signoff/pending. Equation 14 has no capacitance at the drain of M2, which shunts the degeneration of M1 in the upper part of the band. Equation 11 and the referral take gm2 alone at the source of M2, while the body effect adds gmb2 there, so M2 reads high. M1 carries less than 0.1 % of the noise power.
 
+## Noise
+
+The noise bench runs .noise from 1 to 100 MHz at 50 points a decade with the sensor noiseless and writes the input-referred spectrum into its run folder. Its post script (`.venv/bin/python -m bomsen.post noise`) integrates that spectrum and prints noise.input_uv, which the noise rows judge. The deck prints ngspice's own integral as noise.ngspice_uv and the total with the sensor's 4kTR added as noise.total_uv. tests/test_benches.py holds input_uv against ngspice_uv within 2 % at tt.
+
+The integrator takes each step between two log-spaced points as a power law, which is exact for a white and for a 1/f density. An arithmetic mean of the densities over log-spaced points weights the low end of the band and reads a 1/f source several times high, so the fault noise_log_mean plants that mean and the 1/f tests of the integrator must fail.
+
+`bomsen noise` runs the same bench with ngspice's per-device list kept. Each device's output-referred vectors are summed in power and integrated over the band, and its share of the output noise power is printed. The shares must add up to the integrated output spectrum within 1 %, or the command fails. The input-referred entries of the per-device list are never read. The plot (build/noise/sky130/spectrum_CORNER.png) shows the input-referred spectrum and its five largest contributors, each referred to the input by the simulated gain.
+
+The shares below come from `bomsen noise --kit sky130 --corner tt --corner slow_hot --corner fast_cold` on the schematic netlist at commit 0fa989f, in percent of the output noise power over 1 to 100 MHz.
+
+| Contributor | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| DAC stand-in, its two lower mirror devices (mr, mo) and cascodes | 37.3 | 23.2 | 51.0 |
+| M2 | 36.3 | 50.3 | 24.7 |
+| R2 | 14.6 | 16.5 | 11.7 |
+| GM, every device | 10.8 | 9.3 | 11.0 |
+| R1, eight units | 0.8 | 0.5 | 1.2 |
+| CAS stack | 0.2 | 0.1 | 0.4 |
+| M1 | 0.05 | 0.05 | 0.04 |
+| noise.input_uv, µV | 12.11 | 12.73 | 12.51 |
+| noise.ngspice_uv, µV | 12.11 | 12.73 | 12.50 |
+
+At tt the DAC stand-in's flicker noise leads below about 5 MHz and M2 above it. At fast_cold the stand-in gives half of the noise power.
+
 ## SKY130 results
 
 Figures after extraction with resistance, from the whole sign-off run of `make test` on a clean clone at commit 03ddbe3 (2026-12-22, SIGNOFF PASS). The Monte Carlo row took 40 mismatch samples at tt.
