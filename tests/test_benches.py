@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from bomsen import characterise, kits
+from bomsen import characterise, kits, noise
 
 DECKS = kits.KITS["sky130"]["benches"]
 INTEGRATOR_TOLERANCE = 0.02
@@ -21,7 +21,7 @@ def noise_tt(tmp_path_factory):
 
 
 def test_integrator_against_ngspice(noise_tt):
-    assert abs(noise_tt["input_uv"] / noise_tt["ngspice_uv"] - 1) <= INTEGRATOR_TOLERANCE, noise_tt
+    assert noise.within(noise_tt["input_uv"], noise_tt["ngspice_uv"], INTEGRATOR_TOLERANCE), noise_tt
 
 
 def test_total_noise_against_noisy_sensor_run(noise_tt, tmp_path):
