@@ -6,7 +6,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build test characterise crossings layout-sky130
+.PHONY: all build test characterise crossings layout-sky130 benchmark
 
 all: characterise
 
@@ -49,3 +49,7 @@ crossings: $(VENV)/.installed netlists-sky130
 	test -f build/extracted/read_stage.spice || { echo "build/extracted/read_stage.spice not found: run signoff extract signoff/read_stage_sky130.toml" >&2; exit 1; }
 	$(PYTHON) -m bomsen.characterise --kit sky130 --corner crossings --bench op --bench ac --bench startup \
 	  --netlist build/extracted/read_stage.spice --report doc/crossings_sky130.md
+
+# BENCHMARK, OUTSIDE CI
+benchmark: $(VENV)/.installed netlists-sky130
+	$(PYTHON) -m bomsen.benchmark

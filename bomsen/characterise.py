@@ -25,7 +25,8 @@ POSTS = {"noise": noise.bench_figures}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
-TIMEOUT_S = 600
+# A deck of the project's own states ngspice's limits by count, as the benches do
+LIMITS = ".options itl1=100 itl2=50 itl4=10 gminsteps=10 srcsteps=10"
 
 
 class CharacteriseError(BomsenError):
@@ -91,14 +92,10 @@ def run_deck(text, rundir, label):
     (rundir / "deck.spice").write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", "deck.spice"], cwd=rundir, env=environment,
-            capture_output=True, text=True, timeout=TIMEOUT_S,
-        )
+        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=rundir, env=environment,
+                                capture_output=True, text=True)
     except FileNotFoundError:
         raise CharacteriseError("ngspice not found on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise CharacteriseError(f"{label} ran over {TIMEOUT_S} s") from None
     log = result.stdout + result.stderr
     (rundir / "ngspice.log").write_text(log)
     if result.returncode != 0:

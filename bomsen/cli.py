@@ -1,9 +1,10 @@
 import argparse
 import sys
 
-from bomsen import characterise, crosscheck, shares
+from bomsen import batch, characterise, crosscheck, shares
 
 COMMANDS = {
+    "batch": (batch.main, "run many candidates of sizes through one bench, one ngspice process per corner"),
     "characterise": (characterise.main, "run the benches at one corner with plain ngspice"),
     "crosscheck": (crosscheck.main, "hold the thesis equations against ngspice"),
     "noise": (shares.main, "integrated input noise and each device's share of it"),

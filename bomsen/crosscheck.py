@@ -123,7 +123,7 @@ def lone_deck(kit, corner, op, roles):
     """Each device alone at its terminal voltages, the drain currents summed into one voltage by a chain of 1 ohm
     transresistances."""
     facts = kit_facts(kit)
-    lines = ["* lone devices", corner_header(kit, corner)]
+    lines = ["* lone devices", corner_header(kit, corner), characterise.LIMITS]
     previous = "0"
     for number, role in enumerate(roles):
         device = op.device(ROLES[role])

@@ -1,6 +1,8 @@
 """Facts of each process kit: models, corners, devices and the operating-point mapping."""
 
 import os
+import re
+from functools import lru_cache
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -48,6 +50,7 @@ KITS = {
         "crossings": ["ss_cold_low", "ff_hot_low", "ff_res_high", "ss_res_low"],
         "benches": ROOT / "build" / "sky130" / "tb",
         "cells": ["read_stage", "gm", "cas_stack"],
+        "binned": "continuous/models_fet.spice",   # holds the binned MOS subcircuits
         # Kit subcircuits by role. Each holds the elements that ngspice names inside
         # it, and on which of the subcircuit's terminals each capacitor element sits.
         "devices": {
@@ -111,6 +114,9 @@ def corner_header(kit, corner):
     return "\n".join([*models, f".param vdd={point['vdd']}", f".temp {point['temp']}"])
 
 
+RESCAP = {"nom": "typical", "low": "low", "high": "high"}      # names of the kit's rescap files
+
+
 def _composed_corner(models, point):
     # The combined library has no section for mixed transistor and passive
     # corners, so the corner is composed from its parts as its sections are.
@@ -127,10 +133,48 @@ def _composed_corner(models, point):
         "continuous/models_resistors.spice",
         "continuous/models_capacitors.spice",
         f"corners/{point['fet']}.spice",
-        "rescap/sky130_fd_pr__model__res.model.spice",
+        f"corners/{point['fet']}/specialized_cells.spice",
+        f"rescap/res_{RESCAP[point['res']]}__cap_{RESCAP[point['cap']]}.spice",
+        f"rescap/res_{RESCAP[point['res']]}__cap_{RESCAP[point['cap']]}__lin.spice",
     ]
     for part in parts:
         if not Path(models, part).is_file():
             raise KitError(f"model file {models}/{part} not found")
     return [f".param {switch}" for switch in switches] + [f".include {models}/{part}" for part in parts]
 
+
+
+# MODEL BINS
+@lru_cache(maxsize=None)
+def model_bins(kit, subcircuit):
+    """(lmin, lmax, wmin, wmax) in um of every bin of a MOS subcircuit, W per finger."""
+    facts = kit_facts(kit)
+    path = Path(os.path.expandvars(facts["models"]), facts["binned"])
+    if not path.is_file():
+        raise KitError(f"model file {path} not found")
+    match = re.search(rf"^\.subckt\s+{re.escape(subcircuit)}\s.*?^\.ends", path.read_text(),
+                      re.S | re.M | re.I)
+    if not match:
+        raise KitError(f"{path} holds no subcircuit {subcircuit}")
+    bins = []
+    for model in re.split(r"^\.model\s+", match.group(0), flags=re.M | re.I)[1:]:
+        limits = dict(re.findall(r"\b(lmin|lmax|wmin|wmax)\s*=\s*([-+0-9.eE]+)", model, re.I))
+        if len(limits) != 4:
+            raise KitError(f"a bin of {subcircuit} in {path} lacks one of lmin, lmax, wmin, wmax")
+        bins.append(tuple(float(limits[name]) * 1e6 for name in ("lmin", "lmax", "wmin", "wmax")))
+    if not bins:
+        raise KitError(f"{subcircuit} in {path} has no model bins")
+    return tuple(bins)
+
+
+def clamp_size(kit, subcircuit, width, length, fingers=1):
+    """W and L moved into the kit's bin ranges, W taken per finger."""
+    bins = model_bins(kit, subcircuit)
+    lengths = sorted({(low, high) for low, high, _, _ in bins})
+    widths = sorted({(low, high) for _, _, low, high in bins})
+    # Clamping to the outer ranges is enough only where the bins tile them.
+    if len(bins) != len(lengths) * len(widths):
+        raise KitError(f"the bins of {subcircuit} leave gaps, so W and L cannot be clamped to their ranges")
+    length = min(max(length, lengths[0][0]), lengths[-1][1])
+    per_finger = min(max(width / fingers, widths[0][0]), widths[-1][1])
+    return per_finger * fingers, length

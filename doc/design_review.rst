@@ -118,3 +118,41 @@ Second review
      - CAS off by about 40 mV or Gm drifting by 20 %
      - GM has its own constant-gm bias with a start-up circuit. IBIAS feeds only the CAS stack and is stated as I_DAC/4 within ±25 %, tracking I_DAC.
      - op and startup benches at every corner. The ±25 % tolerance was run once at all corners and crossings on the schematic (below).
+
+Review of the sizing tool
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - On PSP the integrated per-device totals of .noise are wrong. For an sg13_lv_nmos with a 150 Ω load the device totals add up to 136 % of the output total, while the spectral list adds up exactly at every frequency.
+     - a wrong share reported as right on SG13G2
+     - Shares come from the spectral output-referred list, integrated by the project's integrator on both kits, and must add up to the integrated total within 1 % or the run fails.
+     - SKY130: `bomsen noise` and tests/test_shares.py, tests/test_noise.py. SG13G2: nothing yet (bomsen:prediction_sg13g2).
+   * - R2
+     - A candidate with no model bin (SKY130 nfet W/nf ≤ 0.36 µm, or L = 30 µm) makes reset fail with "circuit not parsed", and every later candidate of that process prints the last good candidate's figures.
+     - a wrong result fed to the optimiser
+     - Each candidate starts from an empty plot list and must open a new plot that holds its figures. A parse failure fails that candidate and restarts the process at the next one. kits.py clamps W per finger and L to the kit's bins before a candidate is written.
+     - tests/test_batch.py, with a candidate that has no bin between two good ones, and the clamp tests in tests/test_kits.py.
+   * - R3
+     - An equation screen that takes gm, gds and capacitances from an operating point cannot screen a new candidate in microseconds, and a stale operating point predicted 9.46 dB for M2 at a quarter width.
+     - an under-budgeted or silently steered search
+     - The screen reads per-kit tables of gm/Id, v(DSAT) and capacitance against current density and L.
+     - Nothing yet. The tables and the optimiser are not built (bomsen:optimiser).
+   * - R4
+     - The SG13G2 models load in 0.11 s and the SKY130 startup bench spends about 1 s in analysis, so a tenfold speed-up cannot hold for every kit and bench.
+     - an acceptance figure that fails for no design fault
+     - The batch pays the model load once per corner (time per candidate at most the analysis time plus 0.1 s on each kit and bench), and the tenfold ratio is taken on SKY130 for op, ac, noise and psrr.
+     - `make benchmark` on SKY130. It gates nothing in CI. SG13G2 is not in the tool yet.
+   * - R5
+     - At slow_hot the bench supply is already at the bottom of its range, so the shared 0.5 Ω alone takes the block's VDD pin below it before any logic switches.
+     - the supply bench's dip row fails by construction
+     - The supply bench allows a stated 30 mV dip at the block's VDD pin, and the headroom rule is proven at each corner's supply less 30 mV.
+     - Nothing yet. The supply bench and `bomsen check` are not built (bomsen:bench_supply_sky130, bomsen:optimiser).

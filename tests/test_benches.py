@@ -1,4 +1,5 @@
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -39,3 +40,31 @@ def test_total_noise_against_noisy_sensor_run(noise_tt, tmp_path):
 
     assert noise_tt["total_uv"] == pytest.approx(simulated["total_uv"], rel=0.005)
     assert noise_tt["total_uv"] > noise_tt["input_uv"]
+
+
+# OPERATING POINT AGAINST THE SETTLED TRANSIENT
+PENDING = Path(__file__).parents[1] / "signoff" / "pending"
+STATE_TOLERANCE_PCT = 0.2
+
+
+def settled_bias_error(corner, folder):
+    deck = characterise.replace_control(characterise.bench_deck("sky130", "startup", corner), [
+        "set num_threads=1",
+        "tran 10n 40u 0 20n",
+        "meas tran final avg i(vsig) from=38u to=40u",
+        "let bias_error_pct = (final/(nominal_n*idac_set) - 1)*100",
+        'echo "bias_error_pct = $&bias_error_pct"',
+    ])
+    return characterise.parse_figures(characterise.run_deck(deck, folder, "settled transient"), ["bias_error_pct"])
+
+
+@pytest.mark.parametrize("corner", ["tt", "fast_cold"])
+def test_op_finds_the_settled_state(corner, tmp_path):
+    # The op bench must land where the loop settles from power-up, because ac, noise and
+    # psrr are linearised there.
+    op = characterise.run_bench("sky130", "op", corner, tmp_path)
+    settled = settled_bias_error(corner, tmp_path / "settled")
+    listed = f"miss:op_state_sky130_{corner} " in PENDING.read_text()
+    apart = abs(op["bias_error_pct"] - settled["bias_error_pct"])
+    assert (apart > STATE_TOLERANCE_PCT) == listed, \
+        f"{corner}: op {op['bias_error_pct']:.3f} % against settled {settled['bias_error_pct']:.3f} %, listed {listed}"

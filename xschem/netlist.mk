@@ -17,6 +17,8 @@ netlists-sky130: $(SKY130_NETLIST) $(SKY130_BENCH_NETLISTS)
 # Each run gets its own empty HOME and temporary folder, because parallel
 # runs collide on xschem's temporary names and a user's own ~/.xschem could
 # change the netlist.
+# Under -q a symbol that xschem cannot find leaves only a comment in the
+# netlist, so the netlist itself is searched for it.
 # $(1) schematic, $(2) netlist, $(3) extra Tcl
 define xschem_netlist
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
@@ -31,6 +33,8 @@ define xschem_netlist
 	@test -s $(2).new || { cat $(2).log >&2; echo "xschem wrote no netlist for $(1)" >&2; exit 1; }
 	@if grep -i 'symbol not found\|not found:\|error' $(2).log >&2; then \
 	  echo "xschem reported errors on $(1), see $(2).log" >&2; rm -f $(2).new; exit 1; fi
+	@if grep 'IS MISSING' $(2).new >&2; then \
+	  echo "xschem found no symbol for an instance of $(1)" >&2; rm -f $(2).new; exit 1; fi
 endef
 
 # $(1) netlist, $(2) pattern that must appear in it

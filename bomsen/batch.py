@@ -1,0 +1,428 @@
+"""Many candidates of the read stage in one ngspice process per corner."""
+
+import argparse
+import json
+import logging
+import math
+import re
+import shutil
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from spicelib import RawRead, SimRunner
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+from bomsen import characterise, noise, schematic
+from bomsen.kits import KITS, ROOT, BomsenError, clamp_size, corner_header, expand_corners, kit_facts
+
+BENCHES = ["op", "ac", "noise", "psrr", "startup"]
+DEFAULT_BENCHES = ["op", "ac", "noise", "psrr"]
+
+# Netlist keys that carry each schematic property; xschem writes a unit count twice
+NETLIST_KEYS = {"W": ["W"], "L": ["L"], "nf": ["nf"], "mult": ["mult", "m"], "MF": ["MF", "m"]}
+COUNTS = ("nf", "mult", "MF", "count")
+DRAWN = ("R1.count",)            # sizes that change the drawing rather than a value
+
+# Which way each figure gets worse, for the worst corner
+WORSE = {
+    "bias_error_pct": "magnitude", "ratio_error_pct": "magnitude", "supply_ma": "higher",
+    "idac_pin_mv": "lower", "idac_margin_mv": "lower", "dac_compliance_mv": "higher",
+    "dac_headroom_mv": "lower", "gain_db": "lower", "f_high_mhz": "lower", "f_low_khz": "higher",
+    "input_uv": "higher", "ngspice_uv": "higher", "total_uv": "higher", "psrr_10meg_db": "lower",
+    "settle_us": "higher", "peak_pct": "higher",
+}
+MARK = "@@"
+PARSE_FAILURE = "circuit not parsed"
+MESSAGE = re.compile(r"error|singular|converge|too small|not parsed|could not|failed|no such vector|"
+                     r"iteration limit|out of interval", re.I)
+
+
+class BatchError(BomsenError):
+    pass
+
+
+# spicelib reports a run that leaves no raw file under ngspice's -r name as failed. The
+# batch writes one raw file per candidate instead and judges each run from its log.
+logging.getLogger("spicelib.RunTask").setLevel(logging.CRITICAL)
+
+
+class Ngspice(NGspiceSimulator):
+    # spicelib asks ngspice for a compatibility mode by default. The project's own runs
+    # (characterise, the separate runs of the batch test) use none, and the batch must
+    # give their figures.
+    _compatibility_mode = None
+
+
+@dataclass
+class Outcome:
+    figures: dict = field(default_factory=dict)
+    error: str = ""
+    sizes: dict = field(default_factory=dict)    # the candidate as simulated, after clamping
+
+    @property
+    def failed(self):
+        return bool(self.error)
+
+
+# PARAMETERS
+def parameter(size):
+    return "size_" + re.sub(r"\W", "_", size).lower()
+
+
+def check_candidates(candidates, catalogue):
+    """Candidates as dicts of known sizes with positive values and whole counts."""
+    if not isinstance(candidates, list) or not candidates:
+        raise BatchError("candidates must be a non-empty list of mappings of size names to values")
+    checked = []
+    for number, candidate in enumerate(candidates, start=1):
+        if not isinstance(candidate, dict):
+            raise BatchError(f"candidate {number} is not a mapping of size names to values")
+        for size, value in candidate.items():
+            if size not in catalogue:
+                raise BatchError(f"candidate {number}: unknown size {size}")
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise BatchError(f"candidate {number}: {size} = {value!r} is not a number")
+            if not value > 0:
+                raise BatchError(f"candidate {number}: {size} = {value} must be above zero")
+            if size.rsplit(".", 1)[1] in COUNTS and value != int(value):
+                raise BatchError(f"candidate {number}: {size} = {value} must be a whole number")
+        checked.append(dict(candidate))
+    return checked
+
+
+def clamp_candidate(kit, candidate, defaults, models):
+    """The candidate with every MOS W per finger and L moved into the kit's bins."""
+    sizes = {**{size: float(value) for size, value in defaults.items()}, **candidate}
+    clamped = dict(candidate)
+    for prefix, model in models.items():
+        facts = kit_facts(kit)["devices"].get(model)
+        if not facts or facts["kind"] not in ("nmos", "pmos") or f"{prefix}.L" not in sizes:
+            continue
+        width, length = clamp_size(kit, model, sizes[f"{prefix}.W"], sizes[f"{prefix}.L"],
+                                   sizes.get(f"{prefix}.nf", 1))
+        for name, value in ((f"{prefix}.W", width), (f"{prefix}.L", length)):
+            if value != sizes[name]:
+                clamped[name] = value
+    return clamped
+
+
+def parameterise(text, catalogue):
+    """The bench netlist with every sized value a parameter, the parameters' drawn values,
+    and the kit subcircuit of each sized device."""
+    wanted, names = {}, {}
+    for size, (cell, instance, prop) in catalogue.items():
+        if size in DRAWN:
+            continue
+        wanted.setdefault((cell.lower(), instance.lower()), []).append((prop, size))
+        names[(cell.lower(), instance.lower())] = f"{instance} in {cell}"
+
+    lines, defaults, models, cell, found = [], {}, {}, None, set()
+    raw_lines = text.splitlines()
+    index = 0
+    while index < len(raw_lines):
+        line = raw_lines[index]
+        index += 1
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and len(words) > 1:
+            cell = words[1].lower()
+        elif keyword == ".ends":
+            cell = None
+        key = (cell, keyword[1:]) if keyword.startswith("x") else None
+        targets = [target for target in wanted if target[0] == key[0] and _unit_of(key[1], target[1])] \
+            if key and cell else []
+        if not targets:
+            lines.append(line)
+            continue
+        while index < len(raw_lines) and raw_lines[index].startswith("+"):
+            line += " " + raw_lines[index][1:].strip()
+            index += 1
+        for target in targets:
+            for prop, size in wanted[target]:
+                models[size.rsplit(".", 1)[0]] = next((word for word in line.split() if "=" not in word
+                                                       and word in kit_devices()), "")
+                for netlist_key in NETLIST_KEYS[prop]:
+                    pattern = re.compile(rf"(?<=\s){netlist_key}=(\S+)")
+                    match = pattern.search(line)
+                    if not match:
+                        raise BatchError(f"{words[0]} in {cell} has no {netlist_key}=")
+                    defaults.setdefault(size, match.group(1))
+                    line = pattern.sub(f"{netlist_key}={{{parameter(size)}}}", line)
+            found.add(target)
+        lines.append(line)
+    missing = sorted(names[target] for target in set(wanted) - found)
+    if missing:
+        raise BatchError(f"the netlist lacks {', '.join(missing)}")
+
+    params = [f".param {parameter(size)}={value}" for size, value in sorted(defaults.items())]
+    return characterise.wrap_deck("\n".join(lines), "\n".join(params)), defaults, models
+
+
+def kit_devices():
+    return {name for facts in KITS.values() for name in facts["devices"]}
+
+
+def _unit_of(element, instance):
+    # R1's units R1a, R1b ... share the sizes of the instance R1
+    return element == instance or (instance == "r1" and re.fullmatch(r"r1[a-z]+", element) is not None)
+
+
+# CONTROL SCRIPT
+def bench_body(text):
+    """The bench's control lines, without the thread count that the batch sets once."""
+    match = re.search(r"^\.control\s*$(.*?)^\.endc\s*$", text, re.S | re.M | re.I)
+    if not match:
+        raise BatchError("the bench deck has no control block")
+    return [line for line in match.group(1).strip().splitlines() if not line.strip().lower().startswith("set num_threads")]
+
+
+def control_script(body, figures, runs, folder):
+    """One loop step per candidate: a fresh plot list, the candidate's parameters, the bench, its figures."""
+    lines = ["set num_threads=1"]
+    for number, assignments in runs:
+        outputs = folder / f"candidate_{number}"
+        lines += [f'echo "{MARK} candidate {number}"', "destroy all"]
+        lines += [f"alterparam {name}={value}" for name, value in assignments.items()]
+        lines.append("reset")
+        lines += [line.replace(noise.SPECTRUM_FILE, f"{outputs}/{noise.SPECTRUM_FILE}") for line in body]
+        lines += [f'echo "{MARK} plot $curplot"', f"write {outputs}/figures.raw {' '.join(figures)}"]
+    lines.append(f'echo "{MARK} done"')
+    return lines
+
+
+# LOG AND RESULTS
+def log_sections(log, numbers):
+    """ngspice's output of each candidate, by number, in the order the script ran them."""
+    sections, current = {}, None
+    for line in log.splitlines():
+        match = re.match(rf"^{MARK} candidate (\S+)$", line.strip())
+        if match:
+            expected = numbers[len(sections)] if len(sections) < len(numbers) else None
+            if match.group(1) != str(expected):
+                raise BatchError(f"garbled log: candidate {match.group(1)} where candidate {expected} was due")
+            current = expected
+            sections[current] = []
+        elif current is not None:
+            sections[current].append(line)
+    if not sections:
+        tail = " | ".join(log.strip().splitlines()[-3:])
+        raise BatchError(f"ngspice stopped before the first candidate: {tail or 'empty log'}")
+    return sections
+
+
+def settle(sections, numbers, folder, figures, bench):
+    """Outcomes of the candidates that the process ran, and the candidates left for a new one."""
+    outcomes = {}
+    for position, number in enumerate(numbers):
+        if number not in sections:
+            return outcomes, numbers[position:]        # the process died during the one before
+        result = outcome(sections[number], folder / f"candidate_{number}", figures, bench)
+        if any(PARSE_FAILURE in line for line in sections[number]):
+            # After a failed parse ngspice keeps the last good circuit, so every later
+            # candidate of this process is run again in a new one.
+            outcomes[number] = result if result.failed else Outcome(error=f"reset failed: {PARSE_FAILURE}")
+            return outcomes, numbers[position + 1:]
+        outcomes[number] = result
+    return outcomes, []
+
+
+def outcome(section, outputs, figures, bench):
+    messages = [line.strip() for line in section if MESSAGE.search(line)]
+    plot = next((line.split()[-1] for line in section if line.startswith(f"{MARK} plot ")), None)
+    if plot is None:
+        return Outcome(error="; ".join(messages) or "the candidate's run ended without a plot")
+    if plot == "const" or plot.startswith("unknown"):
+        return Outcome(error="; ".join(messages) or f"the analysis opened no plot (current plot {plot})")
+    raw = outputs / "figures.raw"
+    if not raw.is_file():
+        return Outcome(error="; ".join(messages) or "ngspice wrote no figures")
+    try:
+        data = RawRead(str(raw))
+    except Exception as error:                         # spicelib raises plain exceptions on a garbled raw
+        return Outcome(error=f"{raw} unreadable: {error}")
+    names = {name.lower(): name for name in data.get_trace_names()}
+    missing = [name for name in figures if name.lower() not in names]
+    if missing:
+        return Outcome(error="; ".join(messages) or f"no figure {', '.join(missing)}")
+    values = {}
+    for name in figures:
+        value = complex(data.get_trace(names[name.lower()]).get_wave()[0]).real
+        values[name] = value
+    if bench in characterise.POSTS:
+        try:
+            values = {**characterise.POSTS[bench](outputs), **values}
+        except BomsenError as error:
+            return Outcome(error=str(error))
+    return Outcome(figures=values)
+
+
+# RUNNING
+def deck_source(kit, bench, drawn_counts, workdir):
+    """The xschem bench netlist, netlisted again from a schematic copy when a candidate
+    changes the drawing."""
+    facts = kit_facts(kit)
+    if not drawn_counts:
+        deck = facts["benches"] / f"{bench}.spice"
+        if not deck.is_file():
+            raise BatchError(f"bench deck {deck} not found: run make build first")
+        return deck.read_text()
+    label = "_".join(f"{parameter(size)}{value:g}" for size, value in sorted(drawn_counts.items()))
+    copy = workdir / f"drawing_{label}"
+    if not copy.exists():
+        shutil.copytree(ROOT / "xschem", copy / "xschem")
+        shutil.copytree(ROOT / "tb", copy / "tb")
+        schematic.write_sizes(drawn_counts, copy / "xschem" / kit)
+    output = copy / "netlists" / f"{bench}.spice"
+    if not output.is_file():
+        schematic.netlist(copy / "tb" / kit / f"{bench}.sch", output)
+    return output.read_text()
+
+
+def run_processes(kit, bench, text, body, figures, assignments, pending, workdir, jobs):
+    """One ngspice process per corner over its pending candidates; the log of each."""
+    # spicelib's time-out is in seconds and None breaks its wait for a free slot, so no
+    # limit is given as an infinite one. The decks' iteration limits end a run.
+    runner = SimRunner(simulator=Ngspice, parallel_sims=jobs, timeout=math.inf, output_folder=workdir / "decks")
+    folders = {}
+    for corner, numbers in pending.items():
+        name = f"{bench}_{corner}_{numbers[0]}"
+        folder = workdir / name
+        for number in numbers:
+            outputs = folder / f"candidate_{number}"
+            shutil.rmtree(outputs, ignore_errors=True)
+            outputs.mkdir(parents=True)
+        deck = characterise.wrap_deck(text, corner_header(kit, corner))
+        script = control_script(body, figures, [(number, assignments[number]) for number in numbers], folder)
+        (folder / "batch.spice").write_text(characterise.replace_control(deck, script))
+        runner.run(folder / "batch.spice", run_filename=f"{name}.spice", exe_log=True)
+        folders[corner] = (folder, workdir / "decks" / name)
+    runner.wait_completion()
+
+    logs = {}
+    for corner, (folder, stem) in folders.items():
+        # spicelib renames the log of a run that exits with an error to .fail
+        log_path = next((path for path in (stem.with_suffix(".log"), stem.with_suffix(".fail")) if path.is_file()),
+                        None)
+        if log_path is None:
+            raise BatchError(f"ngspice wrote no log for {bench} at {corner}: {stem}.log")
+        logs[corner] = (folder, log_path.read_text(errors="replace"))
+    return logs
+
+
+def run(kit, bench, corners, candidates, workdir, jobs=1):
+    """Figures of every candidate at every corner: {corner: [Outcome, ...]}."""
+    if bench not in BENCHES:
+        raise BatchError(f"unknown bench {bench}: the benches are {', '.join(BENCHES)}")
+    corners = expand_corners(kit, corners)
+    catalogue = schematic.instances()
+    candidates = check_candidates(candidates, catalogue)
+    drawn = schematic.read_sizes()
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    groups = {}
+    for number, candidate in enumerate(candidates, start=1):
+        drawing = tuple(sorted((size, candidate[size]) for size in DRAWN
+                               if size in candidate and candidate[size] != drawn[size]))
+        groups.setdefault(drawing, []).append(number)
+
+    figures = characterise.FIGURES[bench]
+    results = {corner: {} for corner in corners}
+    for drawing, numbers in groups.items():
+        text, defaults, models = parameterise(deck_source(kit, bench, dict(drawing), workdir), catalogue)
+        body = bench_body(text)
+        for number in numbers:
+            candidates[number - 1] = clamp_candidate(kit, candidates[number - 1], defaults, models)
+        changed = sorted({size for number in numbers for size in candidates[number - 1] if size not in DRAWN})
+        assignments = {number: {parameter(size): f"{candidates[number - 1].get(size, float(defaults[size])):.9g}"
+                                for size in changed} for number in numbers}
+        pending = {corner: list(numbers) for corner in corners}
+        while pending:
+            logs = run_processes(kit, bench, text, body, figures, assignments, pending, workdir, jobs)
+            following = {}
+            for corner, (folder, log) in logs.items():
+                outcomes, rest = settle(log_sections(log, pending[corner]), pending[corner], folder, figures, bench)
+                for number, result in outcomes.items():
+                    result.sizes = candidates[number - 1]
+                    results[corner][number] = result
+                if rest:
+                    following[corner] = rest
+            pending = following
+    return {corner: [results[corner][number] for number in range(1, len(candidates) + 1)] for corner in corners}
+
+
+def worst(outcomes, figure):
+    """The worst corner of one figure and its value, over the corners that gave one."""
+    sense = WORSE.get(figure)
+    if sense is None:
+        raise BatchError(f"no sense of worse known for {figure}")
+    values = {corner: result.figures[figure] for corner, result in outcomes.items()
+              if not result.failed and figure in result.figures}
+    if not values:
+        raise BatchError(f"no corner gave {figure}")
+    key = {"higher": lambda item: item[1], "lower": lambda item: -item[1],
+           "magnitude": lambda item: abs(item[1])}[sense]
+    return max(values.items(), key=key)
+
+
+# TABLE
+def table(bench, corners, candidates, results):
+    figures = characterise.FIGURES[bench] if bench not in characterise.POSTS else \
+        ["input_uv", *characterise.FIGURES[bench]]
+    lines = [f"{'candidate':<10}{'corner':<12}" + "".join(f"{name:>22}" for name in figures)]
+    for number in range(1, len(candidates) + 1):
+        outcomes = {corner: results[corner][number - 1] for corner in corners}
+        for corner, result in outcomes.items():
+            if result.failed:
+                lines.append(f"{number:<10}{corner:<12}FAILED: {result.error}")
+            else:
+                lines.append(f"{number:<10}{corner:<12}" + "".join(f"{result.figures[name]:>22.5g}" for name in figures))
+        if len(corners) > 1 and any(not result.failed for result in outcomes.values()):
+            cells = []
+            for name in figures:
+                try:
+                    corner, value = worst(outcomes, name)
+                    cells.append(f"{f'{value:.5g} {corner}':>22}")
+                except BatchError:
+                    cells.append(f"{'-':>22}")
+            lines.append(f"{number:<10}{'worst':<12}" + "".join(cells))
+    return "\n".join(f"{bench} {line}" for line in lines)
+
+
+def read_candidates(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BatchError(f"candidate file {path} not found")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise BatchError(f"candidate file {path} is not JSON: {error}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="bomsen batch", description=__doc__)
+    parser.add_argument("--kit", default="sky130")
+    parser.add_argument("--corner", action="append", help="default tt; 'crossings' runs the kit's crossings")
+    parser.add_argument("--bench", action="append", choices=BENCHES, help="default op, ac, noise and psrr")
+    parser.add_argument("--candidates", required=True, help="JSON list of mappings of size names to values")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice processes at once")
+    parser.add_argument("--workdir", default=str(ROOT / "build" / "batch"))
+    args = parser.parse_args(argv)
+
+    try:
+        candidates = read_candidates(args.candidates)
+        corners = expand_corners(args.kit, args.corner or ["tt"])
+        failed = False
+        for bench in args.bench or DEFAULT_BENCHES:
+            results = run(args.kit, bench, corners, candidates, Path(args.workdir) / args.kit / bench, args.jobs)
+            print(table(bench, corners, candidates, results))
+            failed |= any(result.failed for outcomes in results.values() for result in outcomes)
+    except BomsenError as error:
+        print(f"batch: {error}", file=sys.stderr)
+        return 1
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,523 @@
+"""Device sizes of the SKY130 read stage, read from and written to its xschem schematics."""
+
+import math
+import numbers
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+from bomsen.kits import ROOT, BomsenError
+
+SCHEMATICS = ROOT / "xschem" / "sky130"
+TOP = "read_stage"
+CELLS = ["read_stage", "gm", "cas_stack"]
+
+PROPERTIES = {"fet": ["W", "L", "nf", "mult"], "resistor": ["W", "L", "mult"], "capacitor": ["MF"]}
+WHOLE = {"nf", "mult", "MF", "count"}
+KIND_OF_SYMBOL = [
+    (re.compile(r"sky130_fd_pr/[np]fet_\w+\.sym"), "fet"),
+    (re.compile(r"sky130_fd_pr/res_\w+\.sym"), "resistor"),
+    (re.compile(r"sky130_fd_pr/cap_\w+\.sym"), "capacitor"),
+]
+KIT_SYMBOL = re.compile(r"sky130_fd_pr/")
+LABEL_SYMBOL = "devices/lab_pin.sym"
+
+# R1 chain as drawn in read_stage.sch
+CHAIN = "R1"
+CHAIN_UNIT = re.compile(r"R1([a-z]+)")
+CHAIN_PITCH = 80
+RESISTOR_PIN = 30            # pin offset of the rotated res_high_po from its origin
+BODY_PIN = 20
+SUPPLY_STUB = 20
+REPLICA_COLUMN = (340, 760)  # x span of the replica branch, M3 sits below the chain
+
+XSCHEM_LOG_ERRORS = ["symbol not found", "not found:", "error"]
+MISSING_SYMBOL = "IS MISSING"        # netlist comment xschem writes for an unknown symbol
+KIT_XSCHEMRC = "sky130A/libs.tech/xschem/xschemrc"
+
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+INSTANCE = re.compile(r"C \{([^}]*)\} (\S+) (\S+) (\S+) (\S+) \{")
+WIRE = re.compile(r"N (\S+) (\S+) (\S+) (\S+) \{(.*)\}\s*$", re.S)
+ATTRIBUTE = re.compile(r'([^\s=]+)=("(?:\\.|[^"\\])*"|[^\s"]*)')
+
+
+class SchematicError(BomsenError):
+    pass
+
+
+@dataclass
+class Record:
+    start: int
+    end: int
+    text: str
+
+
+@dataclass(eq=False)
+class Instance:
+    record: Record
+    symbol: str
+    x: float
+    y: float
+    rotation: str
+    flip: str
+    block: int                # offset of the attribute block in the file
+    attributes: dict          # key -> (value, start, end), offsets in the file
+
+    @property
+    def name(self):
+        return self.attributes["name"][0] if "name" in self.attributes else ""
+
+
+@dataclass
+class Wire:
+    record: Record
+    points: tuple
+    label: str
+
+
+@dataclass
+class Sheet:
+    cell: str
+    path: Path
+    text: str
+    records: list
+    instances: list
+    wires: list
+
+
+# PARSING
+def _number(value):
+    value = float(value)
+    if value.is_integer():
+        return str(int(value))
+    return f"{value:.12g}"
+
+
+def _records(text, path):
+    records, start, depth, index = [], 0, 0, 0
+    while index < len(text):
+        char = text[index]
+        if char == "\\":
+            index += 2
+            continue
+        if char == "{":
+            depth += 1
+        elif char == "}":
+            depth -= 1
+        elif char == "\n" and depth == 0:
+            records.append(Record(start, index + 1, text[start:index + 1]))
+            start = index + 1
+        index += 1
+    if depth != 0:
+        raise SchematicError(f"{path}: unbalanced braces")
+    if start < len(text):
+        records.append(Record(start, len(text), text[start:]))
+    return records
+
+
+def _instance(record, path):
+    match = INSTANCE.match(record.text)
+    if not match:
+        raise SchematicError(f"{path}: unreadable instance: {record.text.strip()[:80]}")
+    close = record.text.rstrip().rfind("}")
+    block = record.text[match.end():close]
+    attributes = {}
+    for attribute in ATTRIBUTE.finditer(block):
+        key, value = attribute.group(1), attribute.group(2)
+        start = record.start + match.end() + attribute.start(2)
+        if key in attributes:
+            name = attributes.get("name", ("?",))[0]
+            raise SchematicError(f"{path}: instance {name} sets {key} twice")
+        attributes[key] = (value, start, start + len(value))
+    try:
+        x, y = float(match.group(2)), float(match.group(3))
+    except ValueError:
+        raise SchematicError(f"{path}: unreadable position: {record.text.strip()[:80]}") from None
+    return Instance(record, match.group(1), x, y, match.group(4), match.group(5),
+                    record.start + match.end(), attributes)
+
+
+def _wire(record, path):
+    match = WIRE.match(record.text)
+    if not match:
+        raise SchematicError(f"{path}: unreadable wire: {record.text.strip()}")
+    try:
+        points = tuple(float(match.group(index)) for index in range(1, 5))
+    except ValueError:
+        raise SchematicError(f"{path}: unreadable wire: {record.text.strip()}") from None
+    label = re.search(r"lab=(\S+)", match.group(5))
+    return Wire(record, points, label.group(1) if label else "")
+
+
+def _parse(cell, path, text):
+    records = _records(text, path)
+    instances = [_instance(record, path) for record in records if record.text.startswith("C ")]
+    wires = [_wire(record, path) for record in records if record.text.startswith("N ")]
+    return Sheet(cell, path, text, records, instances, wires)
+
+
+def _load(folder, cell):
+    path = Path(folder) / f"{cell}.sch"
+    if not path.is_file():
+        raise SchematicError(f"missing schematic {path}")
+    return _parse(cell, path, path.read_bytes().decode())
+
+
+def _kind(instance):
+    for pattern, kind in KIND_OF_SYMBOL:
+        if pattern.fullmatch(instance.symbol):
+            return kind
+    if KIT_SYMBOL.match(instance.symbol):
+        raise SchematicError(f"{instance.name}: no sizes known for kit symbol {instance.symbol}")
+    return None
+
+
+def _value(sheet, instance, key):
+    if key not in instance.attributes:
+        raise SchematicError(f"{sheet.path.name}: instance {instance.name} has no {key}")
+    text = instance.attributes[key][0]
+    if not NUMBER.fullmatch(text):
+        raise SchematicError(f"{sheet.path.name}: instance {instance.name} has {key}={text}, not a number")
+    value = float(text)
+    if value <= 0:
+        raise SchematicError(f"{sheet.path.name}: instance {instance.name} has {key}={text}, not above zero")
+    if key in WHOLE:
+        if not value.is_integer():
+            raise SchematicError(f"{sheet.path.name}: instance {instance.name} has {key}={text}, not a whole number")
+        return int(value)
+    return value
+
+
+# CATALOGUE
+def _suffix(index):
+    letters = ""
+    index += 1
+    while index:
+        index, rest = divmod(index - 1, 26)
+        letters = chr(ord("a") + rest) + letters
+    return letters
+
+
+def _suffix_index(letters):
+    index = 0
+    for letter in letters:
+        index = index * 26 + ord(letter) - ord("a") + 1
+    return index - 1
+
+
+def _chain_units(sheet):
+    units = []
+    for instance in sheet.instances:
+        match = CHAIN_UNIT.fullmatch(instance.name)
+        if match and _kind(instance) == "resistor":
+            units.append((_suffix_index(match.group(1)), instance))
+    units.sort(key=lambda unit: unit[0])
+    if not units:
+        raise SchematicError(f"{sheet.path.name}: no units of the {CHAIN} chain")
+    if [index for index, _ in units] != list(range(len(units))):
+        names = ", ".join(instance.name for _, instance in units)
+        raise SchematicError(f"{sheet.path.name}: {CHAIN} units are not lettered a, b, c, ... ({names})")
+    for _, instance in units:
+        if _value(sheet, instance, "mult") != 1:
+            raise SchematicError(f"{sheet.path.name}: {CHAIN} unit {instance.name} must have mult=1")
+    return [instance for _, instance in units]
+
+
+def _catalogue(sheet):
+    """Size name -> (instance name, instances, property) for one schematic."""
+    prefix = "" if sheet.cell == TOP else f"{sheet.cell}."
+    chain = _chain_units(sheet) if sheet.cell == TOP else []
+    catalogue = {}
+    for instance in sheet.instances:
+        kind = _kind(instance)
+        if kind is None:
+            continue
+        if instance in chain:
+            if instance is chain[0]:
+                for key in ["W", "L", "count"]:
+                    catalogue[f"{CHAIN}.{key}"] = (CHAIN, chain, key)
+            continue
+        if not instance.name:
+            raise SchematicError(f"{sheet.path.name}: a {instance.symbol} instance has no name")
+        for key in PROPERTIES[kind]:
+            catalogue[f"{prefix}{instance.name}.{key}"] = (instance.name, [instance], key)
+    return catalogue
+
+
+def instances(folder=SCHEMATICS):
+    """Size name -> (cell, instance, property). The R1 chain is listed as instance R1, whose
+    units R1a, R1b, ... all carry its W and L, and its count is the number of units."""
+    return {name: (cell, instance, key)
+            for cell in CELLS
+            for name, (instance, _, key) in _catalogue(_load(folder, cell)).items()}
+
+
+# READING
+def _read(sheets):
+    sizes = {}
+    for sheet in sheets:
+        for name, (_, devices, key) in _catalogue(sheet).items():
+            if key == "count":
+                sizes[name] = len(devices)
+                continue
+            values = {_value(sheet, device, key) for device in devices}
+            if len(values) > 1:
+                listing = ", ".join(f"{device.name} {key}={device.attributes[key][0]}" for device in devices)
+                raise SchematicError(f"{sheet.path.name}: units of {CHAIN} differ in {key} ({listing})")
+            sizes[name] = values.pop()
+    return sizes
+
+
+def read_sizes(folder=SCHEMATICS):
+    return _read([_load(folder, cell) for cell in CELLS])
+
+
+# WRITING
+def _checked(name, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise SchematicError(f"{name}: {value!r} is not a number")
+    if value <= 0:
+        raise SchematicError(f"{name}: {value} is not above zero")
+    if name.rsplit(".", 1)[-1] in WHOLE:
+        if not float(value).is_integer():
+            raise SchematicError(f"{name}: {value} is not a whole number")
+        return int(value)
+    return float(value)
+
+
+def _edited(text, edits):
+    for start, end, replacement in sorted(edits, reverse=True):
+        text = text[:start] + replacement + text[end:]
+    return text
+
+
+def write_sizes(sizes, folder=SCHEMATICS):
+    sheets = [_load(folder, cell) for cell in CELLS]
+    current = _read(sheets)
+    for name in sizes:
+        if name not in current:
+            raise SchematicError(f"unknown size {name}")
+    wanted = {name: _checked(name, value) for name, value in sizes.items()}
+
+    texts = {}
+    for sheet in sheets:
+        count = f"{CHAIN}.count"
+        if sheet.cell == TOP and count in wanted and wanted[count] != current[count]:
+            sheet = _parse(sheet.cell, sheet.path, _redrawn_chain(sheet, wanted[count]))
+        edits = []
+        for name, (_, devices, key) in _catalogue(sheet).items():
+            if key == "count" or name not in wanted or wanted[name] == current[name]:
+                continue
+            for device in devices:
+                _, start, end = device.attributes[key]
+                edits.append((start, end, _number(wanted[name])))
+        texts[sheet.path] = _edited(sheet.text, edits)
+
+    for sheet in sheets:
+        if texts[sheet.path] != sheet.text:
+            sheet.path.write_bytes(texts[sheet.path].encode())
+
+
+# CHAIN REDRAWING
+def _lab_pin(name, x, y, flip, net):
+    return (f"C {{{LABEL_SYMBOL}}} {_number(x)} {_number(y)} 0 {flip} "
+            f"{{name={name} sig_type=std_logic lab={net}}}\n")
+
+
+def _segment(x, y1, y2, net):
+    return f"N {_number(x)} {_number(y1)} {_number(x)} {_number(y2)} {{lab={net}}}\n"
+
+
+def _moved(record, dy, path):
+    if record.text.startswith("N "):
+        wire = _wire(record, path)
+        x1, y1, x2, y2 = wire.points
+        tail = record.text.split("{", 1)[1]
+        return f"N {_number(x1)} {_number(y1 + dy)} {_number(x2)} {_number(y2 + dy)} {{{tail}"
+    instance = _instance(record, path)
+    match = INSTANCE.match(record.text)
+    return (f"C {{{instance.symbol}}} {_number(instance.x)} {_number(instance.y + dy)} "
+            f"{instance.rotation} {instance.flip} {{{record.text[match.end():]}")
+
+
+def _in_column(*xs):
+    return all(REPLICA_COLUMN[0] <= x < REPLICA_COLUMN[1] for x in xs)
+
+
+def _redrawn_chain(sheet, count):
+    """Text of read_stage.sch with the R1 chain drawn as count units and M3 moved to its foot."""
+    units = _chain_units(sheet)
+    first = units[0]
+    x, top = first.x, first.y
+    net = CHAIN.lower()
+
+    # Chain as drawn: unit i sits at top + i * pitch, each junction is two wire
+    # segments with a label, and VDD comes in on a stub above the first unit.
+    for index, unit in enumerate(units):
+        if (unit.x, unit.y, unit.rotation, unit.flip) != (x, top + index * CHAIN_PITCH, first.rotation, first.flip):
+            raise SchematicError(f"{sheet.path.name}: {unit.name} is off the {CHAIN} chain's column, "
+                                 "so the chain cannot be redrawn")
+    labels = {(x, top - RESISTOR_PIN - SUPPLY_STUB): "VDD"}
+    segments = {(x, top - RESISTOR_PIN, x, top - RESISTOR_PIN - SUPPLY_STUB): "VDD"}
+    for index in range(len(units)):
+        y = top + index * CHAIN_PITCH
+        labels[(x + BODY_PIN, y)] = "VSS"
+        if index < len(units) - 1:
+            junction = f"{net}{_suffix(index)}"
+            middle = y + CHAIN_PITCH / 2
+            labels[(x, middle)] = junction
+            segments[(x, y + RESISTOR_PIN, x, middle)] = junction
+            segments[(x, middle, x, y + CHAIN_PITCH - RESISTOR_PIN)] = junction
+
+    chain_records, label_names = set(), []
+    for instance in sheet.instances:
+        if instance in units:
+            chain_records.add(instance.record.start)
+            continue
+        lab = instance.attributes.get("lab", ("",))[0]
+        if instance.symbol == LABEL_SYMBOL and labels.get((instance.x, instance.y)) == lab:
+            chain_records.add(instance.record.start)
+            label_names.append(instance.name)
+            del labels[(instance.x, instance.y)]
+    wire_records = set()
+    for wire in sheet.wires:
+        if segments.get(wire.points) == wire.label:
+            wire_records.add(wire.record.start)
+            del segments[wire.points]
+    if labels or segments:
+        raise SchematicError(f"{sheet.path.name}: the {CHAIN} chain is not drawn as expected "
+                             f"(missing labels {sorted(labels)} or wires {sorted(segments)})")
+
+    # Anything else drawn across the chain would be stranded or shorted by the new
+    # drawing, so it stops the redraw. What lies below the chain moves with its foot.
+    bottom = top + (len(units) - 1) * CHAIN_PITCH + RESISTOR_PIN
+    upper = top - RESISTOR_PIN - SUPPLY_STUB
+    below = set()
+    for wire in sheet.wires:
+        if wire.record.start in wire_records:
+            continue
+        x1, y1, x2, y2 = wire.points
+        if _in_column(x1, x2) and min(y1, y2) >= bottom:
+            below.add(wire.record.start)
+        elif _in_column(x1, x2) and max(y1, y2) >= upper and min(y1, y2) <= bottom:
+            raise SchematicError(f"{sheet.path.name}: wire {wire.record.text.strip()} touches the {CHAIN} chain")
+    for instance in sheet.instances:
+        if instance.record.start in chain_records or not _in_column(instance.x):
+            continue
+        if instance.y >= bottom:
+            below.add(instance.record.start)
+        elif instance.y >= upper:
+            raise SchematicError(f"{sheet.path.name}: instance {instance.name} sits on the {CHAIN} chain")
+    for instance in sheet.instances:
+        lab = instance.attributes.get("lab", ("",))[0]
+        if instance.record.start not in chain_records and re.fullmatch(f"{net}[a-z]+", lab):
+            raise SchematicError(f"{sheet.path.name}: {instance.name} taps the {CHAIN} chain at {lab}")
+
+    # New drawing
+    taken = {instance.name for instance in sheet.instances}
+    numbers_held = [int(name[1:]) for name in label_names if re.fullmatch(r"l\d+", name)]
+    number = min(numbers_held, default=1)
+    while len(label_names) < 2 * count:
+        if f"l{number}" not in taken:
+            label_names.append(f"l{number}")
+        number += 1
+    names = iter(label_names)
+    unit_text = first.record.text
+    name_value = first.attributes["name"]
+    unit_head = INSTANCE.match(unit_text)
+    drawn_units, drawn_wires = [], [_segment(x, top - RESISTOR_PIN, top - RESISTOR_PIN - SUPPLY_STUB, "VDD")]
+    for index in range(count):
+        y = top + index * CHAIN_PITCH
+        block = unit_text[unit_head.end():]
+        offset = name_value[1] - first.block
+        block = block[:offset] + f"{CHAIN}{_suffix(index)}" + block[offset + len(name_value[0]):]
+        drawn_units.append(f"C {{{first.symbol}}} {_number(x)} {_number(y)} {first.rotation} {first.flip} {{{block}")
+        if index == 0:
+            drawn_units.append(_lab_pin(next(names), x, top - RESISTOR_PIN - SUPPLY_STUB, 1, "VDD"))
+        drawn_units.append(_lab_pin(next(names), x + BODY_PIN, y, 1, "VSS"))
+        if index > 0:
+            junction = f"{net}{_suffix(index - 1)}"
+            middle = y - CHAIN_PITCH / 2
+            drawn_units.append(_lab_pin(next(names), x, middle, 0, junction))
+            drawn_wires.append(_segment(x, middle - CHAIN_PITCH / 2 + RESISTOR_PIN, middle, junction))
+            drawn_wires.append(_segment(x, middle, y - RESISTOR_PIN, junction))
+    shift = (count - len(units)) * CHAIN_PITCH
+
+    parts, units_placed, wires_placed = [], False, False
+    for record in sheet.records:
+        if record.start in chain_records:
+            if not units_placed:
+                parts.extend(drawn_units)
+                units_placed = True
+        elif record.start in wire_records:
+            if not wires_placed:
+                parts.extend(drawn_wires)
+                wires_placed = True
+        elif record.start in below:
+            parts.append(_moved(record, shift, sheet.path))
+        else:
+            parts.append(record.text)
+    return "".join(parts)
+
+
+# NETLIST
+def _rc_file(schematic):
+    cells = schematic.parent.parent
+    for rc in [cells / "xschemrc", cells.parent / "xschem" / "xschemrc"]:
+        if rc.is_file():
+            return rc
+    raise SchematicError(f"no xschemrc for {schematic} (looked in {cells} and {cells.parent / 'xschem'})")
+
+
+def netlist(schematic, output, top_is_subckt=False, rc=None):
+    """Write the SPICE netlist of a schematic with xschem, run as xschem/netlist.mk runs it."""
+    schematic, output = Path(schematic).resolve(), Path(output).resolve()
+    if not schematic.is_file():
+        raise SchematicError(f"missing schematic {schematic}")
+    rc = Path(rc).resolve() if rc else _rc_file(schematic)
+    if not rc.is_file():
+        raise SchematicError(f"missing xschemrc {rc}")
+    pdk_root = os.environ.get("PDK_ROOT") or "/opt/pdk"
+    if not (Path(pdk_root) / KIT_XSCHEMRC).is_file():
+        raise SchematicError(f"missing {Path(pdk_root) / KIT_XSCHEMRC}, check PDK_ROOT")
+    xschem = shutil.which("xschem")
+    if not xschem:
+        raise SchematicError("xschem is not on the PATH")
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.unlink(missing_ok=True)
+
+    # A fresh HOME keeps a user's ~/.xschem out of the netlist, and parallel runs
+    # would otherwise collide on xschem's temporary names.
+    with tempfile.TemporaryDirectory(prefix="bomsen-xschem-") as scratch:
+        home, folder = Path(scratch) / "home", Path(scratch) / "netlist"
+        (home / ".xschem").mkdir(parents=True)
+        folder.mkdir()
+        extra = "set top_is_subckt 1" if top_is_subckt else ""
+        tcl = f"set undo_type memory; set bespice_listen_port {{}}; set XSCHEM_TMP_DIR {{{home}}}; {extra}"
+        command = [xschem, "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", tcl,
+                   "-o", str(folder), "-N", output.name, str(schematic)]
+        environment = dict(os.environ, HOME=str(home), PDK_ROOT=pdk_root)
+        run = subprocess.run(command, cwd=scratch, env=environment, stdout=subprocess.PIPE,
+                             stderr=subprocess.STDOUT, text=True)
+        log = run.stdout
+        written = folder / output.name
+        if run.returncode != 0:
+            raise SchematicError(f"xschem failed on {schematic} (exit {run.returncode}):\n{log}")
+        if not written.is_file() or written.stat().st_size == 0:
+            raise SchematicError(f"xschem wrote no netlist for {schematic}:\n{log}")
+        complaints = [line for line in log.splitlines()
+                      if any(word in line.lower() for word in XSCHEM_LOG_ERRORS)]
+        if complaints:
+            raise SchematicError(f"xschem reported errors on {schematic}:\n" + "\n".join(complaints))
+
+        # A symbol that cannot be found is left silent in the log under -q, xschem
+        # only writes a comment line in its place.
+        missing = [line for line in written.read_text().splitlines() if MISSING_SYMBOL in line]
+        if missing:
+            raise SchematicError(f"xschem found no symbol for {schematic}:\n" + "\n".join(missing))
+        shutil.move(written, output)
+    return output

@@ -1,0 +1,248 @@
+import json
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from bomsen import batch, characterise, kits, schematic
+from bomsen.batch import BatchError, Outcome
+
+DECKS = kits.KITS["sky130"]["benches"]
+
+
+@pytest.fixture
+def ngspice():
+    assert shutil.which("ngspice"), "ngspice not found on PATH"
+    assert (DECKS / "op.spice").is_file(), f"{DECKS}/op.spice not found: run make build first"
+
+
+# CANDIDATES
+def test_parameter_names():
+    assert batch.parameter("M1.W") == "size_m1_w"
+    assert batch.parameter("gm.MA.mult") == "size_gm_ma_mult"
+
+
+@pytest.mark.parametrize("candidates, message", [
+    ([{"M9.W": 1}], "unknown size M9.W"),
+    ([{"M2.W": 0}], "M2.W = 0 must be above zero"),
+    ([{"M2.W": -1}], "must be above zero"),
+    ([{"M2.W": "wide"}], "is not a number"),
+    ([{"M2.W": True}], "is not a number"),
+    ([{"M2.mult": 2.5}], "must be a whole number"),
+    ([{"R1.count": 7.5}], "must be a whole number"),
+    ([], "non-empty list"),
+    ({"M2.W": 1}, "non-empty list"),
+    ([{"M2.W": 12}, ["M2.W", 1]], "candidate 2 is not a mapping"),
+])
+def test_bad_candidates_fail(candidates, message):
+    with pytest.raises(BatchError, match=message):
+        batch.check_candidates(candidates, schematic.instances())
+
+
+def test_candidate_file_must_be_json(tmp_path):
+    path = tmp_path / "candidates.json"
+    path.write_text("M2.W = 12\n")
+    with pytest.raises(BatchError, match="is not JSON"):
+        batch.read_candidates(path)
+    with pytest.raises(BatchError, match="not found"):
+        batch.read_candidates(tmp_path / "missing.json")
+
+
+def test_main_fails_on_a_file_that_is_not_json(tmp_path, capsys):
+    path = tmp_path / "candidates.json"
+    path.write_text("[{")
+    assert batch.main(["--candidates", str(path)]) == 1
+    assert "is not JSON" in capsys.readouterr().err
+
+
+# DECK
+def test_every_size_becomes_a_parameter(ngspice):
+    text, defaults, models = batch.parameterise((DECKS / "op.spice").read_text(), schematic.instances())
+    drawn = schematic.read_sizes()
+    assert set(defaults) == set(drawn) - set(batch.DRAWN)
+    for size, value in defaults.items():
+        assert float(value) == pytest.approx(drawn[size]), size
+        assert "{" + batch.parameter(size) + "}" in text
+    assert "mult={size_m2_mult} m={size_m2_mult}" in text
+    assert text.count("W={size_r1_w}") == drawn["R1.count"]
+    assert models["M2"] == "sky130_fd_pr__nfet_01v8"
+    assert models["gm.PA"] == "sky130_fd_pr__pfet_01v8"
+
+
+def test_netlist_without_a_sized_instance_fails(ngspice):
+    text = (DECKS / "op.spice").read_text().replace("XM3 ", "XM9 ")
+    with pytest.raises(BatchError, match="lacks M3 in read_stage"):
+        batch.parameterise(text, schematic.instances())
+
+
+def test_bench_body_drops_the_thread_count():
+    body = batch.bench_body("* deck\n.control\nset num_threads=1\nop\n.endc\n.end\n")
+    assert body == ["op"]
+    with pytest.raises(BatchError, match="no control block"):
+        batch.bench_body("* deck\nr1 a 0 1\n.end\n")
+
+
+def test_missing_deck_fails(tmp_path, monkeypatch):
+    monkeypatch.setitem(kits.KITS["sky130"], "benches", tmp_path)
+    with pytest.raises(BatchError, match="op.spice not found"):
+        batch.run("sky130", "op", ["tt"], [{"M2.W": 12}], tmp_path / "runs")
+
+
+def test_unknown_bench_fails(tmp_path):
+    with pytest.raises(BatchError, match="unknown bench nobench"):
+        batch.run("sky130", "nobench", ["tt"], [{"M2.W": 12}], tmp_path)
+
+
+def test_clamp_moves_a_candidate_into_the_bins(ngspice):
+    _, defaults, models = batch.parameterise((DECKS / "op.spice").read_text(), schematic.instances())
+    clamped = batch.clamp_candidate("sky130", {"M2.W": 0.3, "M1.L": 30}, defaults, models)
+    assert clamped == {"M2.W": 0.42, "M1.L": 20.2}
+    assert batch.clamp_candidate("sky130", {"M2.W": 12}, defaults, models) == {"M2.W": 12}
+
+
+# LOG
+def test_log_out_of_order_is_garbled():
+    log = "@@ candidate 1\n@@ plot op1\n@@ candidate 3\n"
+    with pytest.raises(BatchError, match="garbled log: candidate 3 where candidate 2 was due"):
+        batch.log_sections(log, [1, 2, 3])
+
+
+def test_log_without_candidates_stops():
+    with pytest.raises(BatchError, match="stopped before the first candidate: Error: no such file"):
+        batch.log_sections("Error: no such file\n", [1, 2])
+
+
+def test_settle_restarts_after_a_failed_parse(tmp_path):
+    sections = {1: ["@@ plot op1"], 2: ["Error: circuit not parsed."], 3: ["@@ plot op1"]}
+    outcomes, rest = batch.settle(sections, [1, 2, 3, 4], tmp_path, ["x"], "op")
+    assert sorted(outcomes) == [1, 2] and rest == [3, 4]
+    assert "circuit not parsed" in outcomes[2].error
+
+
+def test_settle_reruns_what_a_dead_process_left(tmp_path):
+    outcomes, rest = batch.settle({1: ["@@ plot op1"], 2: ["fatal"]}, [1, 2, 3], tmp_path, ["x"], "op")
+    assert sorted(outcomes) == [1, 2] and rest == [3]
+
+
+@pytest.mark.parametrize("section, message", [
+    (["Error: singular matrix"], "singular matrix"),
+    ([], "ended without a plot"),
+    (["@@ plot const"], "opened no plot"),
+    (["@@ plot op1"], "wrote no figures"),
+])
+def test_candidate_without_figures_fails(tmp_path, section, message):
+    result = batch.outcome(section, tmp_path, ["gain_db"], "ac")
+    assert result.failed and message in result.error
+
+
+# WORST CORNER
+@pytest.mark.parametrize("figure, first, second, worst", [
+    ("gain_db", 9.0, 11.0, "a"), ("gain_db", 11.0, 9.0, "b"),
+    ("input_uv", 12.0, 13.0, "b"), ("input_uv", 13.0, 12.0, "a"),
+    ("bias_error_pct", -3.0, 1.0, "a"), ("bias_error_pct", 1.0, -3.0, "b"),
+])
+def test_worst_corner_both_orders(figure, first, second, worst):
+    outcomes = {"a": Outcome(figures={figure: first}), "b": Outcome(figures={figure: second})}
+    assert batch.worst(outcomes, figure)[0] == worst
+
+
+def test_worst_skips_failed_corners():
+    outcomes = {"a": Outcome(error="singular matrix"), "b": Outcome(figures={"gain_db": 11.0})}
+    assert batch.worst(outcomes, "gain_db") == ("b", 11.0)
+    with pytest.raises(BatchError, match="no corner gave gain_db"):
+        batch.worst({"a": Outcome(error="singular matrix")}, "gain_db")
+    with pytest.raises(BatchError, match="no sense of worse"):
+        batch.worst(outcomes, "loudness")
+
+
+# RUNS
+def test_bad_bin_between_good_candidates(tmp_path, monkeypatch, ngspice):
+    # Without the clamp the middle candidate has no model bin. The third must come from
+    # a process of its own, never from the first candidate's circuit.
+    monkeypatch.setattr(batch, "clamp_candidate", lambda kit, candidate, defaults, models: dict(candidate))
+    results = batch.run("sky130", "op", ["tt"], [{"M2.W": 10}, {"M2.W": 0.3}, {"M2.W": 12}], tmp_path / "three")
+    first, bad, third = results["tt"]
+    assert not first.failed and not third.failed
+    assert bad.failed and "circuit not parsed" in bad.error
+    alone = batch.run("sky130", "op", ["tt"], [{"M2.W": 12}], tmp_path / "alone")["tt"][0]
+    assert third.figures == pytest.approx(alone.figures, rel=1e-9)
+    assert third.figures["bias_error_pct"] != pytest.approx(first.figures["bias_error_pct"], rel=1e-6)
+
+
+def test_bad_bin_is_clamped_and_runs(tmp_path, ngspice):
+    result = batch.run("sky130", "op", ["tt"], [{"M2.W": 0.3}], tmp_path)["tt"][0]
+    assert not result.failed
+    assert result.sizes["M2.W"] == 0.42
+
+
+def test_candidate_that_prints_no_figure_fails_alone(tmp_path, ngspice):
+    # C1 two hundred times larger puts the low pole below the sweep, so its measure fails
+    results = batch.run("sky130", "ac", ["tt"], [{"C1.MF": 24}, {"C1.MF": 5000}, {"C1.MF": 20}], tmp_path)["tt"]
+    assert [result.failed for result in results] == [False, True, False]
+    assert "out of interval" in results[1].error
+
+
+def test_main_marks_failed_candidates(tmp_path, capsys, ngspice):
+    path = tmp_path / "candidates.json"
+    path.write_text(json.dumps([{"C1.MF": 24}, {"C1.MF": 5000}]))
+    assert batch.main(["--bench", "ac", "--candidates", str(path), "--workdir", str(tmp_path / "runs")]) == 1
+    out = capsys.readouterr().out
+    assert "ac 1         tt" in out and "ac 2         tt          FAILED: " in out
+
+
+# SECOND SIMULATION
+SECOND_CANDIDATES = [
+    {},
+    {"M2.W": 6, "M2.L": 0.45},                     # across the W and the L bin edge of nfet_01v8
+    {"M1.mult": 30, "C1.MF": 20, "R2.mult": 9, "gm.MA.W": 2.5},
+]
+SECOND_TOLERANCE = 1e-3
+
+
+def separate_deck(kit, bench, candidate, folder):
+    """The bench netlisted by xschem from a copy of the schematic that holds the candidate."""
+    shutil.copytree(batch.ROOT / "xschem", folder / "xschem")
+    shutil.copytree(batch.ROOT / "tb", folder / "tb")
+    if candidate:
+        schematic.write_sizes(candidate, folder / "xschem" / kit)
+    return schematic.netlist(folder / "tb" / kit / f"{bench}.sch", folder / f"{bench}.spice").read_text()
+
+
+def separate_run(kit, bench, corner, deck, folder):
+    log = characterise.run_deck(characterise.wrap_deck(deck, kits.corner_header(kit, corner)), folder,
+                                f"{bench} at {corner}")
+    figures = characterise.parse_figures(log, characterise.FIGURES[bench])
+    if bench in characterise.POSTS:
+        figures.update(characterise.POSTS[bench](folder))
+    return figures
+
+
+@pytest.mark.parametrize("bench", ["op", "ac", "noise", "psrr"])
+def test_batch_against_separate_runs(bench, tmp_path, ngspice):
+    assert shutil.which("xschem"), "xschem not found on PATH"
+    corners = ["tt", "fast_cold"]
+    results = batch.run("sky130", bench, corners, SECOND_CANDIDATES, tmp_path / "batch", jobs=2)
+    decks = [separate_deck("sky130", bench, candidate, tmp_path / f"copy_{number}")
+             for number, candidate in enumerate(SECOND_CANDIDATES)]
+    runs = [(corner, number) for corner in corners for number in range(len(SECOND_CANDIDATES))]
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        separate = pool.map(lambda run: separate_run("sky130", bench, run[0], decks[run[1]],
+                                                     tmp_path / f"run_{run[0]}_{run[1]}"), runs)
+        for (corner, number), alone in zip(runs, separate):
+            batched = results[corner][number]
+            assert not batched.failed, batched.error
+            for figure, value in alone.items():
+                assert batched.figures[figure] == pytest.approx(value, rel=SECOND_TOLERANCE, abs=1e-6), \
+                    f"{bench} {figure} at {corner}, candidate {number + 1}"
+
+
+def test_bin_edge_candidate_selects_another_bin():
+    bins = kits.model_bins("sky130", "sky130_fd_pr__nfet_01v8")
+
+    def bin_of(width, length):
+        return next(index for index, (lmin, lmax, wmin, wmax) in enumerate(bins)
+                    if lmin <= length < lmax and wmin <= width < wmax)
+
+    drawn = schematic.read_sizes()
+    moved = SECOND_CANDIDATES[1]
+    assert bin_of(drawn["M2.W"], drawn["M2.L"]) != bin_of(moved["M2.W"], moved["M2.L"])

@@ -1,0 +1,184 @@
+import re
+import shutil
+
+import pytest
+
+from bomsen import schematic
+from bomsen.kits import ROOT
+from bomsen.schematic import SchematicError, read_sizes, write_sizes
+
+
+@pytest.fixture
+def cells(tmp_path):
+    shutil.copytree(ROOT / "xschem", tmp_path / "xschem")
+    return tmp_path / "xschem" / "sky130"
+
+
+@pytest.fixture
+def xschem():
+    assert shutil.which("xschem"), "xschem is not on the PATH"
+
+
+def snapshot(folder):
+    return {path.name: path.read_bytes() for path in sorted(folder.glob("*.sch"))}
+
+
+def deck_lines(sheet, output, within, **options):
+    """Netlist lines with continuations joined and the path comments left out."""
+    text = schematic.netlist(sheet, output, **options).read_text()
+    paths = re.findall(r"^\*\* sch_path: (\S+)", text, re.M)
+    assert paths and all(path.startswith(str(within)) for path in paths)
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            lines[-1] += " " + line[1:].strip()
+        elif not line.startswith("**"):
+            lines.append(line)
+    return lines
+
+
+def subckt(lines, name):
+    start = lines.index(next(line for line in lines if line.startswith(f".subckt {name} ")))
+    return lines[start:lines.index(".ends", start)]
+
+
+# READING
+def test_drawn_sizes():
+    sizes = read_sizes()
+    drawn = {"M1.W": 10, "M1.L": 0.15, "M1.mult": 40, "M2.mult": 150, "M3.W": 6, "R2.W": 5.73,
+             "R2.mult": 8, "R1.W": 5.73, "R1.L": 20, "R1.count": 8, "C1.MF": 24, "CDEC.MF": 40,
+             "gm.MA.L": 4, "gm.MKPB.mult": 31, "gm.RB.L": 40, "cas_stack.MC1.W": 1.5, "cas_stack.RF.L": 20}
+    assert {name: sizes[name] for name in drawn} == pytest.approx(drawn)
+    assert isinstance(sizes["M1.mult"], int) and isinstance(sizes["R1.count"], int)
+
+
+def test_catalogue_matches_sizes():
+    catalogue = schematic.instances()
+    assert list(catalogue) == list(read_sizes())
+    assert catalogue["M2.W"] == ("read_stage", "M2", "W")
+    assert catalogue["gm.RB.mult"] == ("gm", "RB", "mult")
+    assert catalogue["CCAS.MF"] == ("read_stage", "CCAS", "MF")
+    assert catalogue["R1.count"] == ("read_stage", "R1", "count")
+
+
+# WRITING
+def test_unchanged_sizes_leave_files_alone(cells):
+    before = snapshot(cells)
+    write_sizes(read_sizes(cells), cells)
+    assert snapshot(cells) == before
+
+
+def test_number_format(cells):
+    write_sizes({"M1.W": 5.73 * 2, "M1.L": 0.1 + 0.05, "gm.MA.W": 3.0, "M1.mult": 12.0}, cells)
+    text = (cells / "read_stage.sch").read_text()
+    assert "{name=M1\nL=0.15\nW=11.46\nnf=1\nmult=12\n" in text
+    assert "{name=MA\nL=4\nW=3\n" in (cells / "gm.sch").read_text()
+
+
+@pytest.mark.parametrize("name, value, cell, line", [
+    ("M2.W", 12, "read_stage", "XM2 "),
+    ("C2.MF", 36, "read_stage", "XC2 "),
+    ("gm.MA.L", 5, "gm", "XMA "),
+    ("cas_stack.RF.W", 0.69, "cas_stack", "XRF "),
+])
+def test_one_size_changes_one_line(xschem, cells, tmp_path, name, value, cell, line):
+    before = deck_lines(cells / "read_stage.sch", tmp_path / "before.spice", tmp_path, top_is_subckt=True)
+    write_sizes({name: value}, cells)
+    after = deck_lines(cells / "read_stage.sch", tmp_path / "after.spice", tmp_path, top_is_subckt=True)
+    assert len(after) == len(before)
+    changed = [index for index, (old, new) in enumerate(zip(before, after)) if old != new]
+    assert len(changed) == 1
+    assert after[changed[0]].startswith(line)
+    assert f" {name.split('.')[-1]}={value} " in after[changed[0]] + " "
+    assert after[changed[0]] in subckt(after, cell)
+
+
+@pytest.mark.parametrize("count", [10, 6])
+def test_chain_count_redraws_the_chain(xschem, cells, tmp_path, count):
+    before = deck_lines(cells / "read_stage.sch", tmp_path / "before.spice", tmp_path, top_is_subckt=True)
+    write_sizes({"R1.count": count}, cells)
+    assert read_sizes(cells)["R1.count"] == count
+    after = deck_lines(cells / "read_stage.sch", tmp_path / "after.spice", tmp_path, top_is_subckt=True)
+
+    units = [line.split() for line in subckt(after, "read_stage") if line.startswith("XR1")]
+    assert len(units) == count
+    node = "VDD"
+    for unit in units:
+        assert unit[1] == node and unit[3] == "VSS" and unit[4] == "sky130_fd_pr__res_high_po"
+        node = unit[2]
+    assert node == "OUTP"
+    assert len({unit[2] for unit in units}) == count
+
+    # nothing else moves in the netlist
+    assert [line for line in after if not line.startswith("XR1")] == \
+        [line for line in before if not line.startswith("XR1")]
+
+
+def test_chain_count_round_trip(cells):
+    before = snapshot(cells)
+    for count in [11, 1, 5]:
+        write_sizes({"R1.count": count, "R1.W": 4}, cells)
+        assert read_sizes(cells)["R1.count"] == count
+        assert read_sizes(cells)["R1.W"] == 4
+    write_sizes({"R1.count": 8, "R1.W": 5.73}, cells)
+    assert snapshot(cells) == before
+
+
+def test_bench_uses_copied_cells(xschem, tmp_path, cells):
+    shutil.copytree(ROOT / "tb", tmp_path / "tb")
+    write_sizes({"M2.W": 12}, cells)
+    lines = deck_lines(tmp_path / "tb" / "sky130" / "op.sch", tmp_path / "op.spice", tmp_path)
+    assert "xdut vdd 0 sense idac ibias outp outn read_stage" in lines
+    assert any(line.startswith("XM2 ") and " W=12 " in line for line in subckt(lines, "read_stage"))
+
+
+# FAILURES
+@pytest.mark.parametrize("sizes, cause", [
+    ({"M9.W": 1}, "unknown size M9.W"),
+    ({"gm.MA.W": 2, "R1a.W": 2}, "unknown size R1a.W"),
+    ({"M1.W": 0}, "M1.W: 0 is not above zero"),
+    ({"gm.MA.L": -4}, "gm.MA.L: -4 is not above zero"),
+    ({"M1.mult": 2.5}, "M1.mult: 2.5 is not a whole number"),
+    ({"R1.count": 6.5}, "R1.count: 6.5 is not a whole number"),
+    ({"R1.count": 0}, "R1.count: 0 is not above zero"),
+    ({"M1.W": "10"}, "M1.W: '10' is not a number"),
+])
+def test_bad_size_fails(cells, sizes, cause):
+    before = snapshot(cells)
+    with pytest.raises(SchematicError, match=re.escape(cause)):
+        write_sizes(sizes, cells)
+    assert snapshot(cells) == before
+
+
+@pytest.mark.parametrize("sheet, drawn, garbled, cause", [
+    ("gm.sch", "name=MA\nL=4\nW=2\n", "name=MA\nL=4\nW=abc\n", "instance MA has W=abc, not a number"),
+    ("gm.sch", "name=MA\nL=4\nW=2\n", "name=MA\nL=4\n", "instance MA has no W"),
+    ("cas_stack.sch", "name=MC2\nL=1\n", "name=MC2\nL=0\n", "instance MC2 has L=0, not above zero"),
+    ("read_stage.sch", "W=30 L=30 MF=24", "W=30 L=30 MF=2.5", "instance C1 has MF=2.5, not a whole number"),
+    ("read_stage.sch", "name=R1c\nW=5.73\nL=20", "name=R1c\nW=5.73\nL=25", "units of R1 differ in L"),
+    ("read_stage.sch", "name=R1d\nW=5.73\nL=20\nmodel=res_high_po\nspiceprefix=X\nmult=1",
+     "name=R1d\nW=5.73\nL=20\nmodel=res_high_po\nspiceprefix=X\nmult=2", "R1 unit R1d must have mult=1"),
+])
+def test_garbled_schematic_fails(cells, sheet, drawn, garbled, cause):
+    path = cells / sheet
+    text = path.read_text()
+    assert text.count(drawn) == 1
+    path.write_text(text.replace(drawn, garbled))
+    with pytest.raises(SchematicError, match=re.escape(cause)):
+        read_sizes(cells)
+    with pytest.raises(SchematicError, match=re.escape(cause)):
+        write_sizes({"M1.W": 11}, cells)
+
+
+def test_missing_schematic_fails(cells):
+    (cells / "cas_stack.sch").unlink()
+    with pytest.raises(SchematicError, match="missing schematic .*cas_stack.sch"):
+        read_sizes(cells)
+
+
+def test_missing_symbol_fails_the_netlist(xschem, cells, tmp_path):
+    path = cells / "read_stage.sch"
+    path.write_text(path.read_text().replace("{sky130/gm.sym}", "{sky130/no_such_cell.sym}"))
+    with pytest.raises(SchematicError, match="found no symbol"):
+        schematic.netlist(path, tmp_path / "deck.spice")
+    assert not (tmp_path / "deck.spice").exists()

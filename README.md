@@ -1,6 +1,6 @@
 # bomsen
 
-bomsen sizes the bias-and-read front end of a low-ohm resistive sensor and proves the sizing by building the front end on open PDKs. The block is the read stage of a magnetoresistive preamplifier: a Gm-C loop that forces N times a DAC current through a 30 Ω sensor, with a replica branch that sets the zero of the differential output. The SKY130 block (1.8 V) is built, and the tool holds the thesis equations against ngspice on it and reports each device's share of its noise. The SG13G2 block (1.2 V), the batch and the optimiser are not built yet.
+bomsen sizes the bias-and-read front end of a low-ohm resistive sensor and proves the sizing by building the front end on open PDKs. The block is the read stage of a magnetoresistive preamplifier: a Gm-C loop that forces N times a DAC current through a 30 Ω sensor, with a replica branch that sets the zero of the differential output. The SKY130 block (1.8 V) is built, and the tool holds the thesis equations against ngspice on it and reports each device's share of its noise. The SG13G2 block (1.2 V) and the optimiser are not built yet.
 
 ## Set-up
 
@@ -9,6 +9,8 @@ make        # sets up .venv, netlists the SKY130 schematic, runs its benches at 
 make test   # pytest, the SKY130 build from source, the guard ring check, the sign-off run and the pending list
 .venv/bin/bomsen crosscheck --kit sky130 --corner tt   # the thesis equations against ngspice, on the schematic
 .venv/bin/bomsen noise --kit sky130 --corner tt        # integrated input noise and each device's share, with a plot
+.venv/bin/bomsen batch --corner tt --corner fast_cold --candidates FILE.json   # candidates of sizes against the benches
+make benchmark                                          # the batch's speed against one process per candidate
 ```
 
 `make build` netlists the schematics and benches with xschem and draws the layout with Magic into build/. Nothing under build/ is committed.
@@ -50,6 +52,9 @@ GM biases itself from its own constant-gm reference with a start-up circuit, so 
 | bomsen/noise.py | the noise integrator and the device shares |
 | bomsen/shares.py | `bomsen noise`, the integrated noise, the shares table and the spectrum plot |
 | bomsen/post.py | the noise bench's post script, which prints noise.input_uv |
+| bomsen/schematic.py | reads the sizes of every sized instance from the schematics and writes a changed set back |
+| bomsen/batch.py | `bomsen batch`, many candidates of sizes through one bench, one ngspice process per corner |
+| bomsen/benchmark.py | `make benchmark`, the batch against one ngspice process per deck and candidate |
 
 ## Equations against ngspice
 
@@ -101,6 +106,21 @@ The shares below come from `bomsen noise --kit sky130 --corner tt --corner slow_
 | noise.ngspice_uv, µV | 12.11 | 12.73 | 12.50 |
 
 At tt the DAC stand-in's flicker noise leads below about 5 MHz and M2 above it. At fast_cold the stand-in gives half of the noise power.
+
+## Batch
+
+The schematics are the one source of sizes. bomsen/schematic.py reads every sized value of read_stage, gm and cas_stack under names such as M2.W, R2.mult, C1.MF, R1.count and gm.MA.L, and writes a changed set back by editing those attribute lines alone. A changed R1.count redraws the series chain. Writing an unchanged set leaves the files byte-identical.
+
+`bomsen batch` takes candidates as a JSON list of mappings from size names to values and runs them through a bench at each corner. For each corner it turns every sized value of the xschem bench netlist into a parameter, loads the models once and loops over the candidates with alterparam and reset. spicelib starts the processes and reads each candidate's figures from the raw file that the candidate writes. Candidates that change R1.count get a deck netlisted from a copy of the schematics that holds the count.
+
+- Every W per finger and L is clamped into the kit's model bins before a candidate is written.
+- Each candidate starts from an empty plot list, so a candidate whose analysis fails has no figures to report and comes back as failed with ngspice's messages.
+- A reset that fails to parse fails its candidate, and the process is started again at the next one, because ngspice otherwise runs the last circuit that parsed.
+- The decks state ngspice's iteration limits by count, and no run is stopped after a number of seconds.
+
+tests/test_batch.py holds the batch against separate runs. For three candidates at tt and fast_cold, one of which moves M2 across a W and an L bin edge, every figure of op, ac, noise and psrr equals within 0.1 % a run of the same sizes written into a copy of the schematics and netlisted by xschem.
+
+At fast_cold the op bench run by plain ngspice finds a DC state with −3.76 % bias error on the schematic, while the loop settles from power-up at −0.48 % (startup bench) and sign-off's own run reaches −0.44 % through a transient operating point. The DC solution is not unique there, so the tool's own figures at fast_cold (characterise, batch) are taken at a state that the block does not reach. tests/test_benches.py holds the op against the settled transient, and the case stands in signoff/pending until it is mended.
 
 ## SKY130 results
 
