@@ -14,7 +14,8 @@ from spicelib import RawRead, SimRunner
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from bomsen import characterise, noise, schematic
-from bomsen.kits import KITS, ROOT, BomsenError, clamp_size, corner_header, expand_corners, kit_facts
+from bomsen.kits import (KITS, ROOT, BomsenError, clamp_size, corner_header, expand_corners, kit_facts,
+                         write_spiceinit)
 
 BENCHES = ["op", "ac", "noise", "psrr", "startup"]
 DEFAULT_BENCHES = ["op", "ac", "noise", "psrr"]
@@ -91,25 +92,31 @@ def check_candidates(candidates, catalogue):
     return checked
 
 
-def clamp_candidate(kit, candidate, defaults, models):
-    """The candidate with every MOS W per finger and L moved into the kit's bins."""
+def clamp_candidate(kit, candidate, defaults, models, prefixes):
+    """The candidate with W per finger and L of every MOS device in prefixes moved into
+    the kit's bins and clear of their edges."""
     sizes = {**{size: float(value) for size, value in defaults.items()}, **candidate}
     clamped = dict(candidate)
-    for prefix, model in models.items():
-        facts = kit_facts(kit)["devices"].get(model)
+    for prefix in sorted(prefixes):
+        facts = kit_facts(kit)["devices"].get(models.get(prefix, ""))
         if not facts or facts["kind"] not in ("nmos", "pmos") or f"{prefix}.L" not in sizes:
             continue
-        width, length = clamp_size(kit, model, sizes[f"{prefix}.W"], sizes[f"{prefix}.L"],
+        width, length = clamp_size(kit, models[prefix], sizes[f"{prefix}.W"], sizes[f"{prefix}.L"],
                                    sizes.get(f"{prefix}.nf", 1))
         for name, value in ((f"{prefix}.W", width), (f"{prefix}.L", length)):
-            if value != sizes[name]:
-                clamped[name] = value
+            if abs(value - sizes[name]) > 1e-9:
+                clamped[name] = round(value, 6)
     return clamped
 
 
-def parameterise(text, catalogue):
-    """The bench netlist with every sized value a parameter, the parameters' drawn values,
-    and the kit subcircuit of each sized device."""
+def binned_prefixes(sizes):
+    """Devices whose W, L or nf is a parameter, so that ngspice searches their bins."""
+    return {size.rsplit(".", 1)[0] for size in sizes if size.rsplit(".", 1)[1] in ("W", "L", "nf")}
+
+
+def parameterise(text, catalogue, keep=None):
+    """The bench netlist with the sized values in keep (default every one) as parameters,
+    the drawn value of every sized value, and the kit subcircuit of each sized device."""
     wanted, names = {}, {}
     for size, (cell, instance, prop) in catalogue.items():
         if size in DRAWN:
@@ -148,14 +155,16 @@ def parameterise(text, catalogue):
                     if not match:
                         raise BatchError(f"{words[0]} in {cell} has no {netlist_key}=")
                     defaults.setdefault(size, match.group(1))
-                    line = pattern.sub(f"{netlist_key}={{{parameter(size)}}}", line)
+                    if keep is None or size in keep:
+                        line = pattern.sub(f"{netlist_key}={{{parameter(size)}}}", line)
             found.add(target)
         lines.append(line)
     missing = sorted(names[target] for target in set(wanted) - found)
     if missing:
         raise BatchError(f"the netlist lacks {', '.join(missing)}")
 
-    params = [f".param {parameter(size)}={value}" for size, value in sorted(defaults.items())]
+    params = [f".param {parameter(size)}={value}" for size, value in sorted(defaults.items())
+              if keep is None or size in keep]
     return characterise.wrap_deck("\n".join(lines), "\n".join(params)), defaults, models
 
 
@@ -283,7 +292,10 @@ def run_processes(kit, bench, text, body, figures, assignments, pending, workdir
     """One ngspice process per corner over its pending candidates; the log of each."""
     # spicelib's time-out is in seconds and None breaks its wait for a free slot, so no
     # limit is given as an infinite one. The decks' iteration limits end a run.
-    runner = SimRunner(simulator=Ngspice, parallel_sims=jobs, timeout=math.inf, output_folder=workdir / "decks")
+    # ngspice runs in the decks folder, beside the kit's start-up file
+    write_spiceinit(kit, workdir / "decks")
+    runner = SimRunner(simulator=Ngspice, parallel_sims=jobs, timeout=math.inf, output_folder=workdir / "decks",
+                       cwd=workdir / "decks")
     folders = {}
     for corner, numbers in pending.items():
         name = f"{bench}_{corner}_{numbers[0]}"
@@ -330,11 +342,18 @@ def run(kit, bench, corners, candidates, workdir, jobs=1):
     figures = characterise.FIGURES[bench]
     results = {corner: {} for corner in corners}
     for drawing, numbers in groups.items():
-        text, defaults, models = parameterise(deck_source(kit, bench, dict(drawing), workdir), catalogue)
-        body = bench_body(text)
+        source = deck_source(kit, bench, dict(drawing), workdir)
+        _, defaults, models = parameterise(source, catalogue)
+        requested = {size for number in numbers for size in candidates[number - 1] if size not in DRAWN}
         for number in numbers:
-            candidates[number - 1] = clamp_candidate(kit, candidates[number - 1], defaults, models)
+            candidates[number - 1] = clamp_candidate(kit, candidates[number - 1], defaults, models,
+                                                     binned_prefixes(requested))
         changed = sorted({size for number in numbers for size in candidates[number - 1] if size not in DRAWN})
+        # Sizes that no candidate sets stay numbers. In ngspice's HSPICE mode an instance
+        # of a binned kit subcircuit with numbers for W and L keeps only its own bin, and
+        # a reset expands it in about 1.5 ms against 5 ms with a parameter there.
+        text, _, _ = parameterise(source, catalogue, keep=set(changed))
+        body = bench_body(text)
         assignments = {number: {parameter(size): f"{candidates[number - 1].get(size, float(defaults[size])):.9g}"
                                 for size in changed} for number in numbers}
         pending = {corner: list(numbers) for corner in corners}

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from spicelib import SimRunner, SpiceEditor
 
 from bomsen import batch, characterise, noise, schematic
-from bomsen.kits import ROOT, BomsenError, corner_header
+from bomsen.kits import CLEARANCE_UM, ROOT, BomsenError, corner_header, write_spiceinit
 
 KIT = "sky130"
 CORNER = "tt"
@@ -22,12 +22,13 @@ VARIED = ["M1.W", "M2.W", "M1.mult", "M2.mult", "R2.mult", "C1.MF", "C2.MF", "gm
 SPREAD = 0.3                  # either way of the drawn value
 SEED = 130
 CANDIDATES = 64
-COST_CANDIDATES = 16
+COST_COUNTS = (4, 64)         # two batch sizes; their difference gives the time per candidate
+BATCH_REPEATS = 2
 RELATIVE = 1e-4
 ABSOLUTE = 1e-6               # floor for figures near zero
 GOAL = 10                     # batch over runner, evaluations per second
 MARGIN_S = 0.1                # batch time per candidate over the analysis alone
-REPEATS = 5                   # runs of each deck for the analysis time
+REPEATS = 3                   # runs of each deck for the analysis time
 WORKDIR = ROOT / "build" / "benchmark"
 
 
@@ -60,12 +61,14 @@ def run_batch(candidates, processes, workdir):
 
 # RUNNER
 def runner_deck(bench, workdir):
-    text, _, _ = batch.parameterise(batch.deck_source(KIT, bench, {}, workdir), schematic.instances())
-    deck = characterise.wrap_deck(text, corner_header(KIT, CORNER))
+    """The parameterised bench without its models, and the bench's control lines."""
+    # The same sizes are parameters as in the batch's deck
+    text, _, _ = batch.parameterise(batch.deck_source(KIT, bench, {}, workdir), schematic.instances(),
+                                    keep=set(VARIED))
     # SpiceEditor (spicelib 1.6.4) cannot write back an element whose name begins in
     # lower case (vdd, xdut), so every element line is given a capital first letter.
     # ngspice reads names without regard to case.
-    deck = re.sub(r"^[a-z]", lambda match: match.group(0).upper(), deck, flags=re.M)
+    deck = re.sub(r"^[a-z]", lambda match: match.group(0).upper(), text, flags=re.M)
     return deck, batch.bench_body(text)
 
 
@@ -78,8 +81,10 @@ def single_control(body, figures, outputs):
 
 def run_runner(candidates, processes, workdir):
     (workdir / "decks").mkdir(parents=True, exist_ok=True)
+    write_spiceinit(KIT, workdir)              # ngspice runs in workdir
     runner = SimRunner(simulator=batch.Ngspice, parallel_sims=processes, timeout=math.inf,
                        output_folder=workdir / "decks", cwd=workdir)
+    header = corner_header(KIT, CORNER)
     runs = []
     for bench in BENCHES:
         deck, body = runner_deck(bench, workdir)
@@ -93,7 +98,13 @@ def run_runner(candidates, processes, workdir):
                 deck, single_control(body, characterise.FIGURES[bench], outputs)))
             editor = SpiceEditor(str(source))
             editor.set_parameters(**{batch.parameter(size): f"{value:.9g}" for size, value in candidate.items()})
-            task = runner.run(editor, run_filename=f"{bench}_{number}.spice", exe_log=True)
+            # SpiceEditor reads every included file and fails on the kit's model files, so
+            # the models go in after the parameters are set.
+            edited = outputs / "edited.spice"
+            editor.save_netlist(edited)
+            run_deck = outputs / "run.spice"
+            run_deck.write_text(characterise.wrap_deck(edited.read_text(), header))
+            task = runner.run(run_deck, run_filename=f"{bench}_{number}.spice", exe_log=True)
             runs.append((bench, task, outputs))
     runner.wait_completion()
 
@@ -130,8 +141,10 @@ def compare(candidates, batch_results, runner_results):
                 problems.append(f"{where}: runner run failed: {theirs.error}")
             if ours.failed or theirs.failed:
                 continue
-            if ours.sizes != candidate:
-                problems.append(f"{where}: the batch clamped the sizes to {ours.sizes}")
+            moved = [size for size, value in candidate.items()
+                     if abs(ours.sizes.get(size, math.inf) - value) > CLEARANCE_UM + 1e-9]
+            if moved:
+                problems.append(f"{where}: the batch clamped {', '.join(moved)} to {ours.sizes}")
             for figure in sorted(set(ours.figures) | set(theirs.figures)):
                 if figure not in theirs.figures:
                     problems.append(f"{where}: {figure} missing from the runner")
@@ -145,39 +158,65 @@ def compare(candidates, batch_results, runner_results):
 
 # COST PER CANDIDATE
 def batch_time(bench, candidates, workdir):
+    """Wall time of one batch.run with jobs=1 over the candidates."""
     start = time.perf_counter()
-    outcomes = batch.run(KIT, bench, [CORNER], candidates, workdir / "batch", 1)[CORNER]
-    per_candidate = (time.perf_counter() - start) / len(candidates)
+    outcomes = batch.run(KIT, bench, [CORNER], candidates, workdir, 1)[CORNER]
+    elapsed = time.perf_counter() - start
     failed = [f"candidate {number}: {result.error}" for number, result in enumerate(outcomes, start=1)
               if result.failed]
     if failed:
         raise BenchmarkError(f"{bench} batch run failed: " + "; ".join(failed))
-    return per_candidate
+    return elapsed
 
 
-def timed_deck(text, rundir, label):
-    start = time.perf_counter()
-    log = characterise.run_deck(text, rundir, label)
-    return time.perf_counter() - start, log
+def marginal_cost(bench, candidates, workdir):
+    """The batch's time per further candidate and the time it pays once, from two batch sizes."""
+    times = {}
+    for count in COST_COUNTS:
+        times[count] = min(batch_time(bench, candidates[:count], workdir / f"batch_{count}_{repeat}")
+                           for repeat in range(BATCH_REPEATS))
+    few, many = COST_COUNTS
+    per_candidate = (times[many] - times[few]) / (many - few)
+    return per_candidate, times[few] - few * per_candidate
+
+
+def read_stamps(path, count):
+    try:
+        stamps = [float(line) for line in path.read_text().split()]
+    except (OSError, ValueError) as error:
+        raise BenchmarkError(f"time stamps in {path} not readable: {error}") from None
+    if len(stamps) != count:
+        raise BenchmarkError(f"{path} holds {len(stamps)} time stamps, not {count}")
+    if stamps != sorted(stamps):
+        raise BenchmarkError(f"the time stamps in {path} run backwards")
+    return stamps
 
 
 def analysis_time(bench, workdir):
-    """Wall time of the bench's analysis alone and of loading its deck."""
-    deck = characterise.bench_deck(KIT, bench, CORNER)
-    # Without quit, ngspice -b exits with an error when the control block ran no analysis.
-    loading = characterise.replace_control(deck, ["set num_threads=1", "quit"])
+    """Wall time of the bench's control block alone, inside one ngspice process.
 
-    # A single load varies by a few tenths of a second, more than most analyses take.
-    # The two runs therefore alternate, so that other work on the machine slows both
-    # alike, and the fastest of each is kept.
-    full_times, load_times = [], []
-    for _ in range(REPEATS):
-        full_s, log = timed_deck(deck, workdir / "analysis", f"{bench} at {CORNER}")
+    ngspice's shell command writes the clock into a file just before and just after the
+    block, so the model load, which varies by a few tenths of a second, is left out."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    stamp = workdir / "stamp.sh"
+    # The format stays in the script: ngspice's control lines do not pass % through.
+    stamp.write_text('#!/bin/sh\ndate +%s.%N >> "$1"\n')
+    stamp.chmod(0o755)
+    deck = characterise.bench_deck(KIT, bench, CORNER)
+    body = batch.bench_body(deck)
+    times = []
+    for repeat in range(REPEATS):
+        rundir = workdir / f"analysis_{repeat}"
+        stamps = rundir / "stamps"
+        rundir.mkdir(parents=True, exist_ok=True)
+        stamps.unlink(missing_ok=True)
+        control = ["set num_threads=1", f"shell {stamp} {stamps}", *body, f"shell {stamp} {stamps}"]
+        log = characterise.run_deck(characterise.replace_control(deck, control), rundir,
+                                    f"{bench} at {CORNER}", KIT)
         characterise.parse_figures(log, characterise.FIGURES[bench])
-        load_s, _ = timed_deck(loading, workdir / "load", f"{bench} at {CORNER}, loading only")
-        full_times.append(full_s)
-        load_times.append(load_s)
-    return min(full_times) - min(load_times), min(load_times)
+        first, last = read_stamps(stamps, 2)
+        times.append(last - first)
+    return min(times)
 
 
 # REPORT
@@ -199,7 +238,9 @@ def main():
         batch_results = run_batch(candidates, processes, WORKDIR / "batch")
         batch_s = time.perf_counter() - start
         start = time.perf_counter()
-        runner_results = run_runner(candidates, processes, WORKDIR / "runner")
+        # The runner takes the sizes as the batch simulated them, after the clamp
+        simulated = [result.sizes or candidate for result, candidate in zip(batch_results[BENCHES[0]], candidates)]
+        runner_results = run_runner(simulated, processes, WORKDIR / "runner")
         runner_s = time.perf_counter() - start
 
         ratio = runner_s / batch_s
@@ -220,20 +261,21 @@ def main():
         print(f"figures agree for all {evaluations} evaluations (relative {RELATIVE:g}, absolute floor {ABSOLUTE:g})")
 
         print()
-        print(f"cost per candidate, one ngspice process at a time, {COST_CANDIDATES} candidates at {CORNER}")
-        print(f"  batch: wall time of one batch.run over {COST_CANDIDATES} candidates with jobs=1, "
-              f"divided by {COST_CANDIDATES}")
-        print("  analysis: wall time of one ngspice run of the bench deck, less that of one run that loads")
-        print(f"  the same deck and runs no analysis (set num_threads=1, quit), each the fastest of {REPEATS},")
-        print("  the two runs taken in turn; load is the latter")
-        print(f"{'bench':<10}{'batch (s)':>11}{'analysis (s)':>14}{'load (s)':>10}{'limit (s)':>11}  within")
+        few, many = COST_COUNTS
+        print(f"cost per candidate at {CORNER}, one ngspice process at a time")
+        print(f"  batch: extra wall time per candidate of one batch.run with jobs=1 over {many} candidates")
+        print(f"  against one over the first {few}, each the faster of {BATCH_REPEATS} runs; once: the rest of")
+        print(f"  the {few}-candidate run, which holds the model load")
+        print("  analysis: wall time of the bench's control block alone in one ngspice run, between two")
+        print(f"  clock stamps written by ngspice's shell command, the fastest of {REPEATS}")
+        print(f"{'bench':<10}{'batch (s)':>11}{'once (s)':>10}{'analysis (s)':>14}{'limit (s)':>11}  within")
         for bench in COST_BENCHES:
             workdir = WORKDIR / "cost" / bench
-            per_candidate = batch_time(bench, candidates[:COST_CANDIDATES], workdir)
-            analysis, load = analysis_time(bench, workdir)
+            per_candidate, once = marginal_cost(bench, candidates, workdir)
+            analysis = analysis_time(bench, workdir)
             limit = analysis + MARGIN_S
             verdict = "met" if per_candidate <= limit else "missed"
-            print(f"{bench:<10}{per_candidate:>11.3f}{analysis:>14.3f}{load:>10.2f}{limit:>11.3f}  {verdict}")
+            print(f"{bench:<10}{per_candidate:>11.3f}{once:>10.2f}{analysis:>14.3f}{limit:>11.3f}  {verdict}")
     except BomsenError as error:
         print(f"benchmark: {error}", file=sys.stderr)
         return 1

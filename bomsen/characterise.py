@@ -9,7 +9,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from bomsen import noise
-from bomsen.kits import ROOT, BomsenError, corner_header, expand_corners, kit_facts
+from bomsen.kits import ROOT, BomsenError, corner_header, expand_corners, kit_facts, write_spiceinit
 
 # Figures that each deck prints, and those that a post script prints from what the deck wrote
 FIGURES = {
@@ -26,7 +26,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 # A deck of the project's own states ngspice's limits by count, as the benches do
-LIMITS = ".options itl1=100 itl2=50 itl4=10 gminsteps=10 srcsteps=10"
+LIMITS = ".options itl1=100 itl2=50 itl4=10"
 
 
 class CharacteriseError(BomsenError):
@@ -85,10 +85,11 @@ def parse_figures(log, expected):
     return {name: found[name] for name in expected}
 
 
-def run_deck(text, rundir, label):
-    """Run one deck in its own folder with one thread and return what ngspice printed."""
+def run_deck(text, rundir, label, kit=None):
+    """Run one deck in its own folder with one thread and the kit's start-up file, and
+    return what ngspice printed. A deck of no kit runs with an empty start-up file."""
     rundir = Path(rundir)
-    rundir.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(kit, rundir)
     (rundir / "deck.spice").write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
@@ -127,7 +128,7 @@ def run_bench(kit, bench, corner, workdir, netlist=None):
     if bench not in FIGURES:
         raise CharacteriseError(f"unknown bench {bench}")
     rundir = Path(workdir) / f"{bench}_{corner}"
-    log = run_deck(bench_deck(kit, bench, corner, netlist), rundir, f"{bench} at {corner}")
+    log = run_deck(bench_deck(kit, bench, corner, netlist), rundir, f"{bench} at {corner}", kit)
     try:
         figures = parse_figures(log, FIGURES[bench])
     except CharacteriseError as error:

@@ -182,7 +182,7 @@ def lone_noise(kit, corner, op, workdir):
     roles = [role for role in NOISY if role.startswith("M")]
     text, elements = lone_deck(kit, corner, op, roles)
     rundir = Path(workdir) / f"lone_{corner}"
-    log = characterise.run_deck(text, rundir, f"lone devices at {corner}")
+    log = characterise.run_deck(text, rundir, f"lone devices at {corner}", kit)
     gm_name = kit_facts(kit)["operating_point"]["gm"]
     printed = operating_point.parse_prints(log, [f"@{element}[{gm_name}]" for element in elements])
     traces = noise_traces(rundir / "lone.raw", elements)
@@ -212,7 +212,7 @@ def device_elements(kit, op, role):
 def simulated_noise(kit, corner, op, workdir):
     """Input-referred power density of M1, M2 and R2 from ngspice's output-referred list."""
     rundir = Path(workdir) / f"noise_{corner}"
-    characterise.run_deck(shares.noise_deck(kit, corner), rundir, f"noise at {corner}")
+    characterise.run_deck(shares.noise_deck(kit, corner), rundir, f"noise at {corner}", kit)
     elements = {role: device_elements(kit, op, role) for role in NOISY}
     traces = noise_traces(rundir / "noise.raw", [name for names in elements.values() for name in names])
     gain = traces["onoise_spectrum"] / traces["inoise_spectrum"]

@@ -37,9 +37,8 @@ BSIM4_OPERATING_POINT = {
 KITS = {
     "sky130": {
         "models": SKY130_MODELS,
-        "library": f"{SKY130_MODELS}/sky130.lib.spice",
         "corners": {
-            "tt": {"section": "tt", "vdd": 1.8, "temp": 27},
+            "tt": {"fet": "tt", "res": "nom", "cap": "nom", "vdd": 1.8, "temp": 27},
             "slow_hot": {"fet": "ss", "res": "high", "cap": "high", "vdd": 1.62, "temp": 125},
             "fast_cold": {"fet": "ff", "res": "low", "cap": "low", "vdd": 1.98, "temp": -40},
             "ss_cold_low": {"fet": "ss", "res": "nom", "cap": "nom", "vdd": 1.62, "temp": -40},
@@ -51,6 +50,9 @@ KITS = {
         "benches": ROOT / "build" / "sky130" / "tb",
         "cells": ["read_stage", "gm", "cas_stack"],
         "binned": "continuous/models_fet.spice",   # holds the binned MOS subcircuits
+        # The kit's ngspice start-up file. Its ngbehavior=hsa changes the figures: without
+        # it the op bench lands at -3.76 % bias error at fast_cold instead of -0.44 %.
+        "spiceinit": "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit",
         # Kit subcircuits by role. Each holds the elements that ngspice names inside
         # it, and on which of the subcircuit's terminals each capacitor element sits.
         "devices": {
@@ -104,22 +106,19 @@ def expand_corners(kit, names):
 def corner_header(kit, corner):
     facts = kit_facts(kit)
     point = corner_point(kit, corner)
-    library = os.path.expandvars(facts["library"])
-    if "$" in library or not Path(library).is_file():
-        raise KitError(f"model library {library} not found (is PDK_ROOT set?)")
-    if "section" in point:
-        models = [f".lib {library} {point['section']}"]
-    else:
-        models = _composed_corner(os.path.expandvars(facts["models"]), point)
-    return "\n".join([*models, f".param vdd={point['vdd']}", f".temp {point['temp']}"])
+    models = os.path.expandvars(facts["models"])
+    if "$" in models or not Path(models).is_dir():
+        raise KitError(f"model folder {models} not found (is PDK_ROOT set?)")
+    return "\n".join([*_composed_corner(models, point), f".param vdd={point['vdd']}", f".temp {point['temp']}"])
 
 
 RESCAP = {"nom": "typical", "low": "low", "high": "high"}      # names of the kit's rescap files
 
 
 def _composed_corner(models, point):
-    # The combined library has no section for mixed transistor and passive
-    # corners, so the corner is composed from its parts as its sections are.
+    # Every corner is composed from the parts that the combined library's sections
+    # include. The library has no section for mixed transistor and passive corners, and
+    # ngspice spends about 5 s reading it through .lib against 0.3 s for the parts.
     switches = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
                 "process_mc_factor=1", "mismatch_factor=1"]
     parts = [
@@ -142,6 +141,25 @@ def _composed_corner(models, point):
             raise KitError(f"model file {models}/{part} not found")
     return [f".param {switch}" for switch in switches] + [f".include {models}/{part}" for part in parts]
 
+
+# An ngspice run that finds no .spiceinit in its folder reads the user's ~/.spiceinit
+NO_KIT_INIT = "* no kit: this file keeps a user's ~/.spiceinit out of the run\n"
+
+
+def spiceinit(kit):
+    """The text of the kit's ngspice start-up file."""
+    path = os.path.expandvars(kit_facts(kit)["spiceinit"])
+    if "$" in path or not Path(path).is_file():
+        raise KitError(f"ngspice start-up file {path} of {kit} not found (is PDK_ROOT set?)")
+    return Path(path).read_text()
+
+
+def write_spiceinit(kit, folder):
+    """Put the kit's start-up file as .spiceinit into the folder that ngspice runs in."""
+    text = NO_KIT_INIT if kit is None else spiceinit(kit)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(text)
 
 
 # MODEL BINS
@@ -167,14 +185,28 @@ def model_bins(kit, subcircuit):
     return tuple(bins)
 
 
+# ngspice's bin search takes a size within 1 nm of a bin edge as inside both bins and
+# uses the first bin it meets, while an instance with numbers for W and L keeps only the
+# bin with lmin <= L < lmax. A size written as a parameter is therefore kept clear of the
+# inner edges, in the bin above, and below the top edge, which numbers may not reach.
+AMBIGUOUS_UM = 0.0011
+CLEARANCE_UM = 0.002
+
+
+def _clear_of_edges(value, ranges):
+    value = min(max(value, ranges[0][0]), ranges[-1][1] - CLEARANCE_UM)
+    for edge in (low for low, _ in ranges[1:]):
+        if abs(value - edge) < AMBIGUOUS_UM:
+            return edge + CLEARANCE_UM
+    return value
+
+
 def clamp_size(kit, subcircuit, width, length, fingers=1):
-    """W and L moved into the kit's bin ranges, W taken per finger."""
+    """W and L moved into the kit's bin ranges and clear of the bin edges, W taken per finger."""
     bins = model_bins(kit, subcircuit)
     lengths = sorted({(low, high) for low, high, _, _ in bins})
     widths = sorted({(low, high) for _, _, low, high in bins})
     # Clamping to the outer ranges is enough only where the bins tile them.
     if len(bins) != len(lengths) * len(widths):
         raise KitError(f"the bins of {subcircuit} leave gaps, so W and L cannot be clamped to their ranges")
-    length = min(max(length, lengths[0][0]), lengths[-1][1])
-    per_finger = min(max(width / fingers, widths[0][0]), widths[-1][1])
-    return per_finger * fingers, length
+    return _clear_of_edges(width / fingers, widths) * fingers, _clear_of_edges(length, lengths)

@@ -169,7 +169,7 @@ def run(kit, corner, workdir, netlist_path=None):
     point = corner_point(kit, corner)
     text, leaves, wanted = op_deck(kit, corner, netlist_path)
     rundir = Path(workdir) / f"op_{corner}"
-    log = characterise.run_deck(text, rundir, f"op at {corner}")
+    log = characterise.run_deck(text, rundir, f"op at {corner}", kit)
     try:
         printed = parse_prints(log, wanted)
     except OperatingPointError as error:

@@ -51,7 +51,7 @@ def printed_total(log):
 
 def run(kit, corner, workdir, netlist=None):
     rundir = Path(workdir) / f"noise_{corner}"
-    log = characterise.run_deck(noise_deck(kit, corner, netlist), rundir, f"noise at {corner}")
+    log = characterise.run_deck(noise_deck(kit, corner, netlist), rundir, f"noise at {corner}", kit)
     vectors = noise.read_noise_raw(rundir / "noise.raw")
     densities = noise.group_devices(noise.element_totals(vectors), kit_facts(kit)["devices"])
     powers, output_power = noise.shares(vectors["frequency"], densities, vectors["onoise_spectrum"])

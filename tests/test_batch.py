@@ -69,6 +69,16 @@ def test_every_size_becomes_a_parameter(ngspice):
     assert models["gm.PA"] == "sky130_fd_pr__pfet_01v8"
 
 
+def test_sizes_left_out_stay_numbers(ngspice):
+    text, defaults, _ = batch.parameterise((DECKS / "op.spice").read_text(), schematic.instances(),
+                                           keep={"M2.W"})
+    assert "W={size_m2_w}" in text
+    assert ".param size_m2_w=10" in text
+    assert "size_m2_l" not in text
+    assert "size_m1_w" not in text
+    assert set(defaults) == set(schematic.read_sizes()) - set(batch.DRAWN)
+
+
 def test_netlist_without_a_sized_instance_fails(ngspice):
     text = (DECKS / "op.spice").read_text().replace("XM3 ", "XM9 ")
     with pytest.raises(BatchError, match="lacks M3 in read_stage"):
@@ -95,9 +105,15 @@ def test_unknown_bench_fails(tmp_path):
 
 def test_clamp_moves_a_candidate_into_the_bins(ngspice):
     _, defaults, models = batch.parameterise((DECKS / "op.spice").read_text(), schematic.instances())
-    clamped = batch.clamp_candidate("sky130", {"M2.W": 0.3, "M1.L": 30}, defaults, models)
-    assert clamped == {"M2.W": 0.42, "M1.L": 20.2}
-    assert batch.clamp_candidate("sky130", {"M2.W": 12}, defaults, models) == {"M2.W": 12}
+    clamped = batch.clamp_candidate("sky130", {"M2.W": 0.3, "M1.L": 30}, defaults, models, {"M1", "M2"})
+    # M2's drawn L of 0.5 um sits on a bin edge
+    assert clamped == {"M2.W": 0.42, "M2.L": 0.502, "M1.L": 20.198}
+    assert batch.clamp_candidate("sky130", {"M2.W": 12}, defaults, models, {"M2"}) == {"M2.W": 12, "M2.L": 0.502}
+    assert batch.clamp_candidate("sky130", {"M2.W": 12}, defaults, models, set()) == {"M2.W": 12}
+
+
+def test_devices_with_a_parameter_in_w_l_or_nf_are_binned():
+    assert batch.binned_prefixes({"M2.W", "M1.mult", "gm.MA.L", "C1.MF"}) == {"M2", "gm.MA"}
 
 
 # LOG
@@ -159,7 +175,7 @@ def test_worst_skips_failed_corners():
 def test_bad_bin_between_good_candidates(tmp_path, monkeypatch, ngspice):
     # Without the clamp the middle candidate has no model bin. The third must come from
     # a process of its own, never from the first candidate's circuit.
-    monkeypatch.setattr(batch, "clamp_candidate", lambda kit, candidate, defaults, models: dict(candidate))
+    monkeypatch.setattr(batch, "clamp_candidate", lambda kit, candidate, defaults, models, prefixes: dict(candidate))
     results = batch.run("sky130", "op", ["tt"], [{"M2.W": 10}, {"M2.W": 0.3}, {"M2.W": 12}], tmp_path / "three")
     first, bad, third = results["tt"]
     assert not first.failed and not third.failed
@@ -210,7 +226,7 @@ def separate_deck(kit, bench, candidate, folder):
 
 def separate_run(kit, bench, corner, deck, folder):
     log = characterise.run_deck(characterise.wrap_deck(deck, kits.corner_header(kit, corner)), folder,
-                                f"{bench} at {corner}")
+                                f"{bench} at {corner}", kit)
     figures = characterise.parse_figures(log, characterise.FIGURES[bench])
     if bench in characterise.POSTS:
         figures.update(characterise.POSTS[bench](folder))
@@ -222,8 +238,14 @@ def test_batch_against_separate_runs(bench, tmp_path, ngspice):
     assert shutil.which("xschem"), "xschem not found on PATH"
     corners = ["tt", "fast_cold"]
     results = batch.run("sky130", bench, corners, SECOND_CANDIDATES, tmp_path / "batch", jobs=2)
-    decks = [separate_deck("sky130", bench, candidate, tmp_path / f"copy_{number}")
-             for number, candidate in enumerate(SECOND_CANDIDATES)]
+    # The separate runs take the sizes as the batch simulated them, which the clamp may
+    # have moved by 2 nm off a bin edge
+    simulated = [result.sizes for result in results["tt"]]
+    for requested, sizes in zip(SECOND_CANDIDATES, simulated):
+        for size, value in requested.items():
+            assert abs(sizes[size] - value) <= kits.CLEARANCE_UM + 1e-9, size
+    decks = [separate_deck("sky130", bench, sizes, tmp_path / f"copy_{number}")
+             for number, sizes in enumerate(simulated)]
     runs = [(corner, number) for corner in corners for number in range(len(SECOND_CANDIDATES))]
     with ThreadPoolExecutor(max_workers=4) as pool:
         separate = pool.map(lambda run: separate_run("sky130", bench, run[0], decks[run[1]],

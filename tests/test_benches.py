@@ -36,7 +36,8 @@ def test_total_noise_against_noisy_sensor_run(noise_tt, tmp_path):
         "let total_uv = inoise_total*1e6",
         'echo "total_uv = $&total_uv"',
     ])
-    simulated = characterise.parse_figures(characterise.run_deck(deck, tmp_path, "noisy sensor"), ["total_uv"])
+    log = characterise.run_deck(deck, tmp_path, "noisy sensor", "sky130")
+    simulated = characterise.parse_figures(log, ["total_uv"])
 
     assert noise_tt["total_uv"] == pytest.approx(simulated["total_uv"], rel=0.005)
     assert noise_tt["total_uv"] > noise_tt["input_uv"]
@@ -55,7 +56,8 @@ def settled_bias_error(corner, folder):
         "let bias_error_pct = (final/(nominal_n*idac_set) - 1)*100",
         'echo "bias_error_pct = $&bias_error_pct"',
     ])
-    return characterise.parse_figures(characterise.run_deck(deck, folder, "settled transient"), ["bias_error_pct"])
+    log = characterise.run_deck(deck, folder, "settled transient", "sky130")
+    return characterise.parse_figures(log, ["bias_error_pct"])
 
 
 @pytest.mark.parametrize("corner", ["tt", "fast_cold"])

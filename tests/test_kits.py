@@ -1,3 +1,7 @@
+import os
+import re
+from pathlib import Path
+
 import pytest
 
 from bomsen import kits
@@ -28,9 +32,26 @@ def test_composed_corner_takes_its_parts():
 
 
 def test_missing_models_fail(monkeypatch, tmp_path):
-    monkeypatch.setitem(kits.KITS["sky130"], "library", str(tmp_path / "none.lib.spice"))
-    with pytest.raises(KitError, match="none.lib.spice not found"):
+    monkeypatch.setitem(kits.KITS["sky130"], "models", str(tmp_path / "nomodels"))
+    with pytest.raises(KitError, match="nomodels not found"):
         kits.corner_header("sky130", "tt")
+
+
+def test_missing_model_file_fails(monkeypatch, tmp_path):
+    monkeypatch.setitem(kits.KITS["sky130"], "models", str(tmp_path))
+    with pytest.raises(KitError, match="parameters_fet_tt.spice not found"):
+        kits.corner_header("sky130", "tt")
+
+
+def test_tt_holds_exactly_the_librarys_tt_section():
+    models = Path(os.path.expandvars(kits.KITS["sky130"]["models"]))
+    library = (models / "sky130.lib.spice").read_text()
+    section = re.search(r"^\.lib tt$(.*?)^\.endl tt$", library, re.S | re.M).group(1)
+    expected = [line if not line.startswith(".include ") else f".include {models}/{line.split()[1]}"
+                for line in section.splitlines() if line.startswith((".param", ".include"))]
+    header = kits.corner_header("sky130", "tt").splitlines()
+    assert header[:-2] == expected
+    assert header[-2:] == [".param vdd=1.8", ".temp 27"]
 
 
 
@@ -47,13 +68,18 @@ def test_bins_tile_the_ranges():
 
 
 @pytest.mark.parametrize("width, length, fingers, expected", [
-    (10, 0.5, 1, (10, 0.5)),                  # inside
+    (10, 0.6, 1, (10, 0.6)),                  # inside
     (0.42, 0.15, 1, (0.42, 0.15)),            # on the lower edges
     (0.41, 0.14, 1, (0.42, 0.15)),            # just past them
-    (0.3, 30, 1, (0.42, 20.2)),               # the failing case of design review R2
-    (1010, 20.2, 1, (1010, 20.2)),
-    (1011, 20.3, 1, (1010, 20.2)),            # just past the upper edges
-    (0.8, 1, 2, (0.84, 1)),                   # W per finger below the range
+    (0.3, 30, 1, (0.42, 20.198)),             # the failing case of design review R2
+    (1010, 20.2, 1, (1009.998, 20.198)),      # on the upper edges, which numbers may not reach
+    (1011, 20.3, 1, (1009.998, 20.198)),      # just past them
+    (0.8, 1.5, 2, (0.84, 1.5)),               # W per finger below the range
+    (10, 0.5, 1, (10, 0.502)),                # L on an inner edge goes to the bin above
+    (10, 0.5009, 1, (10, 0.502)),             # within 1 nm above it
+    (10, 0.4985, 1, (10, 0.4985)),            # 1.5 nm below it, plainly in the bin below
+    (7, 1.5, 1, (7.002, 1.5)),                # W on an inner edge
+    (14, 1.5, 2, (14.004, 1.5)),              # W per finger on an inner edge
 ])
 def test_clamp_to_the_bins(width, length, fingers, expected):
     clamped = kits.clamp_size("sky130", NFET, width, length, fingers)
@@ -70,3 +96,25 @@ def test_bins_with_a_gap_refuse_to_clamp(monkeypatch):
     monkeypatch.setattr(kits, "model_bins", lambda kit, subcircuit: bins[1:])
     with pytest.raises(kits.KitError, match="leave gaps"):
         kits.clamp_size("sky130", NFET, 1, 1)
+
+
+# NGSPICE START-UP FILE
+def test_sky130_runs_with_the_kits_start_up_file(tmp_path):
+    kits.write_spiceinit("sky130", tmp_path)
+    assert "set ngbehavior=hsa" in (tmp_path / ".spiceinit").read_text().splitlines()
+
+
+def test_a_deck_of_no_kit_keeps_the_users_start_up_file_out(tmp_path):
+    kits.write_spiceinit(None, tmp_path)
+    assert (tmp_path / ".spiceinit").read_text() == kits.NO_KIT_INIT
+
+
+def test_missing_start_up_file_fails(monkeypatch, tmp_path):
+    monkeypatch.setitem(kits.KITS["sky130"], "spiceinit", str(tmp_path / "nospinit"))
+    with pytest.raises(KitError, match="nospinit of sky130 not found"):
+        kits.write_spiceinit("sky130", tmp_path)
+
+
+def test_start_up_file_of_an_unknown_kit_fails(tmp_path):
+    with pytest.raises(KitError, match="unknown kit nokit"):
+        kits.write_spiceinit("nokit", tmp_path)

@@ -213,8 +213,9 @@ C {devices/vsource.sym} 1460 -540 0 0 {name=vbprobe value=0 savecurrent=false}
 C {devices/lab_pin.sym} 1460 -490 0 1 {name=l53 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1500 -600 0 1 {name=l54 sig_type=std_logic lab=bo}
 C {devices/code_shown.sym} 1700 -740 0 0 {name=control only_toplevel=false value=".param idac_set=62.5u
-* Iteration and step limits by count, so a run that cannot converge stops on its own
-.options itl1=100 itl2=50 itl4=10 gminsteps=10 srcsteps=10
+* Iteration limits by count, so a run that cannot converge stops on its own. gmin and
+* source stepping stay dynamic (the default): ten fixed gmin steps fail at fast_cold
+.options itl1=100 itl2=50 itl4=10
 * KLU factors the extracted netlist several times faster; ngspice has no .noise with it
 .options klu
 .nodeset v(xdut.gate)=0.85 v(xdut.cas)=1.55 v(xdut.d2)=0.7 v(outn)=1.2 v(outp)=1.2

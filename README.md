@@ -15,7 +15,7 @@ make benchmark                                          # the batch's speed agai
 
 `make build` netlists the schematics and benches with xschem and draws the layout with Magic into build/. Nothing under build/ is committed.
 
-The machine must provide ngspice, xschem, Magic, netgen, KLayout, the sky130A PDK under `$PDK_ROOT` (default /opt/pdk) and the sign-off command. Python packages (numpy, scipy, sympy, spicelib, optuna, matplotlib, klayout, pytest) come from PyPI into .venv inside the clone. Every ngspice run uses one thread.
+The machine must provide ngspice, xschem, Magic, netgen, KLayout, the sky130A PDK under `$PDK_ROOT` (default /opt/pdk) and the sign-off command. Python packages (numpy, scipy, sympy, spicelib, optuna, matplotlib, klayout, pytest) come from PyPI into .venv inside the clone. Every ngspice run uses one thread and runs beside a copy of the kit's own start-up file as .spiceinit (for SKY130 libs.tech/ngspice/spinit, which sets ngbehavior=hsa), as sign-off's runs do. Without it the op bench settled at −3.76 % bias error at fast_cold on the schematic, where sign-off reads −0.44 %, and f high at tt read 749 MHz instead of 777 MHz.
 
 ## Sign-off
 
@@ -111,7 +111,7 @@ At tt the DAC stand-in's flicker noise leads below about 5 MHz and M2 above it. 
 
 The schematics are the one source of sizes. bomsen/schematic.py reads every sized value of read_stage, gm and cas_stack under names such as M2.W, R2.mult, C1.MF, R1.count and gm.MA.L, and writes a changed set back by editing those attribute lines alone. A changed R1.count redraws the series chain. Writing an unchanged set leaves the files byte-identical.
 
-`bomsen batch` takes candidates as a JSON list of mappings from size names to values and runs them through a bench at each corner. For each corner it turns every sized value of the xschem bench netlist into a parameter, loads the models once and loops over the candidates with alterparam and reset. spicelib starts the processes and reads each candidate's figures from the raw file that the candidate writes. Candidates that change R1.count get a deck netlisted from a copy of the schematics that holds the count.
+`bomsen batch` takes candidates as a JSON list of mappings from size names to values and runs them through a bench at each corner. For each corner it turns every sized value that a candidate sets into a parameter of the xschem bench netlist, loads the models once and loops over the candidates with alterparam and reset. The other sizes stay numbers, because in ngspice's HSPICE mode an instance of a binned kit subcircuit whose W and L are numbers keeps only its own bin, and a reset expands it in about 1.5 ms against 5 ms with a parameter there. spicelib starts the processes and reads each candidate's figures from the raw file that the candidate writes. Candidates that change R1.count get a deck netlisted from a copy of the schematics that holds the count.
 
 - Every W per finger and L is clamped into the kit's model bins before a candidate is written.
 - Each candidate starts from an empty plot list, so a candidate whose analysis fails has no figures to report and comes back as failed with ngspice's messages.
@@ -120,7 +120,7 @@ The schematics are the one source of sizes. bomsen/schematic.py reads every size
 
 tests/test_batch.py holds the batch against separate runs. For three candidates at tt and fast_cold, one of which moves M2 across a W and an L bin edge, every figure of op, ac, noise and psrr equals within 0.1 % a run of the same sizes written into a copy of the schematics and netlisted by xschem.
 
-At fast_cold the op bench run by plain ngspice finds a DC state with −3.76 % bias error on the schematic, while the loop settles from power-up at −0.48 % (startup bench) and sign-off's own run reaches −0.44 % through a transient operating point. The DC solution is not unique there, so the tool's own figures at fast_cold (characterise, batch) are taken at a state that the block does not reach. tests/test_benches.py holds the op against the settled transient, and the case stands in signoff/pending until it is mended.
+BENCHMARK_PLACEHOLDER
 
 ## SKY130 results
 
