@@ -60,11 +60,10 @@ def run_batch(candidates, processes, workdir):
 
 
 # RUNNER
-def runner_deck(bench, workdir):
-    """The parameterised bench without its models, and the bench's control lines."""
-    # The same sizes are parameters as in the batch's deck
-    text, _, _ = batch.parameterise(batch.deck_source(KIT, bench, {}, workdir), schematic.instances(),
-                                    keep=set(VARIED))
+def runner_deck(bench, workdir, keep):
+    """The bench with the sizes in keep as parameters, without its models, and the bench's
+    control lines."""
+    text, _, _ = batch.parameterise(batch.deck_source(KIT, bench, {}, workdir), schematic.instances(), keep=keep)
     # SpiceEditor (spicelib 1.6.4) cannot write back an element whose name begins in
     # lower case (vdd, xdut), so every element line is given a capital first letter.
     # ngspice reads names without regard to case.
@@ -87,7 +86,8 @@ def run_runner(candidates, processes, workdir):
     header = corner_header(KIT, CORNER)
     runs = []
     for bench in BENCHES:
-        deck, body = runner_deck(bench, workdir)
+        # The same sizes are parameters as in the batch's deck
+        deck, body = runner_deck(bench, workdir, {size for candidate in candidates for size in candidate})
         for number, candidate in enumerate(candidates, start=1):
             outputs = workdir / f"{bench}_{number}"
             outputs.mkdir(parents=True)
