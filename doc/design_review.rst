@@ -140,7 +140,7 @@ Review of the sizing tool
      - A candidate with no model bin (SKY130 nfet W/nf ≤ 0.36 µm, or L = 30 µm) makes reset fail with "circuit not parsed", and every later candidate of that process prints the last good candidate's figures.
      - a wrong result fed to the optimiser
      - Each candidate starts from an empty plot list and must open a new plot that holds its figures. A parse failure fails that candidate and restarts the process at the next one. kits.py clamps W per finger and L to the kit's bins before a candidate is written.
-     - tests/test_batch.py, with a candidate that has no bin between two good ones, and the clamp tests in tests/test_kits.py.
+     - tests/test_batch.py, with a candidate that has no bin between two good ones, and the clamp tests in tests/test_kits.py. The clamp also keeps a parameterised W or L 2 nm clear of bin edges, where ngspice's bin search and the one for numbers pick different bins.
    * - R3
      - An equation screen that takes gm, gds and capacitances from an operating point cannot screen a new candidate in microseconds, and a stale operating point predicted 9.46 dB for M2 at a quarter width.
      - an under-budgeted or silently steered search
@@ -150,7 +150,7 @@ Review of the sizing tool
      - The SG13G2 models load in 0.11 s and the SKY130 startup bench spends about 1 s in analysis, so a tenfold speed-up cannot hold for every kit and bench.
      - an acceptance figure that fails for no design fault
      - The batch pays the model load once per corner (time per candidate at most the analysis time plus 0.1 s on each kit and bench), and the tenfold ratio is taken on SKY130 for op, ac, noise and psrr.
-     - `make benchmark` on SKY130. It gates nothing in CI. SG13G2 is not in the tool yet.
+     - `make benchmark` on SKY130, which gates nothing in CI. In the run at commit 4f9b6e3 the batch's time per candidate stayed within the analysis time plus 0.1 s on op, ac, noise, psrr and startup, and the ratio was 4.4 against 10 (miss:benchmark_ratio_sky130), because the models now load in 0.3 s. SG13G2 is not in the tool yet.
    * - R5
      - At slow_hot the bench supply is already at the bottom of its range, so the shared 0.5 Ω alone takes the block's VDD pin below it before any logic switches.
      - the supply bench's dip row fails by construction

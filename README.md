@@ -69,19 +69,19 @@ We depart from the thesis in these places, and equations.py says so where each i
 - The noise is held against the M1, M2 and R2 shares alone.
 - Gm is GM's input pair times its mirror ratio, plus the small devices of the start-up pairs, which conduct at balance.
 
-The figures below come from `bomsen crosscheck --kit sky130 --corner tt --corner slow_hot` on the schematic netlist at commit b20100d. Noise is in µV² over 1 to 100 MHz, and the ratio is the prediction over ngspice's figure.
+The figures below come from `bomsen crosscheck --kit sky130 --corner tt --corner slow_hot` on the schematic netlist at commit 75dbe22. Noise is in µV² over 1 to 100 MHz, and the ratio is the prediction over ngspice's figure.
 
 | Figure | Tolerance | tt predicted | tt ngspice | tt ratio | slow_hot predicted | slow_hot ngspice | slow_hot ratio |
 |---|---|---|---|---|---|---|---|
-| ac.gain_db | 1 dB | 10.32 | 10.61 | −0.29 dB | 11.29 | 11.65 | −0.36 dB |
+| ac.gain_db | 1 dB | 10.32 | 10.61 | −0.29 dB | 11.30 | 11.66 | −0.36 dB |
 | ac.f_low_khz | 25 % | 140.1 | 140.2 | 1.000 | 119.8 | 117.2 | 1.022 |
-| ac.f_high_mhz | 25 % | 778.8 | 748.9 | 1.040 | 584.6 | 562.7 | 1.039 |
-| M1 noise | 30 % | 0.0230 | 0.0675 | 0.340 | 0.0350 | 0.0801 | 0.437 |
-| M2 noise | 30 % | 67.72 | 53.21 | 1.273 | 105.9 | 81.59 | 1.298 |
-| R2 noise | 30 % | 22.96 | 21.42 | 1.072 | 29.27 | 26.86 | 1.090 |
-| M1, M2 and R2 | 20 % | 90.71 | 74.70 | 1.214 | 135.2 | 108.5 | 1.246 |
+| ac.f_high_mhz | 25 % | 808.8 | 777.2 | 1.041 | 609.3 | 586.0 | 1.040 |
+| M1 noise | 30 % | 0.0230 | 0.0675 | 0.340 | 0.0344 | 0.0794 | 0.433 |
+| M2 noise | 30 % | 67.72 | 53.21 | 1.273 | 106.0 | 81.48 | 1.301 |
+| R2 noise | 30 % | 22.96 | 21.42 | 1.072 | 29.25 | 26.81 | 1.091 |
+| M1, M2 and R2 | 20 % | 90.71 | 74.70 | 1.214 | 135.3 | 108.4 | 1.248 |
 
-M1 and the sum of the three miss at both corners and stand in signoff/pending. Equation 14 has no capacitance at the drain of M2, which shunts the degeneration of M1 in the upper part of the band. Equation 11 and the referral take gm2 alone at the source of M2, while the body effect adds gmb2 there, so M2 reads high. M1 carries less than 0.1 % of the noise power.
+M1 and the sum of the three miss at both corners, and M2 misses at slow_hot (1.301 against 1.30). Each stands in signoff/pending. Equation 14 has no capacitance at the drain of M2, which shunts the degeneration of M1 in the upper part of the band. Equation 11 and the referral take gm2 alone at the source of M2, while the body effect adds gmb2 there, so M2 reads high. M1 carries less than 0.1 % of the noise power.
 
 ## Noise
 
@@ -91,7 +91,7 @@ The integrator takes each step between two log-spaced points as a power law, whi
 
 `bomsen noise` runs the same bench with ngspice's per-device list kept. Each device's output-referred vectors are summed in power and integrated over the band, and its share of the output noise power is printed. The shares must add up to the integrated output spectrum within 1 %, or the command fails. The input-referred entries of the per-device list are never read. The plot (build/noise/sky130/spectrum_CORNER.png) shows the input-referred spectrum and its five largest contributors, each referred to the input by the simulated gain.
 
-The shares below come from `bomsen noise --kit sky130 --corner tt --corner slow_hot --corner fast_cold` on the schematic netlist at commit 0fa989f, in percent of the output noise power over 1 to 100 MHz.
+The shares below come from `bomsen noise --kit sky130 --corner tt --corner slow_hot --corner fast_cold` on the schematic netlist at commit 75dbe22, in percent of the output noise power over 1 to 100 MHz.
 
 | Contributor | tt | slow_hot | fast_cold |
 |---|---|---|---|
@@ -102,8 +102,8 @@ The shares below come from `bomsen noise --kit sky130 --corner tt --corner slow_
 | R1, eight units | 0.8 | 0.5 | 1.2 |
 | CAS stack | 0.2 | 0.1 | 0.4 |
 | M1 | 0.05 | 0.05 | 0.04 |
-| noise.input_uv, µV | 12.11 | 12.73 | 12.51 |
-| noise.ngspice_uv, µV | 12.11 | 12.73 | 12.50 |
+| noise.input_uv, µV | 12.11 | 12.72 | 12.52 |
+| noise.ngspice_uv, µV | 12.11 | 12.72 | 12.52 |
 
 At tt the DAC stand-in's flicker noise leads below about 5 MHz and M2 above it. At fast_cold the stand-in gives half of the noise power.
 
@@ -120,7 +120,36 @@ The schematics are the one source of sizes. bomsen/schematic.py reads every size
 
 tests/test_batch.py holds the batch against separate runs. For three candidates at tt and fast_cold, one of which moves M2 across a W and an L bin edge, every figure of op, ac, noise and psrr equals within 0.1 % a run of the same sizes written into a copy of the schematics and netlisted by xschem.
 
-BENCHMARK_PLACEHOLDER
+`make benchmark` runs 64 candidates at tt (seed 130, eight sizes drawn within ±30 % of the schematic) through op, ac, noise and psrr twice, through the batch and through spicelib's runner with one ngspice process per bench deck and candidate, four processes at once for each. Both must give the same figures within 1e-4. It gates nothing in CI. The run below was made on 2026-12-23 at commit 4f9b6e3 on 8 cores.
+
+| Way | ngspice runs | Wall time | Evaluations per second |
+|---|---|---|---|
+| batch | 4 | 5.8 s | 44.3 |
+| runner | 256 | 25.6 s | 10.0 |
+
+The batch is 4.4 times as fast, short of the 10 that the plan asks for. The plan counted on 3.5 to 3.9 s of model load in every process, which is what ngspice spends reading the combined library through .lib. The decks now include the parts of each corner's section instead, which load in about 0.3 s, and one process per candidate then costs about 0.4 s. A reset of the op bench costs 0.04 s with every size a number, so the batch cannot be ten times as fast here. The same benchmark gave these figures on the way there, in evaluations per second, the middle three on working trees between commits 4da9395 and 75dbe22:
+
+| Set-up | Batch | Runner | Ratio |
+|---|---|---|---|
+| models through .lib, no start-up file (commit 4da9395) | 18.9 | 1.07 | 17.8 |
+| the kit's start-up file added | 15.4 | 0.81 | 19.1 |
+| corners composed from the parts of the library | 23.6 | 7.94 | 3.0 |
+| sizes that no candidate sets left as numbers | 38.3 | 8.59 | 4.5 |
+| bin-edge clearance, the runner with the batch's parameters (commit 4f9b6e3) | 44.3 | 10.0 | 4.4 |
+
+The model load is paid once per corner. For each bench, the batch's time per further candidate (64 candidates against 4, one process) stays within the analysis time alone plus 0.1 s, from the same run:
+
+| Bench | Batch per candidate | Paid once | Analysis alone | Limit |
+|---|---|---|---|---|
+| op | 0.052 s | 0.82 s | 0.008 s | 0.108 s |
+| ac | 0.068 s | 0.77 s | 0.026 s | 0.126 s |
+| noise | 0.052 s | 0.84 s | 0.019 s | 0.119 s |
+| psrr | 0.051 s | 0.84 s | 0.010 s | 0.110 s |
+| startup | 0.368 s | 1.57 s | 0.333 s | 0.433 s |
+
+The analysis time is taken inside one ngspice run, between two clock stamps that ngspice's shell command writes before and after the bench's control block.
+
+ngspice's bin search takes a size within 1 nm of a bin edge as inside both bins and uses the first it meets, while an instance with numbers for W and L keeps the bin above the edge, as sign-off's netlists do. The clamp therefore moves a W per finger or L that a candidate turns into a parameter 2 nm into the bin above an edge, and 2 nm below the top edge. The drawn M2 (L = 0.5 µm) and gm.MA (L = 4 µm) sit on edges, so a candidate that sets their W simulates L = 0.502 and 4.002 µm, and the batch reports the sizes as simulated.
 
 ## SKY130 results
 
