@@ -49,9 +49,8 @@ logging.getLogger("spicelib.RunTask").setLevel(logging.CRITICAL)
 
 
 class Ngspice(NGspiceSimulator):
-    # spicelib asks ngspice for a compatibility mode by default. The project's own runs
-    # (characterise, the separate runs of the batch test) use none, and the batch must
-    # give their figures.
+    # spicelib asks ngspice for a compatibility mode by default, which would clash with the
+    # kit's start-up file that every other run of the project takes its mode from.
     _compatibility_mode = None
 
 
