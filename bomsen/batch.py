@@ -185,16 +185,20 @@ def bench_body(text):
     return [line for line in match.group(1).strip().splitlines() if not line.strip().lower().startswith("set num_threads")]
 
 
+def candidate_lines(body, figures, outputs):
+    """The bench with its files in the candidate's folder, then the plot it opened and its figures."""
+    lines = [line.replace(noise.SPECTRUM_FILE, f"{outputs}/{noise.SPECTRUM_FILE}") for line in body]
+    return lines + [f'echo "{MARK} plot $curplot"', f"write {outputs}/figures.raw {' '.join(figures)}"]
+
+
 def control_script(body, figures, runs, folder):
     """One loop step per candidate: a fresh plot list, the candidate's parameters, the bench, its figures."""
     lines = ["set num_threads=1"]
     for number, assignments in runs:
-        outputs = folder / f"candidate_{number}"
         lines += [f'echo "{MARK} candidate {number}"', "destroy all"]
         lines += [f"alterparam {name}={value}" for name, value in assignments.items()]
         lines.append("reset")
-        lines += [line.replace(noise.SPECTRUM_FILE, f"{outputs}/{noise.SPECTRUM_FILE}") for line in body]
-        lines += [f'echo "{MARK} plot $curplot"', f"write {outputs}/figures.raw {' '.join(figures)}"]
+        lines += candidate_lines(body, figures, folder / f"candidate_{number}")
     lines.append(f'echo "{MARK} done"')
     return lines
 
@@ -289,10 +293,10 @@ def deck_source(kit, bench, drawn_counts, workdir):
 
 def run_processes(kit, bench, text, body, figures, assignments, pending, workdir, jobs):
     """One ngspice process per corner over its pending candidates; the log of each."""
-    # spicelib's time-out is in seconds and None breaks its wait for a free slot, so no
-    # limit is given as an infinite one. The decks' iteration limits end a run.
     # ngspice runs in the decks folder, beside the kit's start-up file
     write_spiceinit(kit, workdir / "decks")
+    # spicelib's time-out is in seconds and None breaks its wait for a free slot, so no
+    # limit is given as an infinite one. The decks' iteration limits end a run.
     runner = SimRunner(simulator=Ngspice, parallel_sims=jobs, timeout=math.inf, output_folder=workdir / "decks",
                        cwd=workdir / "decks")
     folders = {}

@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from spicelib import SimRunner, SpiceEditor
 
-from bomsen import batch, characterise, noise, schematic
+from bomsen import batch, characterise, schematic
 from bomsen.kits import CLEARANCE_UM, ROOT, BomsenError, corner_header, write_spiceinit
 
 KIT = "sky130"
@@ -71,13 +71,6 @@ def runner_deck(bench, workdir, keep):
     return deck, batch.bench_body(text)
 
 
-def single_control(body, figures, outputs):
-    lines = ["set num_threads=1"]
-    lines += [line.replace(noise.SPECTRUM_FILE, f"{outputs}/{noise.SPECTRUM_FILE}") for line in body]
-    lines += [f'echo "{batch.MARK} plot $curplot"', f"write {outputs}/figures.raw {' '.join(figures)}"]
-    return lines
-
-
 def run_runner(candidates, processes, workdir):
     (workdir / "decks").mkdir(parents=True, exist_ok=True)
     write_spiceinit(KIT, workdir)              # ngspice runs in workdir
@@ -95,7 +88,7 @@ def run_runner(candidates, processes, workdir):
             # block goes into the source deck and the editor only sets the parameters.
             source = outputs / "source.spice"
             source.write_text(characterise.replace_control(
-                deck, single_control(body, characterise.FIGURES[bench], outputs)))
+                deck, ["set num_threads=1", *batch.candidate_lines(body, characterise.FIGURES[bench], outputs)]))
             editor = SpiceEditor(str(source))
             editor.set_parameters(**{batch.parameter(size): f"{value:.9g}" for size, value in candidate.items()})
             # SpiceEditor reads every included file and fails on the kit's model files, so

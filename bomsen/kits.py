@@ -146,17 +146,14 @@ def _composed_corner(models, point):
 NO_KIT_INIT = "* no kit: this file keeps a user's ~/.spiceinit out of the run\n"
 
 
-def spiceinit(kit):
-    """The text of the kit's ngspice start-up file."""
-    path = os.path.expandvars(kit_facts(kit)["spiceinit"])
-    if "$" in path or not Path(path).is_file():
-        raise KitError(f"ngspice start-up file {path} of {kit} not found (is PDK_ROOT set?)")
-    return Path(path).read_text()
-
-
 def write_spiceinit(kit, folder):
     """Put the kit's start-up file as .spiceinit into the folder that ngspice runs in."""
-    text = NO_KIT_INIT if kit is None else spiceinit(kit)
+    text = NO_KIT_INIT
+    if kit is not None:
+        path = os.path.expandvars(kit_facts(kit)["spiceinit"])
+        if "$" in path or not Path(path).is_file():
+            raise KitError(f"ngspice start-up file {path} of {kit} not found (is PDK_ROOT set?)")
+        text = Path(path).read_text()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(text)

@@ -1,11 +1,13 @@
 """Device sizes of the SKY130 read stage, read from and written to its xschem schematics."""
 
+import argparse
 import math
 import numbers
 import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -474,7 +476,7 @@ def _rc_file(schematic):
 
 
 def netlist(schematic, output, top_is_subckt=False, rc=None):
-    """Write the SPICE netlist of a schematic with xschem, run as xschem/netlist.mk runs it."""
+    """Write the SPICE netlist of a schematic with xschem. xschem/netlist.mk calls this too."""
     schematic, output = Path(schematic).resolve(), Path(output).resolve()
     if not schematic.is_file():
         raise SchematicError(f"missing schematic {schematic}")
@@ -521,3 +523,21 @@ def netlist(schematic, output, top_is_subckt=False, rc=None):
             raise SchematicError(f"xschem found no symbol for {schematic}:\n" + "\n".join(missing))
         shutil.move(written, output)
     return output
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m bomsen.schematic", description="netlist a schematic with xschem")
+    parser.add_argument("schematic")
+    parser.add_argument("output")
+    parser.add_argument("--top-is-subckt", action="store_true", help="write the top cell as a .subckt")
+    args = parser.parse_args(argv)
+    try:
+        netlist(args.schematic, args.output, top_is_subckt=args.top_is_subckt)
+    except BomsenError as error:
+        print(f"schematic: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

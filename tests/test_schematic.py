@@ -182,3 +182,8 @@ def test_missing_symbol_fails_the_netlist(xschem, cells, tmp_path):
     with pytest.raises(SchematicError, match="found no symbol"):
         schematic.netlist(path, tmp_path / "deck.spice")
     assert not (tmp_path / "deck.spice").exists()
+
+
+def test_netlist_command_fails_on_a_missing_schematic(tmp_path, capsys):
+    assert schematic.main([str(tmp_path / "none.sch"), str(tmp_path / "none.spice")]) == 1
+    assert "missing schematic" in capsys.readouterr().err

@@ -52,7 +52,7 @@ GM biases itself from its own constant-gm reference with a start-up circuit, so 
 | bomsen/noise.py | the noise integrator and the device shares |
 | bomsen/shares.py | `bomsen noise`, the integrated noise, the shares table and the spectrum plot |
 | bomsen/post.py | the noise bench's post script, which prints noise.input_uv |
-| bomsen/schematic.py | reads the sizes of every sized instance from the schematics and writes a changed set back |
+| bomsen/schematic.py | reads the sizes of every sized instance from the schematics, writes a changed set back, and netlists a schematic with xschem for make and the batch |
 | bomsen/batch.py | `bomsen batch`, many candidates of sizes through one bench, one ngspice process per corner |
 | bomsen/benchmark.py | `make benchmark`, the batch against one ngspice process per deck and candidate |
 
