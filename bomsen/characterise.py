@@ -113,7 +113,7 @@ def replace_control(text, lines):
     return text
 
 
-def bench_deck(kit, bench, corner, netlist=None):
+def bench_deck(kit, bench, corner, netlist=None, supply_drop=0.0):
     facts = kit_facts(kit)
     deck = facts["benches"] / f"{bench}.spice"
     if not deck.is_file():
@@ -121,7 +121,7 @@ def bench_deck(kit, bench, corner, netlist=None):
     text = deck.read_text()
     if netlist is not None:
         text = replace_cells(text, facts["cells"], netlist)
-    return wrap_deck(text, corner_header(kit, corner))
+    return wrap_deck(text, corner_header(kit, corner, supply_drop))
 
 
 def run_bench(kit, bench, corner, workdir, netlist=None):

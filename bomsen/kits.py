@@ -26,6 +26,7 @@ BSIM4_OPERATING_POINT = {
     "gds": "gds",
     "id": "id",
     "vdsat": "vdsat",
+    "vth": "vth",
     "vds": "vds",
     "vgs": "vgs",
     "vbs": "vbs",
@@ -103,13 +104,15 @@ def expand_corners(kit, names):
     return corners
 
 
-def corner_header(kit, corner):
+def corner_header(kit, corner, supply_drop=0.0):
+    """Models, supply and temperature of a corner, the supply lowered by supply_drop volts."""
     facts = kit_facts(kit)
     point = corner_point(kit, corner)
     models = os.path.expandvars(facts["models"])
     if "$" in models or not Path(models).is_dir():
         raise KitError(f"model folder {models} not found (is PDK_ROOT set?)")
-    return "\n".join([*_composed_corner(models, point), f".param vdd={point['vdd']}", f".temp {point['temp']}"])
+    supply = round(point["vdd"] - supply_drop, 9)
+    return "\n".join([*_composed_corner(models, point), f".param vdd={supply:g}", f".temp {point['temp']}"])
 
 
 RESCAP = {"nom": "typical", "low": "low", "high": "high"}      # names of the kit's rescap files

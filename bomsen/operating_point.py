@@ -10,7 +10,7 @@ from bomsen.kits import BomsenError, corner_point, kit_facts
 PRINTED = re.compile(r"^\s*(@\S+\[\w+\]|v\(\S+\))\s*=\s*(\S+)\s*$", re.IGNORECASE)
 BOLTZMANN = 1.380649e-23
 TIGHT = "reltol=1e-6 vntol=1e-9 abstol=1e-15"
-SMALL_SIGNAL = ("gm", "gmb", "gds", "id", "vdsat", "vds", "vgs", "vbs")
+SMALL_SIGNAL = ("gm", "gmb", "gds", "id", "vdsat", "vth", "vds", "vgs", "vbs")
 
 
 class OperatingPointError(BomsenError):
@@ -152,9 +152,9 @@ def map_leaf(kit, leaf, printed):
     return device
 
 
-def op_deck(kit, corner, netlist_path=None):
+def op_deck(kit, corner, netlist_path=None, supply_drop=0.0):
     """The op bench with its control block replaced by an op and the prints."""
-    text = characterise.bench_deck(kit, "op", corner, netlist_path)
+    text = characterise.bench_deck(kit, "op", corner, netlist_path, supply_drop)
     leaves = netlist.flatten(text, kit)
     wanted = [name for leaf in leaves for name in requests(kit, leaf)]
     nodes = sorted({node for leaf in leaves for node in leaf.nodes.values()} - {"0"})
@@ -164,10 +164,10 @@ def op_deck(kit, corner, netlist_path=None):
     return characterise.replace_control(text, control), leaves, wanted
 
 
-def run(kit, corner, workdir, netlist_path=None):
-    """Operating point of every device at one corner, from the op bench."""
+def run(kit, corner, workdir, netlist_path=None, supply_drop=0.0):
+    """Operating point of every device at one corner, from the op bench, the supply lowered by supply_drop volts."""
     point = corner_point(kit, corner)
-    text, leaves, wanted = op_deck(kit, corner, netlist_path)
+    text, leaves, wanted = op_deck(kit, corner, netlist_path, supply_drop)
     rundir = Path(workdir) / f"op_{corner}"
     log = characterise.run_deck(text, rundir, f"op at {corner}", kit)
     try:

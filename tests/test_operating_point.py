@@ -62,17 +62,18 @@ def test_bsim4_mapping_against_hand_values():
     printed = operating_point.parse_prints((CASES / "op_m2_tt.txt").read_text(),
                                            operating_point.requests("sky130", _m2_leaf()))
     device = operating_point.map_leaf("sky130", _m2_leaf(), printed)
-    assert device["gm"] == 6.28077e-2
-    assert device["gmb"] == 1.26555e-2
-    assert device["vdsat"] == 1.00122e-1
-    # source: css + cgso + capbs = 2.21272 + 0.36947 + 0.32516 pF
-    assert device.charge("s", "s") == pytest.approx(2.90735e-12, rel=1e-6)
-    # drain: cdd + cgdo + capbd = 0.00277166 + 0.36947 + 0.230482 pF
-    assert device.charge("d", "d") == pytest.approx(6.0272366e-13, rel=1e-6)
-    # gate charge against the source: cgs - cgso = -3.38234 - 0.36947 pF
-    assert device.charge("g", "s") == pytest.approx(-3.75181e-12, rel=1e-6)
+    assert device["gm"] == 6.28029e-2
+    assert device["gmb"] == 1.265453e-2
+    assert device["vdsat"] == 1.001173e-1
+    assert device["vth"] == 6.512879e-1
+    # source: css + cgso + capbs = 2.212703 + 0.3694702 + 0.3251599 pF
+    assert device.charge("s", "s") == pytest.approx(2.9073331e-12, rel=1e-6)
+    # drain: cdd + cgdo + capbd = 0.002769128 + 0.3694702 + 0.2304722 pF
+    assert device.charge("d", "d") == pytest.approx(6.02711528e-13, rel=1e-6)
+    # gate charge against the source: cgs - cgso = -3.38231 - 0.3694702 pF
+    assert device.charge("g", "s") == pytest.approx(-3.7517802e-12, rel=1e-6)
     # junction only between source and bulk: csb - capbs
-    assert device.charge("s", "b") == pytest.approx(-7.38737e-13, rel=1e-6)
+    assert device.charge("s", "b") == pytest.approx(-7.387339e-13, rel=1e-6)
 
 
 def _m2_leaf():
