@@ -6,9 +6,9 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build test characterise crossings layout-sky130 benchmark
+.PHONY: all build test characterise size-short crossings layout-sky130 benchmark
 
-all: characterise
+all: size-short characterise
 
 # PYTHON ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -33,6 +33,13 @@ layout-sky130: build/sky130/read_stage.gds
 build: netlists-sky130 layout-sky130
 
 # MAIN JOB
+# A short search at tt from the committed sizes, printed beside them; it writes nothing
+SHORT_BUDGET := 16
+
+size-short: $(VENV)/.installed netlists-sky130
+	$(PYTHON) -m bomsen.optimise --kit sky130 --corner tt --budget $(SHORT_BUDGET) --no-report \
+	  --workdir build/optimise_short
+
 characterise: $(VENV)/.installed netlists-sky130
 	$(PYTHON) -m bomsen.characterise --kit sky130 --corner tt
 

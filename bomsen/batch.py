@@ -13,17 +13,29 @@ from pathlib import Path
 from spicelib import RawRead, SimRunner
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-from bomsen import characterise, noise, schematic
+from bomsen import characterise, check, noise, schematic
 from bomsen.kits import (KITS, ROOT, BomsenError, clamp_size, corner_header, expand_corners, kit_facts,
                          write_spiceinit)
 
-BENCHES = ["op", "ac", "noise", "psrr", "startup"]
+BENCHES = ["op", "ac", "noise", "psrr", "startup", "headroom"]
 DEFAULT_BENCHES = ["op", "ac", "noise", "psrr"]
+# The headroom bench is the op bench with the supply lowered and check's figures
+DERIVED = {"headroom": ("op", check.SUPPLY_DROP_V)}
 
 # Netlist keys that carry each schematic property; xschem writes a unit count twice
 NETLIST_KEYS = {"W": ["W"], "L": ["L"], "nf": ["nf"], "mult": ["mult", "m"], "MF": ["MF", "m"]}
-COUNTS = ("nf", "mult", "MF", "count")
+COUNTS = ("nf", "mult", "MF", "count", "nominal_n")
 DRAWN = ("R1.count",)            # sizes that change the drawing rather than a value
+
+# Values that belong to the bench rather than to the block: deck parameters, which
+# alterparam sets by their own name, and the sensor's elements, which become parameters
+BENCH_VALUES = {
+    "bench.idac_set": ("param", "idac_set"),
+    "bench.nominal_n": ("param", "nominal_n"),
+    "sensor.R": ("element", "rsensor"),
+    "sensor.C": ("element", "csense"),
+}
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 # Which way each figure gets worse, for the worst corner
 WORSE = {
@@ -32,6 +44,7 @@ WORSE = {
     "dac_headroom_mv": "lower", "gain_db": "lower", "f_high_mhz": "lower", "f_low_khz": "higher",
     "input_uv": "higher", "ngspice_uv": "higher", "total_uv": "higher", "psrr_10meg_db": "lower",
     "settle_us": "higher", "peak_pct": "higher",
+    **{name: "lower" for name in check.FIGURES},
 }
 MARK = "@@"
 PARSE_FAILURE = "circuit not parsed"
@@ -67,7 +80,17 @@ class Outcome:
 
 # PARAMETERS
 def parameter(size):
+    if BENCH_VALUES.get(size, ("",))[0] == "param":
+        return BENCH_VALUES[size][1]
     return "size_" + re.sub(r"\W", "_", size).lower()
+
+
+def spice_number(text):
+    """A SPICE value such as 62.5u or 2p as a float."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise BatchError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
 def check_candidates(candidates, catalogue):
@@ -79,7 +102,7 @@ def check_candidates(candidates, catalogue):
         if not isinstance(candidate, dict):
             raise BatchError(f"candidate {number} is not a mapping of size names to values")
         for size, value in candidate.items():
-            if size not in catalogue:
+            if size not in catalogue and size not in BENCH_VALUES:
                 raise BatchError(f"candidate {number}: unknown size {size}")
             if isinstance(value, bool) or not isinstance(value, (int, float)):
                 raise BatchError(f"candidate {number}: {size} = {value!r} is not a number")
@@ -94,7 +117,7 @@ def check_candidates(candidates, catalogue):
 def clamp_candidate(kit, candidate, defaults, models, prefixes):
     """The candidate with W per finger and L of every MOS device in prefixes moved into
     the kit's bins and clear of their edges."""
-    sizes = {**{size: float(value) for size, value in defaults.items()}, **candidate}
+    sizes = {**{size: spice_number(value) for size, value in defaults.items()}, **candidate}
     clamped = dict(candidate)
     for prefix in sorted(prefixes):
         facts = kit_facts(kit)["devices"].get(models.get(prefix, ""))
@@ -164,7 +187,39 @@ def parameterise(text, catalogue, keep=None):
 
     params = [f".param {parameter(size)}={value}" for size, value in sorted(defaults.items())
               if keep is None or size in keep]
-    return characterise.wrap_deck("\n".join(lines), "\n".join(params)), defaults, models
+    lines, bench_defaults, bench_params = _bench_values(lines, keep)
+    defaults.update(bench_defaults)
+    return characterise.wrap_deck("\n".join(lines), "\n".join(params + bench_params)), defaults, models
+
+
+def _bench_values(lines, keep):
+    """The deck's own parameters and the sensor's element values that the bench holds.
+    A bench that lacks one (the ac bench has no nominal_n) leaves it out."""
+    defaults, params, cell = {}, [], None
+    for index, line in enumerate(lines):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            cell = keyword
+        elif keyword == ".ends":
+            cell = None
+        if cell is not None:
+            continue
+        for size, (kind, name) in BENCH_VALUES.items():
+            if kind == "param" and keyword == ".param":
+                match = re.search(rf"(?<=\s){name}=(\S+)", line)
+                if match:
+                    if size in defaults:
+                        raise BatchError(f"the bench sets {name} twice")
+                    defaults[size] = match.group(1)
+            elif kind == "element" and keyword == name:
+                if size in defaults:
+                    raise BatchError(f"the bench has two elements {name}")
+                defaults[size] = words[3]
+                if keep is None or size in keep:
+                    lines[index] = " ".join([*words[:3], f"{{{parameter(size)}}}", *words[4:]])
+                    params.append(f".param {parameter(size)}={words[3]}")
+    return lines, defaults, params
 
 
 def kit_devices():
@@ -291,6 +346,10 @@ def deck_source(kit, bench, drawn_counts, workdir):
     return output.read_text()
 
 
+def figures_of(bench):
+    return check.FIGURES if bench == "headroom" else characterise.FIGURES[bench]
+
+
 def run_processes(kit, bench, text, body, figures, assignments, pending, workdir, jobs):
     """One ngspice process per corner over its pending candidates; the log of each."""
     # ngspice runs in the decks folder, beside the kit's start-up file
@@ -307,7 +366,7 @@ def run_processes(kit, bench, text, body, figures, assignments, pending, workdir
             outputs = folder / f"candidate_{number}"
             shutil.rmtree(outputs, ignore_errors=True)
             outputs.mkdir(parents=True)
-        deck = characterise.wrap_deck(text, corner_header(kit, corner))
+        deck = characterise.wrap_deck(text, corner_header(kit, corner, DERIVED.get(bench, (bench, 0.0))[1]))
         script = control_script(body, figures, [(number, assignments[number]) for number in numbers], folder)
         (folder / "batch.spice").write_text(characterise.replace_control(deck, script))
         runner.run(folder / "batch.spice", run_filename=f"{name}.spice", exe_log=True)
@@ -342,22 +401,23 @@ def run(kit, bench, corners, candidates, workdir, jobs=1):
                                if size in candidate and candidate[size] != drawn[size]))
         groups.setdefault(drawing, []).append(number)
 
-    figures = characterise.FIGURES[bench]
+    figures = figures_of(bench)
     results = {corner: {} for corner in corners}
     for drawing, numbers in groups.items():
-        source = deck_source(kit, bench, dict(drawing), workdir)
+        source = deck_source(kit, DERIVED.get(bench, (bench, 0.0))[0], dict(drawing), workdir)
         _, defaults, models = parameterise(source, catalogue)
         requested = {size for number in numbers for size in candidates[number - 1] if size not in DRAWN}
         for number in numbers:
             candidates[number - 1] = clamp_candidate(kit, candidates[number - 1], defaults, models,
                                                      binned_prefixes(requested))
-        changed = sorted({size for number in numbers for size in candidates[number - 1] if size not in DRAWN})
+        changed = sorted({size for number in numbers for size in candidates[number - 1]
+                          if size not in DRAWN and size in defaults})
         # Sizes that no candidate sets stay numbers. In ngspice's HSPICE mode an instance
         # of a binned kit subcircuit with numbers for W and L keeps only its own bin, and
         # a reset expands it in about 1.5 ms against 5 ms with a parameter there.
         text, _, _ = parameterise(source, catalogue, keep=set(changed))
-        body = bench_body(text)
-        assignments = {number: {parameter(size): f"{candidates[number - 1].get(size, float(defaults[size])):.9g}"
+        body = ["op", *check.control_lines(kit, text)] if bench == "headroom" else bench_body(text)
+        assignments = {number: {parameter(size): f"{candidates[number - 1].get(size, spice_number(defaults[size])):.9g}"
                                 for size in changed} for number in numbers}
         pending = {corner: list(numbers) for corner in corners}
         while pending:
@@ -390,8 +450,7 @@ def worst(outcomes, figure):
 
 # TABLE
 def table(bench, corners, candidates, results):
-    figures = characterise.FIGURES[bench] if bench not in characterise.POSTS else \
-        ["input_uv", *characterise.FIGURES[bench]]
+    figures = figures_of(bench) if bench not in characterise.POSTS else ["input_uv", *figures_of(bench)]
     lines = [f"{'candidate':<10}{'corner':<12}" + "".join(f"{name:>22}" for name in figures)]
     for number in range(1, len(candidates) + 1):
         outcomes = {corner: results[corner][number - 1] for corner in corners}

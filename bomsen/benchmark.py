@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from spicelib import SimRunner, SpiceEditor
 
-from bomsen import batch, characterise, schematic
+from bomsen import batch, characterise, optimise, schematic
 from bomsen.kits import CLEARANCE_UM, ROOT, BomsenError, corner_header, write_spiceinit
 
 KIT = "sky130"
@@ -30,6 +30,7 @@ GOAL = 10                     # batch over runner, evaluations per second
 MARGIN_S = 0.1                # batch time per candidate over the analysis alone
 REPEATS = 3                   # runs of each deck for the analysis time
 WORKDIR = ROOT / "build" / "benchmark"
+SEARCH_BUDGET = optimise.BUDGET   # candidates of each sampler, the start point included
 
 
 class BenchmarkError(BomsenError):
@@ -212,11 +213,52 @@ def analysis_time(bench, workdir):
     return min(times)
 
 
+# SAMPLERS
+def least_noise(records):
+    """The feasible candidates' worst-corner noise, least so far, after each candidate."""
+    least, history = math.inf, []
+    for record in records:
+        if record.feasible:
+            least = min(least, record.objective)
+        history.append(least)
+    return history
+
+
+def sampler_comparison(jobs):
+    """TPE against random sampling at one seed and count: the least worst-corner noise of a
+    feasible candidate that each reached, and the candidates TPE took to reach random's."""
+    results = {}
+    for sampler in ("tpe", "random"):
+        settings = optimise.Settings(kit=KIT, budget=SEARCH_BUDGET, seed=SEED, sampler=sampler, jobs=jobs,
+                                     workdir=WORKDIR / f"search_{sampler}")
+        start = time.perf_counter()
+        result = optimise.search(settings)
+        results[sampler] = (result, time.perf_counter() - start)
+    lines = [f"{'sampler':<8}{'candidates':>12}{'screened':>10}{'feasible':>10}{'least noise (uV)':>18}"
+             f"{'best score':>12}{'wall (s)':>10}"]
+    for sampler, (result, seconds) in results.items():
+        found = optimise.counts(result)
+        least = least_noise(result.records)[-1]
+        score = f"{result.winner.score:.3f}" if result.winner else "none"
+        lines.append(f"{sampler:<8}{found['asked']:>12}{found['rejected by the equations']:>10}{found['feasible']:>10}"
+                     f"{least:>18.3f}{score:>12}{seconds:>10.0f}")
+    target = least_noise(results["random"][0].records)[-1]
+    reached = next((number for number, least in enumerate(least_noise(results["tpe"][0].records), start=1)
+                    if least <= target), None)
+    if math.isinf(target):
+        lines.append("random found no feasible candidate")
+    elif reached is None:
+        lines.append(f"TPE did not reach random's {target:.3f} uV within {SEARCH_BUDGET} candidates")
+    else:
+        lines.append(f"TPE reached random's {target:.3f} uV after {reached} of {SEARCH_BUDGET} candidates")
+    return lines
+
+
 # REPORT
 def main():
     sys.stdout.reconfigure(line_buffering=True)
-    cores = os.cpu_count()
-    processes = min(cores or 1, 4)
+    cores = len(os.sched_getaffinity(0))
+    processes = min(cores, 4)
     shutil.rmtree(WORKDIR, ignore_errors=True)
 
     try:
@@ -269,6 +311,12 @@ def main():
             limit = analysis + MARGIN_S
             verdict = "met" if per_candidate <= limit else "missed"
             print(f"{bench:<10}{per_candidate:>11.3f}{once:>10.2f}{analysis:>14.3f}{limit:>11.3f}  {verdict}")
+
+        print()
+        print(f"sampler comparison: bomsen size at {', '.join(optimise.CORNERS)}, seed {SEED}, "
+              f"{SEARCH_BUDGET} candidates each, {cores} ngspice processes at most")
+        for line in sampler_comparison(cores):
+            print(line)
     except BomsenError as error:
         print(f"benchmark: {error}", file=sys.stderr)
         return 1

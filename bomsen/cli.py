@@ -1,13 +1,15 @@
 import argparse
 import sys
 
-from bomsen import batch, characterise, crosscheck, shares
+from bomsen import batch, characterise, check, crosscheck, optimise, shares
 
 COMMANDS = {
     "batch": (batch.main, "run many candidates of sizes through one bench, one ngspice process per corner"),
     "characterise": (characterise.main, "run the benches at one corner with plain ngspice"),
+    "check": (check.main, "headroom of every transistor at a corner, its supply lowered by 30 mV"),
     "crosscheck": (crosscheck.main, "hold the thesis equations against ngspice"),
     "noise": (shares.main, "integrated input noise and each device's share of it"),
+    "size": (optimise.main, "search the read stage's sizes with optuna and batch ngspice"),
 }
 
 

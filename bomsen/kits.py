@@ -51,6 +51,7 @@ KITS = {
         "benches": ROOT / "build" / "sky130" / "tb",
         "cells": ["read_stage", "gm", "cas_stack"],
         "binned": "continuous/models_fet.spice",   # holds the binned MOS subcircuits
+        "grid_um": 0.005,
         # The kit's ngspice start-up file. Its ngbehavior=hsa changes the figures: without
         # it the op bench lands at -3.76 % bias error at fast_cold instead of -0.44 %.
         "spiceinit": "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit",

@@ -15,6 +15,7 @@ from pathlib import Path
 from bomsen.kits import ROOT, BomsenError
 
 SCHEMATICS = ROOT / "xschem" / "sky130"
+BENCHES = ROOT / "tb" / "sky130"
 TOP = "read_stage"
 CELLS = ["read_stage", "gm", "cas_stack"]
 
@@ -322,6 +323,61 @@ def write_sizes(sizes, folder=SCHEMATICS):
     for sheet in sheets:
         if texts[sheet.path] != sheet.text:
             sheet.path.write_bytes(texts[sheet.path].encode())
+
+
+# BENCH PARAMETERS
+# The benches' code blocks hold the programmed DAC current and the nominal N, which
+# the sizing sets together with the block.
+BENCH_PARAMETER = re.compile(r"(?<=\s)(idac_set|nominal_n)=([^\s\\\"]+)")
+
+
+def _parameter_lines(text):
+    return [(match.start(), match.end()) for match in re.finditer(r"(?<![\w.])\.param\s[^\n]*", text)]
+
+
+def read_bench_parameters(folder=BENCHES):
+    """idac_set and nominal_n as the benches set them; every bench that sets one must agree."""
+    benches = sorted(Path(folder).glob("*.sch"))
+    if not benches:
+        raise SchematicError(f"no bench schematics in {folder}")
+    found = {}
+    for bench in benches:
+        text = bench.read_text()
+        for start, end in _parameter_lines(text):
+            for match in BENCH_PARAMETER.finditer(text, start, end):
+                found.setdefault(match.group(1), {})[bench.name] = match.group(2)
+    for name, values in found.items():
+        if len(set(values.values())) > 1:
+            listing = ", ".join(f"{bench} {value}" for bench, value in sorted(values.items()))
+            raise SchematicError(f"the benches disagree on {name} ({listing})")
+    for name in ("idac_set", "nominal_n"):
+        if name not in found:
+            raise SchematicError(f"no bench in {folder} sets {name}")
+    return {name: next(iter(values.values())) for name, values in found.items()}
+
+
+def write_bench_parameters(values, folder=BENCHES):
+    """Set idac_set and nominal_n wherever a bench's .param line holds them."""
+    unknown = sorted(set(values) - {"idac_set", "nominal_n"})
+    if unknown:
+        raise SchematicError(f"unknown bench parameter {', '.join(unknown)}")
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
+            raise SchematicError(f"{name}: {value!r} is not a number above zero")
+    if "nominal_n" in values and not float(values["nominal_n"]).is_integer():
+        raise SchematicError(f"nominal_n: {values['nominal_n']} is not a whole number")
+    read_bench_parameters(folder)
+
+    for bench in sorted(Path(folder).glob("*.sch")):
+        text = bench.read_text()
+        edits = []
+        for start, end in _parameter_lines(text):
+            for match in BENCH_PARAMETER.finditer(text, start, end):
+                if match.group(1) in values:
+                    edits.append((match.start(2), match.end(2), f"{values[match.group(1)]:.6g}"))
+        edited = _edited(text, edits)
+        if edited != text:
+            bench.write_text(edited)
 
 
 # CHAIN REDRAWING

@@ -64,7 +64,7 @@ First review
      - At the cold slow corner M2 has less than 50 mV over v(DSAT), the stand-in is in triode, and GM's input pair cannot saturate with both inputs near VDD.
      - below the headroom rule
      - CAS tracks v(GS) of M1. GM's PMOS loads are wide so that the input pair keeps its v(DS) above v(DSAT) at the operating point.
-     - The op bench holds the stand-in's lower device at 50 mV over v(DSAT) (op.dac_headroom_mv, 75 mV or more). `bomsen check` over every transistor is not built, so the GM pair and the CAS stack have no headroom row yet. On the schematic at tt the pair had 0.21 V over v(DSAT).
+     - `bomsen check` on the schematic at every corner and crossing, with the supply 30 mV low, and tests/test_check.py. The optimiser holds the same 50 mV rule at tt, slow_hot and fast_cold on every candidate that it simulates. The op bench also holds the stand-in's lower device at 50 mV over v(DSAT) (op.dac_headroom_mv) in the sign-off run.
    * - B1
      - Start-up and the low-pole stretch row pull against each other, and a fixed IBIAS loses a quarter of Gm at 125 °C.
      - fails the start-up row or the low-pole stretch
@@ -145,7 +145,7 @@ Review of the sizing tool
      - An equation screen that takes gm, gds and capacitances from an operating point cannot screen a new candidate in microseconds, and a stale operating point predicted 9.46 dB for M2 at a quarter width.
      - an under-budgeted or silently steered search
      - The screen reads per-kit tables of gm/Id, v(DSAT) and capacitance against current density and L.
-     - Nothing yet. The tables and the optimiser are not built (bomsen:optimiser).
+     - tests/test_tables.py holds the tables against a lone device's op between grid points (gm within 5 %), and tests/test_optimise.py holds the screen's gain, f high and f low against ngspice at the start point and at a re-sized candidate.
    * - R4
      - The SG13G2 models load in 0.11 s and the SKY130 startup bench spends about 1 s in analysis, so a tenfold speed-up cannot hold for every kit and bench.
      - an acceptance figure that fails for no design fault
@@ -155,4 +155,4 @@ Review of the sizing tool
      - At slow_hot the bench supply is already at the bottom of its range, so the shared 0.5 Ω alone takes the block's VDD pin below it before any logic switches.
      - the supply bench's dip row fails by construction
      - The supply bench allows a stated 30 mV dip at the block's VDD pin, and the headroom rule is proven at each corner's supply less 30 mV.
-     - Nothing yet. The supply bench and `bomsen check` are not built (bomsen:bench_supply_sky130, bomsen:optimiser).
+     - `bomsen check` and the optimiser's headroom rows run at each corner's supply less 30 mV. The supply bench that would hold the dip is not built (bomsen:bench_supply_sky130).

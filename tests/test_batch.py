@@ -59,8 +59,10 @@ def test_main_fails_on_a_file_that_is_not_json(tmp_path, capsys):
 def test_every_size_becomes_a_parameter(ngspice):
     text, defaults, models = batch.parameterise((DECKS / "op.spice").read_text(), schematic.instances())
     drawn = schematic.read_sizes()
-    assert set(defaults) == set(drawn) - set(batch.DRAWN)
-    for size, value in defaults.items():
+    assert set(defaults) == set(drawn) - set(batch.DRAWN) | set(batch.BENCH_VALUES)
+    assert defaults["bench.idac_set"] == "62.5u" and defaults["sensor.R"] == "30"
+    assert "rsensor sig sense {size_sensor_r} noisy=0" in text
+    for size, value in ((size, value) for size, value in defaults.items() if size not in batch.BENCH_VALUES):
         assert float(value) == pytest.approx(drawn[size]), size
         assert "{" + batch.parameter(size) + "}" in text
     assert "mult={size_m2_mult} m={size_m2_mult}" in text
@@ -76,7 +78,8 @@ def test_sizes_left_out_stay_numbers(ngspice):
     assert ".param size_m2_w=10" in text
     assert "size_m2_l" not in text
     assert "size_m1_w" not in text
-    assert set(defaults) == set(schematic.read_sizes()) - set(batch.DRAWN)
+    assert "rsensor sig sense 30 noisy=0" in text
+    assert set(defaults) == set(schematic.read_sizes()) - set(batch.DRAWN) | set(batch.BENCH_VALUES)
 
 
 def test_netlist_without_a_sized_instance_fails(ngspice):
@@ -268,3 +271,49 @@ def test_bin_edge_candidate_selects_another_bin():
     drawn = schematic.read_sizes()
     moved = SECOND_CANDIDATES[1]
     assert bin_of(drawn["M2.W"], drawn["M2.L"]) != bin_of(moved["M2.W"], moved["M2.L"])
+
+
+# BENCH VALUES
+@pytest.mark.parametrize("text, value", [("62.5u", 62.5e-6), ("2p", 2e-12), ("30", 30.0), ("1meg", 1e6),
+                                         ("1.5k", 1500.0), ("4e-3", 4e-3), ("10pF", 10e-12)])
+def test_spice_numbers(text, value):
+    assert batch.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "u", "1..2", "twelve"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(BatchError, match="not a SPICE number"):
+        batch.spice_number(text)
+
+
+def test_bench_values_are_checked():
+    with pytest.raises(BatchError, match="bench.nominal_n = 64.5 must be a whole number"):
+        batch.check_candidates([{"bench.nominal_n": 64.5}], schematic.instances())
+    with pytest.raises(BatchError, match="unknown size bench.vdd"):
+        batch.check_candidates([{"bench.vdd": 1.8}], schematic.instances())
+
+
+def test_bench_that_lacks_a_parameter_leaves_it_out(ngspice):
+    _, defaults, _ = batch.parameterise((DECKS / "ac.spice").read_text(), schematic.instances())
+    assert "bench.idac_set" in defaults and "bench.nominal_n" not in defaults
+
+
+def test_bench_values_reach_the_bench(tmp_path, ngspice):
+    # N given as 80 against the drawn 64 reads as a bias error of 64/80 - 1, and a 40 ohm
+    # sensor takes the gain down by about 20 log10(46/56)
+    candidates = [{}, {"bench.idac_set": 50e-6, "bench.nominal_n": 80}, {"sensor.R": 40}]
+    op = batch.run("sky130", "op", ["tt"], candidates, tmp_path / "op")["tt"]
+    assert op[1].figures["bias_error_pct"] == pytest.approx((1 + op[0].figures["bias_error_pct"] / 100) * 0.8 * 100 - 100,
+                                                            abs=0.05)
+    ac = batch.run("sky130", "ac", ["tt"], candidates, tmp_path / "ac")["tt"]
+    assert ac[2].figures["gain_db"] - ac[0].figures["gain_db"] == pytest.approx(-1.75, abs=0.3)
+
+
+def test_headroom_bench_matches_the_check(tmp_path, ngspice):
+    from bomsen import check
+    result = batch.run("sky130", "headroom", ["slow_hot"], [{}], tmp_path / "batch")["slow_hot"][0]
+    assert not result.failed, result.error
+    margins = check.run("sky130", "slow_hot", tmp_path / "check")
+    for role, path in check.NAMED.items():
+        # the batch keeps the bench's own tolerances, the check tightens them
+        assert result.figures[check.figure(role)] == pytest.approx(margins[path].margin_mv, abs=0.2), role

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from bomsen import benchmark
@@ -86,3 +88,19 @@ def test_bad_stamps_fail(tmp_path, text, message):
 def test_missing_stamps_fail(tmp_path):
     with pytest.raises(BenchmarkError, match="not readable"):
         benchmark.read_stamps(tmp_path / "stamps", 2)
+
+
+def test_least_noise_takes_only_feasible_candidates():
+    from bomsen.optimise import Record
+    figures = {"tt": {}}
+
+    def record(number, objective, feasible):
+        found = Record(number, {}, figures=figures, objective=objective)
+        if not feasible:
+            found.error = "op at tt: singular matrix"
+        return found
+
+    for first, second in ((12.0, 11.0), (11.0, 12.0)):
+        records = [record(1, first, True), record(2, 5.0, False), record(3, second, True)]
+        assert benchmark.least_noise(records) == [first, first, min(first, second)]
+    assert benchmark.least_noise([record(1, 5.0, False)]) == [math.inf]

@@ -187,3 +187,46 @@ def test_missing_symbol_fails_the_netlist(xschem, cells, tmp_path):
 def test_netlist_command_fails_on_a_missing_schematic(tmp_path, capsys):
     assert schematic.main([str(tmp_path / "none.sch"), str(tmp_path / "none.spice")]) == 1
     assert "missing schematic" in capsys.readouterr().err
+
+
+# BENCH PARAMETERS
+@pytest.fixture
+def benches(tmp_path):
+    shutil.copytree(ROOT / "tb" / "sky130", tmp_path / "tb")
+    return tmp_path / "tb"
+
+
+def test_bench_parameters_read_and_written(benches):
+    assert schematic.read_bench_parameters(benches) == {"idac_set": "62.5u", "nominal_n": "64"}
+    schematic.write_bench_parameters({"idac_set": 4.16667e-05, "nominal_n": 72}, benches)
+    assert schematic.read_bench_parameters(benches) == {"idac_set": "4.16667e-05", "nominal_n": "72"}
+    # the programmed reference, the cascode bias and IBIAS still take the parameter
+    text = (benches / "op.sch").read_text()
+    assert "value=\"\\{idac_set\\}\"" in text and ".csparam nominal_n=\\{nominal_n\\}" in text
+
+
+def test_benches_that_disagree_fail(benches):
+    path = benches / "ac.sch"
+    path.write_text(path.read_text().replace(".param idac_set=62.5u", ".param idac_set=60u"))
+    with pytest.raises(SchematicError, match=r"the benches disagree on idac_set \(ac.sch 60u"):
+        schematic.read_bench_parameters(benches)
+
+
+@pytest.mark.parametrize("values, cause", [
+    ({"idac_set": 0}, "not a number above zero"),
+    ({"idac_set": "50u"}, "not a number above zero"),
+    ({"nominal_n": 64.5}, "not a whole number"),
+    ({"vdd": 1.8}, "unknown bench parameter vdd"),
+])
+def test_bad_bench_parameters_fail(benches, values, cause):
+    with pytest.raises(SchematicError, match=cause):
+        schematic.write_bench_parameters(values, benches)
+
+
+def test_missing_bench_parameters_fail(tmp_path, benches):
+    for path in benches.glob("*.sch"):
+        path.write_text(path.read_text().replace(" nominal_n=64", ""))
+    with pytest.raises(SchematicError, match="sets nominal_n"):
+        schematic.read_bench_parameters(benches)
+    with pytest.raises(SchematicError, match="no bench schematics"):
+        schematic.read_bench_parameters(tmp_path / "empty")

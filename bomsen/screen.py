@@ -1,0 +1,169 @@
+"""The thesis equations on a candidate's sizes, from the gm/Id tables, ahead of any simulation."""
+
+import math
+from dataclasses import dataclass, field
+
+from bomsen import crosscheck, equations, netlist, operating_point
+from bomsen.kits import BomsenError, corner_point, kit_facts
+
+# The equations agree with ngspice within the crosscheck's tolerances, so a candidate is
+# rejected only when its prediction misses a row by more than that. f low is given twice
+# the pole tolerance because GM's transconductance is scaled from the start point by its
+# bias resistor, which holds for a constant-gm reference only to first order.
+TOLERANCE = {"gain_db": ("db", crosscheck.GAIN_TOLERANCE_DB),
+             "f_high_mhz": ("relative", crosscheck.POLE_TOLERANCE),
+             "f_low_khz": ("relative", 2 * crosscheck.POLE_TOLERANCE),
+             "settle_us": ("relative", 2 * crosscheck.POLE_TOLERANCE)}
+STACK_TOLERANCE_V = 0.030     # the tables hold v(DSAT) at one v(DS)
+HEADROOM_V = 0.050
+SUPPLY_DROP_V = 0.030
+
+RESISTOR = "R2"
+TRANSISTORS = ("M1", "M2")
+BIAS_RESISTOR = "gm.RB"
+
+
+class ScreenError(BomsenError):
+    pass
+
+
+@dataclass
+class Prediction:
+    figures: dict                       # gain_db, f_high_mhz, f_low_khz
+    stack_v: float                      # v(DS) of M1 and M2 less their v(DSAT) and 50 mV each
+    values: dict = field(default_factory=dict)
+
+
+@dataclass
+class Base:
+    """The start point at one corner: its operating point values, sizes and sensor, and
+    its settling time from the startup bench with the low pole predicted for it."""
+    corner: str
+    values: dict
+    sizes: dict
+    sensor_capacitance: float
+    bias: float
+    settle_us: float | None = None
+    f_low_khz: float | None = None
+
+
+# DEVICES
+def _width(sizes, name):
+    return sizes[f"{name}.W"] * sizes[f"{name}.mult"]
+
+
+def _device(table, model, sizes, name, current):
+    width = _width(sizes, name)
+    length = sizes[f"{name}.L"]
+    density = current / width
+    look = lambda quantity: table.lookup(model, quantity, density, length)    # noqa: E731
+    return {
+        "gm": look("gm_id") * current, "gmb": look("gmb_id") * current, "gds": look("gds_id") * current,
+        "vdsat": look("vdsat"),
+        "cgs": look("cgs_w") * width, "cgd": look("cgd_w") * width,
+        "cdb": look("cdb_w") * width, "csb": look("csb_w") * width,
+    }
+
+
+def base_point(kit, corner, sizes, bias, sensor_capacitance, workdir):
+    """One op of the start point, run once per corner and search."""
+    op = operating_point.run(kit, corner, workdir)
+    return Base(corner, crosscheck.circuit_values(op), dict(sizes), sensor_capacitance, bias)
+
+
+# PREDICTION
+def predict(kit, table, base, models, sizes, bias, sensor):
+    """Gain, both poles and the M1 and M2 stack of a candidate at the base's corner.
+
+    The pole capacitances are the start point's, less the start devices' share from the
+    tables and plus the candidate's, so that the bench loads and GM's input stay in them."""
+    resistor = table.unit(models[RESISTOR])
+    capacitor = table.unit(models["C1"])
+    old = {name: _device(table, models[name], base.sizes, name, base.bias) for name in TRANSISTORS}
+    new = {name: _device(table, models[name], sizes, name, bias) for name in TRANSISTORS}
+
+    def change(name, *parts):
+        return sum(new[name][part] - old[name][part] for part in parts)
+
+    # Each resistor unit has half its substrate capacitance at either end
+    outn_units = sizes[f"{RESISTOR}.mult"] - base.sizes[f"{RESISTOR}.mult"]
+    values = dict(base.values)
+    values.update({
+        "R_mr": sensor["resistance"],
+        "R_2": resistor["r"] / sizes[f"{RESISTOR}.mult"],
+        "g_m1": new["M1"]["gm"], "g_m2": new["M2"]["gm"], "g_mb2": new["M2"]["gmb"], "g_ds2": new["M2"]["gds"],
+        "C_1": capacitor["c"] * sizes["C1.MF"],
+        "C_gs2": new["M2"]["cgs"],
+        "G_m": base.values["G_m"] * base.sizes[f"{BIAS_RESISTOR}.L"] / sizes[f"{BIAS_RESISTOR}.L"],
+        "C_p1": base.values["C_p1"] + change("M1", "cgd", "cdb") + outn_units * resistor["c_substrate"] / 2,
+        "C_p2": base.values["C_p2"] + change("M1", "cgs", "csb") + change("M2", "cgd", "cdb"),
+        "C_p3": base.values["C_p3"] + change("M2", "cgs", "csb") + sensor["capacitance"] - base.sensor_capacitance,
+    })
+    for name in ("C_p1", "C_p2", "C_p3"):
+        if not values[name] > 0:
+            raise ScreenError(f"{name} came out at {values[name]:.3g} F")
+
+    supply = corner_point(kit, base.corner)["vdd"] - SUPPLY_DROP_V
+    stack = supply - bias * (values["R_2"] + values["R_mr"]) \
+        - new["M1"]["vdsat"] - new["M2"]["vdsat"] - 2 * HEADROOM_V
+    figures = {
+        "gain_db": 20 * math.log10(equations.evaluate(equations.midband_gain, values)),
+        "f_high_mhz": equations.high_cutoff(values) / 1e6,
+        "f_low_khz": equations.evaluate(equations.low_pole, values) / (2 * math.pi) / 1e3,
+    }
+    # GM slews C1 and then settles with the low pole, and its start-up boost scales with
+    # its bias, so both parts of the start-up time go as one over the low pole.
+    if base.settle_us is not None and base.f_low_khz is not None:
+        figures["settle_us"] = base.settle_us * base.f_low_khz / figures["f_low_khz"]
+    return Prediction(figures, stack, values)
+
+
+def calibrate(kit, table, base, models, sensor, settle_us):
+    """The base with its measured settling time and the low pole that the screen predicts for it."""
+    base.f_low_khz = predict(kit, table, base, models, base.sizes, base.bias, sensor).figures["f_low_khz"]
+    base.settle_us = settle_us
+    return base
+
+
+# VERDICT
+@dataclass
+class Miss:
+    reason: str
+    amount: float             # beyond the tolerance, in units of the limit (the stack in units of 0.1 V)
+
+
+def misses(prediction, rows):
+    """Rows whose figure the screen predicts and misses by more than its tolerance, and a
+    stack that cannot hold M1 and M2 in saturation."""
+    found = []
+    if prediction.stack_v < -STACK_TOLERANCE_V:
+        found.append(Miss(f"M1 and M2 stack short by {-prediction.stack_v * 1e3:.0f} mV",
+                          (-prediction.stack_v - STACK_TOLERANCE_V) / 0.1))
+    for row in rows:
+        if row.figure not in TOLERANCE or row.figure not in prediction.figures:
+            continue
+        kind, tolerance = TOLERANCE[row.figure]
+        value = prediction.figures[row.figure]
+        best = (value + tolerance, value - tolerance) if kind == "db" else \
+            (value * (1 + tolerance), value / (1 + tolerance))
+        if row.low is not None and best[0] < row.low:
+            found.append(Miss(f"{row.figure} {value:.4g} against {row.low:.4g} or more",
+                              (row.low - best[0]) / max(abs(row.low), 1.0)))
+        if row.high is not None and best[1] > row.high:
+            found.append(Miss(f"{row.figure} {value:.4g} against {row.high:.4g} or less",
+                              (best[1] - row.high) / max(abs(row.high), 1.0)))
+    return found
+
+
+def models_of(kit, text):
+    """The kit subcircuit of each screened device, from the op bench."""
+    paths = {"M1": "xdut.xm1", "M2": "xdut.xm2", RESISTOR: "xdut.xr2", "C1": "xdut.xc1"}
+    leaves = {leaf.path: leaf.model for leaf in netlist.flatten(text, kit)}
+    missing = [path for path in paths.values() if path not in leaves]
+    if missing:
+        raise ScreenError(f"the op bench lacks {', '.join(missing)}")
+    known = kit_facts(kit)["devices"]
+    for name, path in paths.items():
+        if leaves[path] not in known:
+            raise ScreenError(f"{path} is {leaves[path]}, not a device of {kit}")
+    return {name: leaves[path] for name, path in paths.items()}

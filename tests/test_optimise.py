@@ -1,0 +1,367 @@
+import shutil
+
+import pytest
+
+from bomsen import batch, kits, optimise, screen, tables
+from bomsen.kits import KitError
+from bomsen.optimise import OptimiseError, Record
+
+CORNERS = ["tt", "slow_hot", "fast_cold"]
+ROWS, LEFT_OUT = optimise.load_rows(optimise.ROWS["sky130"])
+ALL_ROWS = [*ROWS, *optimise.headroom_rows()]
+DECKS = kits.KITS["sky130"]["benches"]
+
+
+@pytest.fixture
+def ngspice():
+    assert shutil.which("ngspice"), "ngspice not found on PATH"
+    assert (DECKS / "op.spice").is_file(), f"{DECKS}/op.spice not found: run make build first"
+
+
+def passing(rows, corners):
+    """Figures that meet every row with room, at every corner."""
+    figures = {corner: {} for corner in corners}
+    for row in rows:
+        if row.low is not None and row.high is not None:
+            value = (row.low + row.high) / 2
+        elif row.low is not None:
+            value = row.low + 1 + abs(row.low)
+        else:
+            value = row.high / 2
+        for corner in corners:
+            figures[corner][row.key] = value
+    return figures
+
+
+def record_with(changes, corners=CORNERS):
+    figures = passing(ALL_ROWS, corners)
+    for (corner, key), value in changes.items():
+        figures[corner][key] = value
+    return optimise.settle_record(Record(1, {}, figures=figures), [row for row in ALL_ROWS if row.bench != "startup"],
+                                  corners)
+
+
+# ROWS
+def test_rows_take_the_margins():
+    rows = {row.name: row for row in ROWS}
+    assert rows["datasheet_gain"].low == pytest.approx(8.464 + 0.5)
+    assert rows["gain"].low == pytest.approx(6.5)
+    assert rows["datasheet_bandwidth"].low == pytest.approx(321.7 * 1.1)
+    assert rows["datasheet_noise"].high == pytest.approx(16.49 * 0.9)
+    assert rows["datasheet_psrr"].low == pytest.approx(24.52 + 2)
+    assert (rows["bias_error"].low, rows["bias_error"].high) == (pytest.approx(-4), pytest.approx(4))
+    # stretch rows are goals at their own limit
+    assert rows["gain_stretch"].low == 11 and rows["gain_stretch"].stretch
+    assert LEFT_OUT == ["bias_error_mc"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[spec]\n", "is not TOML"),
+    ('[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\n', "needs a bench.figure and a min or a max"),
+    ('[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\nmin = "six"\n', "not a number"),
+    ('[[spec]]\nfigure = "ac.gain_db"\nmin = 6\n', "without a name"),
+])
+def test_garbled_rows_fail(tmp_path, text, message):
+    path = tmp_path / "rows.toml"
+    path.write_text(text)
+    with pytest.raises(OptimiseError, match=message):
+        optimise.load_rows(path)
+    with pytest.raises(OptimiseError, match="not found"):
+        optimise.load_rows(tmp_path / "missing.toml")
+
+
+# CONSTRAINTS
+@pytest.mark.parametrize("key, corner, limit, sign", [
+    ("ac.gain_db", "fast_cold", 8.964, -1),               # datasheet gain with 0.5 dB
+    ("ac.f_high_mhz", "slow_hot", 321.7 * 1.1, -1),        # datasheet f high with 10 %
+    ("noise.input_uv", "tt", 16.49 * 0.9, 1),              # datasheet noise with 10 %
+    ("psrr.psrr_10meg_db", "tt", 26.52, -1),
+    ("op.bias_error_pct", "fast_cold", 4.0, 1),
+    ("op.bias_error_pct", "slow_hot", -4.0, -1),
+    ("headroom.headroom_gm_mt_mv", "slow_hot", 50.0, -1),
+])
+def test_constraint_just_past_rejects_and_just_inside_keeps(key, corner, limit, sign):
+    past = record_with({(corner, key): limit + sign * 1e-3})
+    inside = record_with({(corner, key): limit - sign * 1e-3})
+    assert not past.feasible
+    assert inside.feasible
+    missed = [item for item in past.judged if item.slack < 0 and not item.row.stretch]
+    assert {(item.row.key, item.corner) for item in missed} == {(key, corner)}
+
+
+def test_missing_figure_fails_the_candidate():
+    figures = passing(ALL_ROWS, CORNERS)
+    del figures["slow_hot"]["psrr.psrr_10meg_db"]
+    record = optimise.settle_record(Record(1, {}, figures=figures), ALL_ROWS[:-1], CORNERS)
+    assert record.error and "psrr.psrr_10meg_db at slow_hot" in record.error
+    assert not record.feasible and record.score == optimise.FAILED_SCORE
+
+
+# OBJECTIVE
+@pytest.mark.parametrize("first, second, corner", [(12.0, 13.0, "slow_hot"), (13.0, 12.0, "tt")])
+def test_objective_takes_the_worst_corner(first, second, corner):
+    figures = {"tt": {optimise.OBJECTIVE: first}, "slow_hot": {optimise.OBJECTIVE: second}}
+    assert optimise.worst_objective(figures, ["tt", "slow_hot"]) == (max(first, second), corner)
+    with pytest.raises(OptimiseError, match="no noise.input_uv at fast_cold"):
+        optimise.worst_objective(figures, ["tt", "slow_hot", "fast_cold"])
+
+
+@pytest.mark.parametrize("value, expected", [(11.0, 0.0), (10.5, 0.5), (12.0, 0.0)])
+def test_stretch_shortfall(value, expected):
+    row = next(row for row in ROWS if row.name == "gain_stretch")
+    assert optimise.shortfall(row, value) == pytest.approx(expected)
+
+
+def test_failed_candidate_never_wins():
+    good = record_with({("tt", optimise.OBJECTIVE): 14.0})
+    good.number = 2
+    failed = record_with({("tt", optimise.OBJECTIVE): 5.0})
+    failed.error = "noise at tt: singular matrix"
+    screened = Record(3, {}, screened=["tt: gain_db 3 against 6.5 or more"])
+    for order in ([failed, good, screened], [screened, good, failed]):
+        assert optimise.best(order) is good
+    assert optimise.best([failed, screened]) is None
+
+
+def test_ties_go_to_the_earlier_candidate():
+    first, second = record_with({}), record_with({})
+    second.number = 2
+    assert optimise.best([second, first]) is first
+
+
+# CANDIDATES
+def test_candidate_snaps_to_the_grid_and_whole_counts():
+    values = {"M1.mult": 40.4, "M2.mult": 150, "R2.mult": 8, "N": 70, "C1.MF": 24, "C2.MF": 30,
+              "gm.RB.L": 40.0021, "bias_ma": 3.0}
+    sensor = {"resistance": 30.0, "capacitance": 2e-12}
+    candidate = optimise.candidate_of("sky130", values, sensor, sensor)
+    assert candidate["gm.RB.L"] == 40.0 and candidate["M1.mult"] == 40
+    assert candidate["R1.count"] == 9 and candidate["bench.nominal_n"] == 72
+    assert candidate["bench.idac_set"] == pytest.approx(3e-3 / 72, rel=1e-5)
+    assert optimise.bias_of(candidate) == pytest.approx(3e-3, rel=1e-5)
+    assert "sensor.R" not in candidate
+    other = optimise.candidate_of("sky130", values, {"resistance": 45.0, "capacitance": 2e-12}, sensor)
+    assert other["sensor.R"] == 45.0 and "sensor.C" not in other
+
+
+def test_start_point_is_the_committed_block():
+    sizes, values = optimise.start_point("sky130")
+    assert values["N"] == sizes["R1.count"] * sizes["R2.mult"] == 64
+    assert values["bias_ma"] == pytest.approx(4.0)
+    assert values["M2.mult"] == sizes["M2.mult"]
+
+
+def test_ranges_spread_about_the_start():
+    _, start = optimise.start_point("sky130")
+    found = {variable.key: variable for variable in optimise.variables(start, optimise.SENSOR)}
+    assert (found["M2.mult"].low, found["M2.mult"].high) == (50, 450)
+    assert (found["bias_ma"].low, found["bias_ma"].high) == (1.0, 5.0)
+    assert found["gm.RB.L"].low == pytest.approx(40 / 3)
+
+
+@pytest.mark.parametrize("ranges, message", [
+    ({"M2.mult": (300, 100)}, r"empty search range for W2 \(M2.mult\)"),
+    ({"gm.RB.L": (0, 10)}, "empty search range for GM bias"),
+    ({"M9.mult": (1, 2)}, "no searched size M9.mult"),
+])
+def test_empty_search_range_fails(ranges, message):
+    _, start = optimise.start_point("sky130")
+    with pytest.raises(OptimiseError, match=message):
+        optimise.variables(start, optimise.SENSOR, ranges)
+
+
+def test_empty_sensor_bias_fails():
+    with pytest.raises(OptimiseError, match="empty search range for the sensor bias: 5 to 1 mA"):
+        optimise.search(optimise.Settings(sensor={"bias_ma": (5, 1)}), evaluate=fail_all, screener=NoScreen())
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(KitError, match="unknown kit nokit"):
+        optimise.search(optimise.Settings(kit="nokit"), evaluate=fail_all, screener=NoScreen())
+
+
+def test_bad_budget_and_sampler_fail(tmp_path):
+    with pytest.raises(OptimiseError, match="budget must be one candidate or more"):
+        optimise.search(optimise.Settings(budget=0, workdir=tmp_path), evaluate=fail_all, screener=NoScreen())
+    with pytest.raises(OptimiseError, match="unknown sampler anneal"):
+        optimise.search(optimise.Settings(sampler="anneal", budget=2, workdir=tmp_path), evaluate=fail_all,
+                        screener=NoScreen())
+
+
+# SEARCH WITH A STAND-IN EVALUATOR
+class NoScreen:
+    def misses(self, candidate, bias, sensor, rows):
+        return []
+
+
+class HalfScreen:
+    """Rejects every candidate whose M2 is narrower than the start point's."""
+    def misses(self, candidate, bias, sensor, rows):
+        return [screen.Miss("tt: M2 narrow", 1 - candidate["M2.mult"] / 150)] if candidate["M2.mult"] < 150 else []
+
+
+def fail_all(candidates, benches):
+    return [{} for _ in candidates], ["op at tt: singular matrix" for _ in candidates]
+
+
+class Evaluator:
+    """Figures that meet every row, with a noise that falls as M2 and C2 grow and the
+    bias falls; the candidates in fail run into an error."""
+    def __init__(self, fail=()):
+        self.fail, self.calls = set(fail), []
+
+    def noise(self, candidate):
+        return 4 + 600 / candidate["M2.mult"] + 20 / candidate["C2.MF"] + 100 * candidate["bench.idac_set"] ** 0.5
+
+    def __call__(self, candidates, benches):
+        self.calls.append((len(candidates), tuple(benches)))
+        figures, errors = [], []
+        for candidate in candidates:
+            found = passing(ALL_ROWS, CORNERS)
+            for corner, bump in zip(CORNERS, (0.0, 0.5, 0.2)):
+                found[corner][optimise.OBJECTIVE] = self.noise(candidate) + bump
+            failed = any(all(candidate.get(key) == value for key, value in case) for case in self.fail)
+            figures.append({} if failed else found)
+            errors.append("noise at slow_hot: timestep too small" if failed else "")
+        return figures, errors
+
+
+def settings(tmp_path, **changes):
+    return optimise.Settings(**{"budget": 24, "round": 6, "workdir": tmp_path, **changes})
+
+
+def test_one_seed_gives_one_best(tmp_path):
+    first = optimise.search(settings(tmp_path / "a"), evaluate=Evaluator(), screener=NoScreen())
+    second = optimise.search(settings(tmp_path / "b"), evaluate=Evaluator(), screener=NoScreen())
+    assert first.winner.candidate == second.winner.candidate
+    assert [record.candidate for record in first.records] == [record.candidate for record in second.records]
+    other = optimise.search(settings(tmp_path / "c", seed=131), evaluate=Evaluator(), screener=NoScreen())
+    assert [record.candidate for record in other.records][1:] != [record.candidate for record in first.records][1:]
+
+
+def test_search_starts_from_the_committed_block_and_keeps_the_budget(tmp_path):
+    evaluator = Evaluator()
+    result = optimise.search(settings(tmp_path), evaluate=evaluator, screener=NoScreen())
+    _, start = optimise.start_point("sky130")
+    assert len(result.records) == 24
+    assert result.start.candidate["M2.mult"] == start["M2.mult"]
+    assert result.start.candidate["bench.idac_set"] == pytest.approx(62.5e-6)
+    assert result.winner.objective <= result.start.objective
+    assert {benches for _, benches in evaluator.calls} == {tuple(optimise.BENCHES), ("startup",)}
+    # only a candidate that leads the search goes through the startup bench
+    started = [record for record in result.records if record.startup_done]
+    assert result.start in started and result.winner in started
+    assert len(started) < len([record for record in result.records if record.feasible]) + 3
+
+
+def test_failed_candidate_in_a_search_never_wins(tmp_path):
+    clean = optimise.search(settings(tmp_path / "a"), evaluate=Evaluator(), screener=NoScreen())
+    best = tuple(clean.winner.candidate.items())
+    failing = optimise.search(settings(tmp_path / "b"), evaluate=Evaluator(fail=[best]), screener=NoScreen())
+    assert failing.winner.candidate != clean.winner.candidate
+    failed = [record for record in failing.records if record.candidate == clean.winner.candidate]
+    assert failed and all(record.error and not record.feasible for record in failed)
+
+
+def test_screened_candidates_skip_ngspice(tmp_path):
+    evaluator = Evaluator()
+    result = optimise.search(settings(tmp_path), evaluate=evaluator, screener=HalfScreen())
+    screened = [record for record in result.records if record.screened]
+    assert screened and all(record.candidate["M2.mult"] < 150 for record in screened)
+    simulated = sum(count for count, benches in evaluator.calls if benches != ("startup",))
+    assert simulated <= len(result.records) - len(screened)
+    assert optimise.counts(result)["rejected by the equations"] == len(screened)
+
+
+def test_winner_must_hold_the_startup_rows(tmp_path):
+    clean = optimise.search(settings(tmp_path / "a"), evaluate=Evaluator(), screener=NoScreen())
+    first = optimise.ranked(clean.records)[0].candidate
+
+    class SlowStart(Evaluator):
+        def __call__(self, candidates, benches):
+            figures, errors = super().__call__(candidates, benches)
+            for candidate, found in zip(candidates, figures):
+                if benches == ["startup"] and candidate == first:
+                    found["slow_hot"]["startup.settle_us"] = 20.001
+            return figures, errors
+
+    result = optimise.search(settings(tmp_path / "b"), evaluate=SlowStart(), screener=NoScreen())
+    slow = [record for record in result.records if record.candidate == first]
+    assert clean.winner.candidate == first
+    assert slow and all(not record.feasible for record in slow)
+    assert any(item.row.name == "settle" and item.slack < 0 for item in slow[0].judged)
+    assert result.winner.candidate != first and result.winner.startup_done
+    assert result.winner is optimise.best(result.records)
+
+
+def test_no_feasible_candidate_leaves_no_winner(tmp_path):
+    result = optimise.search(settings(tmp_path, budget=6), evaluate=fail_all, screener=NoScreen())
+    assert result.winner is None and optimise.counts(result)["feasible"] == 0
+
+
+# SCREEN AGAINST NGSPICE
+SCREENED = [{}, {"M2.mult": 100, "R2.mult": 6, "R1.count": 12, "bench.idac_set": 3e-3 / 72, "bench.nominal_n": 72}]
+
+
+def test_screen_against_ngspice(tmp_path, ngspice):
+    sizes, start = optimise.start_point("sky130")
+    table = tables.build("sky130", "tt", tmp_path / "tables")
+    base = screen.base_point("sky130", "tt", sizes, start["bias_ma"] * 1e-3, 2e-12, tmp_path / "op")
+    models = screen.models_of("sky130", (DECKS / "op.spice").read_text())
+    results = batch.run("sky130", "ac", ["tt"], SCREENED, tmp_path / "batch")["tt"]
+    for candidate, result in zip(SCREENED, results):
+        assert not result.failed, result.error
+        bias = optimise.bias_of(candidate) if candidate else start["bias_ma"] * 1e-3
+        prediction = screen.predict("sky130", table, base, models, {**sizes, **candidate}, bias,
+                                    {"resistance": 30.0, "capacitance": 2e-12})
+        simulated = result.figures
+        assert abs(prediction.figures["gain_db"] - simulated["gain_db"]) <= 1.0
+        assert prediction.figures["f_high_mhz"] / simulated["f_high_mhz"] == pytest.approx(1, abs=0.25)
+        assert prediction.figures["f_low_khz"] / simulated["f_low_khz"] == pytest.approx(1, abs=0.25)
+
+
+def test_settle_estimate_against_the_startup_bench(tmp_path, ngspice):
+    sizes, start = optimise.start_point("sky130")
+    table = tables.build("sky130", "tt", tmp_path / "tables")
+    models = screen.models_of("sky130", (DECKS / "op.spice").read_text())
+    sensor = {"resistance": 30.0, "capacitance": 2e-12}
+    candidates = [{}, {"gm.RB.L": 60.0, "C1.MF": 30}]
+    results = batch.run("sky130", "startup", ["tt"], candidates, tmp_path / "batch")["tt"]
+    assert not any(result.failed for result in results)
+    base = screen.base_point("sky130", "tt", sizes, start["bias_ma"] * 1e-3, 2e-12, tmp_path / "op")
+    screen.calibrate("sky130", table, base, models, sensor, results[0].figures["settle_us"])
+    prediction = screen.predict("sky130", table, base, models, {**sizes, **candidates[1]}, start["bias_ma"] * 1e-3,
+                                sensor)
+    assert prediction.figures["settle_us"] / results[1].figures["settle_us"] == pytest.approx(1, abs=0.5)
+
+
+# SCREEN VERDICT
+def screened(figures, stack=1.0):
+    return [miss.reason for miss in screen.misses(screen.Prediction(figures, stack),
+                                                  [row for row in ALL_ROWS if not row.stretch])]
+
+
+PREDICTED = {"gain_db": 10.0, "f_high_mhz": 700.0, "f_low_khz": 140.0, "settle_us": 12.0}
+
+
+@pytest.mark.parametrize("figure, past, inside", [
+    ("gain_db", 8.964 - 1.001, 8.964 - 0.999),                   # datasheet gain with its margin, less 1 dB
+    ("f_high_mhz", 321.7 * 1.1 / 1.25 - 0.01, 321.7 * 1.1 / 1.25 + 0.01),
+    ("f_low_khz", 185.8 * 1.5 + 0.01, 185.8 * 1.5 - 0.01),
+    ("settle_us", 20 * 1.5 + 0.01, 20 * 1.5 - 0.01),
+])
+def test_screen_rejects_just_past_and_keeps_just_inside(figure, past, inside):
+    assert screened(PREDICTED) == []
+    assert any(reason.startswith(figure) for reason in screened({**PREDICTED, figure: past}))
+    assert screened({**PREDICTED, figure: inside}) == []
+
+
+def test_screen_rejects_a_short_stack():
+    assert screened(PREDICTED, stack=-screen.STACK_TOLERANCE_V - 1e-4) == ["M1 and M2 stack short by 30 mV"]
+    assert screened(PREDICTED, stack=-screen.STACK_TOLERANCE_V + 1e-4) == []
+
+
+def test_screen_needs_the_devices_of_the_bench(ngspice):
+    text = (DECKS / "op.spice").read_text().replace("XM2 ", "XM9 ")
+    with pytest.raises(screen.ScreenError, match="lacks xdut.xm2"):
+        screen.models_of("sky130", text)
