@@ -226,7 +226,8 @@ def least_noise(records):
 
 def sampler_comparison(jobs):
     """TPE against random sampling at one seed and count: the least worst-corner noise of a
-    feasible candidate that each reached, and the candidates TPE took to reach random's."""
+    feasible candidate that each reached, with and without the start point that both share,
+    and the candidates TPE took to reach random's least."""
     results = {}
     for sampler in ("tpe", "random"):
         settings = optimise.Settings(kit=KIT, budget=SEARCH_BUDGET, seed=SEED, sampler=sampler, jobs=jobs,
@@ -235,22 +236,25 @@ def sampler_comparison(jobs):
         result = optimise.search(settings)
         results[sampler] = (result, time.perf_counter() - start)
     lines = [f"{'sampler':<8}{'candidates':>12}{'screened':>10}{'feasible':>10}{'least noise (uV)':>18}"
-             f"{'best score':>12}{'wall (s)':>10}"]
+             f"{'without start':>15}{'best score':>12}{'wall (s)':>10}"]
     for sampler, (result, seconds) in results.items():
         found = optimise.counts(result)
-        least = least_noise(result.records)[-1]
+        history = least_noise(result.records)
+        own = least_noise(result.records[1:])[-1]
         score = f"{result.winner.score:.3f}" if result.winner else "none"
         lines.append(f"{sampler:<8}{found['asked']:>12}{found['rejected by the equations']:>10}{found['feasible']:>10}"
-                     f"{least:>18.3f}{score:>12}{seconds:>10.0f}")
-    target = least_noise(results["random"][0].records)[-1]
-    reached = next((number for number, least in enumerate(least_noise(results["tpe"][0].records), start=1)
-                    if least <= target), None)
-    if math.isinf(target):
-        lines.append("random found no feasible candidate")
-    elif reached is None:
-        lines.append(f"TPE did not reach random's {target:.3f} uV within {SEARCH_BUDGET} candidates")
-    else:
-        lines.append(f"TPE reached random's {target:.3f} uV after {reached} of {SEARCH_BUDGET} candidates")
+                     f"{history[-1]:>18.3f}{own:>15.3f}{score:>12}{seconds:>10.0f}")
+    for label, records in (("", lambda result: result.records), (" without the start point",
+                                                                 lambda result: result.records[1:])):
+        target = least_noise(records(results["random"][0]))[-1]
+        tpe = least_noise(records(results["tpe"][0]))
+        reached = next((number for number, least in enumerate(tpe, start=1) if least <= target), None)
+        if math.isinf(target):
+            lines.append(f"random found no feasible candidate{label}")
+        elif reached is None:
+            lines.append(f"TPE did not reach random's {target:.3f} uV{label} within {len(tpe)} candidates")
+        else:
+            lines.append(f"TPE reached random's {target:.3f} uV{label} after {reached} of {len(tpe)} candidates")
     return lines
 
 

@@ -801,16 +801,17 @@ def _sensor_file(path):
     return {**SENSOR, **found}
 
 
-def write(result):
+def write(result, cells=schematic.SCHEMATICS, benches=schematic.BENCHES):
     """The best candidate's sizes into the schematic and its bias into the benches."""
     winner = result.winner
     if winner is None:
         raise OptimiseError("no candidate to write")
     if any(key.startswith("sensor.") for key in winner.candidate):
         raise OptimiseError("the benches hold another sensor than the search's, so the sizes are not written")
-    schematic.write_sizes({key: value for key, value in winner.candidate.items() if not key.startswith("bench.")})
+    schematic.write_sizes({key: value for key, value in winner.candidate.items() if not key.startswith("bench.")},
+                          cells)
     schematic.write_bench_parameters({"idac_set": winner.candidate["bench.idac_set"],
-                                      "nominal_n": winner.candidate["bench.nominal_n"]})
+                                      "nominal_n": winner.candidate["bench.nominal_n"]}, benches)
 
 
 def main(argv=None):
