@@ -465,7 +465,7 @@ def search(settings, evaluate=None, screener=None, progress=None):
     workdir.mkdir(parents=True)
     if evaluate is None:
         def evaluate(candidates, benches):
-            return simulate(kit, corners, candidates, workdir / benches[0], settings.jobs, benches)
+            return simulate(kit, corners, candidates, workdir / "batch", settings.jobs, benches)
     began = time.monotonic()
     records, seen, started = [], {}, {}
     if screener is None:

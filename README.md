@@ -1,12 +1,14 @@
 # bomsen
 
-bomsen sizes the bias-and-read front end of a low-ohm resistive sensor and proves the sizing by building the front end on open PDKs. The block is the read stage of a magnetoresistive preamplifier: a Gm-C loop that forces N times a DAC current through a 30 Ω sensor, with a replica branch that sets the zero of the differential output. The SKY130 block (1.8 V) is built, and the tool holds the thesis equations against ngspice on it and reports each device's share of its noise. The SG13G2 block (1.2 V) and the optimiser are not built yet.
+bomsen sizes the bias-and-read front end of a low-ohm resistive sensor and proves the sizing by building the front end on open PDKs. The block is the read stage of a magnetoresistive preamplifier: a Gm-C loop that forces N times a DAC current through a 30 Ω sensor, with a replica branch that sets the zero of the differential output. The SKY130 block (1.8 V) is built, and the tool holds the thesis equations against ngspice on it, reports each device's share of its noise, checks every transistor's headroom and searches its sizes with optuna and batch ngspice. The SG13G2 block (1.2 V) is not built yet.
 
 ## Set-up
 
 ```
-make        # sets up .venv, netlists the SKY130 schematic, runs its benches at tt with plain ngspice and prints the figures
+make        # sets up .venv, netlists the SKY130 schematic, runs a short search at tt beside the committed sizes, then the benches at tt with plain ngspice
 make test   # pytest, the SKY130 build from source, the guard ring check, the sign-off run and the pending list
+.venv/bin/bomsen check --kit sky130 --corner tt        # region and v(DS) - v(DSAT) of every transistor, supply 30 mV low
+.venv/bin/bomsen size --kit sky130 --budget 160        # the sizing search at tt, slow_hot and fast_cold, report in doc/
 .venv/bin/bomsen crosscheck --kit sky130 --corner tt   # the thesis equations against ngspice, on the schematic
 .venv/bin/bomsen noise --kit sky130 --corner tt        # integrated input noise and each device's share, with a plot
 .venv/bin/bomsen batch --corner tt --corner fast_cold --candidates FILE.json   # candidates of sizes against the benches
@@ -54,7 +56,12 @@ GM biases itself from its own constant-gm reference with a start-up circuit, so 
 | bomsen/post.py | the noise bench's post script, which prints noise.input_uv |
 | bomsen/schematic.py | reads the sizes of every sized instance from the schematics, writes a changed set back, and netlists a schematic with xschem for make and the batch |
 | bomsen/batch.py | `bomsen batch`, many candidates of sizes through one bench, one ngspice process per corner |
-| bomsen/benchmark.py | `make benchmark`, the batch against one ngspice process per deck and candidate |
+| bomsen/benchmark.py | `make benchmark`, the batch against one ngspice process per deck and candidate, and TPE against random sampling |
+| bomsen/check.py | `bomsen check`, the headroom of every transistor of the block and the DAC stand-in |
+| bomsen/tables.py | gm/Id, gds/Id, v(DSAT) and capacitance per width against current density and L, one sweep per kit and corner |
+| bomsen/screen.py | the thesis equations on a candidate's sizes from the tables, ahead of simulation |
+| bomsen/optimise.py | `bomsen size`, the optuna search over the read stage's sizes |
+| doc/sizing_sky130.md | the report of the last full search on SKY130, written by `bomsen size` |
 
 ## Equations against ngspice
 
@@ -150,6 +157,83 @@ The model load is paid once per corner. For each bench, the batch's time per fur
 The analysis time is taken inside one ngspice run, between two clock stamps that ngspice's shell command writes before and after the bench's control block.
 
 ngspice's bin search takes a size within 1 nm of a bin edge as inside both bins and uses the first it meets, while an instance with numbers for W and L keeps the bin above the edge, as sign-off's netlists do. The clamp therefore moves a W per finger or L that a candidate turns into a parameter 2 nm into the bin above an edge, and 2 nm below the top edge. The drawn M2 (L = 0.5 µm) and gm.MA (L = 4 µm) sit on edges, so a candidate that sets their W simulates L = 0.502 and 4.002 µm, and the batch reports the sizes as simulated.
+
+## Headroom
+
+`bomsen check` runs the op bench on the schematic with the corner's supply lowered by 30 mV, the dip that the supply bench allows at the block's VDD pin, and prints the region and v(DS) − v(DSAT) of every transistor of the block and of the DAC stand-in. It fails when M1, M2, M3, GM's input pair or tail, a device of the CAS stack or a device of the stand-in has less than 50 mV, and it names the worst of these and its corner. GM's mirrors, bias and start-up devices are printed but not judged. `--corner crossings` runs the kit's four crossings.
+
+The table below comes from `bomsen check --kit sky130 --corner tt --corner slow_hot --corner fast_cold --corner crossings` on the schematic at commit bbcb72e. Every named device holds 50 mV at every corner.
+
+| Corner | Worst named device | v(DS) − v(DSAT) |
+|---|---|---|
+| tt | DAC.MR | 87.4 mV |
+| slow_hot | GM.MT | 53.8 mV |
+| fast_cold | DAC.MR | 74.7 mV |
+| ss_cold_low | DAC.MO | 74.5 mV |
+| ff_hot_low | DAC.MR | 103.5 mV |
+| ff_res_high | DAC.MR | 87.3 mV |
+| ss_res_low | DAC.MR | 87.6 mV |
+
+Two kinds of device outside the rule sit low. The tail sinks of GM's start-up pairs (xmkp, xmkn) keep only 7.4 and 9.4 mV at slow_hot, and the start-up switch xms2 is in triode at every corner with about 10 to 20 mV across it, which is where it is parked once GM has started.
+
+## Sizing
+
+`bomsen size` searches the read stage's sizes with optuna's TPE sampler at a fixed seed, from the committed sizes. The budget is a count of candidates, the start point included, and the sampler is asked for eight candidates at a time so that the batch runs them together.
+
+| Searched | Schematic value | Default range |
+|---|---|---|
+| W1 | M1.mult, units of 10 µm | a third to three times the start |
+| W2 | M2.mult, units of 10 µm | a third to three times the start |
+| R2 | R2.mult, parallel units | a third to three times the start |
+| N | R1.count × R2.mult, R1.count taken to the nearest whole unit | a third to three times the start |
+| C1, C2 | C1.MF, C2.MF, MIM units | a third to three times the start |
+| GM's bias | gm.RB.L, the constant-gm resistor, on the 5 nm grid | a third to three times the start |
+| sensor bias | I_DAC = bias / N in the benches | the sensor's range, 1 to 5 mA for the 30 Ω sensor |
+
+Each candidate is first screened by the thesis equations (bomsen/screen.py). The screen takes gm/Id, gmb/Id, gds/Id, v(DSAT) and the capacitances per width of M1 and M2 from tables that bomsen/tables.py builds once per kit and corner from one ngspice sweep of unit devices at v(DS) = 0.45 V, and it starts from one op of the start point per corner. It predicts the gain, both poles, the M1 and M2 stack less their v(DSAT) and 50 mV each, and a settling time that scales the start point's own from the startup bench by the ratio of the low poles. A candidate is rejected only when a prediction misses a row by more than the screen's tolerance. That is the crosscheck's 1 dB on gain and 25 % on f high, 50 % on f low and on the settling time, whose scaling from the start point holds to first order only, and 30 mV on the stack. Otherwise the batch runs it at tt, slow_hot and fast_cold through op, ac, noise, psrr and a headroom bench, which is the op bench with the supply 30 mV low and the figures of `bomsen check`.
+
+- The objective is the worst corner's noise.input_uv.
+- The constraints are every binding and datasheet row of signoff/read_stage_sky130.toml and the limits file it includes, with margins of 0.5 dB on gain, 10 % on f high and noise, 2 dB on PSRR and 1 % on the bias error, and the headroom rule at the three corners. The Monte Carlo row is left out, because a candidate is one sample.
+- A stretch row that is missed adds 10 µV to the score for each dB of gain or PSRR, or each 10 % of f low or noise, that it lacks.
+- A candidate that fails in ngspice, or that the screen rejects, is infeasible and never best.
+- A candidate that would lead the search goes through the startup bench before the sampler is told its score, and one that misses the settling or peak row is infeasible. After the budget the best feasible candidate that holds the startup rows wins.
+
+The search writes doc/sizing_KIT.md with its settings, the sizes, every row at every corner beside the start point, the counts and a plot of worst-corner noise against worst-corner gain. `--write` puts the winner into the schematic through schematic.py and its I_DAC and N into the benches. `--sensor FILE` and `--rows FILE` take another sensor and other rows.
+
+The search below is `bomsen size --kit sky130 --budget 160` at commit bbcb72e, run under `taskset -c 0,1` with two ngspice processes at a time. It took 454 s. The same search on eight cores, run on the working tree just before that commit, reached the same candidate in 176 s. doc/sizing_sky130.md holds its whole report.
+
+| Size | Committed | Best of the search |
+|---|---|---|
+| M1 | 40 units | 67 units |
+| M2 | 150 units | 125 units |
+| R2 | 8 units | 6 units |
+| R1 | 8 units | 10 units |
+| N | 64 | 60 |
+| C1 | 24 units | 34 units |
+| C2 | 30 units | 29 units |
+| gm.RB.L | 40 µm | 33.475 µm |
+| sensor bias | 4.00 mA | 2.69 mA |
+
+| Figure | Committed, worst corner | Best, tt | Best, slow_hot | Best, fast_cold |
+|---|---|---|---|---|
+| ac.gain_db | 9.40 | 12.15 | 13.08 | 11.03 |
+| ac.f_high_mhz | 586 | 557 | 434 | 686 |
+| ac.f_low_khz | 164 | 136 | 114 | 161 |
+| noise.input_uv | 12.72 | 11.31 | 12.77 | 10.90 |
+| psrr.psrr_10meg_db | 45.1 | 46.1 | 45.3 | 45.3 |
+| startup.settle_us | 13.8 | 15.2 | 16.4 | 14.7 |
+| op.dac_headroom_mv | 75.3 | 70.4 | 82.5 | 61.5 |
+
+The best candidate meets every binding and datasheet row with its margin and the gain stretch row at all three corners on the schematic. It trades a lower sensor bias for a larger R2, which raises the gain at the same drop across R2, and keeps the noise at 12.77 µV at the worst corner against 12.72 µV for the committed block. Of the 160 candidates the equations rejected 57, ngspice evaluated 103 with no failure, 44 met every row outside the startup bench and 11 went through the startup bench. These are schematic figures. The block is not re-sized or laid out again here, so the sign-off figures below are still those of the committed sizes.
+
+`make benchmark` also runs the same search with optuna's random sampler at the same seed and count. The run at commit 5e9fa35, under `taskset -c 2-7` with six ngspice processes at most, gave these figures.
+
+| Sampler | Screened out | Feasible before start-up | Least worst-corner noise | Without the start point | Best score | Wall time |
+|---|---|---|---|---|---|---|
+| TPE | 57 | 44 | 11.64 µV | 11.64 µV | 12.77 | 178 s |
+| random | 141 | 1 | 12.72 µV | none feasible | 32.67 | 49 s |
+
+Both searches begin at the committed block, so TPE reached random's least noise at its first candidate. Apart from that shared start point, random sampling found no feasible candidate in 160, because the screen rejected 141 of them and none of the other 18 met every row. The least noise of a feasible TPE candidate (11.64 µV) belongs to a candidate that misses the gain stretch row, which is why the best score is another's. The same run gave the batch 45.8 evaluations per second against the runner's 9.37 (ratio 4.9).
 
 ## SKY130 results
 
