@@ -195,15 +195,13 @@ def parameterise(text, catalogue, keep=None):
 def _bench_values(lines, keep):
     """The deck's own parameters and the sensor's element values that the bench holds.
     A bench that lacks one (the ac bench has no nominal_n) leaves it out."""
-    defaults, params, cell = {}, [], None
+    defaults, params, inside = {}, [], False
     for index, line in enumerate(lines):
         words = line.split()
         keyword = words[0].lower() if words else ""
-        if keyword == ".subckt":
-            cell = keyword
-        elif keyword == ".ends":
-            cell = None
-        if cell is not None:
+        if keyword in (".subckt", ".ends"):
+            inside = keyword == ".subckt"
+        if inside:
             continue
         for size, (kind, name) in BENCH_VALUES.items():
             if kind == "param" and keyword == ".param":
@@ -215,6 +213,8 @@ def _bench_values(lines, keep):
             elif kind == "element" and keyword == name:
                 if size in defaults:
                     raise BatchError(f"the bench has two elements {name}")
+                if len(words) < 4:
+                    raise BatchError(f"element {name} of the bench has no value: {line}")
                 defaults[size] = words[3]
                 if keep is None or size in keep:
                     lines[index] = " ".join([*words[:3], f"{{{parameter(size)}}}", *words[4:]])
