@@ -65,6 +65,18 @@ def _stamp(matrix, first, second, value):
     matrix[(second, first)] = matrix.get((second, first), 0.0) - value
 
 
+def mos_charges(mapping, values):
+    """dQrow/dVcol of a MOS device by terminal pair: the intrinsic parts in values, with the
+    overlap and junction capacitors stamped in. Values may be numbers or arrays of a sweep."""
+    matrix = {}
+    for pair, name in mapping["intrinsic"].items():
+        if name in values:
+            matrix[(pair[0], pair[1])] = values[name]
+    for pair, name in [*mapping["overlap"].items(), *mapping["junction"].items()]:
+        _stamp(matrix, pair[0], pair[1], values[name])
+    return matrix
+
+
 def requests(kit, leaf):
     """The ngspice quantities that one leaf needs, as @name[parameter]."""
     facts = kit_facts(kit)
@@ -135,10 +147,8 @@ def map_leaf(kit, leaf, printed):
         element = facts_device["element"].format(path=leaf.path)
         for key in SMALL_SIGNAL:
             device.values[key] = printed[f"@{element}[{mapping[key]}]"]
-        for pair, name in mapping["intrinsic"].items():
-            device.capacitance[(pair[0], pair[1])] = printed[f"@{element}[{name}]"]
-        for pair, name in [*mapping["overlap"].items(), *mapping["junction"].items()]:
-            _stamp(device.capacitance, pair[0], pair[1], printed[f"@{element}[{name}]"])
+        names = [*mapping["intrinsic"].values(), *mapping["overlap"].values(), *mapping["junction"].values()]
+        device.capacitance = mos_charges(mapping, {name: printed[f"@{element}[{name}]"] for name in names})
         return device
 
     resistance = 0.0

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import optuna
 
-from bomsen import batch, check, schematic, screen, tables
+from bomsen import batch, check, schematic, screen
 from bomsen.kits import ROOT, BomsenError, expand_corners, kit_facts
 
 CORNERS = ["tt", "slow_hot", "fast_cold"]
@@ -406,38 +406,6 @@ def _key(candidate):
     return tuple(sorted(candidate.items()))
 
 
-class Screen:
-    """The equations on the gm/Id tables at each corner, about the start point's operating point."""
-
-    def __init__(self, kit, corners, start_sizes, start_bias, bench_sensor, settle, workdir):
-        deck = kit_facts(kit)["benches"] / "op.spice"
-        if not deck.is_file():
-            raise OptimiseError(f"bench deck {deck} not found: run make build first")
-        self.kit = kit
-        self.models = screen.models_of(kit, deck.read_text())
-        self.tables = {corner: tables.build(kit, corner) for corner in corners}
-        self.bases = {}
-        for corner in corners:
-            base = screen.base_point(kit, corner, start_sizes, start_bias, bench_sensor["capacitance"],
-                                     Path(workdir) / "screen")
-            self.bases[corner] = screen.calibrate(kit, self.tables[corner], base, self.models, bench_sensor,
-                                                  settle.get(corner))
-        self.start_sizes = start_sizes
-
-    def misses(self, candidate, bias, sensor, rows):
-        """The screen's misses of a candidate at every corner, each reason led by its corner."""
-        sizes = {**self.start_sizes, **{key: value for key, value in candidate.items() if key in self.start_sizes}}
-        found = []
-        for corner, base in self.bases.items():
-            try:
-                prediction = screen.predict(self.kit, self.tables[corner], base, self.models, sizes, bias, sensor)
-            except tables.TableError:
-                continue                    # outside the tables, so ngspice decides
-            applying = [row for row in rows if not row.stretch and corner in (row.corners or [corner])]
-            found += [screen.Miss(f"{corner}: {miss.reason}", miss.amount) for miss in screen.misses(prediction, applying)]
-        return found
-
-
 def search(settings, evaluate=None, screener=None, progress=None):
     """Run the search. evaluate(candidates, benches) gives (figures, errors) of each candidate, and
     tests hand in their own in place of ngspice."""
@@ -475,7 +443,8 @@ def search(settings, evaluate=None, screener=None, progress=None):
         started[_key(start)] = (figures[0], errors[0])
         settle = {corner: figures[0][corner]["startup.settle_us"] for corner in corners
                   if not errors[0] and "startup.settle_us" in figures[0].get(corner, {})}
-        screener = Screen(kit, corners, start_sizes, start_values["bias_ma"] * 1e-3, bench_sensor, settle, workdir)
+        screener = screen.Screen(kit, corners, start_sizes, start_values["bias_ma"] * 1e-3, bench_sensor, settle,
+                                 workdir)
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     study = optuna.create_study(direction="minimize", sampler=_sampler(settings))

@@ -2,8 +2,9 @@
 
 import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
-from bomsen import crosscheck, equations, netlist, operating_point
+from bomsen import crosscheck, equations, netlist, operating_point, tables
 from bomsen.kits import BomsenError, corner_point, kit_facts
 
 # The equations agree with ngspice within the crosscheck's tolerances, so a candidate is
@@ -167,3 +168,34 @@ def models_of(kit, text):
         if leaves[path] not in known:
             raise ScreenError(f"{path} is {leaves[path]}, not a device of {kit}")
     return {name: leaves[path] for name, path in paths.items()}
+
+
+# SCREEN
+class Screen:
+    """The equations on the gm/Id tables at each corner, about the start point's operating point."""
+
+    def __init__(self, kit, corners, start_sizes, start_bias, bench_sensor, settle, workdir):
+        deck = kit_facts(kit)["benches"] / "op.spice"
+        if not deck.is_file():
+            raise ScreenError(f"bench deck {deck} not found: run make build first")
+        self.kit = kit
+        self.models = models_of(kit, deck.read_text())
+        self.tables = {corner: tables.build(kit, corner) for corner in corners}
+        self.bases = {}
+        for corner in corners:
+            base = base_point(kit, corner, start_sizes, start_bias, bench_sensor["capacitance"], Path(workdir) / "screen")
+            self.bases[corner] = calibrate(kit, self.tables[corner], base, self.models, bench_sensor, settle.get(corner))
+        self.start_sizes = start_sizes
+
+    def misses(self, candidate, bias, sensor, rows):
+        """The screen's misses of a candidate at every corner, each reason led by its corner."""
+        sizes = {**self.start_sizes, **{key: value for key, value in candidate.items() if key in self.start_sizes}}
+        found = []
+        for corner, base in self.bases.items():
+            try:
+                prediction = predict(self.kit, self.tables[corner], base, self.models, sizes, bias, sensor)
+            except tables.TableError:
+                continue                    # outside the tables, so ngspice decides
+            applying = [row for row in rows if not row.stretch and corner in (row.corners or [corner])]
+            found += [Miss(f"{corner}: {miss.reason}", miss.amount) for miss in misses(prediction, applying)]
+        return found

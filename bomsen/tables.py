@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bomsen import characterise
+from bomsen import characterise, operating_point
 from bomsen.kits import AMBIGUOUS_UM, ROOT, BomsenError, corner_header, corner_point, kit_facts, model_bins
 
 FORMAT = 1                    # raised whenever the stored layout or its sums change
@@ -73,15 +73,12 @@ def _check_width(kit, device, width, lengths):
 
 # DECK
 def capacitance(values, mapping, pair):
-    """Capacitance between two terminals, summed as operating_point stamps it: for a pair
-    such as gs, minus dQg/dVs with the overlap and junction capacitors between g and s
-    added, and for gg the gate's total."""
+    """Capacitance between two terminals as operating_point sums it: for a pair such as gs
+    minus dQg/dVs with the overlap and junction capacitors between g and s, for gg the
+    gate's total."""
     first, second = pair
-    parts = {**mapping["overlap"], **mapping["junction"]}
-    intrinsic = values[mapping["intrinsic"][pair]]
-    if first == second:
-        return intrinsic + sum(values[name] for key, name in parts.items() if first in key)
-    return -intrinsic + sum(values[name] for key, name in parts.items() if set(key) == {first, second})
+    charge = operating_point.mos_charges(mapping, values)[(first, second)]
+    return charge if first == second else -charge
 
 
 def _mos_names(mapping):
