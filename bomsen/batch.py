@@ -247,11 +247,16 @@ def candidate_lines(body, figures, outputs):
 
 
 def control_script(body, figures, runs, folder):
-    """One loop step per candidate: a fresh plot list, the candidate's parameters, the bench, its figures."""
+    """One loop step per run of (number, assignments, seed or None): a fresh plot list, the
+    candidate's parameters and mismatch seed, the bench, its figures."""
     lines = ["set num_threads=1"]
-    for number, assignments in runs:
+    for number, assignments, seed in runs:
         lines += [f'echo "{MARK} candidate {number}"', "destroy all"]
         lines += [f"alterparam {name}={value}" for name, value in assignments.items()]
+        # The reset draws the mismatch again from the seed, which gives the sample that a
+        # separate run with .option seed gives.
+        if seed is not None:
+            lines.append(f"setseed {seed}")
         lines.append("reset")
         lines += candidate_lines(body, figures, folder / f"candidate_{number}")
     lines.append(f'echo "{MARK} done"')
@@ -350,8 +355,9 @@ def figures_of(bench):
     return check.FIGURES if bench == "headroom" else characterise.FIGURES[bench]
 
 
-def run_processes(kit, bench, text, body, figures, assignments, pending, workdir, jobs):
-    """One ngspice process per corner over its pending candidates; the log of each."""
+def run_processes(kit, bench, text, body, figures, assignments, pending, workdir, jobs, seeds=None):
+    """One ngspice process per corner over its pending runs; the log of each. With seeds
+    (run number -> seed) the kit's mismatch models are on."""
     # ngspice runs in the decks folder, beside the kit's start-up file
     write_spiceinit(kit, workdir / "decks")
     # spicelib's time-out is in seconds and None breaks its wait for a free slot, so no
@@ -366,8 +372,10 @@ def run_processes(kit, bench, text, body, figures, assignments, pending, workdir
             outputs = folder / f"candidate_{number}"
             shutil.rmtree(outputs, ignore_errors=True)
             outputs.mkdir(parents=True)
-        deck = characterise.wrap_deck(text, corner_header(kit, corner, DERIVED.get(bench, (bench, 0.0))[1]))
-        script = control_script(body, figures, [(number, assignments[number]) for number in numbers], folder)
+        header = corner_header(kit, corner, DERIVED.get(bench, (bench, 0.0))[1], mismatch=seeds is not None)
+        deck = characterise.wrap_deck(text, header)
+        script = control_script(body, figures, [(number, assignments[number], (seeds or {}).get(number))
+                                                for number in numbers], folder)
         (folder / "batch.spice").write_text(characterise.replace_control(deck, script))
         runner.run(folder / "batch.spice", run_filename=f"{name}.spice", exe_log=True)
         folders[corner] = (folder, workdir / "decks" / name)
@@ -386,6 +394,20 @@ def run_processes(kit, bench, text, body, figures, assignments, pending, workdir
 
 def run(kit, bench, corners, candidates, workdir, jobs=1):
     """Figures of every candidate at every corner: {corner: [Outcome, ...]}."""
+    results = _run(kit, bench, corners, candidates, [None], workdir, jobs)
+    return {corner: [outcomes[0] for outcomes in found] for corner, found in results.items()}
+
+
+def run_samples(kit, bench, corners, candidates, seeds, workdir, jobs=1):
+    """Figures of every candidate at every mismatch seed: {corner: [[Outcome per seed], ...]}.
+    Every sample is a reset in the same process, so the models load once per corner."""
+    if not isinstance(seeds, list) or not seeds or len(set(seeds)) != len(seeds) \
+            or not all(isinstance(seed, int) and not isinstance(seed, bool) and seed > 0 for seed in seeds):
+        raise BatchError(f"seeds must be a list of distinct whole numbers above zero, not {seeds!r}")
+    return _run(kit, bench, corners, candidates, seeds, workdir, jobs)
+
+
+def _run(kit, bench, corners, candidates, seeds, workdir, jobs):
     if bench not in BENCHES:
         raise BatchError(f"unknown bench {bench}: the benches are {', '.join(BENCHES)}")
     corners = expand_corners(kit, corners)
@@ -403,6 +425,7 @@ def run(kit, bench, corners, candidates, workdir, jobs=1):
 
     figures = figures_of(bench)
     results = {corner: {} for corner in corners}
+    first = 1
     for drawing, numbers in groups.items():
         source = deck_source(kit, DERIVED.get(bench, (bench, 0.0))[0], dict(drawing), workdir)
         _, defaults, models = parameterise(source, catalogue)
@@ -417,21 +440,29 @@ def run(kit, bench, corners, candidates, workdir, jobs=1):
         # a reset expands it in about 1.5 ms against 5 ms with a parameter there.
         text, _, _ = parameterise(source, catalogue, keep=set(changed))
         body = ["op", *check.control_lines(kit, text)] if bench == "headroom" else bench_body(text)
-        assignments = {number: {parameter(size): f"{candidates[number - 1].get(size, spice_number(defaults[size])):.9g}"
-                                for size in changed} for number in numbers}
-        pending = {corner: list(numbers) for corner in corners}
+        # Runs are numbered across the groups, each candidate once per seed
+        steps = {}
+        for number in numbers:
+            for seed in seeds:
+                steps[first + len(steps)] = (number, seed)
+        first += len(steps)
+        assignments = {step: {parameter(size): f"{candidates[number - 1].get(size, spice_number(defaults[size])):.9g}"
+                              for size in changed} for step, (number, _) in steps.items()}
+        drawn_seeds = None if seeds == [None] else {step: seed for step, (_, seed) in steps.items()}
+        pending = {corner: list(steps) for corner in corners}
         while pending:
-            logs = run_processes(kit, bench, text, body, figures, assignments, pending, workdir, jobs)
+            logs = run_processes(kit, bench, text, body, figures, assignments, pending, workdir, jobs, drawn_seeds)
             following = {}
             for corner, (folder, log) in logs.items():
                 outcomes, rest = settle(log_sections(log, pending[corner]), pending[corner], folder, figures, bench)
-                for number, result in outcomes.items():
-                    result.sizes = candidates[number - 1]
-                    results[corner][number] = result
+                for step, result in outcomes.items():
+                    result.sizes = candidates[steps[step][0] - 1]
+                    results[corner][steps[step]] = result
                 if rest:
                     following[corner] = rest
             pending = following
-    return {corner: [results[corner][number] for number in range(1, len(candidates) + 1)] for corner in corners}
+    return {corner: [[results[corner][(number, seed)] for seed in seeds] for number in range(1, len(candidates) + 1)]
+            for corner in corners}
 
 
 def worst(outcomes, figure):

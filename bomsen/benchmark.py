@@ -30,6 +30,7 @@ GOAL = 10                     # batch over runner, evaluations per second
 MARGIN_S = 0.1                # batch time per candidate over the analysis alone
 REPEATS = 3                   # runs of each deck for the analysis time
 WORKDIR = ROOT / "build" / "benchmark"
+MET = "met every row at the search's corners"
 SEARCH_BUDGET = optimise.BUDGET   # candidates of each sampler, the start point included
 
 
@@ -242,7 +243,7 @@ def sampler_comparison(jobs):
         history = least_noise(result.records)
         own = least_noise(result.records[1:])[-1]
         score = f"{result.winner.score:.3f}" if result.winner else "none"
-        lines.append(f"{sampler:<8}{found['asked']:>12}{found['rejected by the equations']:>10}{found['feasible']:>10}"
+        lines.append(f"{sampler:<8}{found['asked']:>12}{found['rejected by the equations']:>10}{found[MET]:>10}"
                      f"{history[-1]:>18.3f}{own:>15.3f}{score:>12}{seconds:>10.0f}")
     for label, records in (("", lambda result: result.records), (" without the start point",
                                                                  lambda result: result.records[1:])):

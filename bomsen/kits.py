@@ -105,25 +105,27 @@ def expand_corners(kit, names):
     return corners
 
 
-def corner_header(kit, corner, supply_drop=0.0):
-    """Models, supply and temperature of a corner, the supply lowered by supply_drop volts."""
+def corner_header(kit, corner, supply_drop=0.0, mismatch=False):
+    """Models, supply and temperature of a corner, the supply lowered by supply_drop volts.
+    With mismatch the kit's mismatch models are switched on, and the run's seed decides
+    the sample."""
     facts = kit_facts(kit)
     point = corner_point(kit, corner)
     models = os.path.expandvars(facts["models"])
     if "$" in models or not Path(models).is_dir():
         raise KitError(f"model folder {models} not found (is PDK_ROOT set?)")
     supply = round(point["vdd"] - supply_drop, 9)
-    return "\n".join([*_composed_corner(models, point), f".param vdd={supply:g}", f".temp {point['temp']}"])
+    return "\n".join([*_composed_corner(models, point, mismatch), f".param vdd={supply:g}", f".temp {point['temp']}"])
 
 
 RESCAP = {"nom": "typical", "low": "low", "high": "high"}      # names of the kit's rescap files
 
 
-def _composed_corner(models, point):
+def _composed_corner(models, point, mismatch=False):
     # Every corner is composed from the parts that the combined library's sections
     # include. The library has no section for mixed transistor and passive corners, and
     # ngspice spends about 5 s reading it through .lib against 0.3 s for the parts.
-    switches = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
+    switches = [f"MC_MM_SWITCH={int(mismatch)}", "MC_PR_SWITCH=0", "corner_factor=1",
                 "process_mc_factor=1", "mismatch_factor=1"]
     parts = [
         f"continuous/parameters_fet_{point['fet']}.spice",

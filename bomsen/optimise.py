@@ -5,6 +5,7 @@ import json
 import math
 import os
 import shutil
+import statistics
 import sys
 import time
 import tomllib
@@ -19,14 +20,26 @@ from bomsen.kits import ROOT, BomsenError, expand_corners, kit_facts
 
 CORNERS = ["tt", "slow_hot", "fast_cold"]
 BENCHES = ["op", "ac", "noise", "psrr", "headroom"]
+STARTUP = "startup"
 OBJECTIVE = "noise.input_uv"
 SEED = 130
 BUDGET = 160
 ROUND = 8                     # candidates asked of the sampler before the batch runs them
 
-# Margins over each binding and datasheet row's limit
-MARGINS = {"gain_db": ("db", 0.5), "f_high_mhz": ("relative", 0.10), "input_uv": ("relative", 0.10),
-           "psrr_10meg_db": ("db", 2.0), "bias_error_pct": ("absolute", 1.0)}
+# Margins towards the inside of each held row's limit, by figure. A held row whose figure
+# has none stops the search. The headroom figures already hold 50 mV over v(DSAT) with the
+# supply 30 mV low, so their margin only covers the metal that extraction adds.
+MARGINS = {
+    "gain_db": ("db", 0.5), "f_high_mhz": ("relative", 0.10), "f_low_khz": ("relative", 0.10),
+    "input_uv": ("relative", 0.10), "psrr_10meg_db": ("db", 2.0), "bias_error_pct": ("absolute", 1.0),
+    "supply_ma": ("relative", 0.10), "idac_margin_mv": ("absolute", 10.0), "idac_pin_mv": ("absolute", 10.0),
+    "dac_compliance_mv": ("absolute", 10.0), "dac_headroom_mv": ("absolute", 5.0),
+    "settle_us": ("relative", 0.10), "peak_pct": ("absolute", 2.0),
+    **{name: ("absolute", 5.0) for name in check.FIGURES},
+}
+# Statistics of a Monte Carlo row that the search can hold: every sample, or the band of
+# three standard deviations about the mean
+STATISTICS = (None, "3sigma")
 # A missed stretch row adds to the score, in uV for each unit of its shortfall
 STRETCH_WEIGHT_UV = 10.0
 STRETCH_UNITS = {"gain_db": ("db", 1.0), "psrr_10meg_db": ("db", 1.0), "f_low_khz": ("relative", 0.10),
@@ -34,7 +47,7 @@ STRETCH_UNITS = {"gain_db": ("db", 1.0), "psrr_10meg_db": ("db", 1.0), "f_low_kh
 FAILED_SCORE = 1e3            # told to the sampler for a candidate without figures
 FAILED_VIOLATION = 10.0
 SCREENED_VIOLATION = 0.01       # floor under the screen's own measure of a miss
-SHORTLIST = 3                 # best candidates that go through the startup bench at once
+CHECK_COST = 1                # evaluations of the budget that one leader check takes
 SPREAD = 3.0                  # counts and lengths searched this far either way of the start point
 BIAS_STEP_MA = 0.01
 
@@ -154,14 +167,18 @@ class Row:
     stretch: bool
     corners: list | None = None
     limit: str = ""           # as the specification gives it
+    samples: int = 0          # mismatch samples, for a Monte Carlo row
+    statistic: str | None = None
 
     @property
     def key(self):
         return f"{self.bench}.{self.figure}"
 
 
-def _with_margin(figure, value, side):
-    kind, amount = MARGINS.get(figure, ("absolute", 0.0))
+def _with_margin(row_name, figure, value, side):
+    if figure not in MARGINS:
+        raise OptimiseError(f"row {row_name} ({figure}) has no margin: give one in optimise.MARGINS")
+    kind, amount = MARGINS[figure]
     sign = 1 if side == "low" else -1
     if kind == "relative":
         return value * (1 + sign * amount)
@@ -169,8 +186,8 @@ def _with_margin(figure, value, side):
 
 
 def load_rows(path):
-    """The rows of a sign-off configuration and of the limits file it includes. The Monte
-    Carlo rows are left out, and listed apart, because each candidate has one sample."""
+    """The rows of a sign-off configuration and of the limits file it includes, each held
+    limit moved inwards by its margin."""
     path = Path(path)
     if not path.is_file():
         raise OptimiseError(f"rows file {path} not found")
@@ -185,32 +202,38 @@ def load_rows(path):
     except tomllib.TOMLDecodeError as error:
         raise OptimiseError(f"{path} is not TOML: {error}") from None
 
-    rows, left_out = [], []
+    rows = []
     for spec in specs:
         if not isinstance(spec, dict) or "figure" not in spec or "name" not in spec:
             raise OptimiseError(f"{path}: a row without a name or a figure: {spec}")
-        if spec.get("samples"):
-            left_out.append(spec["name"])
-            continue
         bench, _, figure = spec["figure"].partition(".")
         if not figure or ("min" not in spec and "max" not in spec):
             raise OptimiseError(f"{path}: row {spec['name']} needs a bench.figure and a min or a max")
         for bound in ("min", "max"):
             if bound in spec and (isinstance(spec[bound], bool) or not isinstance(spec[bound], (int, float))):
                 raise OptimiseError(f"{path}: row {spec['name']} has {bound} = {spec[bound]!r}, not a number")
+        samples = spec.get("samples", 0)
+        if isinstance(samples, bool) or not isinstance(samples, int) or samples < 0 or samples == 1:
+            raise OptimiseError(f"{path}: row {spec['name']} has samples = {samples!r}, not a count of two or more")
+        statistic = spec.get("statistic")
+        if samples and statistic not in STATISTICS:
+            raise OptimiseError(f"{path}: row {spec['name']} takes the statistic {statistic}, which the search "
+                                f"cannot hold (it holds every sample or 3sigma)")
         stretch = bool(spec.get("stretch", False))
         low, high = spec.get("min"), spec.get("max")
         limit = " and ".join(part for part in (f">= {low:g}" if low is not None else "",
                                                f"<= {high:g}" if high is not None else "") if part)
         if not stretch:
-            low = _with_margin(figure, low, "low") if low is not None else None
-            high = _with_margin(figure, high, "high") if high is not None else None
-        rows.append(Row(spec["name"], bench, figure, low, high, stretch, spec.get("corners"), limit))
-    return rows, left_out
+            low = _with_margin(spec["name"], figure, low, "low") if low is not None else None
+            high = _with_margin(spec["name"], figure, high, "high") if high is not None else None
+        rows.append(Row(spec["name"], bench, figure, low, high, stretch, spec.get("corners"), limit,
+                        samples, statistic))
+    return rows
 
 
 def headroom_rows():
-    return [Row(f"headroom {role}", "headroom", check.figure(role), check.LIMIT_MV, None, False,
+    return [Row(f"headroom {role}", "headroom", check.figure(role),
+                _with_margin(f"headroom {role}", check.figure(role), check.LIMIT_MV, "low"), None, False,
                 limit=f">= {check.LIMIT_MV:g}") for role in check.NAMED]
 
 
@@ -228,19 +251,25 @@ def _scale(row):
     return max(abs(limit), 1.0)
 
 
-def slack(row, value):
+def slack(row, value, high_value=None):
+    """Room inside the row's limits, the low limit taken by value and the high one by
+    high_value (value unless given); below zero misses."""
+    high_value = value if high_value is None else high_value
     parts = []
     if row.low is not None:
         parts.append((value - row.low) / _scale(row))
     if row.high is not None:
-        parts.append((row.high - value) / _scale(row))
+        parts.append((row.high - high_value) / _scale(row))
     return min(parts)
 
 
 def judge(rows, figures, corners):
-    """Every row at every corner that it applies to; a figure that is missing fails."""
+    """Every row at every corner that it applies to, Monte Carlo rows apart; a figure that is
+    missing fails."""
     judged = []
     for row in rows:
+        if row.samples:
+            continue
         for corner in row.corners or corners:
             if corner not in corners:
                 continue
@@ -249,6 +278,32 @@ def judge(rows, figures, corners):
                 raise OptimiseError(f"no figure {row.key} at {corner} for row {row.name}")
             judged.append(Judged(row, corner, value, slack(row, value)))
     return judged
+
+
+@dataclass
+class Band:
+    row: Row
+    corner: str
+    values: list
+    mean: float
+    sigma: float
+    low: float                # mean less 3 sigma, or the least sample
+    high: float
+    slack: float
+
+
+def band(row, corner, values):
+    """The spread of a Monte Carlo row's samples as its statistic takes it, judged on the row."""
+    if len(values) < 2:
+        raise OptimiseError(f"row {row.name} at {corner} has {len(values)} samples, not two or more")
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise OptimiseError(f"row {row.name} at {corner} has a sample that is not a finite number")
+    mean, sigma = statistics.mean(values), statistics.stdev(values)
+    if row.statistic == "3sigma":
+        low, high = mean - 3 * sigma, mean + 3 * sigma
+    else:
+        low, high = min(values), max(values)
+    return Band(row, corner, list(values), mean, sigma, low, high, slack(row, low, high))
 
 
 def worst_objective(figures, corners):
@@ -274,6 +329,33 @@ def shortfall(row, value):
 
 # RECORDS
 @dataclass
+class Check:
+    """What a candidate that would lead gave in the start-up bench at the search's corners,
+    in the Monte Carlo samples and at the kit's crossings."""
+    startup: dict = field(default_factory=dict)      # corner -> {startup.figure: value}
+    samples: dict = field(default_factory=dict)      # row name -> {corner: [value per seed]}
+    crossings: dict = field(default_factory=dict)    # corner -> {bench.figure: value}
+    judged: list = field(default_factory=list)       # start-up and crossing rows
+    bands: list = field(default_factory=list)
+    errors: list = field(default_factory=list)
+    seconds: float = 0.0
+
+    @property
+    def misses(self):
+        return [item for item in [*self.judged, *self.bands] if not item.row.stretch and item.slack < 0]
+
+    @property
+    def passed(self):
+        return not self.errors and not self.misses
+
+    @property
+    def violation(self):
+        if self.errors:
+            return FAILED_VIOLATION
+        return sum(-item.slack for item in self.misses)
+
+
+@dataclass
 class Record:
     number: int
     candidate: dict
@@ -285,21 +367,27 @@ class Record:
     objective: float | None = None
     objective_corner: str = ""
     stretch_uv: float = 0.0
-    startup: dict = field(default_factory=dict)      # corner -> {startup.figure: value}
-    startup_error: str = ""
+    check: Check | None = None
+    unchecked: str = ""                              # why a candidate that would lead was not checked
 
     @property
     def evaluated(self):
         return not self.screened
 
     @property
-    def startup_done(self):
-        return bool(self.startup or self.startup_error)
+    def meets_corners(self):
+        """Every row held at the search's corners, before the leader check."""
+        return self.evaluated and not self.error and all(item.slack >= 0 for item in self.judged
+                                                         if not item.row.stretch)
 
     @property
     def feasible(self):
-        return self.evaluated and not self.error and not self.startup_error \
-            and all(item.slack >= 0 for item in self.judged if not item.row.stretch)
+        """Meets every row at the corners, and held the leader check where it had one."""
+        return self.meets_corners and (self.check is None or self.check.passed)
+
+    @property
+    def leads(self):
+        return self.meets_corners and self.check is not None and self.check.passed
 
     @property
     def score(self):
@@ -311,9 +399,10 @@ class Record:
     def violation(self):
         if self.screened:
             return SCREENED_VIOLATION + self.screen_violation
-        if self.error or self.startup_error or self.objective is None:
+        if self.error or self.objective is None:
             return FAILED_VIOLATION
-        return sum(-item.slack for item in self.judged if not item.row.stretch and item.slack < 0)
+        missed = sum(-item.slack for item in self.judged if not item.row.stretch and item.slack < 0)
+        return missed + (self.check.violation if self.check else 0.0)
 
 
 def settle_record(record, rows, corners):
@@ -332,36 +421,41 @@ def settle_record(record, rows, corners):
 
 
 def best(records):
-    """The feasible record of least score, the earlier one on a tie; None when none is feasible."""
-    feasible = [record for record in records if record.feasible]
-    return min(feasible, key=lambda record: (record.score, record.number)) if feasible else None
-
-
-def ranked(records):
-    return sorted((record for record in records if record.feasible), key=lambda record: (record.score, record.number))
+    """The record of least score among those that held the leader check, the earlier one on
+    a tie; None when none did."""
+    leading = [record for record in records if record.leads]
+    return min(leading, key=lambda record: (record.score, record.number)) if leading else None
 
 
 # SIMULATION
-def simulate(kit, corners, candidates, workdir, jobs, benches=BENCHES):
-    """Figures of each candidate: [{corner: {bench.figure: value}}, ...] and the errors."""
-    figures = [{corner: {} for corner in corners} for _ in candidates]
+def simulate(kit, corners, candidates, workdir, jobs, benches=BENCHES, seeds=None):
+    """Figures of each candidate, [{corner: {bench.figure: value}}, ...], and the errors.
+    With seeds, each corner holds a list of figures, one per mismatch seed."""
+    figures = [{corner: [{} for _ in seeds] if seeds else {} for corner in corners} for _ in candidates]
     errors = [[] for _ in candidates]
     # The processes are shared out among the benches, which run at once
     workers = min(len(benches), jobs)
     shares = [jobs // workers + (1 if index < jobs % workers else 0) for index in range(workers)]
     shares += [1] * (len(benches) - workers)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {bench: pool.submit(batch.run, kit, bench, corners, candidates, Path(workdir) / bench, share)
-                   for bench, share in zip(benches, shares)}
+        futures = {}
+        for bench, share in zip(benches, shares):
+            if seeds:
+                futures[bench] = pool.submit(batch.run_samples, kit, bench, corners, candidates, list(seeds),
+                                             Path(workdir) / bench, share)
+            else:
+                futures[bench] = pool.submit(batch.run, kit, bench, corners, candidates, Path(workdir) / bench, share)
         for bench, future in futures.items():
             outcomes = future.result()
             for corner in corners:
-                for index, outcome in enumerate(outcomes[corner]):
-                    if outcome.failed:
-                        errors[index].append(f"{bench} at {corner}: {outcome.error}")
-                    else:
-                        figures[index][corner].update({f"{bench}.{name}": value
-                                                       for name, value in outcome.figures.items()})
+                for index, found in enumerate(outcomes[corner]):
+                    for position, outcome in enumerate(found if seeds else [found]):
+                        where = f"{bench} at {corner}" + (f", seed {seeds[position]}" if seeds else "")
+                        if outcome.failed:
+                            errors[index].append(f"{where}: {outcome.error}")
+                            continue
+                        target = figures[index][corner][position] if seeds else figures[index][corner]
+                        target.update({f"{bench}.{name}": value for name, value in outcome.figures.items()})
     return figures, ["; ".join(messages) for messages in errors]
 
 
@@ -389,9 +483,14 @@ class Search:
     start: Record
     winner: Record | None
     rows: list
-    left_out: list
     seconds: float
-    startup_checked: list = field(default_factory=list)
+    crossings: list = field(default_factory=list)
+    checks: int = 0                                   # leader checks run, each CHECK_COST evaluations
+    check_seconds: float = 0.0
+
+    @property
+    def evaluations(self):
+        return len(self.records) + CHECK_COST * self.checks
 
 
 def _sampler(settings):
@@ -406,24 +505,100 @@ def _key(candidate):
     return tuple(sorted(candidate.items()))
 
 
+class Leaders:
+    """The leader check of candidates that would lead the search: the start-up bench at the
+    search's corners, the Monte Carlo rows' samples and every bench at the kit's crossings,
+    each row held with its margin. A candidate is checked once, whatever its number."""
+
+    def __init__(self, rows, corners, crossings, evaluate):
+        self.corners, self.crossings, self.evaluate = corners, crossings, evaluate
+        self.startup_rows = [row for row in rows if row.bench == STARTUP and not row.samples]
+        self.sample_rows = [row for row in rows if row.samples]
+        self.crossing_rows = [row for row in rows if row.bench in BENCHES and not row.samples]
+        unknown = sorted({row.bench for row in self.sample_rows} - set(batch.BENCHES))
+        if unknown:
+            raise OptimiseError(f"Monte Carlo rows on benches the batch does not run: {', '.join(unknown)}")
+        self.startup = {}                            # candidate key -> (figures, error)
+        self.done = {}                               # candidate key -> Check
+        self.seconds = 0.0
+
+    def calibration(self, candidate):
+        """The start-up figures of a candidate, run once and kept for its check."""
+        key = _key(candidate)
+        if key not in self.startup:
+            figures, errors = self.evaluate([candidate], [STARTUP])
+            self.startup[key] = (figures[0], errors[0])
+        return self.startup[key]
+
+    def check(self, record):
+        key = _key(record.candidate)
+        if key in self.done:
+            return self.done[key], False
+        began = time.monotonic()
+        found = Check()
+        figures, error = self.calibration(record.candidate)
+        found.startup = figures
+        if error:
+            found.errors.append(error)
+        else:
+            self._judge(found, self.startup_rows, figures, self.corners)
+
+        for row in self.sample_rows:
+            where = row.corners or ["tt"]
+            seeds = list(range(1, row.samples + 1))
+            figures, errors = self.evaluate([record.candidate], [row.bench], corners=where, seeds=seeds)
+            if errors[0]:
+                found.errors.append(errors[0])
+                continue
+            found.samples[row.name] = {}
+            for corner in where:
+                values = [sample.get(row.key) for sample in figures[0][corner]]
+                if any(value is None for value in values):
+                    found.errors.append(f"row {row.name} at {corner}: a sample without {row.key}")
+                    continue
+                found.samples[row.name][corner] = values
+                try:
+                    found.bands.append(band(row, corner, values))
+                except OptimiseError as problem:
+                    found.errors.append(str(problem))
+
+        figures, errors = self.evaluate([record.candidate], BENCHES, corners=self.crossings)
+        found.crossings = figures[0]
+        if errors[0]:
+            found.errors.append(errors[0])
+        else:
+            self._judge(found, self.crossing_rows, figures[0], self.crossings)
+        found.seconds = time.monotonic() - began
+        self.seconds += found.seconds
+        self.done[key] = found
+        return found, True
+
+    @staticmethod
+    def _judge(found, rows, figures, corners):
+        try:
+            found.judged += judge(rows, figures, corners)
+        except OptimiseError as problem:
+            found.errors.append(str(problem))
+
+
 def search(settings, evaluate=None, screener=None, progress=None):
-    """Run the search. evaluate(candidates, benches) gives (figures, errors) of each candidate, and
-    tests hand in their own in place of ngspice."""
+    """Run the search. evaluate(candidates, benches, corners=None, seeds=None) gives (figures,
+    errors) of each candidate, and tests hand in their own in place of ngspice."""
     kit = settings.kit
     kit_facts(kit)
     corners = expand_corners(kit, settings.corners)
-    if settings.budget < 1:
-        raise OptimiseError(f"the budget must be one candidate or more, not {settings.budget}")
+    crossings = expand_corners(kit, ["crossings"])
+    if settings.budget < 1 + CHECK_COST:
+        raise OptimiseError(f"the budget must hold the start point and one leader check "
+                            f"({1 + CHECK_COST} evaluations or more), not {settings.budget}")
     if settings.round < 1:
         raise OptimiseError(f"a round must hold one candidate or more, not {settings.round}")
     sensor = _checked_sensor(settings.sensor)
     rows_path = settings.rows or ROWS.get(kit)
     if rows_path is None:
         raise OptimiseError(f"no rows file known for {kit}: give one")
-    rows, left_out = load_rows(rows_path)
-    rows = [*rows, *headroom_rows()]
-    simulated_rows = [row for row in rows if row.bench != "startup"]
-    startup_rows = [row for row in rows if row.bench == "startup" and not row.stretch]
+    rows = [*load_rows(rows_path), *headroom_rows()]
+    simulated_rows = [row for row in rows if row.bench in BENCHES]
 
     start_sizes, start_values = start_point(kit)
     found_variables = variables(start_values, sensor, settings.ranges)
@@ -432,25 +607,29 @@ def search(settings, evaluate=None, screener=None, progress=None):
     shutil.rmtree(workdir, ignore_errors=True)
     workdir.mkdir(parents=True)
     if evaluate is None:
-        def evaluate(candidates, benches):
-            return simulate(kit, corners, candidates, workdir / "batch", settings.jobs, benches)
+        def evaluate(candidates, benches, corners=corners, seeds=None):
+            folder = workdir / ("batch" if seeds is None else "samples")
+            return simulate(kit, corners, candidates, folder, settings.jobs, benches, seeds)
+    leaders = Leaders(rows, corners, crossings, evaluate)
     began = time.monotonic()
-    records, seen, started = [], {}, {}
+    records, seen = [], {}
     if screener is None:
         # The start point's settling time calibrates the screen's start-up estimate
-        start = candidate_of(kit, start_values, sensor, bench_sensor)
-        figures, errors = evaluate([start], ["startup"])
-        started[_key(start)] = (figures[0], errors[0])
-        settle = {corner: figures[0][corner]["startup.settle_us"] for corner in corners
-                  if not errors[0] and "startup.settle_us" in figures[0].get(corner, {})}
+        figures, errors = leaders.calibration(candidate_of(kit, start_values, sensor, bench_sensor))
+        settle = {corner: figures[corner]["startup.settle_us"] for corner in corners
+                  if not errors and "startup.settle_us" in figures.get(corner, {})}
         screener = screen.Screen(kit, corners, start_sizes, start_values["bias_ma"] * 1e-3, bench_sensor, settle,
                                  workdir)
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     study = optuna.create_study(direction="minimize", sampler=_sampler(settings))
     study.enqueue_trial({variable.key: start_values[variable.key] for variable in found_variables})
-    while len(records) < settings.budget:
-        trials = [study.ask() for _ in range(min(settings.round, settings.budget - len(records)))]
+    checks = 0
+    while len(records) + CHECK_COST * checks < settings.budget:
+        room = settings.budget - len(records) - CHECK_COST * checks
+        # Room for one leader check is kept back from every round
+        asked = min(settings.round, max(1, room - CHECK_COST))
+        trials = [study.ask() for _ in range(asked)]
         batch_records, to_run = [], []
         for trial in trials:
             values = {variable.key: suggest(trial, variable) for variable in found_variables}
@@ -475,65 +654,49 @@ def search(settings, evaluate=None, screener=None, progress=None):
             if not record.screened:
                 record.figures, record.error = seen[_key(record.candidate)]
                 settle_record(record, simulated_rows, corners)
-        # A candidate that would lead the search goes through the startup bench before the
-        # sampler hears of it, so that the search learns where start-up is too slow.
-        leading = min((record.score for record in records if record.feasible and record.startup_done),
-                      default=math.inf)
-        leaders = [record for record in batch_records if record.feasible and record.score < leading]
-        check_startup(leaders, corners, startup_rows, evaluate, started)
+
+        # A candidate that would lead the search goes through the leader check before the
+        # sampler hears of it, best first, until one holds it.
+        leading = min((record.score for record in records if record.leads), default=math.inf)
+        order = sorted((record for record in batch_records if record.meets_corners),
+                       key=lambda record: (record.score, record.number))
+        for record in order:
+            if record.score >= leading:
+                break
+            known = _key(record.candidate) in leaders.done
+            if not known and len(records) + len(batch_records) + CHECK_COST * (checks + 1) > settings.budget:
+                record.unchecked = "the budget was spent"
+                continue
+            record.check, ran = leaders.check(record)
+            checks += ran
+            if record.leads:
+                leading = record.score
         for trial, record in zip(trials, batch_records):
             trial.set_constraint("violation", record.violation)
             study.tell(trial, record.score)
         records += batch_records
         if progress:
-            progress(records)
+            progress(records, checks)
 
-    winner, checked = _startup(corners, records, startup_rows, evaluate, started)
+    result = Search(settings, found_variables, records, records[0], best(records), rows,
+                    time.monotonic() - began, crossings, checks, leaders.seconds)
     _keep(records, workdir / "records.json")
-    return Search(settings, found_variables, records, records[0], winner, rows, left_out,
-                  time.monotonic() - began, checked)
-
-
-def check_startup(records, corners, rows, evaluate, started):
-    """The startup bench on records that have not been through it, each judged on its rows."""
-    waiting = [record for record in records if not record.startup_done]
-    unique = {}
-    for record in waiting:
-        if _key(record.candidate) not in started:
-            unique.setdefault(_key(record.candidate), record)
-    if unique:
-        figures, errors = evaluate([record.candidate for record in unique.values()], ["startup"])
-        for key, found, error in zip(unique, figures, errors):
-            started[key] = (found, error)
-    for record in waiting:
-        record.startup, record.startup_error = started[_key(record.candidate)]
-        if not record.startup_error:
-            try:
-                record.judged += judge(rows, record.startup, corners)
-            except OptimiseError as error:
-                record.startup_error = str(error)
-
-
-def _startup(corners, records, rows, evaluate, started):
-    """The best record that holds the startup rows, taking the ranked records a shortlist at
-    a time through the startup bench; None when none holds them."""
-    checked = [record for record in records if record.startup_done]
-    while True:
-        order = ranked(records)
-        if not order:
-            return None, checked
-        if order[0].startup_done:
-            return order[0], checked
-        shortlist = [record for record in order if not record.startup_done][:SHORTLIST]
-        check_startup(shortlist, corners, rows, evaluate, started)
-        checked += shortlist
+    return result
 
 
 def _keep(records, path):
     """Every candidate with its figures, in the work folder, for a look after the search."""
-    fields = ("number", "candidate", "figures", "error", "screened", "objective", "startup", "startup_error")
-    path.write_text(json.dumps([{name: getattr(record, name) for name in fields} | {"score": record.score,
-                                "feasible": record.feasible} for record in records], indent=1))
+    fields = ("number", "candidate", "figures", "error", "screened", "objective", "unchecked")
+    kept = []
+    for record in records:
+        entry = {name: getattr(record, name) for name in fields} | {"score": record.score,
+                                                                   "feasible": record.feasible}
+        if record.check is not None:
+            entry["check"] = {"startup": record.check.startup, "samples": record.check.samples,
+                              "crossings": record.check.crossings, "errors": record.check.errors,
+                              "passed": record.check.passed, "seconds": record.check.seconds}
+        kept.append(entry)
+    path.write_text(json.dumps(kept, indent=1))
 
 
 def _checked_sensor(sensor):
@@ -565,7 +728,8 @@ def _bench_sensor(kit):
 
 # REPORT
 def _value(record, corner, key):
-    return record.figures.get(corner, {}).get(key, record.startup.get(corner, {}).get(key))
+    startup = record.check.startup if record.check else {}
+    return record.figures.get(corner, {}).get(key, startup.get(corner, {}).get(key))
 
 
 def _bounds(row):
@@ -608,6 +772,8 @@ def comparison_lines(result):
                                                                   for corner in corners)
     lines = [head]
     for row in result.rows:
+        if row.samples:
+            continue
         margin = _bounds(row)
         cells = []
         for corner in corners:
@@ -619,6 +785,62 @@ def comparison_lines(result):
     return lines
 
 
+# Figures of the crossings that the report prints, with the least headroom of the check's devices
+CROSSING_FIGURES = ["ac.gain_db", "ac.f_high_mhz", "ac.f_low_khz", "noise.input_uv", "psrr.psrr_10meg_db",
+                    "op.bias_error_pct", "op.idac_margin_mv"]
+
+
+def least_headroom(figures):
+    """The least headroom of the check's devices in one corner's figures, and its device."""
+    found = {role: figures.get(f"headroom.{check.figure(role)}") for role in check.NAMED}
+    found = {role: value for role, value in found.items() if value is not None}
+    if not found:
+        return None, ""
+    role = min(found, key=found.get)
+    return found[role], role
+
+
+def verdict(record):
+    if record.check is None:
+        return record.unchecked or "not checked"
+    if record.check.errors:
+        return "failed: " + "; ".join(record.check.errors)
+    misses = [f"{item.row.name} at {item.corner}" for item in record.check.misses]
+    return "held" if not misses else "missed " + ", ".join(misses)
+
+
+def leader_lines(result, record):
+    """A checked candidate's Monte Carlo bands, start-up figures and crossing figures."""
+    found = record.check
+    lines = [f"candidate {record.number}: {verdict(record)} ({found.seconds:.0f} s)"]
+    for item in found.bands:
+        samples = len(item.values)
+        spread = "3 sigma" if item.row.statistic == "3sigma" else "every sample"
+        lines.append(f"  {item.row.name} at {item.corner}, {samples} samples: mean {item.mean:.4g}, "
+                     f"sigma {item.sigma:.4g}, {spread} {item.low:.4g} to {item.high:.4g} "
+                     f"(held to {_bounds(item.row)})")
+    for corner in expand_corners(result.settings.kit, result.settings.corners):
+        figures = found.startup.get(corner, {})
+        lines.append(f"  startup at {corner}: " + ", ".join(f"{key.split('.', 1)[1]} {_cell(figures.get(key))}"
+                                                           for key in ("startup.settle_us", "startup.peak_pct")))
+    for corner in result.crossings:
+        figures = found.crossings.get(corner, {})
+        value, role = least_headroom(figures)
+        lines.append(f"  {corner}: " + ", ".join(f"{key.split('.', 1)[1]} {_cell(figures.get(key))}"
+                                                 for key in CROSSING_FIGURES)
+                     + f", least headroom {_cell(value)} mV ({role or '-'})")
+    return lines
+
+
+def checked_records(result):
+    """The records that went through the leader check, each candidate once."""
+    found = {}
+    for record in result.records:
+        if record.check is not None:
+            found.setdefault(_key(record.candidate), record)
+    return list(found.values())
+
+
 def counts(result):
     records = result.records
     return {
@@ -626,8 +848,11 @@ def counts(result):
         "rejected by the equations": sum(1 for record in records if record.screened),
         "evaluated by ngspice": sum(1 for record in records if record.evaluated),
         "failed in ngspice": sum(1 for record in records if record.evaluated and record.error),
-        "feasible": sum(1 for record in records if record.feasible),
-        "through the startup bench": len(result.startup_checked),
+        "met every row at the search's corners": sum(1 for record in records if record.meets_corners),
+        "leader checks run": result.checks,
+        "held the leader check": sum(1 for record in records if record.leads),
+        "would have led, left unchecked for lack of budget": sum(1 for record in records if record.unchecked),
+        "evaluations spent": result.evaluations,
     }
 
 
@@ -671,14 +896,17 @@ def report(result, command, path):
     plot(result, picture)
     sampler = {"tpe": "TPE", "random": "random"}[settings.sampler]
     winner = result.winner
+    samples = [row for row in result.rows if row.samples]
     lines = [
         f"<!-- Generated by `{command}` (bomsen/optimise.py); do not edit. -->",
         "",
         f"# Sizing of the {settings.kit} read stage",
         "",
-        f"The search ran optuna's {sampler} sampler at seed {settings.seed} over {settings.budget} candidates, "
-        f"{settings.round} at a time, from the committed sizes, at {', '.join(corners)} on the schematic. "
-        f"It took {result.seconds:.0f} s on {settings.jobs} ngspice processes at most.",
+        f"The search ran optuna's {sampler} sampler at seed {settings.seed} over a budget of {settings.budget} "
+        f"evaluations, {settings.round} candidates at a time, from the committed sizes, at {', '.join(corners)} "
+        f"on the schematic. Each candidate is one evaluation and each leader check {CHECK_COST}. "
+        f"It took {result.seconds:.0f} s on {settings.jobs} ngspice processes at most, of which the leader checks "
+        f"took {result.check_seconds:.0f} s.",
         "",
         "| Setting | Value |",
         "|---|---|",
@@ -688,11 +916,15 @@ def report(result, command, path):
         f"| objective | worst-corner {OBJECTIVE} |",
         "| margins | " + ", ".join(f"{name} {amount * 100:g} %" if kind == "relative" else
                                    f"{name} {amount:g}{' dB' if kind == 'db' else ''}"
-                                   for name, (kind, amount) in MARGINS.items()) + " |",
+                                   for name, (kind, amount) in MARGINS.items()
+                                   if not name.startswith("headroom_")) + " |",
         f"| headroom | {check.LIMIT_MV:g} mV on every device that the check names, supply lowered by "
-        f"{check.SUPPLY_DROP_V * 1e3:g} mV |",
+        f"{check.SUPPLY_DROP_V * 1e3:g} mV, with a margin of {MARGINS[check.FIGURES[0]][1]:g} mV |",
         f"| stretch rows | goals, {STRETCH_WEIGHT_UV:g} uV added to the score per unit of shortfall |",
-        f"| rows left out | {', '.join(result.left_out) or 'none'} (one sample per candidate) |",
+        f"| leader check | the startup bench at {', '.join(corners)}; "
+        + "; ".join(f"{row.name}, {row.samples} mismatch samples of the {row.bench} bench at "
+                    f"{', '.join(row.corners or ['tt'])}" for row in samples)
+        + f"; {', '.join(BENCHES)} at the crossings {', '.join(result.crossings)} |",
         "",
         "## Sizes",
         "",
@@ -703,12 +935,14 @@ def report(result, command, path):
         lines.append("| " + " | ".join(_columns(line, [16, 18, 20, 12, 12])) + " |")
     lines += ["", "## Figures", ""]
     if winner is None:
-        lines += ["No candidate met every row, so only the start point is given.", ""]
+        lines += ["No candidate met every row and held the leader check, so only the start point is given.", ""]
     lines += ["The margin is the best candidate's figure less its limit with the margin, on the side of the limit.",
               "", "| Row | Limit | With margin | " + " | ".join(f"{corner} start | {corner} best | {corner} margin"
                                                           for corner in corners) + " |",
               "|---|---|---|" + "---|---|---|" * len(corners)]
     for row in result.rows:
+        if row.samples:
+            continue
         margin = _bounds(row)
         cells = []
         for corner in corners:
@@ -722,6 +956,36 @@ def report(result, command, path):
             cells += [_cell(start_value), _cell(best_value), _cell(spare)]
         name = f"{row.name} (stretch)" if row.stretch else row.name
         lines.append(f"| {name} | {row.limit} | {margin} | " + " | ".join(cells) + " |")
+
+    checked = checked_records(result)
+    lines += ["", "## Leader checks", "",
+              f"{len(checked)} candidates went through the leader check, which took {result.check_seconds:.0f} s "
+              f"in all. A candidate leads only if it holds every row of the check with its margin."]
+    lines += ["", "| Candidate | Score | " + " | ".join(f"{row.name} mean | {row.name} band" for row in samples)
+              + " | " + " | ".join(f"settle {corner} | peak {corner}" for corner in corners) + " | Time | Result |",
+              "|---|---|" + "---|---|" * len(samples) + "---|---|" * len(corners) + "---|---|"]
+    for record in checked:
+        found = record.check
+        cells = [str(record.number), f"{record.score:.3f}"]
+        for row in samples:
+            item = next((item for item in found.bands if item.row is row), None)
+            cells += ["-", "-"] if item is None else [f"{item.mean:.3g}", f"{item.low:.3g} to {item.high:.3g}"]
+        for corner in corners:
+            figures = found.startup.get(corner, {})
+            cells += [_cell(figures.get("startup.settle_us")), _cell(figures.get("startup.peak_pct"))]
+        cells += [f"{found.seconds:.0f} s", verdict(record)]
+        lines.append("| " + " | ".join(cells) + " |")
+    lines += ["", "At the crossings, each leader gave these figures.", "",
+              "| Candidate | Crossing | " + " | ".join(key.split(".", 1)[1] for key in CROSSING_FIGURES)
+              + " | Least headroom, mV |", "|---|---|" + "---|" * (len(CROSSING_FIGURES) + 1)]
+    for record in checked:
+        for corner in result.crossings:
+            figures = record.check.crossings.get(corner, {})
+            value, role = least_headroom(figures)
+            lines.append(f"| {record.number} | {corner} | " + " | ".join(_cell(figures.get(key))
+                                                                     for key in CROSSING_FIGURES)
+                         + f" | {_cell(value)} ({role or '-'}) |")
+
     lines += ["", "## Candidates", "", "| Candidates | Count |", "|---|---|"]
     lines += [f"| {name} | {value} |" for name, value in counts(result).items()]
     if winner is not None:
@@ -807,9 +1071,9 @@ def main(argv=None):
                             sensor=_sensor_file(args.sensor), rows=Path(args.rows) if args.rows else None,
                             ranges=_ranges(args.range), workdir=Path(args.workdir))
 
-        def progress(records):
+        def progress(records, checks):
             found = best(records)
-            print(f"size: {len(records)} of {settings.budget} candidates, "
+            print(f"size: {len(records)} candidates and {checks} leader checks of {settings.budget} evaluations, "
                   f"best so far {f'{found.score:.3f}' if found else 'none'}", flush=True)
 
         result = search(settings, progress=progress)
@@ -827,6 +1091,7 @@ def main(argv=None):
             return 1
         print(f"size: best candidate {result.winner.number}, worst-corner noise {result.winner.objective:.3f} uV "
               f"at {result.winner.objective_corner}, score {result.winner.score:.3f}")
+        print("\n".join(f"size: {line}" for line in leader_lines(result, result.winner)))
         if args.write:
             write(result)
             print("size: the best candidate is written into the schematic and the benches")

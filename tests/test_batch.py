@@ -317,3 +317,36 @@ def test_headroom_bench_matches_the_check(tmp_path, ngspice):
     for role, path in check.NAMED.items():
         # the batch keeps the bench's own tolerances, the check tightens them
         assert result.figures[check.figure(role)] == pytest.approx(margins[path].margin_mv, abs=0.2), role
+
+
+# MISMATCH SAMPLES
+@pytest.mark.parametrize("seeds", [[], [0], [1, 1], [1, 2.5], "1,2", [True]])
+def test_bad_seeds_fail(seeds, tmp_path):
+    with pytest.raises(BatchError, match="seeds must be a list of distinct whole numbers above zero"):
+        batch.run_samples("sky130", "op", ["tt"], [{}], seeds, tmp_path)
+
+
+def test_samples_against_separate_runs(tmp_path, ngspice):
+    # A separate run of each seed takes .option seed, as a sign-off sample does, and the
+    # mismatch models on; the batch draws them again at each reset from setseed.
+    assert shutil.which("xschem"), "xschem not found on PATH"
+    candidates = [{}, {"M2.mult": 100, "R2.mult": 6, "R1.count": 12}]
+    seeds = [1, 2, 7]
+    results = batch.run_samples("sky130", "op", ["tt"], candidates, seeds, tmp_path / "batch")["tt"]
+    nominal = batch.run("sky130", "op", ["tt"], candidates, tmp_path / "nominal")["tt"]
+    for number, candidate in enumerate(candidates):
+        deck = separate_deck("sky130", "op", candidate, tmp_path / f"copy_{number}")
+        values = []
+        for seed, batched in zip(seeds, results[number]):
+            assert not batched.failed, batched.error
+            header = kits.corner_header("sky130", "tt", mismatch=True) + f"\n.option seed={seed}"
+            log = characterise.run_deck(characterise.wrap_deck(deck, header), tmp_path / f"run_{number}_{seed}",
+                                        f"op seed {seed}", "sky130")
+            alone = characterise.parse_figures(log, characterise.FIGURES["op"])
+            for figure, value in alone.items():
+                assert batched.figures[figure] == pytest.approx(value, rel=SECOND_TOLERANCE, abs=1e-6), \
+                    f"{figure}, candidate {number + 1}, seed {seed}"
+            values.append(batched.figures["bias_error_pct"])
+        # the samples differ from each other and from the nominal run
+        assert len(set(values)) == len(seeds)
+        assert all(abs(value - nominal[number].figures["bias_error_pct"]) > 1e-3 for value in values)

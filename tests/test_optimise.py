@@ -7,7 +7,7 @@ from bomsen.kits import KitError
 from bomsen.optimise import OptimiseError, Record
 
 CORNERS = ["tt", "slow_hot", "fast_cold"]
-ROWS, LEFT_OUT = optimise.load_rows(optimise.ROWS["sky130"])
+ROWS = optimise.load_rows(optimise.ROWS["sky130"])
 ALL_ROWS = [*ROWS, *optimise.headroom_rows()]
 DECKS = kits.KITS["sky130"]["benches"]
 
@@ -52,7 +52,40 @@ def test_rows_take_the_margins():
     assert (rows["bias_error"].low, rows["bias_error"].high) == (pytest.approx(-4), pytest.approx(4))
     # stretch rows are goals at their own limit
     assert rows["gain_stretch"].low == 11 and rows["gain_stretch"].stretch
-    assert LEFT_OUT == ["bias_error_mc"]
+    # the Monte Carlo row is held, at tt, on its band of 3 sigma
+    monte_carlo = rows["bias_error_mc"]
+    assert (monte_carlo.samples, monte_carlo.statistic, monte_carlo.corners) == (40, "3sigma", ["tt"])
+    assert (monte_carlo.low, monte_carlo.high) == (pytest.approx(-4), pytest.approx(4))
+
+
+@pytest.mark.parametrize("name, side, limit", [
+    ("datasheet_low_pole", "high", 185.8 * 0.9),
+    ("supply_current", "high", 1.5 * 0.9),
+    ("idac_margin", "low", 60.0),
+    ("idac_pin", "low", 410.0),
+    ("dac_compliance", "high", 340.0),
+    ("dac_headroom", "low", 55.0),
+    ("settle", "high", 18.0),
+    ("startup_peak", "high", 108.0),
+    ("headroom M2", "low", 55.0),
+])
+def test_every_held_row_has_its_margin(name, side, limit):
+    row = next(row for row in ALL_ROWS if row.name == name)
+    assert getattr(row, side) == pytest.approx(limit)
+    sign = 1 if side == "high" else -1
+    inside = optimise.judge([row], {"tt": {row.key: limit - sign * 1e-3}}, ["tt"])
+    past = optimise.judge([row], {"tt": {row.key: limit + sign * 1e-3}}, ["tt"])
+    assert inside[0].slack >= 0 and past[0].slack < 0
+
+
+def test_a_row_without_a_margin_fails_to_load(tmp_path):
+    path = tmp_path / "rows.toml"
+    path.write_text('[[spec]]\nname = "ripple"\nfigure = "op.ripple_mv"\nmax = 3\n')
+    with pytest.raises(OptimiseError, match=r"row ripple \(ripple_mv\) has no margin"):
+        optimise.load_rows(path)
+    # a stretch row is a goal and needs none
+    path.write_text('[[spec]]\nname = "ripple"\nfigure = "op.ripple_mv"\nmax = 3\nstretch = true\n')
+    assert optimise.load_rows(path)[0].high == 3
 
 
 @pytest.mark.parametrize("text, message", [
@@ -60,6 +93,9 @@ def test_rows_take_the_margins():
     ('[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\n', "needs a bench.figure and a min or a max"),
     ('[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\nmin = "six"\n', "not a number"),
     ('[[spec]]\nfigure = "ac.gain_db"\nmin = 6\n', "without a name"),
+    ('[[spec]]\nname = "mc"\nfigure = "op.bias_error_pct"\nmin = -5\nsamples = 40\nstatistic = "sigma"\n',
+     "takes the statistic sigma, which the search cannot hold"),
+    ('[[spec]]\nname = "mc"\nfigure = "op.bias_error_pct"\nmin = -5\nsamples = 1\n', "not a count of two or more"),
 ])
 def test_garbled_rows_fail(tmp_path, text, message):
     path = tmp_path / "rows.toml"
@@ -78,7 +114,7 @@ def test_garbled_rows_fail(tmp_path, text, message):
     ("psrr.psrr_10meg_db", "tt", 26.52, -1),
     ("op.bias_error_pct", "fast_cold", 4.0, 1),
     ("op.bias_error_pct", "slow_hot", -4.0, -1),
-    ("headroom.headroom_gm_mt_mv", "slow_hot", 50.0, -1),
+    ("headroom.headroom_gm_mt_mv", "slow_hot", 55.0, -1),    # the headroom rule with 5 mV
 ])
 def test_constraint_just_past_rejects_and_just_inside_keeps(key, corner, limit, sign):
     past = record_with({(corner, key): limit + sign * 1e-3})
@@ -114,9 +150,10 @@ def test_stretch_shortfall(value, expected):
 
 def test_failed_candidate_never_wins():
     good = record_with({("tt", optimise.OBJECTIVE): 14.0})
-    good.number = 2
+    good.number, good.check = 2, optimise.Check()
     failed = record_with({("tt", optimise.OBJECTIVE): 5.0})
     failed.error = "noise at tt: singular matrix"
+    failed.check = optimise.Check()
     screened = Record(3, {}, screened=["tt: gain_db 3 against 6.5 or more"])
     for order in ([failed, good, screened], [screened, good, failed]):
         assert optimise.best(order) is good
@@ -126,6 +163,7 @@ def test_failed_candidate_never_wins():
 def test_ties_go_to_the_earlier_candidate():
     first, second = record_with({}), record_with({})
     second.number = 2
+    first.check, second.check = optimise.Check(), optimise.Check()
     assert optimise.best([second, first]) is first
 
 
@@ -181,8 +219,10 @@ def test_unknown_kit_fails():
 
 
 def test_bad_budget_and_sampler_fail(tmp_path):
-    with pytest.raises(OptimiseError, match="budget must be one candidate or more"):
-        optimise.search(optimise.Settings(budget=0, workdir=tmp_path), evaluate=fail_all, screener=NoScreen())
+    for budget in (0, 1):
+        with pytest.raises(OptimiseError, match="budget must hold the start point and one leader check"):
+            optimise.search(optimise.Settings(budget=budget, workdir=tmp_path), evaluate=fail_all,
+                            screener=NoScreen())
     with pytest.raises(OptimiseError, match="unknown sampler anneal"):
         optimise.search(optimise.Settings(sampler="anneal", budget=2, workdir=tmp_path), evaluate=fail_all,
                         screener=NoScreen())
@@ -200,26 +240,33 @@ class HalfScreen:
         return [screen.Miss("tt: M2 narrow", 1 - candidate["M2.mult"] / 150)] if candidate["M2.mult"] < 150 else []
 
 
-def fail_all(candidates, benches):
+def fail_all(candidates, benches, corners=CORNERS, seeds=None):
     return [{} for _ in candidates], ["op at tt: singular matrix" for _ in candidates]
 
 
 class Evaluator:
     """Figures that meet every row, with a noise that falls as M2 and C2 grow and the
-    bias falls; the candidates in fail run into an error."""
+    bias falls, and mismatch samples of the bias error spread by their seed; the
+    candidates in fail run into an error."""
     def __init__(self, fail=()):
         self.fail, self.calls = set(fail), []
 
     def noise(self, candidate):
         return 4 + 600 / candidate["M2.mult"] + 20 / candidate["C2.MF"] + 100 * candidate["bench.idac_set"] ** 0.5
 
-    def __call__(self, candidates, benches):
-        self.calls.append((len(candidates), tuple(benches)))
+    def sample(self, candidate, seed):
+        return 0.5 * ((seed % 7) - 3) / 3
+
+    def __call__(self, candidates, benches, corners=CORNERS, seeds=None):
+        self.calls.append((len(candidates), tuple(benches), tuple(corners), bool(seeds)))
         figures, errors = [], []
         for candidate in candidates:
-            found = passing(ALL_ROWS, CORNERS)
-            for corner, bump in zip(CORNERS, (0.0, 0.5, 0.2)):
-                found[corner][optimise.OBJECTIVE] = self.noise(candidate) + bump
+            found = passing(ALL_ROWS, corners)
+            for number, corner in enumerate(corners):
+                found[corner][optimise.OBJECTIVE] = self.noise(candidate) + (0.0, 0.5, 0.2, 0.1)[number % 4]
+            if seeds:
+                found = {corner: [{**found[corner], "op.bias_error_pct": self.sample(candidate, seed)}
+                                  for seed in seeds] for corner in corners}
             failed = any(all(candidate.get(key) == value for key, value in case) for case in self.fail)
             figures.append({} if failed else found)
             errors.append("noise at slow_hot: timestep too small" if failed else "")
@@ -243,15 +290,24 @@ def test_search_starts_from_the_committed_block_and_keeps_the_budget(tmp_path):
     evaluator = Evaluator()
     result = optimise.search(settings(tmp_path), evaluate=evaluator, screener=NoScreen())
     _, start = optimise.start_point("sky130")
-    assert len(result.records) == 24
+    assert len(result.records) + optimise.CHECK_COST * result.checks == result.evaluations == 24
     assert result.start.candidate["M2.mult"] == start["M2.mult"]
     assert result.start.candidate["bench.idac_set"] == pytest.approx(62.5e-6)
     assert result.winner.objective <= result.start.objective
-    assert {benches for _, benches in evaluator.calls} == {tuple(optimise.BENCHES), ("startup",)}
-    # only a candidate that leads the search goes through the startup bench
-    started = [record for record in result.records if record.startup_done]
-    assert result.start in started and result.winner in started
-    assert len(started) < len([record for record in result.records if record.feasible]) + 3
+    crossings = tuple(kits.KITS["sky130"]["crossings"])
+    assert {call[1:] for call in evaluator.calls} == {
+        (tuple(optimise.BENCHES), tuple(CORNERS), False),          # candidates
+        (("startup",), tuple(CORNERS), False),                      # leader checks
+        (("op",), ("tt",), True),
+        (tuple(optimise.BENCHES), crossings, False),
+    }
+    # only a candidate that leads the search goes through the leader check
+    checked = [record for record in result.records if record.check is not None]
+    assert result.winner in checked and result.winner.leads
+    assert len(checked) < len([record for record in result.records if record.feasible])
+    # each check is counted in the budget
+    assert result.checks == len({optimise._key(record.candidate) for record in checked})
+    assert optimise.counts(result)["evaluations spent"] == 24
 
 
 def test_failed_candidate_in_a_search_never_wins(tmp_path):
@@ -268,18 +324,19 @@ def test_screened_candidates_skip_ngspice(tmp_path):
     result = optimise.search(settings(tmp_path), evaluate=evaluator, screener=HalfScreen())
     screened = [record for record in result.records if record.screened]
     assert screened and all(record.candidate["M2.mult"] < 150 for record in screened)
-    simulated = sum(count for count, benches in evaluator.calls if benches != ("startup",))
+    simulated = sum(count for count, benches, corners, seeds in evaluator.calls
+                    if benches == tuple(optimise.BENCHES) and corners == tuple(CORNERS))
     assert simulated <= len(result.records) - len(screened)
     assert optimise.counts(result)["rejected by the equations"] == len(screened)
 
 
 def test_winner_must_hold_the_startup_rows(tmp_path):
     clean = optimise.search(settings(tmp_path / "a"), evaluate=Evaluator(), screener=NoScreen())
-    first = optimise.ranked(clean.records)[0].candidate
+    first = clean.winner.candidate
 
     class SlowStart(Evaluator):
-        def __call__(self, candidates, benches):
-            figures, errors = super().__call__(candidates, benches)
+        def __call__(self, candidates, benches, corners=CORNERS, seeds=None):
+            figures, errors = super().__call__(candidates, benches, corners, seeds)
             for candidate, found in zip(candidates, figures):
                 if benches == ["startup"] and candidate == first:
                     found["slow_hot"]["startup.settle_us"] = 20.001
@@ -289,14 +346,14 @@ def test_winner_must_hold_the_startup_rows(tmp_path):
     slow = [record for record in result.records if record.candidate == first]
     assert clean.winner.candidate == first
     assert slow and all(not record.feasible for record in slow)
-    assert any(item.row.name == "settle" and item.slack < 0 for item in slow[0].judged)
-    assert result.winner.candidate != first and result.winner.startup_done
+    assert any(item.row.name == "settle" and item.slack < 0 for item in slow[0].check.judged)
+    assert result.winner.candidate != first and result.winner.leads
     assert result.winner is optimise.best(result.records)
 
 
 def test_no_feasible_candidate_leaves_no_winner(tmp_path):
     result = optimise.search(settings(tmp_path, budget=6), evaluate=fail_all, screener=NoScreen())
-    assert result.winner is None and optimise.counts(result)["feasible"] == 0
+    assert result.winner is None and optimise.counts(result)["met every row at the search's corners"] == 0
 
 
 # SCREEN AGAINST NGSPICE
@@ -347,8 +404,8 @@ PREDICTED = {"gain_db": 10.0, "f_high_mhz": 700.0, "f_low_khz": 140.0, "settle_u
 @pytest.mark.parametrize("figure, past, inside", [
     ("gain_db", 8.964 - 1.001, 8.964 - 0.999),                   # datasheet gain with its margin, less 1 dB
     ("f_high_mhz", 321.7 * 1.1 / 1.25 - 0.01, 321.7 * 1.1 / 1.25 + 0.01),
-    ("f_low_khz", 185.8 * 1.5 + 0.01, 185.8 * 1.5 - 0.01),
-    ("settle_us", 20 * 1.5 + 0.01, 20 * 1.5 - 0.01),
+    ("f_low_khz", 185.8 * 0.9 * 1.5 + 0.01, 185.8 * 0.9 * 1.5 - 0.01),     # datasheet f low with 10 %, less 50 %
+    ("settle_us", 18 * 1.5 + 0.01, 18 * 1.5 - 0.01),
 ])
 def test_screen_rejects_just_past_and_keeps_just_inside(figure, past, inside):
     assert screened(PREDICTED) == []
@@ -374,7 +431,7 @@ def test_report_and_write(tmp_path):
     picture = optimise.report(result, "bomsen size --budget 24", path)
     text = path.read_text()
     assert text.startswith("<!-- Generated by `bomsen size --budget 24` (bomsen/optimise.py)")
-    for heading in ("## Sizes", "## Figures", "## Candidates", "## Noise against gain"):
+    for heading in ("## Sizes", "## Figures", "## Leader checks", "## Candidates", "## Noise against gain"):
         assert heading in text
     assert f"| asked | {len(result.records)} |" in text
     assert picture.is_file() and picture.stat().st_size > 1000
@@ -418,3 +475,138 @@ def test_sensor_file(tmp_path):
     path.write_text("resistance = \n")
     with pytest.raises(OptimiseError, match="is not TOML"):
         optimise._sensor_file(path)
+
+
+# MONTE CARLO BANDS
+MONTE_CARLO = next(row for row in ROWS if row.name == "bias_error_mc")
+
+
+@pytest.mark.parametrize("values", [[0.5, -0.5, 1.5, -1.5], [-1.5, 1.5, -0.5, 0.5]])
+def test_band_takes_three_sigma_about_the_mean(values):
+    found = optimise.band(MONTE_CARLO, "tt", values)
+    sigma = (sum(value ** 2 for value in values) / 3) ** 0.5      # n - 1, about a mean of zero
+    assert found.mean == pytest.approx(0) and found.sigma == pytest.approx(sigma)
+    assert (found.low, found.high) == (pytest.approx(-3 * sigma), pytest.approx(3 * sigma))
+    assert found.slack == pytest.approx((4 - 3 * sigma) / 4)
+
+
+def test_band_of_every_sample_takes_the_extremes():
+    row = optimise.Row("every", "op", "bias_error_pct", -4.0, 4.0, False, ["tt"], samples=3)
+    for values in ([1.0, -3.0, 2.0], [2.0, -3.0, 1.0]):
+        found = optimise.band(row, "tt", values)
+        assert (found.low, found.high) == (-3.0, 2.0) and found.slack == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("values, message", [
+    ([1.0], "has 1 samples, not two or more"),
+    ([1.0, float("nan")], "not a finite number"),
+    ([1.0, None], "not a finite number"),
+])
+def test_garbled_samples_fail(values, message):
+    with pytest.raises(OptimiseError, match=message):
+        optimise.band(MONTE_CARLO, "tt", values)
+
+
+def leader(number, score, spread):
+    """A record that met every row at the corners, with a Monte Carlo band of +-spread."""
+    record = record_with({})
+    record.number, record.objective = number, score
+    record.check = optimise.Check(bands=[optimise.band(MONTE_CARLO, "tt", [-spread, spread])])
+    return record
+
+
+def test_leaders_with_unequal_bands_go_by_score():
+    # a band of 3 sigma of two samples at +-x is +-3x/sqrt(2)
+    narrow, wide = leader(1, 12.0, 0.5), leader(2, 11.0, 0.9)
+    assert wide.check.bands[0].high == pytest.approx(3 * 0.9 * 2 ** 0.5)     # 3.8, inside 4
+    assert narrow.check.bands[0].slack > wide.check.bands[0].slack > 0
+    for order in ([narrow, wide], [wide, narrow]):
+        assert optimise.best(order) is wide
+    wide.objective = 13.0
+    for order in ([narrow, wide], [wide, narrow]):
+        assert optimise.best(order) is narrow
+
+
+def test_a_band_just_past_its_limit_cannot_win():
+    edge = 4.0 / (3 * 2 ** 0.5)                     # the spread whose band reaches 4 exactly
+    past, inside = leader(1, 11.0, edge * 1.0001), leader(2, 12.0, edge * 0.9999)
+    assert past.check.bands[0].slack < 0 <= inside.check.bands[0].slack
+    for order in ([past, inside], [inside, past]):
+        assert optimise.best(order) is inside
+    assert optimise.best([past]) is None
+
+
+class Spread(Evaluator):
+    """The Monte Carlo samples of one candidate spread past the bias row's band."""
+    def __init__(self, wide):
+        super().__init__()
+        self.wide = wide
+
+    def sample(self, candidate, seed):
+        return 3.0 * (-1) ** seed if candidate == self.wide else super().sample(candidate, seed)
+
+
+class Crossing(Evaluator):
+    """One candidate misses the datasheet gain at one crossing."""
+    def __init__(self, low):
+        super().__init__()
+        self.low = low
+
+    def __call__(self, candidates, benches, corners=CORNERS, seeds=None):
+        figures, errors = super().__call__(candidates, benches, corners, seeds)
+        for candidate, found in zip(candidates, figures):
+            if candidate == self.low and "ff_hot_low" in corners and not seeds:
+                found["ff_hot_low"]["ac.gain_db"] = 8.964 - 1e-3
+        return figures, errors
+
+
+@pytest.mark.parametrize("make", [Spread, Crossing])
+def test_a_leader_that_misses_its_check_never_wins(tmp_path, make):
+    clean = optimise.search(settings(tmp_path / "a"), evaluate=Evaluator(), screener=NoScreen())
+    first = clean.winner.candidate
+    result = optimise.search(settings(tmp_path / "b"), evaluate=make(first), screener=NoScreen())
+    missed = [record for record in result.records if record.candidate == first]
+    assert missed and all(record.check is not None and not record.leads for record in missed)
+    assert missed[0].violation > 0
+    assert result.winner is not None and result.winner.candidate != first and result.winner.leads
+    expected = "bias_error_mc at tt" if make is Spread else "datasheet_gain at ff_hot_low"
+    assert optimise.verdict(missed[0]) == f"missed {expected}"
+
+
+def test_a_failed_sample_fails_the_check(tmp_path):
+    class Failing(Evaluator):
+        def __call__(self, candidates, benches, corners=CORNERS, seeds=None):
+            figures, errors = super().__call__(candidates, benches, corners, seeds)
+            return figures, ["op at tt, seed 7: timestep too small" if seeds else error for error in errors]
+
+    result = optimise.search(settings(tmp_path), evaluate=Failing(), screener=NoScreen())
+    checked = [record for record in result.records if record.check is not None]
+    assert checked and all(not record.leads for record in checked) and result.winner is None
+    assert "seed 7" in optimise.verdict(checked[0])
+
+
+def test_checks_wait_for_the_budget(tmp_path):
+    # With three evaluations the start point and one other fill the first round, one check fits
+    result = optimise.search(settings(tmp_path, budget=3, round=6), evaluate=Evaluator(), screener=NoScreen())
+    assert len(result.records) == 2 and result.checks == 1 and result.evaluations == 3
+    unchecked = [record for record in result.records if record.unchecked]
+    assert all(record.check is None and record.meets_corners for record in unchecked)
+
+
+def test_report_gives_every_leader(tmp_path):
+    result = optimise.search(settings(tmp_path / "search"), evaluate=Evaluator(), screener=NoScreen())
+    path = tmp_path / "sizing_sky130.md"
+    optimise.report(result, "bomsen size --budget 24", path)
+    text = path.read_text()
+    checked = optimise.checked_records(result)
+    for record in checked:
+        band = record.check.bands[0]
+        assert f"| {record.number} | {record.score:.3f} | {band.mean:.3g} | {band.low:.3g} to {band.high:.3g} |" in text
+        for corner in result.crossings:
+            assert f"| {record.number} | {corner} |" in text
+    assert f"{len(checked)} candidates went through the leader check" in text
+    lines = optimise.leader_lines(result, result.winner)
+    assert lines[0].startswith(f"candidate {result.winner.number}: held")
+    assert any("bias_error_mc at tt, 40 samples" in line for line in lines)
+    assert sum(line.startswith("  startup at ") for line in lines) == 3
+    assert sum(line.startswith("  ss_cold_low: ") for line in lines) == 1
