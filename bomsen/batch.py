@@ -15,7 +15,7 @@ from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from bomsen import characterise, check, noise, schematic
 from bomsen.kits import (KITS, ROOT, BomsenError, clamp_size, corner_header, expand_corners, kit_facts,
-                         write_spiceinit)
+                         size_ranges, write_spiceinit)
 
 BENCHES = ["op", "ac", "noise", "psrr", "startup", "headroom"]
 DEFAULT_BENCHES = ["op", "ac", "noise", "psrr"]
@@ -116,13 +116,21 @@ def check_candidates(candidates, catalogue):
 
 def clamp_candidate(kit, candidate, defaults, models, prefixes):
     """The candidate with W per finger and L of every MOS device in prefixes moved into
-    the kit's bins and clear of their edges."""
+    the kit's bins and clear of their edges. A W or L that the candidate gives outside
+    the kit's range is an error."""
     sizes = {**{size: spice_number(value) for size, value in defaults.items()}, **candidate}
     clamped = dict(candidate)
     for prefix in sorted(prefixes):
         facts = kit_facts(kit)["devices"].get(models.get(prefix, ""))
         if not facts or facts["kind"] not in ("nmos", "pmos") or f"{prefix}.L" not in sizes:
             continue
+        fingers = sizes.get(f"{prefix}.nf", 1)
+        widths, lengths = size_ranges(kit, models[prefix])
+        for name, value, (low, high), per in ((f"{prefix}.W", sizes[f"{prefix}.W"] / fingers, widths, " per finger"),
+                                              (f"{prefix}.L", sizes[f"{prefix}.L"], lengths, "")):
+            if name in candidate and not low - 1e-9 <= value <= high + 1e-9:
+                raise BatchError(f"{name} = {value:g} um{per} is outside the range of {models[prefix]} in {kit}, "
+                                 f"{low:g} to {high:g} um")
         width, length = clamp_size(kit, models[prefix], sizes[f"{prefix}.W"], sizes[f"{prefix}.L"],
                                    sizes.get(f"{prefix}.nf", 1))
         for name, value in ((f"{prefix}.W", width), (f"{prefix}.L", length)):
@@ -431,8 +439,11 @@ def _run(kit, bench, corners, candidates, seeds, workdir, jobs):
         _, defaults, models = parameterise(source, catalogue)
         requested = {size for number in numbers for size in candidates[number - 1] if size not in DRAWN}
         for number in numbers:
-            candidates[number - 1] = clamp_candidate(kit, candidates[number - 1], defaults, models,
-                                                     binned_prefixes(requested))
+            try:
+                candidates[number - 1] = clamp_candidate(kit, candidates[number - 1], defaults, models,
+                                                         binned_prefixes(requested))
+            except BatchError as error:
+                raise BatchError(f"candidate {number}: {error}") from None
         changed = sorted({size for number in numbers for size in candidates[number - 1]
                           if size not in DRAWN and size in defaults})
         # Sizes that no candidate sets stay numbers. In ngspice's HSPICE mode an instance

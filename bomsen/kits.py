@@ -204,6 +204,13 @@ def _clear_of_edges(value, ranges):
     return value
 
 
+def size_ranges(kit, subcircuit):
+    """The outer W per finger and L ranges of a MOS subcircuit's bins, in um."""
+    bins = model_bins(kit, subcircuit)
+    return ((min(low for _, _, low, _ in bins), max(high for _, _, _, high in bins)),
+            (min(low for low, _, _, _ in bins), max(high for _, high, _, _ in bins)))
+
+
 def clamp_size(kit, subcircuit, width, length, fingers=1):
     """W and L moved into the kit's bin ranges and clear of the bin edges, W taken per finger."""
     bins = model_bins(kit, subcircuit)

@@ -52,7 +52,10 @@ SPREAD = 3.0                  # counts and lengths searched this far either way 
 BIAS_STEP_MA = 0.01
 
 SENSOR = {"resistance": 30.0, "capacitance": 2e-12, "bias_ma": (1.0, 5.0)}
+# The block's sign-off rows, datasheet rows included, hold only for the block's own
+# sensor. Another sensor is held to the specification's rows alone.
 ROWS = {"sky130": ROOT / "signoff" / "read_stage_sky130.toml"}
+LIMITS = {"sky130": ROOT / "signoff" / "read_stage_sky130.limits.toml"}
 
 
 class OptimiseError(BomsenError):
@@ -108,6 +111,7 @@ def variables(start, sensor, ranges=None):
     for name, key, kind in SEARCHED:
         if key in ranges:
             low, high = ranges[key]
+            _check_range(name, key, kind, low, high, sensor)
         elif kind == "bias":
             low, high = sensor["bias_ma"]
         elif kind == "length":
@@ -118,6 +122,36 @@ def variables(start, sensor, ranges=None):
             raise OptimiseError(f"empty search range for {name} ({key}): {low:g} to {high:g}")
         found.append(Variable(name, key, kind, low, high))
     return found
+
+
+def _check_range(name, key, kind, low, high, sensor):
+    """A range given by the user must lie where the block can be drawn and the sensor biased."""
+    if not (math.isfinite(low) and math.isfinite(high)) or low > high or low <= 0:
+        raise OptimiseError(f"empty search range for {name} ({key}): {low:g} to {high:g}")
+    if kind in ("count", "ratio") and (low != int(low) or high != int(high)):
+        raise OptimiseError(f"{name} ({key}) is a count of units: {low:g} to {high:g} must be whole numbers")
+    if kind == "bias":
+        least, most = sensor["bias_ma"]
+        if low < least or high > most:
+            raise OptimiseError(f"sensor bias range {low:g} to {high:g} mA ({key}) is outside the sensor's "
+                                f"{least:g} to {most:g} mA")
+
+
+def start_inside(start, found_variables):
+    """The start point moved into the search ranges, with each move as (name, from, to)."""
+    moved, moves = dict(start), []
+    for variable in found_variables:
+        value = min(max(start[variable.key], variable.low), variable.high)
+        if variable.kind in ("count", "ratio"):
+            value = min(max(round(value), math.ceil(variable.low)), math.floor(variable.high))
+        elif variable.kind == "bias":
+            least = math.ceil(variable.low / BIAS_STEP_MA - 1e-9) * BIAS_STEP_MA
+            most = math.floor(variable.high / BIAS_STEP_MA + 1e-9) * BIAS_STEP_MA
+            value = round(min(max(round(value / BIAS_STEP_MA) * BIAS_STEP_MA, least), most), 6)
+        if value != start[variable.key]:
+            moves.append((variable.name, start[variable.key], value))
+            moved[variable.key] = value
+    return moved, moves
 
 
 def suggest(trial, variable):
@@ -362,7 +396,9 @@ class Record:
     figures: dict = field(default_factory=dict)      # corner -> {bench.figure: value}
     error: str = ""
     screened: list = field(default_factory=list)     # the screen's reasons to reject
+    screened_kinds: list = field(default_factory=list)
     screen_violation: float = 0.0
+    asked: dict = field(default_factory=dict)        # the sampler's values, before the grid and whole counts
     judged: list = field(default_factory=list)
     objective: float | None = None
     objective_corner: str = ""
@@ -454,6 +490,13 @@ def simulate(kit, corners, candidates, workdir, jobs, benches=BENCHES, seeds=Non
                         if outcome.failed:
                             errors[index].append(f"{where}: {outcome.error}")
                             continue
+                        # The search sets no transistor's W or L, so a size moved into the
+                        # kit's bins means that the candidate is not the one simulated.
+                        moved = sorted(size for size, value in outcome.sizes.items()
+                                       if size in candidates[index] and value != candidates[index][size])
+                        if moved:
+                            errors[index].append(f"{where}: the batch moved {', '.join(moved)} into the kit's bins")
+                            continue
                         target = figures[index][corner][position] if seeds else figures[index][corner]
                         target.update({f"{bench}.{name}": value for name, value in outcome.figures.items()})
     return figures, ["; ".join(messages) for messages in errors]
@@ -487,6 +530,10 @@ class Search:
     crossings: list = field(default_factory=list)
     checks: int = 0                                   # leader checks run, each CHECK_COST evaluations
     check_seconds: float = 0.0
+    rows_path: Path | None = None
+    block_sensor: dict = field(default_factory=dict)  # the sensor of the block's benches
+    start_moves: list = field(default_factory=list)   # (name, from, to) into the ranges
+    records_path: Path | None = None
 
     @property
     def evaluations(self):
@@ -594,15 +641,17 @@ def search(settings, evaluate=None, screener=None, progress=None):
     if settings.round < 1:
         raise OptimiseError(f"a round must hold one candidate or more, not {settings.round}")
     sensor = _checked_sensor(settings.sensor)
-    rows_path = settings.rows or ROWS.get(kit)
+    bench_sensor = _bench_sensor(kit)
+    own_sensor = all(sensor[name] == bench_sensor[name] for name in ("resistance", "capacitance"))
+    rows_path = settings.rows or (ROWS if own_sensor else LIMITS).get(kit)
     if rows_path is None:
         raise OptimiseError(f"no rows file known for {kit}: give one")
     rows = [*load_rows(rows_path), *headroom_rows()]
     simulated_rows = [row for row in rows if row.bench in BENCHES]
 
-    start_sizes, start_values = start_point(kit)
-    found_variables = variables(start_values, sensor, settings.ranges)
-    bench_sensor = _bench_sensor(kit)
+    start_sizes, committed = start_point(kit)
+    found_variables = variables(committed, sensor, settings.ranges)
+    start_values, start_moves = start_inside(committed, found_variables)
     workdir = Path(settings.workdir) / kit
     shutil.rmtree(workdir, ignore_errors=True)
     workdir.mkdir(parents=True)
@@ -615,10 +664,13 @@ def search(settings, evaluate=None, screener=None, progress=None):
     records, seen = [], {}
     if screener is None:
         # The start point's settling time calibrates the screen's start-up estimate
-        figures, errors = leaders.calibration(candidate_of(kit, start_values, sensor, bench_sensor))
-        settle = {corner: figures[corner]["startup.settle_us"] for corner in corners
-                  if not errors and "startup.settle_us" in figures.get(corner, {})}
-        screener = screen.Screen(kit, corners, start_sizes, start_values["bias_ma"] * 1e-3, bench_sensor, settle,
+        figures, error = leaders.calibration(candidate_of(kit, committed, bench_sensor, bench_sensor))
+        missing = [corner for corner in corners if "startup.settle_us" not in figures.get(corner, {})]
+        if error or missing:
+            raise OptimiseError(f"the screen's calibration failed: the committed block's startup bench gave "
+                                f"{error or 'no settle_us at ' + ', '.join(missing)}")
+        settle = {corner: figures[corner]["startup.settle_us"] for corner in corners}
+        screener = screen.Screen(kit, corners, start_sizes, committed["bias_ma"] * 1e-3, bench_sensor, settle,
                                  workdir)
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
@@ -634,10 +686,11 @@ def search(settings, evaluate=None, screener=None, progress=None):
         for trial in trials:
             values = {variable.key: suggest(trial, variable) for variable in found_variables}
             candidate = candidate_of(kit, values, sensor, bench_sensor)
-            record = Record(len(records) + len(batch_records) + 1, candidate)
+            record = Record(len(records) + len(batch_records) + 1, candidate, asked=values)
             if record.number > 1:
                 found = screener.misses(candidate, bias_of(candidate), sensor, rows)
                 record.screened = [miss.reason for miss in found]
+                record.screened_kinds = [miss.kind or "other" for miss in found]
                 record.screen_violation = sum(miss.amount for miss in found)
             if not record.screened and _key(candidate) not in seen:
                 to_run.append(record)
@@ -675,18 +728,18 @@ def search(settings, evaluate=None, screener=None, progress=None):
             trial.set_constraint("violation", record.violation)
             study.tell(trial, record.score)
         records += batch_records
+        _keep(records, workdir / "records.json")
         if progress:
             progress(records, checks)
 
-    result = Search(settings, found_variables, records, records[0], best(records), rows,
-                    time.monotonic() - began, crossings, checks, leaders.seconds)
-    _keep(records, workdir / "records.json")
-    return result
+    return Search(settings, found_variables, records, records[0], best(records), rows,
+                  time.monotonic() - began, crossings, checks, leaders.seconds, Path(rows_path), bench_sensor,
+                  start_moves, workdir / "records.json")
 
 
 def _keep(records, path):
     """Every candidate with its figures, in the work folder, for a look after the search."""
-    fields = ("number", "candidate", "figures", "error", "screened", "objective", "unchecked")
+    fields = ("number", "candidate", "asked", "figures", "error", "screened", "objective", "unchecked")
     kept = []
     for record in records:
         entry = {name: getattr(record, name) for name in fields} | {"score": record.score,
@@ -843,9 +896,19 @@ def checked_records(result):
 
 def counts(result):
     records = result.records
+    kinds = {}
+    for record in records:
+        for kind in sorted(set(record.screened_kinds)):
+            kinds[kind] = kinds.get(kind, 0) + 1
     return {
         "asked": len(records),
         "rejected by the equations": sum(1 for record in records if record.screened),
+        **{f"rejected by the equations on {kind}": kinds[kind] for kind in sorted(kinds)},
+        "N moved to a whole count of R1 units": sum(1 for record in records if record.asked
+                                                    and record.asked["N"] != record.candidate["bench.nominal_n"]),
+        "R1 units raised to one": sum(1 for record in records if record.asked
+                                      and round(record.asked["N"] / record.candidate["R2.mult"]) < 1),
+        "start point sizes moved into the ranges": len(result.start_moves),
         "evaluated by ngspice": sum(1 for record in records if record.evaluated),
         "failed in ngspice": sum(1 for record in records if record.evaluated and record.error),
         "met every row at the search's corners": sum(1 for record in records if record.meets_corners),
@@ -854,6 +917,41 @@ def counts(result):
         "would have led, left unchecked for lack of budget": sum(1 for record in records if record.unchecked),
         "evaluations spent": result.evaluations,
     }
+
+
+def _missed(item):
+    if isinstance(item, Band):
+        return f"band {item.low:.4g} to {item.high:.4g}"
+    return f"{item.value:.4g}"
+
+
+def binding(result, limit=3):
+    """The rows that the nearest candidate misses, worst first, as text; empty when a
+    candidate leads."""
+    if result.winner is not None:
+        return []
+    simulated = [record for record in result.records if record.evaluated and not record.error]
+    if not simulated:
+        return ["no candidate ran without an error"]
+    nearest = min(simulated, key=lambda record: (record.violation, record.number))
+    items = [item for item in nearest.judged if not item.row.stretch and item.slack < 0]
+    if nearest.check is not None:
+        items += nearest.check.misses
+    items.sort(key=lambda item: item.slack)
+    lines = [f"candidate {nearest.number} misses {item.row.name} at {item.corner}: {_missed(item)} "
+             f"against {_bounds(item.row)}, by {-item.slack * _scale(item.row):.4g}" for item in items[:limit]]
+    if nearest.check is not None and nearest.check.errors:
+        lines.append(f"candidate {nearest.number}'s leader check failed: " + "; ".join(nearest.check.errors))
+    return lines or [f"candidate {nearest.number} misses no row but was not checked: {verdict(nearest)}"]
+
+
+def shown_path(path):
+    """A path as the report gives it: from the project's folder, or by its name alone."""
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return f"{path.name} (outside the project)"
 
 
 def worst_gain(record, corners):
@@ -897,6 +995,14 @@ def report(result, command, path):
     sampler = {"tpe": "TPE", "random": "random"}[settings.sampler]
     winner = result.winner
     samples = [row for row in result.rows if row.samples]
+    sensor = settings.sensor
+    own = all(sensor[name] == result.block_sensor.get(name) for name in ("resistance", "capacitance"))
+    whose = ", the block's own" if own else ", not the block's"
+    rows_text = shown_path(result.rows_path)
+    if "include" in tomllib.loads(Path(result.rows_path).read_text()):
+        rows_text += " and the file it includes"
+    if not own and settings.rows is None:
+        rows_text += ", the specification's rows alone because the sensor is not the block's"
     lines = [
         f"<!-- Generated by `{command}` (bomsen/optimise.py); do not edit. -->",
         "",
@@ -910,9 +1016,15 @@ def report(result, command, path):
         "",
         "| Setting | Value |",
         "|---|---|",
-        f"| sensor | {settings.sensor['resistance']:g} ohm, {settings.sensor['capacitance'] * 1e12:g} pF, "
-        f"bias {settings.sensor['bias_ma'][0]:g} to {settings.sensor['bias_ma'][1]:g} mA |",
-        f"| rows | {Path(settings.rows or ROWS[settings.kit]).relative_to(ROOT)} and the file it includes |",
+        f"| sensor | {sensor['resistance']:g} ohm, {sensor['capacitance'] * 1e12:g} pF, "
+        f"bias {sensor['bias_ma'][0]:g} to {sensor['bias_ma'][1]:g} mA{whose} |",
+        f"| rows | {rows_text} |",
+        "| ranges | " + ", ".join(f"{variable.name} {variable.low:g} to {variable.high:g}"
+                                  for variable in result.variables) + " |",
+        "| start point | " + ("the committed sizes" if not result.start_moves else
+                              "the committed sizes moved into the ranges: " + ", ".join(
+                                  f"{name} {before:g} to {after:g}" for name, before, after in result.start_moves))
+        + " |",
         f"| objective | worst-corner {OBJECTIVE} |",
         "| margins | " + ", ".join(f"{name} {amount * 100:g} %" if kind == "relative" else
                                    f"{name} {amount:g}{' dB' if kind == 'db' else ''}"
@@ -935,7 +1047,9 @@ def report(result, command, path):
         lines.append("| " + " | ".join(_columns(line, [16, 18, 20, 12, 12])) + " |")
     lines += ["", "## Figures", ""]
     if winner is None:
-        lines += ["No candidate met every row and held the leader check, so only the start point is given.", ""]
+        lines += ["No candidate met every row and held the leader check, so only the start point is given. "
+                  "The nearest candidate binds on these rows, each by the amount past its limit with the margin.", ""]
+        lines += [f"- {line}" for line in binding(result)] + [""]
     lines += ["The margin is the best candidate's figure less its limit with the margin, on the side of the limit.",
               "", "| Row | Limit | With margin | " + " | ".join(f"{corner} start | {corner} best | {corner} margin"
                                                           for corner in corners) + " |",
@@ -1047,6 +1161,24 @@ def write(result, cells=schematic.SCHEMATICS, benches=schematic.BENCHES):
                                       "nominal_n": winner.candidate["bench.nominal_n"]}, benches)
 
 
+PATH_OPTIONS = ("--sensor", "--rows", "--report", "--workdir")
+
+
+def command_text(arguments):
+    """The command as the report gives it, with every path shown from the project's folder."""
+    shown, following = [], None
+    for argument in arguments:
+        option, equals, value = argument.partition("=")
+        if following:
+            shown.append(shown_path(argument))
+        elif equals and option in PATH_OPTIONS:
+            shown.append(f"{option}={shown_path(value)}")
+        else:
+            shown.append(argument)
+        following = argument in PATH_OPTIONS
+    return " ".join(["bomsen size", *shown])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bomsen size", description=__doc__)
     parser.add_argument("--kit", default="sky130")
@@ -1077,17 +1209,23 @@ def main(argv=None):
                   f"best so far {f'{found.score:.3f}' if found else 'none'}", flush=True)
 
         result = search(settings, progress=progress)
+        print(f"size: every candidate with its sizes and figures in {result.records_path}")
         print("\n".join(size_lines(result)))
         print("\n".join(comparison_lines(result)))
         for name, value in counts(result).items():
             print(f"size: {name}: {value}")
         if not args.no_report:
             path = Path(args.report or ROOT / "doc" / f"sizing_{args.kit}.md")
-            command = " ".join(["bomsen size", *(sys.argv[1:] if argv is None else argv)])
-            report(result, command, path)
+            try:
+                report(result, command_text(sys.argv[1:] if argv is None else argv), path)
+            except Exception as error:
+                print(f"size: the report {path} failed ({type(error).__name__}: {error}); the search's "
+                      f"candidates are kept in {result.records_path}", file=sys.stderr)
+                return 1
             print(f"size: report in {path}")
         if result.winner is None:
             print("size: no candidate met every row", file=sys.stderr)
+            print("\n".join(f"size: {line}" for line in binding(result)), file=sys.stderr)
             return 1
         print(f"size: best candidate {result.winner.number}, worst-corner noise {result.winner.objective:.3f} uV "
               f"at {result.winner.objective_corner}, score {result.winner.score:.3f}")

@@ -131,6 +131,7 @@ def calibrate(kit, table, base, models, sensor, settle_us):
 class Miss:
     reason: str
     amount: float             # beyond the tolerance, in units of the limit (the stack in units of 0.1 V)
+    kind: str = ""
 
 
 def misses(prediction, rows):

@@ -108,11 +108,28 @@ def test_unknown_bench_fails(tmp_path):
 
 def test_clamp_moves_a_candidate_into_the_bins(ngspice):
     _, defaults, models = batch.parameterise((DECKS / "op.spice").read_text(), schematic.instances())
-    clamped = batch.clamp_candidate("sky130", {"M2.W": 0.3, "M1.L": 30}, defaults, models, {"M1", "M2"})
-    # M2's drawn L of 0.5 um sits on a bin edge
+    clamped = batch.clamp_candidate("sky130", {"M2.W": 0.42, "M1.L": 20.2}, defaults, models, {"M1", "M2"})
+    # M2's drawn L of 0.5 um sits on a bin edge, and 20.2 um is the top edge
     assert clamped == {"M2.W": 0.42, "M2.L": 0.502, "M1.L": 20.198}
     assert batch.clamp_candidate("sky130", {"M2.W": 12}, defaults, models, {"M2"}) == {"M2.W": 12, "M2.L": 0.502}
     assert batch.clamp_candidate("sky130", {"M2.W": 12}, defaults, models, set()) == {"M2.W": 12}
+
+
+@pytest.mark.parametrize("size, value, message", [
+    ("M1.L", 20.21, r"M1.L = 20.21 um is outside the range of sky130_fd_pr__nfet_01v8 in sky130, 0.15 to 20.2 um"),
+    ("M1.L", 0.14, "M1.L = 0.14 um is outside"),
+    ("M2.W", 0.41, r"M2.W = 0.41 um per finger is outside .* 0.42 to 1010 um"),
+    ("M2.W", 1e6, r"M2.W = 1e\+06 um per finger is outside"),
+])
+def test_user_size_outside_the_kit_fails(ngspice, size, value, message):
+    _, defaults, models = batch.parameterise((DECKS / "op.spice").read_text(), schematic.instances())
+    with pytest.raises(BatchError, match=message):
+        batch.clamp_candidate("sky130", {size: value}, defaults, models, {"M1", "M2"})
+
+
+def test_batch_names_the_candidate_outside_the_kit(ngspice, tmp_path):
+    with pytest.raises(BatchError, match=r"candidate 2: M2.W = 1e\+06 um per finger is outside"):
+        batch.run("sky130", "op", ["tt"], [{"M2.W": 12}, {"M2.W": 1e6}], tmp_path)
 
 
 def test_devices_with_a_parameter_in_w_l_or_nf_are_binned():
@@ -188,10 +205,10 @@ def test_bad_bin_between_good_candidates(tmp_path, monkeypatch, ngspice):
     assert third.figures["bias_error_pct"] != pytest.approx(first.figures["bias_error_pct"], rel=1e-6)
 
 
-def test_bad_bin_is_clamped_and_runs(tmp_path, ngspice):
-    result = batch.run("sky130", "op", ["tt"], [{"M2.W": 0.3}], tmp_path)["tt"][0]
+def test_size_on_a_bin_edge_is_moved_and_runs(tmp_path, ngspice):
+    result = batch.run("sky130", "op", ["tt"], [{"M2.W": 0.42, "M2.L": 0.5}], tmp_path)["tt"][0]
     assert not result.failed
-    assert result.sizes["M2.W"] == 0.42
+    assert result.sizes == {"M2.W": 0.42, "M2.L": 0.502}
 
 
 def test_candidate_that_prints_no_figure_fails_alone(tmp_path, ngspice):

@@ -1,3 +1,4 @@
+import json
 import shutil
 
 import pytest
@@ -610,3 +611,200 @@ def test_report_gives_every_leader(tmp_path):
     assert any("bias_error_mc at tt, 40 samples" in line for line in lines)
     assert sum(line.startswith("  startup at ") for line in lines) == 3
     assert sum(line.startswith("  ss_cold_low: ") for line in lines) == 1
+
+
+# USER INPUTS
+@pytest.mark.parametrize("ranges, message", [
+    ({"M2.mult": (50.5, 200)}, r"W2 \(M2.mult\) is a count of units: 50.5 to 200 must be whole numbers"),
+    ({"bias_ma": (0.5, 2)}, r"sensor bias range 0.5 to 2 mA \(bias_ma\) is outside the sensor's 1 to 5 mA"),
+    ({"bias_ma": (2, 5.01)}, "is outside the sensor's 1 to 5 mA"),
+])
+def test_user_range_outside_the_block_fails(ranges, message):
+    _, start = optimise.start_point("sky130")
+    with pytest.raises(OptimiseError, match=message):
+        optimise.variables(start, optimise.SENSOR, ranges)
+
+
+def test_start_point_moves_into_the_ranges():
+    _, start = optimise.start_point("sky130")
+    found = optimise.variables(start, optimise.SENSOR, {"M2.mult": (200, 300), "bias_ma": (1.004, 2.5),
+                                                        "gm.RB.L": (10, 30)})
+    moved, moves = optimise.start_inside(start, found)
+    assert (moved["M2.mult"], moved["bias_ma"], moved["gm.RB.L"]) == (200, 2.5, 30)
+    assert moves == [("W2", 150, 200), ("GM bias", 40.0, 30), ("sensor bias", pytest.approx(4.0), 2.5)]
+    assert optimise.start_inside(start, optimise.variables(start, optimise.SENSOR))[1] == []
+    low, _ = optimise.start_inside({**start, "bias_ma": 0.2}, found)
+    assert low["bias_ma"] == 1.01
+
+
+def test_search_starts_inside_the_user_ranges(tmp_path, recwarn):
+    result = optimise.search(settings(tmp_path, budget=6, ranges={"M2.mult": (200, 300), "bias_ma": (1, 2)}),
+                             evaluate=Evaluator(), screener=NoScreen())
+    assert result.start.candidate["M2.mult"] == 200
+    assert optimise.bias_of(result.start.candidate) == pytest.approx(2e-3, rel=1e-4)
+    assert not [warning for warning in recwarn if "out of" in str(warning.message)]
+    assert optimise.counts(result)["start point sizes moved into the ranges"] == 2
+
+
+def test_another_sensor_takes_the_specification_rows(tmp_path):
+    sensor = {"resistance": 100.0, "capacitance": 5e-12, "bias_ma": (0.5, 2.0)}
+    result = optimise.search(settings(tmp_path / "other", sensor=sensor, budget=6), evaluate=Evaluator(),
+                             screener=NoScreen())
+    assert result.rows_path == optimise.LIMITS["sky130"]
+    names = {row.name for row in result.rows}
+    assert "gain" in names and "bias_error_mc" in names
+    assert not [name for name in names if name.startswith("datasheet_")]
+    assert result.start.candidate["sensor.R"] == 100.0 and result.start.candidate["sensor.C"] == 5e-12
+    path = tmp_path / "report.md"
+    optimise.report(result, "bomsen size", path)
+    text = path.read_text()
+    assert "| sensor | 100 ohm, 5 pF, bias 0.5 to 2 mA, not the block's |" in text
+    assert ("| rows | signoff/read_stage_sky130.limits.toml, the specification's rows alone because the sensor "
+            "is not the block's |") in text
+    assert "sensor bias 4 to 2" in text and "| ranges | W1 14 to 120," in text
+
+    own = optimise.search(settings(tmp_path / "own", budget=6), evaluate=Evaluator(), screener=NoScreen())
+    assert own.rows_path == optimise.ROWS["sky130"]
+    assert "datasheet_gain" in {row.name for row in own.rows}
+    given = optimise.search(settings(tmp_path / "given", sensor=sensor, budget=6, rows=optimise.ROWS["sky130"]),
+                            evaluate=Evaluator(), screener=NoScreen())
+    assert "datasheet_gain" in {row.name for row in given.rows}
+
+
+def test_search_moves_are_counted(tmp_path):
+    result = optimise.search(settings(tmp_path), evaluate=Evaluator(), screener=NoScreen())
+    moved = [record for record in result.records
+             if record.asked["N"] != record.candidate["R1.count"] * record.candidate["R2.mult"]]
+    assert optimise.counts(result)["N moved to a whole count of R1 units"] == len(moved) > 0
+    assert optimise.counts(result)["R1 units raised to one"] == 0
+    raised = Record(2, {"R2.mult": 20, "R1.count": 1, "bench.nominal_n": 20}, asked={"N": 8})
+    result.records.append(raised)
+    assert optimise.counts(result)["R1 units raised to one"] == 1
+
+
+def test_batch_clamp_fails_the_candidate(tmp_path, monkeypatch):
+    def moved(kit, bench, corners, candidates, workdir, jobs=1):
+        return {corner: [batch.Outcome(figures={"gain_db": 10.0}, sizes={**candidate, "M2.mult": 1})
+                         for candidate in candidates] for corner in corners}
+    monkeypatch.setattr(batch, "run", moved)
+    figures, errors = optimise.simulate("sky130", ["tt"], [{"M2.mult": 150}], tmp_path, 1, ["ac"])
+    assert errors == ["ac at tt: the batch moved M2.mult into the kit's bins"]
+
+
+class KindScreen:
+    def misses(self, candidate, bias, sensor, rows):
+        if candidate["M2.mult"] < 150:
+            return [screen.Miss("tt: gain_db low", 0.1, "gain_db"), screen.Miss("slow_hot: gain_db low", 0.1, "gain_db")]
+        if candidate["C2.MF"] < 30:
+            return [screen.Miss("tt: C_p3 came out at -1e-13 F", 1.0, "non-physical")]
+        return []
+
+
+def test_screen_rejections_are_counted_by_reason(tmp_path):
+    result = optimise.search(settings(tmp_path), evaluate=Evaluator(), screener=KindScreen())
+    found = optimise.counts(result)
+    narrow = sum(1 for record in result.records[1:] if record.candidate["M2.mult"] < 150)
+    small = sum(1 for record in result.records[1:] if record.candidate["M2.mult"] >= 150
+                and record.candidate["C2.MF"] < 30)
+    assert narrow and small
+    assert found["rejected by the equations on gain_db"] == narrow
+    assert found["rejected by the equations on non-physical"] == small
+    assert found["rejected by the equations"] == narrow + small
+
+
+class LowGain(Evaluator):
+    def __call__(self, candidates, benches, corners=CORNERS, seeds=None):
+        figures, errors = super().__call__(candidates, benches, corners, seeds)
+        for candidate, found in zip(candidates, figures):
+            if "ac" in benches and not seeds:
+                for corner in corners:
+                    found[corner]["ac.gain_db"] = 5.0 + candidate["C1.MF"] / 1000
+        return figures, errors
+
+
+def test_report_names_the_binding_row(tmp_path):
+    result = optimise.search(settings(tmp_path / "search", budget=8), evaluate=LowGain(), screener=NoScreen())
+    assert result.winner is None
+    nearest = min((record for record in result.records if record.evaluated),
+                  key=lambda record: (record.violation, record.number))
+    gain = 5.0 + nearest.candidate["C1.MF"] / 1000
+    # gain >= 6 dB with its margin of 0.5 dB, and the datasheet row's 8.464 dB with 0.5 dB
+    lines = optimise.binding(result)
+    assert lines[0] == (f"candidate {nearest.number} misses datasheet_gain at tt: {gain:.4g} against >= 8.964, "
+                        f"by {8.964 - gain:.4g}")
+    assert lines[1].startswith(f"candidate {nearest.number} misses datasheet_gain at slow_hot")
+    path = tmp_path / "report.md"
+    optimise.report(result, "bomsen size", path)
+    assert f"- {lines[0]}" in path.read_text()
+
+
+def stand_in_simulate(kit, corners, candidates, workdir, jobs, benches=optimise.BENCHES, seeds=None):
+    return Evaluator()(candidates, benches, corners, seeds)
+
+
+class StandInScreen(NoScreen):
+    def __init__(self, *arguments):
+        pass
+
+
+@pytest.fixture
+def stand_in(monkeypatch):
+    monkeypatch.setattr(optimise, "simulate", stand_in_simulate)
+    monkeypatch.setattr(optimise.screen, "Screen", StandInScreen)
+
+
+@pytest.mark.parametrize("where", ["relative", "absolute", "outside"])
+def test_rows_path_relative_or_absolute(tmp_path, monkeypatch, stand_in, where):
+    rows = optimise.ROWS["sky130"]
+    if where == "relative":
+        monkeypatch.chdir(optimise.ROOT)
+        given, shown = "signoff/read_stage_sky130.toml", "signoff/read_stage_sky130.toml"
+    elif where == "absolute":
+        monkeypatch.chdir(tmp_path)
+        given, shown = str(rows), "signoff/read_stage_sky130.toml"
+    else:
+        shutil.copy(rows, tmp_path / "rows.toml")
+        monkeypatch.chdir(tmp_path)
+        given, shown = "rows.toml", "rows.toml (outside the project)"
+    report = tmp_path / "report.md"
+    assert optimise.main(["--budget", "6", "--rows", given, "--report", str(report),
+                          "--workdir", str(tmp_path / "work")]) == 0
+    text = report.read_text()
+    assert f"| rows | {shown} and the file it includes |" in text
+    assert str(tmp_path) not in text and str(optimise.ROOT) not in text
+    assert "--workdir work (outside the project)" in text.splitlines()[0]
+
+
+def test_report_that_fails_keeps_the_search(tmp_path, stand_in, monkeypatch, capsys):
+    def broken(*arguments):
+        raise RuntimeError("no display")
+    monkeypatch.setattr(optimise, "plot", broken)
+    assert optimise.main(["--budget", "8", "--report", str(tmp_path / "report.md"),
+                          "--workdir", str(tmp_path / "work")]) == 1
+    records = tmp_path / "work" / "sky130" / "records.json"
+    assert f"the search's candidates are kept in {records}" in capsys.readouterr().err
+    kept = json.loads(records.read_text())
+    assert len(kept) >= 6 and all(entry["candidate"] and entry["figures"] for entry in kept)
+    assert kept[0]["candidate"]["M2.mult"] == 150
+
+
+def test_command_text_holds_no_machine_path(tmp_path, monkeypatch):
+    monkeypatch.chdir(optimise.ROOT)
+    text = optimise.command_text(["--budget", "6", "--workdir", str(tmp_path / "w"),
+                                  f"--report={optimise.ROOT / 'doc' / 'x.md'}", "--rows", "signoff/x.toml"])
+    assert text == "bomsen size --budget 6 --workdir w (outside the project) --report=doc/x.md --rows signoff/x.toml"
+
+
+def test_search_for_a_100_ohm_sensor(tmp_path, ngspice):
+    sensor = optimise.ROOT / "tests" / "cases" / "sensor_100ohm.toml"
+    report = tmp_path / "sizing.md"
+    status = optimise.main(["--corner", "tt", "--budget", "8", "--round", "4", "--jobs", "2", "--sensor", str(sensor),
+                            "--range", "R2.mult=1:8", "--report", str(report), "--workdir", str(tmp_path / "work")])
+    text = report.read_text()
+    assert "| sensor | 100 ohm, 5 pF, bias 0.5 to 2 mA, not the block's |" in text
+    assert "R2 units 1 to 8" in text and "sensor bias 4 to 2" in text
+    if status == 0:
+        assert "The best is candidate" in text
+    else:
+        assert status == 1 and "No candidate met every row" in text
+        assert any(line.startswith("- candidate ") and ", by " in line for line in text.splitlines())
