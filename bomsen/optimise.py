@@ -1010,7 +1010,7 @@ def report(result, command, path):
         "",
         f"The search ran optuna's {sampler} sampler at seed {settings.seed} over a budget of {settings.budget} "
         f"evaluations, {settings.round} candidates at a time, from the committed sizes, at {', '.join(corners)} "
-        f"on the schematic. Each candidate is one evaluation and each leader check {CHECK_COST}. "
+        f"on the schematic. Each candidate counts as one evaluation and each leader check as {CHECK_COST}. "
         f"It took {result.seconds:.0f} s on {settings.jobs} ngspice processes at most, of which the leader checks "
         f"took {result.check_seconds:.0f} s.",
         "",
@@ -1182,7 +1182,8 @@ def command_text(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bomsen size", description=__doc__)
     parser.add_argument("--kit", default="sky130")
-    parser.add_argument("--budget", type=int, default=BUDGET, help="candidates, the start point included")
+    parser.add_argument("--budget", type=int, default=BUDGET,
+                        help="evaluations: one per candidate, the start point included, and one per leader check")
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--corner", action="append", help="default tt, slow_hot and fast_cold")
     parser.add_argument("--round", type=int, default=ROUND, help="candidates asked of the sampler at once")

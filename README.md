@@ -178,7 +178,7 @@ Two kinds of device outside the rule sit low. The tail sinks of GM's start-up pa
 
 ## Sizing
 
-`bomsen size` searches the read stage's sizes with optuna's TPE sampler at a fixed seed, from the committed sizes. The budget is a count of candidates, the start point included, and the sampler is asked for eight candidates at a time so that the batch runs them together.
+`bomsen size` searches the read stage's sizes with optuna's TPE sampler at a fixed seed, from the committed sizes. The budget is a count of evaluations, each candidate one and the start point among them, and the sampler is asked for eight candidates at a time so that the batch runs them together.
 
 | Searched | Schematic value | Default range |
 |---|---|---|
@@ -193,12 +193,14 @@ Two kinds of device outside the rule sit low. The tail sinks of GM's start-up pa
 Each candidate is first screened by the thesis equations (bomsen/screen.py). The screen takes gm/Id, gmb/Id, gds/Id, v(DSAT) and the capacitances per width of M1 and M2 from tables that bomsen/tables.py builds once per kit and corner from one ngspice sweep of unit devices at v(DS) = 0.45 V, and it starts from one op of the start point per corner. It predicts the gain, both poles, the M1 and M2 stack less their v(DSAT) and 50 mV each, and a settling time that scales the start point's own from the startup bench by the ratio of the low poles. A candidate is rejected only when a prediction misses a row by more than the screen's tolerance. That is the crosscheck's 1 dB on gain and 25 % on f high, 50 % on f low and on the settling time, whose scaling from the start point holds to first order only, and 30 mV on the stack. Otherwise the batch runs it at tt, slow_hot and fast_cold through op, ac, noise, psrr and a headroom bench, which is the op bench with the supply 30 mV low and the figures of `bomsen check`.
 
 - The objective is the worst corner's noise.input_uv.
-- The constraints are every binding and datasheet row of signoff/read_stage_sky130.toml and the limits file it includes, with margins of 0.5 dB on gain, 10 % on f high and noise, 2 dB on PSRR and 1 % on the bias error, and the headroom rule at the three corners. The Monte Carlo row is left out, because a candidate is one sample.
+- The constraints are every row of signoff/read_stage_sky130.toml and the limits file it includes, and the headroom rule at the three corners. Each held row is moved inside its limit by a margin: 0.5 dB on gain, 10 % on f high, f low, noise, supply current and settling time, 2 dB on PSRR, 1 % on the bias error, 2 percentage points on the start-up peak, 10 mV on the IDAC rows and the stand-in's compliance, 5 mV on the stand-in's headroom and 5 mV on every transistor's headroom. A rows file with a held figure that has no margin stops the search with an error that names the row.
 - A stretch row that is missed adds 10 µV to the score for each dB of gain or PSRR, or each 10 % of f low or noise, that it lacks.
-- A candidate that fails in ngspice, or that the screen rejects, is infeasible and never best.
-- A candidate that would lead the search goes through the startup bench before the sampler is told its score, and one that misses the settling or peak row is infeasible. After the budget the best feasible candidate that holds the startup rows wins.
+- A candidate that fails in ngspice (an error line, a missing, NaN or infinite figure), or that the screen rejects, is infeasible and never best.
+- A candidate that would lead the search goes through the leader check before the sampler is told its score: the startup bench at the three corners, 40 mismatch samples of the op bench at tt for the Monte Carlo row (one model load, seeds 1 to 40, as in sign-off), and op, ac, noise, psrr and the headroom bench at the four crossings. It leads only if every row of the check holds with its margin. Leaders are checked best first in each round until one holds. Each check counts as one evaluation of the budget, which is a count of evaluations, and a round always keeps room for one.
 
-The search writes doc/sizing_KIT.md with its settings, the sizes, every row at every corner beside the start point, the counts and a plot of worst-corner noise against worst-corner gain. `--write` puts the winner into the schematic through schematic.py and its I_DAC and N into the benches. `--sensor FILE` and `--rows FILE` take another sensor and other rows.
+The other sensor's search takes `--sensor FILE` (resistance, capacitance and the bias range in mA). For a sensor other than the block's 30 Ω and 2 pF the rows default to the specification's rows of the limits file alone, because the datasheet rows were set on the block's own sensor. The start point is moved inside the ranges before the first trial. `--range KEY=LOW:HIGH` replaces a default range. A count must be whole, the sensor bias range must lie inside the sensor's, and a W or L given to `bomsen batch` outside the kit's bins is an error that names the size and the range.
+
+The search writes every candidate's sizes and figures to records.json in its work folder after each round, and then doc/sizing_KIT.md with its settings, the ranges, the sizes, every row at every corner beside the start point, the leader checks, the counts (screen rejections by reason and the search's own moves among them) and a plot of worst-corner noise against worst-corner gain. When no candidate leads, the report names the rows that the nearest candidate misses and by how much. A report that fails leaves records.json in place. `--write` puts the winner into the schematic through schematic.py and its I_DAC and N into the benches.
 
 The search below is `bomsen size --kit sky130 --budget 160` at commit bbcb72e, run under `taskset -c 0,1` with two ngspice processes at a time. It took 454 s. The same search on eight cores, run on the working tree just before that commit, reached the same candidate in 176 s. doc/sizing_sky130.md holds its whole report.
 
