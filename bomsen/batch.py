@@ -50,6 +50,10 @@ MARK = "@@"
 PARSE_FAILURE = "circuit not parsed"
 MESSAGE = re.compile(r"error|singular|converge|too small|not parsed|could not|failed|no such vector|"
                      r"iteration limit|out of interval", re.I)
+# ngspice's own error lines, which fail a candidate even when its plot and figures exist.
+# Notes and warnings pass: a gmin stepping that fails before source stepping converges
+# leaves a good operating point.
+ERROR_LINE = re.compile(r"^\s*(?:error|fatal)\b|^\s*doAnalyses:|simulation\(s\) aborted", re.I)
 
 
 class BatchError(BomsenError):
@@ -299,8 +303,15 @@ def settle(sections, numbers, folder, figures, bench):
     return outcomes, []
 
 
+def _figure_print(line, figures):
+    # The op bench prints bias_error_pct = ..., which MESSAGE would take for an error
+    match = characterise.FIGURE_LINE.match(line)
+    return match is not None and match.group(1) in figures
+
+
 def outcome(section, outputs, figures, bench):
-    messages = [line.strip() for line in section if MESSAGE.search(line)]
+    messages = [line.strip() for line in section if MESSAGE.search(line) and not _figure_print(line, figures)]
+    errors = [line.strip() for line in section if ERROR_LINE.search(line)]
     plot = next((line.split()[-1] for line in section if line.startswith(f"{MARK} plot ")), None)
     if plot is None:
         return Outcome(error="; ".join(messages) or "the candidate's run ended without a plot")
@@ -326,6 +337,11 @@ def outcome(section, outputs, figures, bench):
             values = {**characterise.POSTS[bench](outputs), **values}
         except BomsenError as error:
             return Outcome(error=str(error))
+    if errors:
+        return Outcome(error=f"ngspice reported: {'; '.join(errors)}")
+    broken = [f"{name} = {value}" for name, value in values.items() if not math.isfinite(value)]
+    if broken:
+        return Outcome(error=f"figure not finite: {', '.join(broken)}")
     return Outcome(figures=values)
 
 

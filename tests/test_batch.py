@@ -1,13 +1,16 @@
 import json
+import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
-from bomsen import batch, characterise, kits, schematic
+from bomsen import batch, characterise, check, kits, schematic
 from bomsen.batch import BatchError, Outcome
 
 DECKS = kits.KITS["sky130"]["benches"]
+CASES = Path(__file__).parent / "cases" / "batch_figures"
 
 
 @pytest.fixture
@@ -154,6 +157,80 @@ def test_candidate_without_figures_fails(tmp_path, section, message):
     assert result.failed and message in result.error
 
 
+# ERROR LINES AND FIGURES THAT ARE NOT FINITE
+@pytest.mark.parametrize("line, error", [
+    ("Error: measure  f_low_hz  when(WHEN) : out of interval", True),
+    ("  error on line 12 of the deck", True),
+    ("Fatal error: out of memory", True),
+    ("doAnalyses: OP:  Timestep too small; cause unrecorded.", True),
+    ("op simulation(s) aborted", True),
+    ("bias_error_pct = -0.389447", False),
+    ("ratio_error_pct = -0.403208", False),
+    ("Warning: Dynamic gmin stepping failed", False),
+    ("Note: Starting true gmin stepping", False),
+    ("Warning: r.xdut.xr2.rbody: resistance too low or not given, set to 1 mOhm", False),
+])
+def test_error_lines(line, error):
+    assert bool(batch.ERROR_LINE.search(line)) == error
+
+
+def settled(tmp_path, log, raws, bench):
+    """The outcomes of a written log section, each candidate's raw file copied into its folder."""
+    for number, raw in enumerate(raws, start=1):
+        (tmp_path / f"candidate_{number}").mkdir()
+        shutil.copy(CASES / raw, tmp_path / f"candidate_{number}" / "figures.raw")
+    numbers = list(range(1, len(raws) + 1))
+    outcomes, rest = batch.settle(batch.log_sections((CASES / log).read_text(), numbers), numbers, tmp_path,
+                                  characterise.FIGURES[bench], bench)
+    assert rest == []
+    return [outcomes[number] for number in numbers]
+
+
+def test_warnings_and_figure_prints_leave_a_good_run(tmp_path):
+    # The section holds failed gmin steppings before source stepping converged, and the op
+    # bench's bias_error_pct prints, which the batch's message pattern matches
+    result, = settled(tmp_path, "op_harmless.log", ["op_good.raw"], "op")
+    assert not result.failed, result.error
+    assert result.figures["bias_error_pct"] == pytest.approx(-0.389447)
+
+
+@pytest.mark.parametrize("kind", ["nan", "inf"])
+def test_figure_that_is_not_finite_fails_alone(tmp_path, kind):
+    first, bad, third = settled(tmp_path, f"ac_{kind}.log", ["good_1.raw", f"{kind}_2.raw", "good_3.raw"], "ac")
+    assert first.figures == pytest.approx({"gain_db": 10.6078, "f_high_mhz": 777.221, "f_low_khz": 140.174})
+    assert third.figures == pytest.approx({"gain_db": 10.3222, "f_high_mhz": 794.858, "f_low_khz": 137.096})
+    assert bad.failed and bad.error == f"figure not finite: f_high_mhz = {kind}"
+
+
+@pytest.mark.parametrize("value, failed", [("1.7976931348623157e+308", False), ("-inf", True), ("garbled", True)])
+def test_largest_figure_passes(tmp_path, value, failed):
+    (tmp_path / "candidate_1").mkdir()
+    raw = (CASES / "good_1.raw").read_text().replace("777.221,0", f"{value},0")
+    (tmp_path / "candidate_1" / "figures.raw").write_text(raw)
+    section = (CASES / "ac_nan.log").read_text().split("@@ candidate 2")[0].splitlines()[1:]
+    result = batch.outcome(section, tmp_path / "candidate_1", characterise.FIGURES["ac"], "ac")
+    assert result.failed == failed
+
+
+def test_error_line_between_good_candidates(tmp_path, ngspice):
+    # A DAC current of 10 A drives the op of the headroom bench into failure, and ngspice
+    # still leaves plot op1 with every figure of it
+    first, bad, third = batch.run("sky130", "headroom", ["tt"], [{}, {"bench.idac_set": 10.0}, {"M2.mult": 100}],
+                                  tmp_path)["tt"]
+    assert not first.failed and not third.failed
+    assert set(first.figures) == set(third.figures) == set(check.FIGURES)
+    assert first.figures["headroom_m2_mv"] != pytest.approx(third.figures["headroom_m2_mv"], rel=1e-3)
+    assert bad.failed and bad.error.startswith("ngspice reported: ")
+    assert "The operating point could not be simulated successfully" in bad.error
+    assert (tmp_path / "headroom_tt_1" / "candidate_2" / "figures.raw").is_file()
+
+
+def test_gmin_warnings_leave_a_good_run(tmp_path, ngspice):
+    result = batch.run("sky130", "headroom", ["tt"], [{"bench.idac_set": 3.0}], tmp_path)["tt"][0]
+    assert not result.failed, result.error
+    assert "Warning: Dynamic gmin stepping failed" in (tmp_path / "decks" / "headroom_tt_1.log").read_text()
+
+
 # WORST CORNER
 @pytest.mark.parametrize("figure, first, second, worst", [
     ("gain_db", 9.0, 11.0, "a"), ("gain_db", 11.0, 9.0, "b"),
@@ -207,6 +284,45 @@ def test_main_marks_failed_candidates(tmp_path, capsys, ngspice):
     assert batch.main(["--bench", "ac", "--candidates", str(path), "--workdir", str(tmp_path / "runs")]) == 1
     out = capsys.readouterr().out
     assert "ac 1         tt" in out and "ac 2         tt          FAILED: " in out
+
+
+# START-UP AGAINST A SEPARATE RUN
+STARTUP_CANDIDATE = {"C1.MF": 30, "gm.RB.L": 60.0, "M2.mult": 120, "bench.idac_set": 50e-6}
+STARTUP_LINES = {                          # instance, keys, value in SPICE
+    "C1.MF": ("XC1", ["MF", "m"], "30"),
+    "gm.RB.L": ("XRB", ["L"], "60"),
+    "M2.mult": ("XM2", ["mult", "m"], "120"),
+}
+
+
+def written_startup(text):
+    """The startup bench with STARTUP_CANDIDATE's values written into its lines."""
+    text = re.sub(r"\n\+", " ", text)
+    for instance, keys, value in STARTUP_LINES.values():
+        lines = re.findall(rf"^{instance} .*$", text, re.M)
+        assert len(lines) == 1, instance
+        line = lines[0]
+        for key in keys:
+            line, count = re.subn(rf"(?<=\s){key}=\S+", f"{key}={value}", line)
+            assert count == 1, f"{instance} {key}"
+        text = text.replace(lines[0], line)
+    text, count = re.subn(r"^(\.param .*\bidac_set=)\S+", r"\g<1>50u", text, flags=re.M)
+    assert count == 1
+    return text
+
+
+def test_startup_against_a_separate_run(tmp_path, ngspice):
+    result = batch.run("sky130", "startup", ["tt"], [STARTUP_CANDIDATE], tmp_path / "batch")["tt"][0]
+    assert not result.failed, result.error
+    assert result.sizes == STARTUP_CANDIDATE
+    deck = characterise.wrap_deck(written_startup((DECKS / "startup.spice").read_text()),
+                                  kits.corner_header("sky130", "tt"))
+    log = characterise.run_deck(deck, tmp_path / "alone", "startup at tt", "sky130")
+    alone = characterise.parse_figures(log, characterise.FIGURES["startup"])
+    # The separate run prints six significant digits
+    assert result.figures == pytest.approx(alone, rel=1e-5)
+    start = batch.run("sky130", "startup", ["tt"], [{}], tmp_path / "start")["tt"][0]
+    assert start.figures["settle_us"] != pytest.approx(alone["settle_us"], rel=0.01)
 
 
 # SECOND SIMULATION
