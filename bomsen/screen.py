@@ -18,6 +18,10 @@ TOLERANCE = {"gain_db": ("db", crosscheck.GAIN_TOLERANCE_DB),
 STACK_TOLERANCE_V = 0.030     # the tables hold v(DSAT) at one v(DS)
 HEADROOM_V = 0.050
 SUPPLY_DROP_V = 0.030
+NON_PHYSICAL = 10.0           # as large a miss as a candidate that fails in ngspice
+# Symbol values that must be finite and above zero, with their units
+POSITIVE = {"C_p1": "F", "C_p2": "F", "C_p3": "F", "C_1": "F", "C_gs2": "F", "g_m1": "S", "g_m2": "S",
+            "g_mb2": "S", "g_ds2": "S", "G_m": "S", "R_2": "ohm", "R_mr": "ohm"}
 
 RESISTOR = "R2"
 TRANSISTORS = ("M1", "M2")
@@ -30,9 +34,10 @@ class ScreenError(BomsenError):
 
 @dataclass
 class Prediction:
-    figures: dict                       # gain_db, f_high_mhz, f_low_khz
+    figures: dict                       # gain_db, f_high_mhz, f_low_khz, settle_us
     stack_v: float                      # v(DS) of M1 and M2 less their v(DSAT) and 50 mV each
     values: dict = field(default_factory=dict)
+    unphysical: str = ""                # why the arithmetic gave no physical circuit
 
 
 @dataclass
@@ -68,13 +73,17 @@ def _device(table, model, sizes, name, current):
 
 def base_point(kit, corner, sizes, bias, sensor_capacitance, workdir):
     """One op of the start point, run once per corner and search."""
-    op = operating_point.run(kit, corner, workdir)
-    return Base(corner, crosscheck.circuit_values(op), dict(sizes), sensor_capacitance, bias)
+    try:
+        op = operating_point.run(kit, corner, workdir)
+        values = crosscheck.circuit_values(op)
+    except BomsenError as error:
+        raise ScreenError(f"{corner}: the start point's op failed: {error}") from None
+    return Base(corner, values, dict(sizes), sensor_capacitance, bias)
 
 
 # PREDICTION
-def predict(kit, table, base, models, sizes, bias, sensor):
-    """Gain, both poles and the M1 and M2 stack of a candidate at the base's corner.
+def circuit(table, base, models, sizes, bias, sensor):
+    """Symbol values of the equations for a candidate.
 
     The pole capacitances are the start point's, less the start devices' share from the
     tables and plus the candidate's, so that the bench loads and GM's input stay in them."""
@@ -100,9 +109,26 @@ def predict(kit, table, base, models, sizes, bias, sensor):
         "C_p2": base.values["C_p2"] + change("M1", "cgs", "csb") + change("M2", "cgd", "cdb"),
         "C_p3": base.values["C_p3"] + change("M2", "cgs", "csb") + sensor["capacitance"] - base.sensor_capacitance,
     })
-    for name in ("C_p1", "C_p2", "C_p3"):
-        if not values[name] > 0:
-            raise ScreenError(f"{name} came out at {values[name]:.3g} F")
+    return values, new
+
+
+def unphysical(values):
+    """What keeps a set of symbol values from being a circuit, or an empty string."""
+    for name, unit in POSITIVE.items():
+        value = values[name]
+        if not (math.isfinite(value) and value > 0):
+            return f"{name} came out at {value:.3g} {unit}"
+    return ""
+
+
+def predict(kit, table, base, models, sizes, bias, sensor):
+    """Gain, both poles and the M1 and M2 stack of a candidate at the base's corner. A
+    candidate whose arithmetic gives no physical circuit comes back with the reason and no
+    figures."""
+    values, new = circuit(table, base, models, sizes, bias, sensor)
+    reason = unphysical(values)
+    if reason:
+        return Prediction({}, math.nan, values, reason)
 
     supply = corner_point(kit, base.corner)["vdd"] - SUPPLY_DROP_V
     stack = supply - bias * (values["R_2"] + values["R_mr"]) \
@@ -116,12 +142,18 @@ def predict(kit, table, base, models, sizes, bias, sensor):
     # its bias, so both parts of the start-up time go as one over the low pole.
     if base.settle_us is not None and base.f_low_khz is not None:
         figures["settle_us"] = base.settle_us * base.f_low_khz / figures["f_low_khz"]
+    broken = [name for name, value in figures.items() if not math.isfinite(value)]
+    if broken or not math.isfinite(stack):
+        return Prediction({}, math.nan, values, f"{', '.join(broken) or 'the stack'} came out not finite")
     return Prediction(figures, stack, values)
 
 
 def calibrate(kit, table, base, models, sensor, settle_us):
     """The base with its measured settling time and the low pole that the screen predicts for it."""
-    base.f_low_khz = predict(kit, table, base, models, base.sizes, base.bias, sensor).figures["f_low_khz"]
+    prediction = predict(kit, table, base, models, base.sizes, base.bias, sensor)
+    if prediction.unphysical:
+        raise ScreenError(f"{base.corner}: the start point itself gives {prediction.unphysical}")
+    base.f_low_khz = prediction.figures["f_low_khz"]
     base.settle_us = settle_us
     return base
 
@@ -131,28 +163,34 @@ def calibrate(kit, table, base, models, sensor, settle_us):
 class Miss:
     reason: str
     amount: float             # beyond the tolerance, in units of the limit (the stack in units of 0.1 V)
+    kind: str = ""
 
 
 def misses(prediction, rows):
-    """Rows whose figure the screen predicts and misses by more than its tolerance, and a
-    stack that cannot hold M1 and M2 in saturation."""
+    """Rows whose figure the screen predicts and misses by more than its tolerance, a stack
+    that cannot hold M1 and M2 in saturation, and a prediction that is no circuit."""
+    if prediction.unphysical:
+        return [Miss(f"non-physical: {prediction.unphysical}", NON_PHYSICAL, "non-physical")]
     found = []
     if prediction.stack_v < -STACK_TOLERANCE_V:
         found.append(Miss(f"M1 and M2 stack short by {-prediction.stack_v * 1e3:.0f} mV",
-                          (-prediction.stack_v - STACK_TOLERANCE_V) / 0.1))
+                          (-prediction.stack_v - STACK_TOLERANCE_V) / 0.1, "stack"))
     for row in rows:
         if row.figure not in TOLERANCE or row.figure not in prediction.figures:
             continue
         kind, tolerance = TOLERANCE[row.figure]
         value = prediction.figures[row.figure]
-        best = (value + tolerance, value - tolerance) if kind == "db" else \
-            (value * (1 + tolerance), value / (1 + tolerance))
+        # The most favourable true value on either side, low limit first
+        if kind == "db":
+            best = (value + tolerance, value - tolerance)
+        else:
+            best = (value * (1 + tolerance), value / (1 + tolerance))
         if row.low is not None and best[0] < row.low:
             found.append(Miss(f"{row.figure} {value:.4g} against {row.low:.4g} or more",
-                              (row.low - best[0]) / max(abs(row.low), 1.0)))
+                              (row.low - best[0]) / max(abs(row.low), 1.0), row.figure))
         if row.high is not None and best[1] > row.high:
             found.append(Miss(f"{row.figure} {value:.4g} against {row.high:.4g} or less",
-                              (best[1] - row.high) / max(abs(row.high), 1.0)))
+                              (best[1] - row.high) / max(abs(row.high), 1.0), row.figure))
     return found
 
 
@@ -171,31 +209,55 @@ def models_of(kit, text):
 
 
 # SCREEN
+def corner_table(kit, corner, models, folder=None):
+    """The gm/Id table of one corner, holding every device that the screen looks up."""
+    try:
+        table = tables.build(kit, corner, folder)
+        for name in TRANSISTORS:
+            table.lengths(models[name])
+        for name in (RESISTOR, "C1"):
+            table.unit(models[name])
+    except tables.TableError as error:
+        raise ScreenError(f"{corner}: no usable gm/Id table: {error}") from None
+    return table
+
+
+def settling_time(settle, corner):
+    """The start point's settling time at a corner, as its startup bench gave it."""
+    value = settle.get(corner)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
+        raise ScreenError(f"{corner}: the start point's startup bench gave no settling time ({value!r})")
+    return float(value)
+
+
 class Screen:
     """The equations on the gm/Id tables at each corner, about the start point's operating point."""
 
-    def __init__(self, kit, corners, start_sizes, start_bias, bench_sensor, settle, workdir):
+    def __init__(self, kit, corners, start_sizes, start_bias, bench_sensor, settle, workdir, tables_folder=None):
         deck = kit_facts(kit)["benches"] / "op.spice"
         if not deck.is_file():
             raise ScreenError(f"bench deck {deck} not found: run make build first")
+        settle = {corner: settling_time(settle, corner) for corner in corners}
         self.kit = kit
         self.models = models_of(kit, deck.read_text())
-        self.tables = {corner: tables.build(kit, corner) for corner in corners}
+        self.tables = {corner: corner_table(kit, corner, self.models, tables_folder) for corner in corners}
         self.bases = {}
+        folder = Path(workdir) / "screen"
         for corner in corners:
-            base = base_point(kit, corner, start_sizes, start_bias, bench_sensor["capacitance"], Path(workdir) / "screen")
-            self.bases[corner] = calibrate(kit, self.tables[corner], base, self.models, bench_sensor, settle.get(corner))
+            base = base_point(kit, corner, start_sizes, start_bias, bench_sensor["capacitance"], folder)
+            self.bases[corner] = calibrate(kit, self.tables[corner], base, self.models, bench_sensor, settle[corner])
         self.start_sizes = start_sizes
 
     def misses(self, candidate, bias, sensor, rows):
-        """The screen's misses of a candidate at every corner, each reason led by its corner."""
+        """The screen's misses of a candidate at every corner, each reason led by its corner.
+        A lookup outside a table stops the search."""
         sizes = {**self.start_sizes, **{key: value for key, value in candidate.items() if key in self.start_sizes}}
         found = []
         for corner, base in self.bases.items():
             try:
                 prediction = predict(self.kit, self.tables[corner], base, self.models, sizes, bias, sensor)
-            except tables.TableError:
-                continue                    # outside the tables, so ngspice decides
+            except tables.TableError as error:
+                raise ScreenError(f"{corner}: {error}") from None
             applying = [row for row in rows if not row.stretch and corner in (row.corners or [corner])]
-            found += [Miss(f"{corner}: {miss.reason}", miss.amount) for miss in misses(prediction, applying)]
+            found += [Miss(f"{corner}: {miss.reason}", miss.amount, miss.kind) for miss in misses(prediction, applying)]
         return found

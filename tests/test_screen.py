@@ -1,0 +1,185 @@
+import json
+import math
+import re
+import shutil
+
+import pytest
+
+from bomsen import kits, optimise, screen, tables
+from bomsen.screen import Miss, Prediction, ScreenError
+
+DECKS = kits.KITS["sky130"]["benches"]
+NFET = "sky130_fd_pr__nfet_01v8"
+SENSOR = {"resistance": 30.0, "capacitance": 2e-12}
+SETTLE_US = 12.5              # any positive time: no test here looks at settle_us
+ROWS = [*optimise.load_rows(optimise.ROWS["sky130"]), *optimise.headroom_rows()]
+NARROW_M2 = {"M2.mult": 50, "bench.nominal_n": 64, "bench.idac_set": 4e-3 / 64}
+
+
+@pytest.fixture(scope="module")
+def start():
+    assert shutil.which("ngspice"), "ngspice not found on PATH"
+    assert (DECKS / "op.spice").is_file(), f"{DECKS}/op.spice not found: run make build first"
+    sizes, values = optimise.start_point("sky130")
+    return sizes, values["bias_ma"] * 1e-3
+
+
+@pytest.fixture(scope="module")
+def screened(start, tmp_path_factory):
+    sizes, bias = start
+    return screen.Screen("sky130", ["tt"], sizes, bias, SENSOR, {"tt": SETTLE_US}, tmp_path_factory.mktemp("screen"))
+
+
+def sizes_of(screened, candidate):
+    return {**screened.start_sizes, **{key: value for key, value in candidate.items() if key in screened.start_sizes}}
+
+
+def predicted(module, screened, candidate, sensor=SENSOR):
+    base = screened.bases["tt"]
+    return module.predict("sky130", screened.tables["tt"], base, screened.models, sizes_of(screened, candidate),
+                          optimise.bias_of(candidate), sensor)
+
+
+# LOUD FAILURES
+def stored_table(folder, change):
+    """A copy of the tt table, changed, where the screen looks for it."""
+    source = tables.build("sky130", "tt").path
+    folder.mkdir(exist_ok=True)
+    path = folder / "tt.json"
+    path.write_text(change(source.read_text()))
+    return folder
+
+
+def without(section, name):
+    def change(text):
+        data = json.loads(text)
+        del data[section][name]
+        return json.dumps(data)
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text[:100], "cannot be read"),
+    (without("devices", NFET), f"no curves of {NFET} in the sky130 tt table"),
+    (without("units", "sky130_fd_pr__res_high_po"), "no unit of sky130_fd_pr__res_high_po"),
+])
+def test_missing_table_stops_the_screen(start, tmp_path, change, message):
+    sizes, bias = start
+    folder = stored_table(tmp_path / "tables", change)
+    with pytest.raises(ScreenError, match=rf"^tt: no usable gm/Id table: .*{re.escape(message)}"):
+        screen.Screen("sky130", ["tt"], sizes, bias, SENSOR, {"tt": SETTLE_US}, tmp_path, tables_folder=folder)
+
+
+@pytest.mark.parametrize("settle", [{"tt": SETTLE_US}, {"tt": SETTLE_US, "slow_hot": math.nan},
+                                    {"tt": SETTLE_US, "slow_hot": 0.0}, {"tt": SETTLE_US, "slow_hot": -1.0},
+                                    {"tt": SETTLE_US, "slow_hot": "12.5"}, {"tt": SETTLE_US, "slow_hot": True}])
+def test_missing_settling_time_stops_the_screen(start, tmp_path, settle):
+    sizes, bias = start
+    with pytest.raises(ScreenError, match="^slow_hot: the start point's startup bench gave no settling time"):
+        screen.Screen("sky130", ["tt", "slow_hot"], sizes, bias, SENSOR, settle, tmp_path)
+
+
+def test_settling_time_just_above_zero_passes():
+    assert screen.settling_time({"tt": 1e-300}, "tt") == 1e-300
+    with pytest.raises(ScreenError, match="^tt: "):
+        screen.settling_time({"tt": 0.0}, "tt")
+
+
+def test_failed_start_point_op_stops_the_screen(start, tmp_path, monkeypatch):
+    # A second source across the supply leaves the op no solution
+    sizes, bias = start
+    text = (DECKS / "op.spice").read_text().replace("\nvdd vdd 0 {vdd}\n", "\nvdd vdd 0 {vdd}\nvshort vdd 0 0\n")
+    assert "vshort" in text
+    (tmp_path / "op.spice").write_text(text)
+    monkeypatch.setitem(kits.KITS["sky130"], "benches", tmp_path)
+    with pytest.raises(ScreenError, match="^tt: the start point's op failed: ngspice failed on op at tt"):
+        screen.base_point("sky130", "tt", sizes, bias, SENSOR["capacitance"], tmp_path / "runs")
+
+
+@pytest.mark.parametrize("edge", ["low", "high"])
+@pytest.mark.parametrize("past", [False, True])
+def test_lookup_outside_the_table_stops_the_search(screened, edge, past):
+    # M2 alone reaches the edge: one unit for the high edge, ten thousand for the low one
+    units = 1 if edge == "high" else 10000
+    width = screened.start_sizes["M2.W"] * units
+    low, high = screened.tables["tt"].density_range(NFET, screened.start_sizes["M2.L"])
+    outward = 1 if edge == "high" else -1
+    density = (high if edge == "high" else low) * (1 + outward * (1e-6 if past else -1e-6))
+    candidate = {"M2.mult": units, "bench.idac_set": density * width / 64, "bench.nominal_n": 64}
+    if past:
+        with pytest.raises(ScreenError, match=rf"^tt: density .* of {NFET} at L = 0.5 um is outside"):
+            screened.misses(candidate, optimise.bias_of(candidate), SENSOR, ROWS)
+    else:
+        assert isinstance(screened.misses(candidate, optimise.bias_of(candidate), SENSOR, ROWS), list)
+
+
+def test_tables_cover_the_default_ranges(start):
+    sizes, bias = start
+    _, values = optimise.start_point("sky130")
+    ranges = {variable.key: (variable.low, variable.high) for variable in optimise.variables(values, optimise.SENSOR)}
+    currents = [value * 1e-3 for value in ranges["bias_ma"]] + [bias]
+    for corner in optimise.CORNERS:
+        table = tables.build("sky130", corner)
+        for name in ("M1", "M2"):
+            length = sizes[f"{name}.L"]
+            low, high = table.density_range(NFET, length)
+            units = [*ranges[f"{name}.mult"], sizes[f"{name}.mult"]]
+            for current in currents:
+                for count in units:
+                    density = current / (sizes[f"{name}.W"] * count)
+                    assert low <= density <= high, f"{name} at {corner}: {density:.3g} A/um for {count} units"
+
+
+# NON-PHYSICAL CANDIDATES
+def test_non_physical_candidate_is_rejected(screened):
+    # A narrow M2 and a sensor of about 20 fF take the screen's C_p3 through zero
+    candidate = NARROW_M2
+    at_bench = predicted(screen, screened, candidate).values["C_p3"]
+    zero = SENSOR["capacitance"] - at_bench
+    assert 0 < zero < SENSOR["capacitance"]
+    bias = optimise.bias_of(candidate)
+
+    def rejected(capacitance):
+        return screened.misses(candidate, bias, {**SENSOR, "capacitance": capacitance}, ROWS)
+
+    found = rejected(zero * (1 - 1e-3))
+    assert [miss.kind for miss in found] == ["non-physical"]
+    assert found[0].reason.startswith("tt: non-physical: C_p3 came out at -")
+    assert found[0].amount == screen.NON_PHYSICAL
+    assert "non-physical" not in [miss.kind for miss in rejected(zero * (1 + 1e-3))]
+
+
+@pytest.mark.parametrize("name", ["C_p1", "C_p3", "g_m2", "g_ds2", "G_m"])
+@pytest.mark.parametrize("value", [0.0, -1e-15, math.nan, math.inf])
+def test_unphysical_values(screened, name, value):
+    values = dict(screened.bases["tt"].values)
+    assert screen.unphysical(values) == ""
+    assert screen.unphysical({**values, name: value}).startswith(f"{name} came out at ")
+    assert screen.unphysical({**values, name: 1e-300}) == ""
+
+
+# MISS KINDS
+PREDICTED = {"gain_db": 10.0, "f_high_mhz": 700.0, "f_low_khz": 140.0, "settle_us": 12.0}
+
+
+def kinds(figures, stack=1.0, rows=ROWS):
+    return [miss.kind for miss in screen.misses(Prediction(figures, stack), [row for row in rows if not row.stretch])]
+
+
+def test_miss_keeps_its_two_positional_arguments():
+    miss = Miss("tt: M2 narrow", 0.5)
+    assert (miss.reason, miss.amount, miss.kind) == ("tt: M2 narrow", 0.5, "")
+
+
+@pytest.mark.parametrize("figure, past", [("gain_db", 7.9), ("f_high_mhz", 250.0), ("f_low_khz", 300.0),
+                                          ("settle_us", 30.0)])
+def test_each_miss_names_its_figure(figure, past):
+    assert kinds(PREDICTED) == []
+    assert figure in kinds({**PREDICTED, figure: past})
+
+
+def test_stack_and_non_physical_kinds():
+    assert kinds(PREDICTED, stack=-0.1) == ["stack"]
+    found = screen.misses(Prediction({}, math.nan, unphysical="C_p3 came out at -1e-15 F"), ROWS)
+    assert [(miss.kind, miss.amount) for miss in found] == [("non-physical", screen.NON_PHYSICAL)]
+
