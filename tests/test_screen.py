@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from bomsen import kits, optimise, screen, tables
+from bomsen import batch, crosscheck, kits, operating_point, optimise, schematic, screen, tables
 from bomsen.screen import Miss, Prediction, ScreenError
 
 DECKS = kits.KITS["sky130"]["benches"]
@@ -38,6 +38,92 @@ def predicted(module, screened, candidate, sensor=SENSOR):
     base = screened.bases["tt"]
     return module.predict("sky130", screened.tables["tt"], base, screened.models, sizes_of(screened, candidate),
                           optimise.bias_of(candidate), sensor)
+
+
+# SCREEN AGAINST NGSPICE
+# M2 narrow and R2 in many units bring the pole at SENSE next to the one at OUTN, so that
+# M2's capacitance term at SENSE moves f high by more than its tolerance.
+CANDIDATE = optimise.candidate_of("sky130", {"M1.mult": 30, "M2.mult": 60, "R2.mult": 20, "N": 60, "C1.MF": 30,
+                                             "C2.MF": 40, "gm.RB.L": 30.0, "bias_ma": 3.5}, SENSOR, SENSOR)
+
+
+@pytest.fixture(scope="module")
+def simulated(start, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("batch")
+    figures = {}
+    for bench in ("ac", "noise"):
+        result = batch.run("sky130", bench, ["tt"], [CANDIDATE], folder / bench)["tt"][0]
+        assert not result.failed, result.error
+        figures.update(result.figures)
+    return figures
+
+
+def held(module, screened, figures):
+    """The screen's gain, f high and input noise against ngspice's, as crosscheck rows."""
+    prediction = predicted(module, screened, CANDIDATE)
+    assert not prediction.unphysical, prediction.unphysical
+    found = prediction.figures
+    return [crosscheck.gain_row(found["gain_db"], figures["gain_db"]),
+            crosscheck.ratio_row("f_high_mhz", found["f_high_mhz"], figures["f_high_mhz"], crosscheck.POLE_TOLERANCE),
+            crosscheck.ratio_row("input_uv2", found["input_uv"] ** 2, figures["input_uv"] ** 2,
+                                 crosscheck.TOTAL_TOLERANCE)]
+
+
+def test_candidate_is_not_the_start_point(start):
+    sizes, bias = start
+    assert any(sizes[size] != value for size, value in CANDIDATE.items() if size in sizes)
+    assert optimise.bias_of(CANDIDATE) != pytest.approx(bias)
+
+
+def test_screen_against_ngspice(screened, simulated):
+    rows = held(screen, screened, simulated)
+    assert [row.figure for row in rows if not row.ok] == [], "\n" + crosscheck.table("sky130", "tt", rows)
+
+
+# POLE CAPACITANCES AGAINST THE OP
+def op_deck(candidate):
+    """The op bench with the candidate's values in place of the drawn ones."""
+    text, _, _ = batch.parameterise((DECKS / "op.spice").read_text(), schematic.instances(), keep=set(candidate))
+    for size, value in candidate.items():
+        name = batch.parameter(size)
+        if batch.BENCH_VALUES.get(size, ("",))[0] == "param":
+            text, count = re.subn(rf"^(\.param\s.*\b{name}=)\S+", rf"\g<1>{value:.9g}", text, flags=re.M)
+        else:
+            text, count = re.subn(rf"^\.param {name}=\S+\n", "", text, flags=re.M)
+            text = text.replace(f"{{{name}}}", f"{value:.9g}")
+        assert count == 1, size
+    return text
+
+
+CAPACITANCE_CASES = [
+    # R2 in 240 units puts their substrate capacitance at about half of C_p1. f high cannot
+    # show it, because R2 is then 5 ohm and the pole at OUTN far above the others.
+    pytest.param({"R2.mult": 240, "bench.nominal_n": 1920, "bench.idac_set": 4e-3 / 1920}, id="many_r2_units"),
+    pytest.param(NARROW_M2, id="narrow_m2",
+                 marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        "C_p3 0.653 and C_p2 0.579 of the op's: the screen moves C_p3 by the tables' Cgs and Csb of M2 (-dQg/dVs, "
+        "-dQs/dVb at v(DS) = 0.45 V), while the op's node capacitance at SENSE is dQs/dVs, whose change was 0.64 "
+        "of the screen's"))),
+]
+
+
+def capacitance_rows(module, screened, candidate, folder, monkeypatch):
+    folder.mkdir()
+    (folder / "op.spice").write_text(op_deck(candidate))
+    with monkeypatch.context() as patched:
+        patched.setitem(kits.KITS["sky130"], "benches", folder)
+        values = crosscheck.circuit_values(operating_point.run("sky130", "tt", folder))
+    prediction = predicted(module, screened, candidate)
+    assert not prediction.unphysical, prediction.unphysical
+    return [crosscheck.ratio_row(name, prediction.values[name], values[name], crosscheck.POLE_TOLERANCE)
+            for name in ("C_p1", "C_p2", "C_p3")]
+
+
+@pytest.mark.parametrize("candidate", CAPACITANCE_CASES)
+def test_pole_capacitances_against_the_op(candidate, screened, tmp_path, monkeypatch):
+    # A pole goes as one over its capacitance, so each capacitance takes the pole tolerance
+    rows = capacitance_rows(screen, screened, candidate, tmp_path / "op", monkeypatch)
+    assert [row.figure for row in rows if not row.ok] == [], "\n" + crosscheck.table("sky130", "tt", rows)
 
 
 # LOUD FAILURES
@@ -94,6 +180,13 @@ def test_failed_start_point_op_stops_the_screen(start, tmp_path, monkeypatch):
     monkeypatch.setitem(kits.KITS["sky130"], "benches", tmp_path)
     with pytest.raises(ScreenError, match="^tt: the start point's op failed: ngspice failed on op at tt"):
         screen.base_point("sky130", "tt", sizes, bias, SENSOR["capacitance"], tmp_path / "runs")
+
+
+def test_noise_calibration_needs_the_op(start, screened, tmp_path):
+    sizes, bias = start
+    base = screen.Base("tt", dict(screened.bases["tt"].values), sizes, SENSOR["capacitance"], bias)
+    with pytest.raises(ScreenError, match="^tt: the base holds no operating point"):
+        screen.calibrate_noise("sky130", screened.tables["tt"], base, screened.models, SENSOR, tmp_path)
 
 
 @pytest.mark.parametrize("edge", ["low", "high"])
@@ -159,7 +252,7 @@ def test_unphysical_values(screened, name, value):
 
 
 # MISS KINDS
-PREDICTED = {"gain_db": 10.0, "f_high_mhz": 700.0, "f_low_khz": 140.0, "settle_us": 12.0}
+PREDICTED = {"gain_db": 10.0, "f_high_mhz": 700.0, "f_low_khz": 140.0, "settle_us": 12.0, "input_uv": 12.0}
 
 
 def kinds(figures, stack=1.0, rows=ROWS):
@@ -172,7 +265,7 @@ def test_miss_keeps_its_two_positional_arguments():
 
 
 @pytest.mark.parametrize("figure, past", [("gain_db", 7.9), ("f_high_mhz", 250.0), ("f_low_khz", 300.0),
-                                          ("settle_us", 30.0)])
+                                          ("settle_us", 30.0), ("input_uv", 20.0)])
 def test_each_miss_names_its_figure(figure, past):
     assert kinds(PREDICTED) == []
     assert figure in kinds({**PREDICTED, figure: past})
@@ -183,3 +276,14 @@ def test_stack_and_non_physical_kinds():
     found = screen.misses(Prediction({}, math.nan, unphysical="C_p3 came out at -1e-15 F"), ROWS)
     assert [(miss.kind, miss.amount) for miss in found] == [("non-physical", screen.NON_PHYSICAL)]
 
+
+def test_noise_is_held_in_power_on_either_side():
+    high = min(row.high for row in ROWS if row.figure == "input_uv" and row.high is not None and not row.stretch)
+    tolerance = crosscheck.TOTAL_TOLERANCE
+    edge = high * math.sqrt(1 + tolerance)
+    assert "input_uv" in kinds({**PREDICTED, "input_uv": edge * (1 + 1e-6)})
+    assert "input_uv" not in kinds({**PREDICTED, "input_uv": edge * (1 - 1e-6)})
+    floor = optimise.Row("noise_floor", "noise", "input_uv", 10.0, None, False)
+    edge = 10.0 * math.sqrt(1 - tolerance)
+    assert kinds({"input_uv": edge * (1 - 1e-6)}, rows=[floor]) == ["input_uv"]
+    assert kinds({"input_uv": edge * (1 + 1e-6)}, rows=[floor]) == []
