@@ -1,7 +1,10 @@
+import importlib.util
 import json
 import math
 import re
 import shutil
+import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -9,6 +12,7 @@ from bomsen import batch, crosscheck, kits, operating_point, optimise, schematic
 from bomsen.screen import Miss, Prediction, ScreenError
 
 DECKS = kits.KITS["sky130"]["benches"]
+FAULTS = Path(__file__).parent / "faults"
 NFET = "sky130_fd_pr__nfet_01v8"
 SENSOR = {"resistance": 30.0, "capacitance": 2e-12}
 SETTLE_US = 12.5              # any positive time: no test here looks at settle_us
@@ -124,6 +128,32 @@ def test_pole_capacitances_against_the_op(candidate, screened, tmp_path, monkeyp
     # A pole goes as one over its capacitance, so each capacitance takes the pole tolerance
     rows = capacitance_rows(screen, screened, candidate, tmp_path / "op", monkeypatch)
     assert [row.figure for row in rows if not row.ok] == [], "\n" + crosscheck.table("sky130", "tt", rows)
+
+
+# DELIBERATE TEST BUGS
+def patched_screen(patch, folder):
+    """bomsen/screen.py with a fault patch applied, as a module of its own."""
+    (folder / "bomsen").mkdir(parents=True)
+    shutil.copy(Path(screen.__file__), folder / "bomsen" / "screen.py")
+    result = subprocess.run(["patch", "-p1", "--quiet", "-d", str(folder), "-i", str(FAULTS / patch)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    spec = importlib.util.spec_from_file_location(f"faulty_{patch.split('.')[0]}", folder / "bomsen" / "screen.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_m2_sense_sign_is_caught(screened, simulated, tmp_path):
+    faulty = patched_screen("screen_m2_sense_sign.patch", tmp_path)
+    rows = held(faulty, screened, simulated)
+    assert [row.figure for row in rows if not row.ok] == ["f_high_mhz"]
+
+
+def test_substrate_quarter_is_caught(screened, tmp_path, monkeypatch):
+    faulty = patched_screen("screen_substrate_quarter.patch", tmp_path / "patched")
+    rows = capacitance_rows(faulty, screened, CAPACITANCE_CASES[0].values[0], tmp_path / "op", monkeypatch)
+    assert [row.figure for row in rows if not row.ok] == ["C_p1"]
 
 
 # LOUD FAILURES
