@@ -189,14 +189,14 @@ def settled(tmp_path, log, raws, bench):
 def test_warnings_and_figure_prints_leave_a_good_run(tmp_path):
     # The section holds failed gmin steppings before source stepping converged, and the op
     # bench's bias_error_pct prints, which the batch's message pattern matches
-    result, = settled(tmp_path, "op_harmless.log", ["op_good.raw"], "op")
+    result, = settled(tmp_path, "op_harmless.txt", ["op_good.raw"], "op")
     assert not result.failed, result.error
     assert result.figures["bias_error_pct"] == pytest.approx(-0.389447)
 
 
 @pytest.mark.parametrize("kind", ["nan", "inf"])
 def test_figure_that_is_not_finite_fails_alone(tmp_path, kind):
-    first, bad, third = settled(tmp_path, f"ac_{kind}.log", ["good_1.raw", f"{kind}_2.raw", "good_3.raw"], "ac")
+    first, bad, third = settled(tmp_path, f"ac_{kind}.txt", ["good_1.raw", f"{kind}_2.raw", "good_3.raw"], "ac")
     assert first.figures == pytest.approx({"gain_db": 10.6078, "f_high_mhz": 777.221, "f_low_khz": 140.174})
     assert third.figures == pytest.approx({"gain_db": 10.3222, "f_high_mhz": 794.858, "f_low_khz": 137.096})
     assert bad.failed and bad.error == f"figure not finite: f_high_mhz = {kind}"
@@ -207,7 +207,7 @@ def test_largest_figure_passes(tmp_path, value, failed):
     (tmp_path / "candidate_1").mkdir()
     raw = (CASES / "good_1.raw").read_text().replace("777.221,0", f"{value},0")
     (tmp_path / "candidate_1" / "figures.raw").write_text(raw)
-    section = (CASES / "ac_nan.log").read_text().split("@@ candidate 2")[0].splitlines()[1:]
+    section = (CASES / "ac_nan.txt").read_text().split("@@ candidate 2")[0].splitlines()[1:]
     result = batch.outcome(section, tmp_path / "candidate_1", characterise.FIGURES["ac"], "ac")
     assert result.failed == failed
 
