@@ -139,13 +139,13 @@ Review of the sizing tool
    * - R2
      - A candidate with no model bin (SKY130 nfet W/nf ≤ 0.36 µm, or L = 30 µm) makes reset fail with "circuit not parsed", and every later candidate of that process prints the last good candidate's figures.
      - a wrong result fed to the optimiser
-     - Each candidate starts from an empty plot list and must open a new plot that holds its figures. A parse failure fails that candidate and restarts the process at the next one. kits.py clamps W per finger and L to the kit's bins before a candidate is written.
-     - tests/test_batch.py, with a candidate that has no bin between two good ones, and the clamp tests in tests/test_kits.py. The clamp also keeps a parameterised W or L 2 nm clear of bin edges, where ngspice's bin search and the one for numbers pick different bins.
+     - Each candidate starts from an empty plot list and must open a new plot that holds its figures. A parse failure fails that candidate and restarts the process at the next one. A W or L that a candidate gives outside the kit's bins is an error that names the size and the range, and kits.py moves a W per finger or L that sits on a bin edge into the bin above.
+     - tests/test_batch.py, with a candidate that has no bin between two good ones, a size just outside each end of the bins, and the clamp tests in tests/test_kits.py. The clamp also keeps a parameterised W or L 2 nm clear of bin edges, where ngspice's bin search and the one for numbers pick different bins.
    * - R3
      - An equation screen that takes gm, gds and capacitances from an operating point cannot screen a new candidate in microseconds, and a stale operating point predicted 9.46 dB for M2 at a quarter width.
      - an under-budgeted or silently steered search
      - The screen reads per-kit tables of gm/Id, v(DSAT) and capacitance against current density and L.
-     - tests/test_tables.py holds the tables against a lone device's op between grid points (gm within 5 %), and tests/test_optimise.py holds the screen's gain, f high and f low against ngspice at the start point and at a re-sized candidate.
+     - tests/test_tables.py holds the tables against a lone device's op between grid points (gm within 5 %), tests/test_optimise.py holds the screen's gain, f high and f low against ngspice at the start point and at a re-sized candidate, and tests/test_screen.py holds gain, f high and input noise at another candidate and the pole capacitances against the op. The capacitances miss at M2.mult 50 (miss:screen_pole_capacitance_narrow_m2), and a sample of 112 random candidates put f high outside 25 % for 26 of them (miss:screen_f_high_sky130).
    * - R4
      - The SG13G2 models load in 0.11 s and the SKY130 startup bench spends about 1 s in analysis, so a tenfold speed-up cannot hold for every kit and bench.
      - an acceptance figure that fails for no design fault
@@ -156,3 +156,31 @@ Review of the sizing tool
      - the supply bench's dip row fails by construction
      - The supply bench allows a stated 30 mV dip at the block's VDD pin, and the headroom rule is proven at each corner's supply less 30 mV.
      - `bomsen check` and the optimiser's headroom rows run at each corner's supply less 30 mV. The supply bench that would hold the dip is not built (bomsen:bench_supply_sky130).
+
+Review of the optimiser
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - The Monte Carlo row was dropped when the rows were loaded, a figure without a margin got none, and a leader never ran the start-up bench at every corner or the crossings. A candidate that missed the bias row at 3σ could win.
+     - a winner that fails sign-off
+     - Every held row has a margin, and a rows file with a held figure that has none fails to load. A candidate that would lead runs 40 mismatch samples of the op bench at tt, the startup bench at the search's corners and every bench at the four crossings, and leads only if all of them hold with their margins. Each check counts in the budget.
+     - tests/test_optimise.py (margins just inside and just past, bands in both orders, a band just past its limit, a leader that misses its check). In the search at budget 160 at commit 9a52a62, the check turned away candidates whose 3σ band of the bias error passed ±4 %.
+   * - S2
+     - A candidate whose ngspice output held an error line or a NaN figure was scored. The screen let a candidate through when a table or its calibration failed, and aborted the search on a pole capacitance below zero. Flipping the sign of M2's capacitance term at SENSE or quartering the substrate term passed every test.
+     - a wrong result fed to the optimiser
+     - The batch fails such a candidate alone. A missing table, a failed calibration or a point outside a table stops the search and names the corner, and a non-physical prediction rejects the candidate with its reason. The screen's predictions are held against ngspice and the op.
+     - tests/test_batch.py, tests/test_screen.py, and the faults screen_m2_sense_sign and screen_substrate_quarter.
+   * - S3
+     - A W of 1 m was clamped without a word, a 100 Ω sensor was held to the 30 Ω block's datasheet rows from a start point outside its bias range, and a relative rows path crashed the report after a whole search.
+     - an under-budgeted or silently steered search
+     - User sizes outside the kit are errors, another sensor takes the specification's rows, the start point is moved into the ranges, paths work either way, and every candidate is written to records.json after each round.
+     - tests/test_batch.py and tests/test_optimise.py, with a search for a 100 Ω sensor at tt.

@@ -190,7 +190,7 @@ Two kinds of device outside the rule sit low. The tail sinks of GM's start-up pa
 | GM's bias | gm.RB.L, the constant-gm resistor, on the 5 nm grid | a third to three times the start |
 | sensor bias | I_DAC = bias / N in the benches | the sensor's range, 1 to 5 mA for the 30 Ω sensor |
 
-Each candidate is first screened by the thesis equations (bomsen/screen.py). The screen takes gm/Id, gmb/Id, gds/Id, v(DSAT) and the capacitances per width of M1 and M2 from tables that bomsen/tables.py builds once per kit and corner from one ngspice sweep of unit devices at v(DS) = 0.45 V, and it starts from one op of the start point per corner. It predicts the gain, both poles, the M1 and M2 stack less their v(DSAT) and 50 mV each, and a settling time that scales the start point's own from the startup bench by the ratio of the low poles. A candidate is rejected only when a prediction misses a row by more than the screen's tolerance. That is the crosscheck's 1 dB on gain and 25 % on f high, 50 % on f low and on the settling time, whose scaling from the start point holds to first order only, and 30 mV on the stack. Otherwise the batch runs it at tt, slow_hot and fast_cold through op, ac, noise, psrr and a headroom bench, which is the op bench with the supply 30 mV low and the figures of `bomsen check`.
+Each candidate is first screened by the thesis equations (bomsen/screen.py). The screen takes gm/Id, gmb/Id, gds/Id, v(DSAT) and the capacitances per width of M1 and M2 from tables that bomsen/tables.py builds once per kit and corner from one ngspice sweep of unit devices at v(DS) = 0.45 V, and it starts from one op of the start point per corner. It predicts the gain, both poles, the M1 and M2 stack less their v(DSAT) and 50 mV each, a settling time that scales the start point's own from the startup bench by the ratio of the low poles, and the input noise. The noise starts from the start point's own noise run at each corner: the shares of M1, M2 and R2 move by the ratio of the thesis equations at the candidate and at the start point, the DAC stand-in's by a power of its current fitted from a second run at half the current, R1's through R1 and the capacitance at OUTP, GM's as G_m over the square of C1 and M2's gate capacitance, and the rest by the gain. A candidate is rejected only when a prediction misses a row by more than the screen's tolerance. That is the crosscheck's 1 dB on gain, 25 % on f high and 20 % in power on noise, 50 % on f low and on the settling time, whose scaling from the start point holds to first order only, and 30 mV on the stack. A prediction that is not physical (a pole capacitance at or below zero, say) rejects the candidate with its reason. A missing table, a failed calibration run or a point outside a table stops the search and names the corner. Otherwise the batch runs it at tt, slow_hot and fast_cold through op, ac, noise, psrr and a headroom bench, which is the op bench with the supply 30 mV low and the figures of `bomsen check`.
 
 - The objective is the worst corner's noise.input_uv.
 - The constraints are every row of signoff/read_stage_sky130.toml and the limits file it includes, and the headroom rule at the three corners. Each held row is moved inside its limit by a margin: 0.5 dB on gain, 10 % on f high, f low, noise, supply current and settling time, 2 dB on PSRR, 1 % on the bias error, 2 percentage points on the start-up peak, 10 mV on the IDAC rows and the stand-in's compliance, 5 mV on the stand-in's headroom and 5 mV on every transistor's headroom. A rows file with a held figure that has no margin stops the search with an error that names the row.
@@ -202,31 +202,33 @@ The other sensor's search takes `--sensor FILE` (resistance, capacitance and the
 
 The search writes every candidate's sizes and figures to records.json in its work folder after each round, and then doc/sizing_KIT.md with its settings, the ranges, the sizes, every row at every corner beside the start point, the leader checks, the counts (screen rejections by reason and the search's own moves among them) and a plot of worst-corner noise against worst-corner gain. When no candidate leads, the report names the rows that the nearest candidate misses and by how much. A report that fails leaves records.json in place. `--write` puts the winner into the schematic through schematic.py and its I_DAC and N into the benches.
 
-The search below is `bomsen size --kit sky130 --budget 160` at commit bbcb72e, run under `taskset -c 0,1` with two ngspice processes at a time. It took 454 s. The same search on eight cores, run on the working tree just before that commit, reached the same candidate in 176 s. doc/sizing_sky130.md holds its whole report.
+The search below is `bomsen size --kit sky130 --budget 160 --jobs 2` at commit 9a52a62, run under `taskset -c 0,1`. Its report gives 746 s for the search, of which the leader checks took 163 s, and the whole command took 750 s. doc/sizing_sky130.md holds its whole report. The block in the schematic still holds the committed sizes, and the sign-off figures below are theirs.
 
 | Size | Committed | Best of the search |
 |---|---|---|
-| M1 | 40 units | 67 units |
-| M2 | 150 units | 125 units |
+| M1 | 40 units | 25 units |
+| M2 | 150 units | 119 units |
 | R2 | 8 units | 6 units |
 | R1 | 8 units | 10 units |
 | N | 64 | 60 |
-| C1 | 24 units | 34 units |
-| C2 | 30 units | 29 units |
-| gm.RB.L | 40 µm | 33.475 µm |
-| sensor bias | 4.00 mA | 2.69 mA |
+| C1 | 24 units | 26 units |
+| C2 | 30 units | 57 units |
+| gm.RB.L | 40 µm | 47.24 µm |
+| sensor bias | 4.00 mA | 2.97 mA |
 
-| Figure | Committed, worst corner | Best, tt | Best, slow_hot | Best, fast_cold |
-|---|---|---|---|---|
-| ac.gain_db | 9.40 | 12.15 | 13.08 | 11.03 |
-| ac.f_high_mhz | 586 | 557 | 434 | 686 |
-| ac.f_low_khz | 164 | 136 | 114 | 161 |
-| noise.input_uv | 12.72 | 11.31 | 12.77 | 10.90 |
-| psrr.psrr_10meg_db | 45.1 | 46.1 | 45.3 | 45.3 |
-| startup.settle_us | 13.8 | 15.2 | 16.4 | 14.7 |
-| op.dac_headroom_mv | 75.3 | 70.4 | 82.5 | 61.5 |
+| Figure | Committed, worst corner | Best, tt | Best, slow_hot | Best, fast_cold | Best, worst crossing |
+|---|---|---|---|---|---|
+| ac.gain_db | 9.40 | 12.32 | 13.26 | 11.20 | 10.90 |
+| ac.f_high_mhz | 586 | 638 | 492 | 784 | 555 |
+| ac.f_low_khz | 164 | 140 | 117 | 165 | 154 |
+| noise.input_uv | 12.72 | 10.32 | 12.09 | 9.45 | 12.53 |
+| psrr.psrr_10meg_db | 45.1 | 49.4 | 48.0 | 49.5 | 48.5 |
+| startup.settle_us | not run | 14.3 | 15.8 | 13.5 | not run |
+| least transistor headroom, mV | 53.8 (GM.MT, slow_hot) | 74.7 (DAC.MR) | 81.9 (GM.MT) | 64.7 (DAC.MR) | 64.4 (DAC.MO) |
 
-The best candidate meets every binding and datasheet row with its margin and the gain stretch row at all three corners on the schematic. It trades a lower sensor bias for a larger R2, which raises the gain at the same drop across R2, and keeps the noise at 12.77 µV at the worst corner against 12.72 µV for the committed block. Of the 160 candidates the equations rejected 57, ngspice evaluated 103 with no failure, 44 met every row outside the startup bench and 11 went through the startup bench. These are schematic figures. The block is not re-sized or laid out again here, so the sign-off figures below are still those of the committed sizes.
+The best candidate, number 139, meets every held row with its margin at the three corners, and the gain stretch row there too. Its 40 mismatch samples of the bias error at tt have a mean of −0.164 % and a 3σ band of −2.53 to 2.20 %. At the crossings its gain falls to 10.90 dB at ss_res_low, below the 11 dB stretch row, and it meets every held row. It keeps the committed block's trade of a lower sensor bias for a larger R2. Of the 150 candidates the equations rejected 52, mostly on gain, and ngspice evaluated 98 with no failure. Of these, 29 met every row at the three corners and 10 went through the leader check, and 4 held it. Two candidates that would have led (73 and 93) were turned away by their bias error bands (−4.01 and −4.25 % against −4 % with the margin), three (52, 91 and 147) by the settling row and one (42) by the datasheet gain at ss_res_low. These are schematic figures.
+
+A search for a 100 Ω, 5 pF sensor biased at 0.5 to 2 mA (tests/cases/sensor_100ohm.toml) is `bomsen size --kit sky130 --budget 48 --jobs 2 --sensor tests/cases/sensor_100ohm.toml --range R2.mult=1:8`, run at commit 9a52a62 under `taskset -c 2,3` beside the search above. R2's range was taken down to one unit, because the start point's 8 units gave 1.64 dB across 100 Ω at tt. The search held the specification's rows alone, and its report gives 250 s. Candidate 35 leads with a worst-corner noise of 19.2 µV at slow_hot, and its score of 230.5 is mostly the stretch rows that it misses. doc/sizing_sky130_100ohm.md holds its report.
 
 `make benchmark` also runs the same search with optuna's random sampler at the same seed and count. The run at commit 5e9fa35, under `taskset -c 2-7` with six ngspice processes at most, gave these figures.
 
