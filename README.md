@@ -62,6 +62,7 @@ GM biases itself from its own constant-gm reference with a start-up circuit, so 
 | bomsen/screen.py | the thesis equations on a candidate's sizes from the tables, ahead of simulation |
 | bomsen/optimise.py | `bomsen size`, the optuna search over the read stage's sizes |
 | doc/sizing_sky130.md | the report of the last full search on SKY130, written by `bomsen size` |
+| doc/sizing_sky130_100ohm.md | the report of a search for a 100 Ω sensor on SKY130 |
 
 ## Equations against ngspice
 
@@ -118,14 +119,15 @@ At tt the DAC stand-in's flicker noise leads below about 5 MHz and M2 above it. 
 
 The schematics are the one source of sizes. bomsen/schematic.py reads every sized value of read_stage, gm and cas_stack under names such as M2.W, R2.mult, C1.MF, R1.count and gm.MA.L, and writes a changed set back by editing those attribute lines alone. A changed R1.count redraws the series chain. Writing an unchanged set leaves the files byte-identical.
 
-`bomsen batch` takes candidates as a JSON list of mappings from size names to values and runs them through a bench at each corner. For each corner it turns every sized value that a candidate sets into a parameter of the xschem bench netlist, loads the models once and loops over the candidates with alterparam and reset. The other sizes stay numbers, because in ngspice's HSPICE mode an instance of a binned kit subcircuit whose W and L are numbers keeps only its own bin, and a reset expands it in about 1.5 ms against 5 ms with a parameter there. spicelib starts the processes and reads each candidate's figures from the raw file that the candidate writes. Candidates that change R1.count get a deck netlisted from a copy of the schematics that holds the count.
+`bomsen batch` takes candidates as a JSON list of mappings from size names to values and runs them through a bench at each corner. For each corner it turns every sized value that a candidate sets into a parameter of the xschem bench netlist, loads the models once and loops over the candidates with alterparam and reset. The other sizes stay numbers, because in ngspice's HSPICE mode an instance of a binned kit subcircuit whose W and L are numbers keeps only its own bin, and a reset expands it faster. In the benchmark below that step took the batch from 23.6 to 38.3 evaluations per second. spicelib starts the processes and reads each candidate's figures from the raw file that the candidate writes. Candidates that change R1.count get a deck netlisted from a copy of the schematics that holds the count.
 
-- Every W per finger and L is clamped into the kit's model bins before a candidate is written.
+- A W per finger or L that a candidate gives outside the kit's model bins is an error that names the size and the bins' range. One on a bin edge is moved off it, as described at the end of this section.
+- A candidate whose log holds an ngspice error line (error, fatal, doAnalyses or an aborted simulation) or whose figure is NaN or infinite fails alone, and the next one runs. Warnings such as a failed gmin step that source stepping then recovers leave the candidate good.
 - Each candidate starts from an empty plot list, so a candidate whose analysis fails has no figures to report and comes back as failed with ngspice's messages.
 - A reset that fails to parse fails its candidate, and the process is started again at the next one, because ngspice otherwise runs the last circuit that parsed.
 - The decks state ngspice's iteration limits by count, and no run is stopped after a number of seconds.
 
-tests/test_batch.py holds the batch against separate runs. For three candidates at tt and fast_cold, one of which moves M2 across a W and an L bin edge, every figure of op, ac, noise and psrr equals within 0.1 % a run of the same sizes written into a copy of the schematics and netlisted by xschem.
+tests/test_batch.py holds the batch against separate runs. For three candidates at tt and fast_cold, one of which moves M2 across a W and an L bin edge, every figure of op, ac, noise and psrr equals within 0.1 % a run of the same sizes written into a copy of the schematics and netlisted by xschem. The startup bench's settling time and peak at one candidate equal within 1e-5 a run of the startup deck with that candidate's values written into it, and the mismatch samples of one batch equal separate runs at the same seeds.
 
 `make benchmark` runs 64 candidates at tt (seed 130, eight sizes drawn within ±30 % of the schematic) through op, ac, noise and psrr twice, through the batch and through spicelib's runner with one ngspice process per bench deck and candidate, four processes at once for each. Both must give the same figures within 1e-4. It gates nothing in CI. The run below was made on 2026-12-23 at commit 4f9b6e3 on 8 cores.
 
