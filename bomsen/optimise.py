@@ -219,22 +219,39 @@ def _with_margin(row_name, figure, value, side):
     return value + sign * amount
 
 
+def _specs(path, chain=()):
+    """The spec rows of a configuration and of every file that it includes, included first.
+    Included paths are taken from the project's folder, as sign-off takes them."""
+    if path.resolve() in chain:
+        raise OptimiseError(f"{path} includes itself")
+    try:
+        config = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise OptimiseError(f"{path} is not TOML: {error}") from None
+    includes = config.get("include", [])
+    includes = [includes] if isinstance(includes, str) else includes
+    if not isinstance(includes, list) or not all(isinstance(name, str) for name in includes):
+        raise OptimiseError(f"{path}: include must be a path or a list of paths")
+    specs = []
+    for name in includes:
+        included = ROOT / name
+        if not included.is_file():
+            raise OptimiseError(f"{path} includes {included}, which is not found")
+        specs += _specs(included, (*chain, path.resolve()))
+    return specs + list(config.get("spec", []))
+
+
 def load_rows(path):
-    """The rows of a sign-off configuration and of the limits file it includes, each held
-    limit moved inwards by its margin."""
+    """The rows of a sign-off configuration and of the files it includes, each held limit
+    moved inwards by its margin."""
     path = Path(path)
     if not path.is_file():
         raise OptimiseError(f"rows file {path} not found")
-    try:
-        config = tomllib.loads(path.read_text())
-        specs = list(config.get("spec", []))
-        if "include" in config:
-            included = ROOT / config["include"]
-            if not included.is_file():
-                raise OptimiseError(f"{path} includes {included}, which is not found")
-            specs = list(tomllib.loads(included.read_text()).get("spec", [])) + specs
-    except tomllib.TOMLDecodeError as error:
-        raise OptimiseError(f"{path} is not TOML: {error}") from None
+    specs = _specs(path)
+    names = [spec.get("name") for spec in specs if isinstance(spec, dict)]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise OptimiseError(f"{path}: rows named twice: {', '.join(map(str, twice))}")
 
     rows = []
     for spec in specs:
@@ -945,6 +962,27 @@ def binding(result, limit=3):
     return lines or [f"candidate {nearest.number} misses no row but was not checked: {verdict(nearest)}"]
 
 
+def limits_reached(result, count=3):
+    """What holds the best candidate back: each stretch row that it misses at its worst
+    corner, and the held rows nearest their limits with the margin, the leader check's
+    included, as text."""
+    winner = result.winner
+    if winner is None:
+        return []
+    items = [*winner.judged, *(winner.check.judged + winner.check.bands if winner.check else [])]
+    lines = []
+    for row in [row for row in result.rows if row.stretch]:
+        missed = [item for item in items if item.row is row and item.slack < 0]
+        if missed:
+            worst = min(missed, key=lambda item: item.slack)
+            lines.append(f"stretch row {row.name} missed at {worst.corner}: {_missed(worst)} against {row.limit}, "
+                         f"short by {-worst.slack * _scale(row):.4g}")
+    held = sorted((item for item in items if not item.row.stretch), key=lambda item: item.slack)[:count]
+    lines += [f"held row {item.row.name} at {item.corner}: {_missed(item)} against {_bounds(item.row)}, "
+              f"{item.slack * _scale(item.row):.4g} to spare" for item in held]
+    return lines
+
+
 def shown_path(path):
     """A path as the report gives it: from the project's folder, or by its name alone."""
     path = Path(path).resolve()
@@ -1050,6 +1088,11 @@ def report(result, command, path):
         lines += ["No candidate met every row and held the leader check, so only the start point is given. "
                   "The nearest candidate binds on these rows, each by the amount past its limit with the margin.", ""]
         lines += [f"- {line}" for line in binding(result)] + [""]
+    else:
+        lines += [f"The best candidate misses the stretch rows below at their worst corner, and the held rows "
+                  f"nearest their limits with the margin, at the search's corners and in the leader check, bind it.",
+                  ""]
+        lines += [f"- {line}" for line in limits_reached(result)] + [""]
     lines += ["The margin is the best candidate's figure less its limit with the margin, on the side of the limit.",
               "", "| Row | Limit | With margin | " + " | ".join(f"{corner} start | {corner} best | {corner} margin"
                                                           for corner in corners) + " |",
@@ -1231,6 +1274,7 @@ def main(argv=None):
         print(f"size: best candidate {result.winner.number}, worst-corner noise {result.winner.objective:.3f} uV "
               f"at {result.winner.objective_corner}, score {result.winner.score:.3f}")
         print("\n".join(f"size: {line}" for line in leader_lines(result, result.winner)))
+        print("\n".join(f"size: {line}" for line in limits_reached(result)))
         if args.write:
             write(result)
             print("size: the best candidate is written into the schematic and the benches")

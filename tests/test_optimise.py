@@ -785,7 +785,7 @@ def test_report_that_fails_keeps_the_search(tmp_path, stand_in, monkeypatch, cap
     assert f"the search's candidates are kept in {records}" in capsys.readouterr().err
     kept = json.loads(records.read_text())
     assert len(kept) >= 6 and all(entry["candidate"] and entry["figures"] for entry in kept)
-    assert kept[0]["candidate"]["M2.mult"] == 150
+    assert kept[0]["candidate"]["M2.mult"] == optimise.start_point("sky130")[1]["M2.mult"]
 
 
 def test_command_text_holds_no_machine_path(tmp_path, monkeypatch):
@@ -808,3 +808,63 @@ def test_search_for_a_100_ohm_sensor(tmp_path, ngspice):
     else:
         assert status == 1 and "No candidate met every row" in text
         assert any(line.startswith("- candidate ") and ", by " in line for line in text.splitlines())
+
+
+# ROWS FILES AND WHAT BINDS THE BEST
+MOONSHOT = optimise.ROOT / "sizing" / "read_stage_sky130_moonshot.toml"
+
+
+def test_rows_follow_nested_includes():
+    rows = {row.name: row for row in optimise.load_rows(MOONSHOT)}
+    assert {"bias_error_mc", "datasheet_gain", "gain_moonshot", "noise_moonshot"} <= set(rows)
+    assert rows["gain_moonshot"].stretch and rows["gain_moonshot"].low == 12.9
+    assert len(rows) == len(optimise.load_rows(optimise.ROWS["sky130"])) + 2
+
+
+def test_a_rows_file_that_includes_itself_fails():
+    with pytest.raises(OptimiseError, match="loop_rows.toml includes itself"):
+        optimise.load_rows(optimise.ROOT / "tests" / "cases" / "loop_rows.toml")
+
+
+@pytest.mark.parametrize("text, message", [
+    ('include = 3\n', "include must be a path or a list of paths"),
+    ('include = ["signoff/none.toml"]\n', "none.toml, which is not found"),
+    ('include = "signoff/read_stage_sky130.toml"\n[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\nmin = 7\n',
+     "rows named twice: gain"),
+])
+def test_bad_includes_fail(tmp_path, text, message):
+    path = tmp_path / "rows.toml"
+    path.write_text(text)
+    with pytest.raises(OptimiseError, match=message):
+        optimise.load_rows(path)
+
+
+class GainAt(Evaluator):
+    """Figures that meet every held row, with a gain of its own at each corner."""
+    def __init__(self, gains):
+        super().__init__()
+        self.gains = gains
+
+    def __call__(self, candidates, benches, corners=CORNERS, seeds=None):
+        figures, errors = super().__call__(candidates, benches, corners, seeds)
+        for found in figures:
+            for corner in corners:
+                if not seeds and "ac" in benches:
+                    found[corner]["ac.gain_db"] = self.gains.get(corner, 14.0)
+        return figures, errors
+
+
+@pytest.mark.parametrize("gains, corner, gain", [
+    ({"tt": 12.0, "slow_hot": 11.5}, "slow_hot", 11.5),
+    ({"tt": 11.5, "slow_hot": 12.0}, "tt", 11.5),
+])
+def test_best_names_its_worst_stretch_shortfall(tmp_path, gains, corner, gain):
+    result = optimise.search(settings(tmp_path, budget=6, rows=MOONSHOT), evaluate=GainAt(gains), screener=NoScreen())
+    lines = optimise.limits_reached(result)
+    assert f"stretch row gain_moonshot missed at {corner}: {gain:.4g} against >= 12.9, short by {12.9 - gain:.4g}" \
+        in lines
+    assert not [line for line in lines if line.startswith("stretch row gain_stretch")]
+    held = [line for line in lines if line.startswith("held row")]
+    assert len(held) == 3
+    # gain 11.5 dB against the datasheet's 8.464 dB with its margin of 0.5 dB is the least room
+    assert held[0] == f"held row datasheet_gain at {corner}: 11.5 against >= 8.964, {11.5 - 8.964:.4g} to spare"

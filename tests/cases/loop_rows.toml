@@ -1,0 +1,1 @@
+include = "tests/cases/loop_rows.toml"
