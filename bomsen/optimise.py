@@ -148,9 +148,10 @@ def start_inside(start, found_variables):
             least = math.ceil(variable.low / BIAS_STEP_MA - 1e-9) * BIAS_STEP_MA
             most = math.floor(variable.high / BIAS_STEP_MA + 1e-9) * BIAS_STEP_MA
             value = round(min(max(round(value / BIAS_STEP_MA) * BIAS_STEP_MA, least), most), 6)
-        if value != start[variable.key]:
+        moved[variable.key] = value
+        # The sensor bias is also snapped to its step, which is no move into the range
+        if not variable.low <= start[variable.key] <= variable.high:
             moves.append((variable.name, start[variable.key], value))
-            moved[variable.key] = value
     return moved, moves
 
 
