@@ -77,19 +77,19 @@ We depart from the thesis in these places, and equations.py says so where each i
 - The noise is held against the M1, M2 and R2 shares alone.
 - Gm is GM's input pair times its mirror ratio, plus the small devices of the start-up pairs, which conduct at balance.
 
-The figures below come from `bomsen crosscheck --kit sky130 --corner tt --corner slow_hot` on the schematic netlist at commit 75dbe22. Noise is in µV² over 1 to 100 MHz, and the ratio is the prediction over ngspice's figure.
+The figures below come from `bomsen crosscheck --kit sky130 --corner tt --corner slow_hot` on the schematic netlist of the re-sized block at commit f24050a. Noise is in µV² over 1 to 100 MHz, and the ratio is the prediction over ngspice's figure.
 
 | Figure | Tolerance | tt predicted | tt ngspice | tt ratio | slow_hot predicted | slow_hot ngspice | slow_hot ratio |
 |---|---|---|---|---|---|---|---|
-| ac.gain_db | 1 dB | 10.32 | 10.61 | −0.29 dB | 11.30 | 11.66 | −0.36 dB |
-| ac.f_low_khz | 25 % | 140.1 | 140.2 | 1.000 | 119.8 | 117.2 | 1.022 |
-| ac.f_high_mhz | 25 % | 808.8 | 777.2 | 1.041 | 609.3 | 586.0 | 1.040 |
-| M1 noise | 30 % | 0.0230 | 0.0675 | 0.340 | 0.0344 | 0.0794 | 0.433 |
-| M2 noise | 30 % | 67.72 | 53.21 | 1.273 | 106.0 | 81.48 | 1.301 |
-| R2 noise | 30 % | 22.96 | 21.42 | 1.072 | 29.25 | 26.81 | 1.091 |
-| M1, M2 and R2 | 20 % | 90.71 | 74.70 | 1.214 | 135.3 | 108.4 | 1.248 |
+| ac.gain_db | 1 dB | 12.40 | 12.73 | −0.33 dB | 13.30 | 13.71 | −0.41 dB |
+| ac.f_low_khz | 25 % | 123.2 | 122.7 | 1.004 | 104.5 | 101.9 | 1.025 |
+| ac.f_high_mhz | 25 % | 643.7 | 619.4 | 1.039 | 485.2 | 467.3 | 1.038 |
+| M1 noise | 30 % | 0.0337 | 0.1053 | 0.321 | 0.0460 | 0.1196 | 0.384 |
+| M2 noise | 30 % | 67.60 | 52.45 | 1.289 | 109.3 | 82.94 | 1.317 |
+| R2 noise | 30 % | 18.98 | 17.54 | 1.082 | 24.61 | 22.30 | 1.104 |
+| M1, M2 and R2 | 20 % | 86.61 | 70.09 | 1.236 | 133.9 | 105.4 | 1.271 |
 
-M1 and the sum of the three miss at both corners, and M2 misses at slow_hot (1.301 against 1.30). Each stands in signoff/pending. Equation 14 has no capacitance at the drain of M2, which shunts the degeneration of M1 in the upper part of the band. Equation 11 and the referral take gm2 alone at the source of M2, while the body effect adds gmb2 there, so M2 reads high. M1 carries less than 0.1 % of the noise power.
+M1 and the sum of the three miss at both corners, and M2 misses at slow_hot (1.317 against 1.30). Each stands in signoff/pending. Equation 14 has no capacitance at the drain of M2, which shunts the degeneration of M1 in the upper part of the band. Equation 11 and the referral take gm2 alone at the source of M2, while the body effect adds gmb2 there, so M2 reads high. M1 carries about 0.1 % of the noise power.
 
 ## Noise
 
@@ -99,21 +99,22 @@ The integrator takes each step between two log-spaced points as a power law, whi
 
 `bomsen noise` runs the same bench with ngspice's per-device list kept. Each device's output-referred vectors are summed in power and integrated over the band, and its share of the output noise power is printed. The shares must add up to the integrated output spectrum within 1 %, or the command fails. The input-referred entries of the per-device list are never read. The plot (build/noise/sky130/spectrum_CORNER.png) shows the input-referred spectrum and its five largest contributors, each referred to the input by the simulated gain.
 
-The shares below come from `bomsen noise --kit sky130 --corner tt --corner slow_hot --corner fast_cold` on the schematic netlist at commit 75dbe22, in percent of the output noise power over 1 to 100 MHz.
+The shares below come from `bomsen noise --kit sky130 --corner tt --corner slow_hot --corner fast_cold` on the schematic netlist of the re-sized block at commit f24050a, in percent of the output noise power over 1 to 100 MHz. The command prints the largest devices one by one and sums the rest, which the last share row holds.
 
 | Contributor | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| DAC stand-in, its two lower mirror devices (mr, mo) and cascodes | 37.3 | 23.2 | 51.0 |
-| M2 | 36.3 | 50.3 | 24.7 |
-| R2 | 14.6 | 16.5 | 11.7 |
-| GM, every device | 10.8 | 9.3 | 11.0 |
-| R1, eight units | 0.8 | 0.5 | 1.2 |
-| CAS stack | 0.2 | 0.1 | 0.4 |
-| M1 | 0.05 | 0.05 | 0.04 |
-| noise.input_uv, µV | 12.11 | 12.72 | 12.52 |
-| noise.ngspice_uv, µV | 12.11 | 12.72 | 12.52 |
+| M2 | 60.6 | 69.3 | 51.1 |
+| R2 | 20.2 | 18.6 | 20.7 |
+| GM, every device | 10.6 | 7.8 | 12.8 |
+| the bench's devices outside the block (DAC stand-in and IBIAS mirror) | 8.0 | 4.0 | 14.2 |
+| CAS stack | 0.3 | 0.1 | 0.7 |
+| R1, eleven units | 0.2 | in the rest | 0.3 |
+| M1 | 0.12 | 0.10 | 0.16 |
+| the rest | 0.02 | 0.14 | 0.01 |
+| noise.input_uv, µV | 9.30 | 10.94 | 8.48 |
+| noise.ngspice_uv, µV | 9.30 | 10.94 | 8.48 |
 
-At tt the DAC stand-in's flicker noise leads below about 5 MHz and M2 above it. At fast_cold the stand-in gives half of the noise power.
+M2 leads at every corner. The re-sized block programs 3.1 mA through a mirror of 66 against the hand-sized block's 4 mA and 64, so the bench's devices outside the block give 8.0 % at tt, where the hand-sized block's stand-in alone gave 37.3 % in the run at commit 75dbe22.
 
 ## Batch
 
