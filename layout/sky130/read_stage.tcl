@@ -214,8 +214,12 @@ proc rs::assemble {resistor_cell gm_ports cas_ports} {
             error "resistor pin $pin is not on the bottom edge of $cell"
         }
     }
-    if {[lindex $res_outn_sense 3] >= [lindex $res_outn 1] || [lindex $res_outp_sense 1] <= [lindex $res_outp 3]} {
-        error "resistor sense pins must lie west of the OUTN force pin and east of the OUTP force pin"
+    if {[lindex $res_outn_sense 0] ne "metal3" || [lindex $res_outn_sense 1] <= [lindex $res_outn 1]
+            || [lindex $res_outn_sense 3] >= [lindex $res_outn 3]} {
+        error "the OUTN sense pin must lie on metal 3 over the OUTN force pin"
+    }
+    if {[lindex $res_outp_sense 1] <= [lindex $res_outp 3]} {
+        error "the OUTP sense pin must lie east of the OUTP force pin"
     }
     foreach net {INP INN OUT} {
         if {abs([lindex $gm($net) 0] - $gl) > 0.01} { error "gm pin $net is not on its west edge" }
@@ -298,8 +302,12 @@ proc rs::assemble {resistor_cell gm_ports cas_ports} {
     foreach {net pin track x} [list INP $res_outn_sense $track_inp $inp_x INN $res_outp_sense $track_inn $inn_x] {
         lassign [rs::rect $pin] a b c d
         set centre [expr {($a + $c) / 2.0}]
-        rs::paint m2 $a $track $c [expr {$b + 0.5}]
-        rs::via m2 m3 [expr {$centre - 0.2}] [expr {$track + 0.1}] [expr {$centre + 0.2}] [expr {$track + 0.5}]
+        if {[lindex $pin 0] eq "metal3"} {
+            rs::paint m3 $a $track $c [expr {$b + 0.5}]
+        } else {
+            rs::paint m2 $a $track $c [expr {$b + 0.5}]
+            rs::via m2 m3 [expr {$centre - 0.2}] [expr {$track + 0.1}] [expr {$centre + 0.2}] [expr {$track + 0.5}]
+        }
         rs::paint m3 [expr {$centre - 0.3}] $track [expr {$x + 0.6}] [expr {$track + 0.6}]
         set landing [rs::jog $gm($net) $x $track]
         rs::paint m3 $x $track [expr {$x + 0.6}] [lindex $landing 1]

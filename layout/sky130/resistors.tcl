@@ -137,15 +137,32 @@ proc resistors::devices {subckt} {
         top $top outn $outn outp $node substrate $substrate chain $chain]
 }
 
-# Units go in pairs (A BB AA ... BB A), so R1 and R2 share one centroid. R1's series
-# links then join neighbours at the top and cross one R2 pair at the bottom.
-proc resistors::pattern {count} {
-    if {$count < 2 || $count % 2} {
-        error "resistors: the interleave needs an even unit count of 2 or more, got $count"
+# Interleave of r1 units (A) and r2 units (B) in one row, dummies left out. The kind with
+# fewer units takes evenly spaced places, rounded towards the centre, so the row reads the
+# same from both ends and both centroids fall on its centre. When both counts are odd no
+# row can share a centroid, so the row is symmetric except for the pair A B at its centre,
+# which puts R1's centroid 0.5/r1 of a pitch left of the centre.
+proc resistors::pattern {r1 r2} {
+    foreach count [list $r1 $r2] {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "resistors: the interleave needs whole unit counts of 1 or more, got $r1 and $r2"
+        }
     }
-    set row {A}
-    for {set pair 0} {$pair < ($count - 2) / 2} {incr pair} { lappend row B B A A }
-    lappend row B B A
+    set length [expr {$r1 + $r2}]
+    lassign [expr {$r2 < $r1 ? {B A} : {A B}}] spread fill
+    set spread_count [expr {min($r1, $r2)}]
+    set row [lrepeat $length $fill]
+    set centre [expr {($length - 1) / 2.0}]
+    for {set index 0} {$index < $spread_count} {incr index} {
+        set ideal [expr {($index + 0.5) * $length / $spread_count - 0.5}]
+        set place [expr {round($ideal)}]
+        if {abs($ideal - $centre) < 1e-9} {
+            set place [expr {$spread eq "A" ? int(floor($ideal)) : int(ceil($ideal))}]
+        } elseif {abs($ideal - floor($ideal) - 0.5) < 1e-9} {
+            set place [expr {$ideal < $centre ? int(ceil($ideal)) : int(floor($ideal))}]
+        }
+        lset row $place $spread
+    }
     return $row
 }
 
@@ -179,11 +196,6 @@ proc resistors::unit {name width length} {
 proc resistors::draw {netlist_path {cell read_stage_res} {subckt read_stage}} {
     netlist::read $netlist_path
     set design [devices $subckt]
-    set count [dict get $design count]
-    set chain [dict get $design chain]
-    if {[llength $chain] != $count} {
-        error "resistors: R1 has [llength $chain] units and R2 has $count, but the interleave needs equal counts"
-    }
     foreach {key net} {top VDD outn OUTN outp OUTP} {
         if {[dict get $design $key] ne $net} {
             error "resistors: expected $net where the netlist has [dict get $design $key]"
@@ -209,6 +221,11 @@ proc resistors::draw {netlist_path {cell read_stage_res} {subckt read_stage}} {
     return -options $options $result
 }
 
+# Every unit carries its current from its top pad down to its bottom pad. VDD feeds the
+# top pads from a strap above the row, and OUTN collects the R2 units on a bus below it.
+# Each R1 link climbs on metal 2 from one unit's bottom pad to the next unit's top pad,
+# over the right edge of the first unit, across the middle of the row and over the
+# left edge of the next.
 proc resistors::array_cell {cell design} {
     variable offset
     variable pitch
@@ -222,10 +239,12 @@ proc resistors::array_cell {cell design} {
     variable force_width
     variable sense_width
     variable wire_gap
+    variable via_margin
     variable overhang
 
-    set count [dict get $design count]
     set chain [dict get $design chain]
+    set r1_count [llength $chain]
+    set r2_count [dict get $design count]
 
     set pad [unit ${cell}_unit [dict get $design width] [dict get $design length]]
     set width [dict get $pad width]
@@ -235,7 +254,7 @@ proc resistors::array_cell {cell design} {
     set pitch [expr {$width + $spacing}]
 
     # COLUMNS
-    set row [concat D [pattern $count] D]
+    set row [concat D [pattern $r1_count $r2_count] D]
     set columns [llength $row]
     set r1_columns [lsearch -all -exact $row A]
     set r2_columns [lsearch -all -exact $row B]
@@ -251,7 +270,10 @@ proc resistors::array_cell {cell design} {
     set edge_bottom [expr {$ring_bottom_out - $overhang}]
     set ring_top_in [expr {$half + $ring_clearance}]
     set ring_top_out [expr {$ring_top_in + $ring_width}]
-    set strap_top [expr {$pad_bottom + $bus_width}]
+    set strap_bottom [expr {$pad_top + $wire_gap}]
+    set strap_top [expr {$strap_bottom + $bus_width}]
+    set jog_bottom [expr {-$link_width / 2.0}]
+    set jog_top [expr {$link_width / 2.0}]
 
     # HORIZONTAL PLAN
     set ring_left_in [expr {-$width / 2.0 - $ring_clearance}]
@@ -294,71 +316,72 @@ proc resistors::array_cell {cell design} {
     set vdd_columns [lsort -integer [concat [lindex $r1_columns 0] $r2_columns]]
     set strap_left [pad_x [lindex $vdd_columns 0] left]
     set strap_right [pad_x [lindex $vdd_columns end] right]
-    rect metal2 $strap_left $pad_bottom $strap_right $strap_top
+    rect metal2 $strap_left $strap_bottom $strap_right $strap_top
     foreach column $vdd_columns {
         via1 [pad_x $column left] $pad_bottom [pad_x $column right] $pad_top
+        rect metal2 [pad_x $column left] $pad_bottom [pad_x $column right] $strap_top
     }
 
     # R1 LINKS
-    set link_bottom [expr {-($pad_top + $pad_bottom + $link_width) / 2.0}]
-    set link_top [expr {$link_bottom + $link_width}]
     set links {}
-    for {set index 0} {$index < $count - 1} {incr index} {
-        set from [lindex $r1_columns $index]
-        set to [lindex $r1_columns [expr {$index + 1}]]
-        if {$index % 2} {
-            if {$to != $from + 1} { error "resistors: top link from column $from to $to crosses a unit" }
-            lappend links metal1 [list [pad_x $from right] $pad_bottom [pad_x $to left] $pad_top]
-        } else {
-            foreach column [list $from $to] {
-                via1 [pad_x $column left] $link_bottom [pad_x $column right] $link_top
-            }
-            lappend links metal2 [list [pad_x $from left] $link_bottom [pad_x $to right] $link_top]
-        }
+    foreach from [lrange $r1_columns 0 end-1] to [lrange $r1_columns 1 end] {
+        set rise_right [expr {[pad_x $from right] - $via_margin}]
+        set rise_left [expr {$rise_right - $link_width}]
+        set land_left [expr {[pad_x $to left] + $via_margin}]
+        set land_right [expr {$land_left + $link_width}]
+        via1 $rise_left [expr {-$pad_top}] $rise_right [expr {-$pad_bottom}]
+        rect metal2 $rise_left [expr {-$pad_top}] $rise_right $jog_top
+        via1 $land_left $pad_bottom $land_right $pad_top
+        rect metal2 $land_left $jog_bottom $land_right $pad_top
+        lappend links [rect metal2 $rise_left $jog_bottom $land_right $jog_top]
     }
 
-    # OUTN BUS
-    set sense_column [lindex $r2_columns [expr {[llength $r2_columns] / 2 - 1}]]
-    set outn_sense_left [expr {[pad_x $sense_column left] + 0.2}]
-    set outn_sense_right [expr {$outn_sense_left + $sense_width}]
-    rect metal2 [pad_x [lindex $r2_columns 0] left] $bus_bottom [pad_x [lindex $r2_columns end] right] $bus_top
+    # OUTN BUS AND FORCE
+    set bus_left [pad_x [lindex $r2_columns 0] left]
+    set bus_right [pad_x [lindex $r2_columns end] right]
+    rect metal2 $bus_left $bus_bottom $bus_right $bus_top
     foreach column $r2_columns {
-        set stub_left [pad_x $column left]
-        if {$column == $sense_column} { set stub_left [expr {$outn_sense_right + $wire_gap}] }
-        rect metal1 $stub_left $bus_bottom [pad_x $column right] [expr {-$pad_bottom}]
-        via1 $stub_left $bus_bottom [pad_x $column right] $bus_top
+        rect metal1 [pad_x $column left] $bus_bottom [pad_x $column right] [expr {-$pad_bottom}]
+        via1 [pad_x $column left] $bus_bottom [pad_x $column right] $bus_top
     }
+    set force_half [expr {min($bus_width, $bus_right - $bus_left) / 2.0}]
+    set outn_force_left [expr {$center - $force_half}]
+    set outn_force_right [expr {$center + $force_half}]
+    rect metal2 $outn_force_left $edge_bottom $outn_force_right $bus_bottom
+
+    # OUTN SENSE
+    # The sense line taps the bus on the row's centre line, where the R2 currents meet,
+    # and leaves on metal 3 over the force strap, so no R2 current flows in it.
+    set bus_middle [expr {($bus_top + $bus_bottom) / 2.0}]
+    set outn_sense_left [expr {$center - 0.4}]
+    set outn_sense_right [expr {$center + 0.4}]
+    rect via2 [expr {$center - 0.2}] [expr {$bus_middle - 0.2}] [expr {$center + 0.2}] [expr {$bus_middle + 0.2}]
+    rect metal3 $outn_sense_left $edge_bottom $outn_sense_right [expr {$bus_middle + 0.4}]
 
     # OUTP ROUTE
+    # Force and sense leave the last R1 unit's bottom pad apart and run east past the ring.
     set last [lindex $r1_columns end]
-    set force_top [expr {$pad_bottom + $force_width}]
-    set sense_bottom [expr {$force_top + $wire_gap}]
-    set sense_top [expr {$sense_bottom + $sense_width}]
-    via1 [pad_x $last left] $pad_bottom [pad_x $last right] $pad_top
-    rect metal2 [pad_x $last left] $pad_bottom $outp_force_right $force_top
+    set force_bottom [expr {-$pad_top}]
+    set force_top [expr {$force_bottom + $force_width}]
+    set sense_top [expr {-$pad_bottom}]
+    set sense_bottom [expr {$sense_top - $sense_width}]
+    via1 [pad_x $last left] [expr {-$pad_top}] [pad_x $last right] [expr {-$pad_bottom}]
+    rect metal2 [pad_x $last left] $force_bottom $outp_force_right $force_top
     rect metal2 [pad_x $last left] $sense_bottom $outp_sense_right $sense_top
     rect metal2 $outp_force_left $edge_bottom $outp_force_right $force_top
     rect metal2 $outp_sense_left $edge_bottom $outp_sense_right $sense_top
 
-    # OUTN SENSE
-    # It leaves the sense unit's own pad on met1 and rises to met2 only past the bus,
-    # so no R2 current flows in it.
-    rect metal1 $outn_sense_left $tap_bottom $outn_sense_right [expr {-$pad_bottom}]
-    via1 [expr {$outn_sense_left - 0.1}] $tap_bottom [expr {$outn_sense_right + 0.1}] $tap_top
-    rect metal2 $outn_sense_left $edge_bottom $outn_sense_right $tap_top
-    rect metal2 [expr {$center - $bus_width / 2.0}] $edge_bottom [expr {$center + $bus_width / 2.0}] $bus_bottom
-
     # LABELS
-    foreach {layer area} $links link [lrange $chain 0 end-1] {
-        port_label [lindex $link 2] $layer {*}$area 0
+    foreach area $links link [lrange $chain 0 end-1] {
+        box values {*}[lmap value $area {set value ${value}um}]
+        label [lindex $link 2] c metal2
     }
     set ports [dict create]
     dict lappend ports VDD [port_label VDD metal2 $strap_left [expr {$strap_top - 1.0}] $strap_right $strap_top]
     dict lappend ports VSS [port_label VSS metal1 $ring_left_out $ring_bottom_out $ring_right_out $ring_bottom_in]
     set tap_edge [expr {$edge_bottom + $overhang}]
-    dict lappend ports OUTN [port_label OUTN metal2 [expr {$center - $bus_width / 2.0}] $edge_bottom \
-        [expr {$center + $bus_width / 2.0}] $tap_edge]
-    dict lappend ports OUTN [port_label OUTN metal2 $outn_sense_left $edge_bottom $outn_sense_right $tap_edge]
+    dict lappend ports OUTN [port_label OUTN metal2 $outn_force_left $edge_bottom $outn_force_right $tap_edge]
+    dict lappend ports OUTN [port_label OUTN metal3 $outn_sense_left $edge_bottom $outn_sense_right $tap_edge]
     dict lappend ports OUTP [port_label OUTP metal2 $outp_force_left $edge_bottom $outp_force_right $tap_edge]
     dict lappend ports OUTP [port_label OUTP metal2 $outp_sense_left $edge_bottom $outp_sense_right $tap_edge]
 
