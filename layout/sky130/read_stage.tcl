@@ -268,9 +268,12 @@ proc rs::assemble {resistor_cell gm_ports cas_ports} {
     rs::paint m4 $a [lindex $cas_band 1] $c $b
 
     # GATE AND CAS FROM THE BRANCH, UP ITS WEST SIDE
-    foreach {pin_x0 pin_y0 pin_y1 riser band} [list \
-        $gate_x0 $gate_y0 $gate_y1 $gate_riser $gate_band $cas_x0 $cas_y0 $cas_y1 $cas_riser $cas_band] {
+    # Metal 3 risers that cross the bands are kept as {x0 x1 net}, so later risers keep clear.
+    set risers3 {}
+    foreach {pin_x0 pin_y0 pin_y1 riser band net} [list \
+        $gate_x0 $gate_y0 $gate_y1 $gate_riser $gate_band gate $cas_x0 $cas_y0 $cas_y1 $cas_riser $cas_band CAS] {
         set riser_x1 [expr {$riser + 2.0}]
+        lappend risers3 [list $riser $riser_x1 $net]
         rs::paint m2 $riser $pin_y0 $pin_x0 $pin_y1
         rs::via m2 m3 [expr {$riser + 0.2}] [expr {$pin_y0 + 0.2}] [expr {$riser_x1 - 0.2}] [expr {$pin_y1 - 0.2}]
         rs::paint m3 $riser $pin_y0 $riser_x1 [lindex $band 1]
@@ -286,12 +289,16 @@ proc rs::assemble {resistor_cell gm_ports cas_ports} {
     rs::paint m3 [expr {[lindex $tongue 1] + 1.5}] $outn_bottom $c $outn_y1
     rs::via m2 m3 [expr {[lindex $tongue 1] + 1.7}] [expr {$outn_bottom + 0.2}] [expr {$c - 0.2}] [expr {$outn_y1 - 0.2}]
 
-    # OUTP FORCE, FROM R1 DOWN AND WEST TO M3, AND UP TO THE C2 PLATES
+    # OUTP FORCE, FROM R1 DOWN AND WEST TO M3, AND UP TO THE C2 LEVEL
+    # The tongue stops at the level of the top-plate buses, where the C2 PLATES route takes it on.
+    set c2_level [list [expr {$array_y - $capacitors::bus_gap - $capacitors::bus_width + 1.0}] \
+        [expr {$array_y - $capacitors::bus_gap - 1.0}]]
     lassign [rs::rect $res_outp] a b c d
     rs::paint m2 $a $outp_y0 $c [expr {$b + 0.5}]
     rs::paint m2 $outp_x0 $outp_y0 $c $outp_y1
-    rs::paint m3 [lindex $tongue 0] $outp_y0 [lindex $tongue 1] [expr {$array_y + 2.0}]
+    rs::paint m3 [lindex $tongue 0] $outp_y0 [lindex $tongue 1] [lindex $c2_level 1]
     rs::via m2 m3 [expr {[lindex $tongue 0] + 0.2}] [expr {$outp_y0 + 0.2}] [expr {[lindex $tongue 1] - 0.2}] [expr {$outp_y1 - 0.2}]
+    lappend risers3 [list {*}$tongue OUTP]
 
     # KELVIN SENSE LINES TO GM
     # The lowest pin takes the column nearest the edge. The stubs of the pins
@@ -316,12 +323,14 @@ proc rs::assemble {resistor_cell gm_ports cas_ports} {
 
     # GM OUTPUT UP TO THE GATE BAND
     set out_x [expr {$gl - 9.0}]
+    lappend risers3 [list $out_x [expr {$out_x + 2.0}] gate]
     set landing [rs::jog $gm(OUT) $out_x [lindex $gate_band 1]]
     rs::paint m3 $out_x [lindex $landing 1] [expr {$out_x + 2.0}] [lindex $gate_band 1]
     rs::via m3 m4 [expr {$out_x + 0.2}] [expr {[lindex $gate_band 0] + 0.3}] [expr {$out_x + 1.8}] [expr {[lindex $gate_band 1] - 0.3}]
 
     # CAS STACK OUTPUT UP TO THE CAS BAND, IBIAS DOWN TO THE EDGE
     set cas_x [expr {$cl - 7.0}]
+    lappend risers3 [list $cas_x [expr {$cas_x + 2.0}] CAS]
     set landing [rs::jog $cas(CAS) $cas_x [lindex $cas_band 1]]
     rs::paint m3 $cas_x [lindex $landing 1] [expr {$cas_x + 2.0}] [lindex $cas_band 1]
     rs::via m3 m4 [expr {$cas_x + 0.2}] [expr {[lindex $cas_band 0] + 0.3}] [expr {$cas_x + 1.8}] [expr {[lindex $cas_band 1] - 0.3}]
@@ -337,8 +346,17 @@ proc rs::assemble {resistor_cell gm_ports cas_ports} {
     set idac_port [list m3 $idac_x 0.0 [expr {$idac_x + 2.0}] $ring_metal]
 
     # VDD
-    # R1 and R2 take VDD from one riser on their strap, which runs on up to
-    # the capacitor bus; the other risers feed GM and the CAS stack.
+    # R1 and R2 take VDD from one riser on their strap. It runs on up to C2's
+    # VDD plate, the capacitor bus or the bottom plates, and the other risers
+    # feed GM and the CAS stack.
+    set c2 [dict get $array caps c2]
+    set c2_top [dict get $c2 top]
+    set c2_bottom [dict get $c2 bottom]
+    if {[lsort [list $c2_top $c2_bottom]] ne {OUTP VDD}} {
+        error "C2 must join OUTP and VDD, the netlist gives $c2_top and $c2_bottom"
+    }
+    set c2_left [lindex [dict get $c2 columns] 0 0]
+    set c2_right [lindex [dict get $c2 columns] end 1]
     lassign [rs::rect $res_vdd] a b c d
     set centre [expr {($a + $c) / 2.0}]
     set risers [list [list [expr {$centre - 5.0}] [expr {$centre + 5.0}] $b $d]]
@@ -350,16 +368,88 @@ proc rs::assemble {resistor_cell gm_ports cas_ports} {
     set x [expr {($a + $c) / 2.0 - 2.0}]
     lappend risers [list $x [expr {$x + 4.0}] $b $d]
     lassign $buses(VDD) vdd_x0 vdd_y0 vdd_x1 vdd_y1
+    set vdd_bus_fed 0
+    set c2_fed 0
     foreach riser $risers {
         lassign $riser a c b d
+        lappend risers3 [list $a $c VDD]
         rs::via m2 m3 [expr {$a + 0.2}] [expr {$b + 0.1}] [expr {$c - 0.2}] [expr {$d - 0.1}]
         set top [lindex $vdd_band 1]
         if {$a > $vdd_x0 + 1.0 && $c < $vdd_x1 - 1.0} {
             set top $vdd_y1
+            set vdd_bus_fed 1
             rs::via m3 m4 [expr {$a + 0.2}] [expr {$vdd_y0 + 0.3}] [expr {$c - 0.2}] [expr {$vdd_y1 - 0.3}]
+        } elseif {$riser eq [lindex $risers 0] && $c2_bottom eq "VDD" && $a > $c2_left + 1.0 && $c < $c2_right - 1.0} {
+            set top [expr {$array_y + 2.0}]
+            set c2_fed 1
         }
         rs::paint m3 $a $b $c $top
         rs::via m3 m4 [expr {$a + 0.2}] [expr {[lindex $vdd_band 0] + 0.3}] [expr {$c - 0.2}] [expr {[lindex $vdd_band 1] - 0.3}]
+    }
+
+    # The VDD port label sits at the west end of the VDD band, clear of the VSS return
+    # on metal 5 and of every riser.
+    set vdd_label [list [expr {$bx + 1.0}] [lindex $vdd_band 0] [expr {$bx + 8.0}] [lindex $vdd_band 1]]
+    lappend risers3 [list [expr {$bx + 0.0}] [expr {$bx + 9.0}] label]
+
+    # VDD BUS FEED, WHERE NO RISER REACHES THE BUS
+    if {!$vdd_bus_fed} {
+        set feed [rs::free_x $risers3 VDD [expr {$vdd_x0 + 1.5}] [expr {$vdd_x1 - 1.5}] 4.0]
+        if {$feed eq ""} { error "no room for a VDD riser under the VDD capacitor bus" }
+        lassign $feed a c
+        rs::paint m3 $a [lindex $vdd_band 0] $c $vdd_y1
+        rs::via m3 m4 [expr {$a + 0.2}] [expr {[lindex $vdd_band 0] + 0.3}] [expr {$c - 0.2}] [expr {[lindex $vdd_band 1] - 0.3}]
+        rs::via m3 m4 [expr {$a + 0.2}] [expr {$vdd_y0 + 0.3}] [expr {$c - 0.2}] [expr {$vdd_y1 - 0.3}]
+        lappend risers3 [list $a $c VDD]
+    }
+
+    # C2 PLATES
+    # OUTP runs from the tongue along the bus level to the nearest C2 column. There it
+    # lands on the top-plate bus or rises into the bottom plates, whichever the netlist
+    # puts on OUTP. A bottom plate on VDD that the riser of R1 and R2 misses drops to the
+    # VDD band in every column with room.
+    set best ""
+    foreach column [dict get $c2 columns] {
+        lassign $column left right
+        if {$c2_top eq "OUTP"} {
+            set span [list [expr {$left + 1.5}] [expr {$right - 3.5}]]
+        } else {
+            set span [list [expr {$left + 0.5}] [expr {$right - 0.5}]]
+        }
+        set x [expr {min(max([lindex $tongue 0], [lindex $span 0]), [lindex $span 1] - 4.0)}]
+        set distance [expr {abs($x - [lindex $tongue 0])}]
+        if {$best eq "" || $distance < [lindex $best 1]} { set best [list $x $distance] }
+    }
+    set target [list [lindex $best 0] [expr {[lindex $best 0] + 4.0}]]
+    set run [list [expr {min([lindex $tongue 0], [lindex $target 0])}] [expr {max([lindex $tongue 1], [lindex $target 1])}]]
+    foreach riser $risers3 {
+        lassign $riser a c net
+        if {$net ne "OUTP" && $a < [lindex $run 1] + 1.0 && $c > [lindex $run 0] - 1.0} {
+            error "the OUTP run to C2 crosses the $net riser at x $a"
+        }
+    }
+    rs::paint m3 [lindex $run 0] [lindex $c2_level 0] [lindex $run 1] [lindex $c2_level 1]
+    if {$c2_top eq "OUTP"} {
+        rs::via m3 m4 [expr {[lindex $target 0] + 0.2}] [expr {[lindex $c2_level 0] + 0.3}] \
+            [expr {[lindex $target 1] - 0.2}] [expr {[lindex $c2_level 1] - 0.3}]
+    } else {
+        rs::paint m3 [lindex $target 0] [lindex $c2_level 0] [lindex $target 1] [expr {$array_y + 2.0}]
+    }
+    lappend risers3 [list {*}$run OUTP]
+    if {$c2_bottom eq "VDD" && !$c2_fed} {
+        set drops 0
+        foreach column [dict get $c2 columns] {
+            lassign $column left right
+            set drop [rs::free_x $risers3 VDD [expr {max($left + 1.0, $bx + 1.0)}] \
+                [expr {min($right - 1.0, $east_edge - 1.0)}] 4.0]
+            if {$drop eq ""} continue
+            lassign $drop a c
+            rs::paint m3 $a [lindex $vdd_band 0] $c [expr {$array_y + 2.0}]
+            rs::via m3 m4 [expr {$a + 0.2}] [expr {[lindex $vdd_band 0] + 0.3}] [expr {$c - 0.2}] [expr {[lindex $vdd_band 1] - 0.3}]
+            lappend risers3 [list $a $c VDD]
+            incr drops
+        }
+        if {$drops == 0} { error "no C2 column has room for its VDD drop" }
     }
 
     # OUTER TAP RING
@@ -427,7 +517,8 @@ proc rs::assemble {resistor_cell gm_ports cas_ports} {
     }
 
     # PORTS
-    rs::port VDD 1 m4 [expr {$bx + 2.0}] [lindex $vdd_band 0] [expr {$bx + 22.0}] [lindex $vdd_band 1] power
+    rs::port VDD 1 m4 {*}$vdd_label power
+    rs::alone VDD metal4 {*}$vdd_label
     rs::port VSS 2 m2 [expr {$bx + 10.0}] 0.0 [expr {$bx + 30.0}] $ring_metal ground
     rs::port SENSE 3 {*}[dict get $branch SENSE]
     rs::port IDAC 4 {*}$idac_port
@@ -435,6 +526,35 @@ proc rs::assemble {resistor_cell gm_ports cas_ports} {
     rs::port OUTP 6 m2 [expr {$rx + 70.0}] $outp_y0 [expr {$rx + 80.0}] $outp_y1
     rs::port OUTN 7 m2 [expr {$rx + 10.0}] $outn_bottom [expr {$rx + 20.0}] $outn_y1
     return [list 0.0 0.0 $ring_x1 $ring_y1]
+}
+
+# Span {x0 x1} of the given width between low and high, nearest the middle, that keeps
+# 1 um from every riser {x0 x1 net} on another net; empty where there is none
+proc rs::free_x {risers net low high width} {
+    set middle [expr {($low + $high - $width) / 2.0}]
+    set best ""
+    for {set x $low} {$x + $width <= $high + 1e-6} {set x [expr {$x + 0.5}]} {
+        set clear 1
+        foreach riser $risers {
+            lassign $riser a c other
+            if {$other ne $net && $a < $x + $width + 1.0 && $c > $x - 1.0} { set clear 0; break }
+        }
+        if {$clear && ($best eq "" || abs($x - $middle) < abs($best - $middle))} { set best $x }
+    }
+    if {$best eq ""} { return "" }
+    return [list $best [expr {$best + $width}]]
+}
+
+# Fails unless the label's rectangle holds its own layer and nothing else, in any cell
+proc rs::alone {text layer x0 y0 x1 y1} {
+    rs::box $x0 $y0 $x1 $y1
+    magic::select clear
+    magic::select area
+    lassign [magic::what -list] paint - cells
+    magic::select clear
+    if {$paint ne [list $layer] || [llength $cells] > 0} {
+        error "the $text label shares its place with [concat [lsearch -all -inline -not -exact $paint $layer] $cells]"
+    }
 }
 
 # Takes a pin {x0 y0 x1 y1} on a cell's west edge out along metal 2 to column x,
