@@ -578,8 +578,10 @@ proc cells::gm {path} {
     }
 
     # LOADS AND BIAS MIRROR
-    set loads [concat [repeat pao $m(pao)] \
-        [centroid [repeat pa $m(pa)] [repeat pb $m(pb)] 2] [repeat pbo $m(pbo)]]
+    # Every dummy shares its inner diffusion with the end of its row. Its gate and
+    # outer diffusion sit on the rail, so it stays off.
+    set loads [concat mdl1 [repeat pao $m(pao)] \
+        [centroid [repeat pa $m(pa)] [repeat pb $m(pb)] 2] [repeat pbo $m(pbo)] mdl2]
     set left [concat \
         [mos $subckt [concat [repeat mb3 $m(mb3)] [repeat mb4 $m(mb4)]]] \
         [mos $subckt [repeat ms1 $m(ms1)]]]
@@ -589,9 +591,9 @@ proc cells::gm {path} {
     set left [concat \
         [mos $subckt [repeat ms3 $m(ms3)]] \
         [mos $subckt [concat [repeat mb2 $m(mb2)] [repeat mb1 $m(mb1)]]]]
-    set pair [mos $subckt [centroid [repeat ma $m(ma)] [repeat mb $m(mb)] 1]]
-    set right [mos $subckt [concat [repeat ndo $m(ndo)] [repeat ms2 $m(ms2)] \
-        [repeat mt $m(mt)] [repeat nd $m(nd)]]]
+    set pair [mos $subckt [concat mdp1 [centroid [repeat ma $m(ma)] [repeat mb $m(mb)] 1] mdp2]]
+    set right [mos $subckt [concat mdn1 [repeat ndo $m(ndo)] [repeat ms2 $m(ms2)] \
+        [repeat mt $m(mt)] [repeat nd $m(nd)] mdn2]]
     set input [row [concat $left $pair $right] [llength $left]]
 
     # BOOST PAIRS, SPLIT OVER TWO ROWS AND MIRRORED ABOUT THE CENTRE

@@ -12,6 +12,8 @@ T {INPUT PAIR AND TAIL} 960 -760 0 0 0.5 0.5 {}
 T {START-UP BOOST} 1540 -760 0 0 0.5 0.5 {}
 T {two offset pairs, each on only far from balance} 1540 -720 0 0 0.3 0.3 {}
 T {LOADS AND MIRRORS} 2740 -760 0 0 0.5 0.5 {}
+T {DUMMIES} 3780 -760 0 0 0.5 0.5 {}
+T {at the ends of the input pair and the mirror rows, off, gate and outer diffusion on their rail} 3780 -720 0 0 0.3 0.3 {}
 N 0 -630 0 -650 {lab=VDD}
 N 0 -600 90 -600 {lab=VDD}
 N 0 -450 0 -430 {lab=VSS}
@@ -95,6 +97,24 @@ N 3040 -500 3080 -500 {lab=OUT}
 N 3480 -550 3480 -500 {lab=nm}
 N 3480 -500 3480 -450 {lab=nm}
 N 3480 -500 3520 -500 {lab=nm}
+N 3820 -610 3820 -630 {lab=la}
+N 3820 -550 3820 -530 {lab=VSS}
+N 3820 -580 3910 -580 {lab=VSS}
+N 4040 -610 4040 -630 {lab=la}
+N 4040 -550 4040 -530 {lab=VSS}
+N 4040 -580 4130 -580 {lab=VSS}
+N 4260 -610 4260 -630 {lab=VDD}
+N 4260 -550 4260 -530 {lab=OUT}
+N 4260 -580 4350 -580 {lab=VDD}
+N 4480 -610 4480 -630 {lab=VDD}
+N 4480 -550 4480 -530 {lab=nm}
+N 4480 -580 4570 -580 {lab=VDD}
+N 4260 -450 4260 -470 {lab=OUT}
+N 4260 -390 4260 -370 {lab=VSS}
+N 4260 -420 4350 -420 {lab=VSS}
+N 4480 -450 4480 -470 {lab=nm}
+N 4480 -390 4480 -370 {lab=VSS}
+N 4480 -420 4570 -420 {lab=VSS}
 C {devices/iopin.sym} -340 -680 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -340 -650 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -340 -620 0 0 {name=p3 lab=INP}
@@ -427,3 +447,93 @@ C {devices/lab_pin.sym} 3480 -370 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3570 -420 0 1 {name=l82 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3080 -500 0 1 {name=l83 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 3520 -500 0 1 {name=l84 sig_type=std_logic lab=nm}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 -580 0 0 {name=MDP1
+L=4
+W=2
+nf=1
+mult=1
+ad=0 as=0 pd=0 ps=0
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3780 -580 0 0 {name=l85 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3820 -630 0 1 {name=l86 sig_type=std_logic lab=la}
+C {devices/lab_pin.sym} 3820 -530 0 1 {name=l87 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3910 -580 0 1 {name=l88 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4020 -580 0 0 {name=MDP2
+L=4
+W=2
+nf=1
+mult=1
+ad=0 as=0 pd=0 ps=0
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4000 -580 0 0 {name=l89 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4040 -630 0 1 {name=l90 sig_type=std_logic lab=la}
+C {devices/lab_pin.sym} 4040 -530 0 1 {name=l91 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4130 -580 0 1 {name=l92 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4240 -580 0 0 {name=MDL1
+L=0.5
+W=8
+nf=1
+mult=1
+ad=0 as=0 pd=0 ps=0
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4220 -580 0 0 {name=l93 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4260 -630 0 1 {name=l94 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4260 -530 0 1 {name=l95 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 4350 -580 0 1 {name=l96 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4460 -580 0 0 {name=MDL2
+L=0.5
+W=8
+nf=1
+mult=1
+ad=0 as=0 pd=0 ps=0
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4440 -580 0 0 {name=l97 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4480 -630 0 1 {name=l98 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4480 -530 0 1 {name=l99 sig_type=std_logic lab=nm}
+C {devices/lab_pin.sym} 4570 -580 0 1 {name=l100 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4240 -420 0 0 {name=MDN1
+L=2
+W=2
+nf=1
+mult=1
+ad=0 as=0 pd=0 ps=0
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4220 -420 0 0 {name=l101 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4260 -470 0 1 {name=l102 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 4260 -370 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4350 -420 0 1 {name=l104 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4460 -420 0 0 {name=MDN2
+L=2
+W=2
+nf=1
+mult=1
+ad=0 as=0 pd=0 ps=0
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4440 -420 0 0 {name=l105 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4480 -470 0 1 {name=l106 sig_type=std_logic lab=nm}
+C {devices/lab_pin.sym} 4480 -370 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4570 -420 0 1 {name=l108 sig_type=std_logic lab=VSS}
