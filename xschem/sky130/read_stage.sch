@@ -215,8 +215,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -700 0 0 {name=C1 model=cap_mim_m3_1 W=30
 C {devices/lab_pin.sym} 1200 -750 0 1 {name=l46 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1200 -650 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -700 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=57 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 -750 0 1 {name=l48 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1360 -650 0 1 {name=l49 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 1360 -750 0 1 {name=l48 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 1360 -650 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -700 0 0 {name=CCAS model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -750 0 1 {name=l50 sig_type=std_logic lab=CAS}
 C {devices/lab_pin.sym} 1520 -650 0 1 {name=l51 sig_type=std_logic lab=VSS}
