@@ -13,7 +13,7 @@ T {START-UP BOOST} 1540 -760 0 0 0.5 0.5 {}
 T {two offset pairs, each on only far from balance} 1540 -720 0 0 0.3 0.3 {}
 T {LOADS AND MIRRORS} 2740 -760 0 0 0.5 0.5 {}
 T {DUMMIES} 3780 -760 0 0 0.5 0.5 {}
-T {at the ends of the input pair and the mirror rows, off, gate and outer diffusion on their rail} 3780 -720 0 0 0.3 0.3 {}
+T {off devices at the row ends of the input pair and the mirrors, gate and outer diffusion on the rail of their type} 3780 -720 0 0 0.3 0.3 {}
 N 0 -630 0 -650 {lab=VDD}
 N 0 -600 90 -600 {lab=VDD}
 N 0 -450 0 -430 {lab=VSS}
