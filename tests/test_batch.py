@@ -230,9 +230,9 @@ def test_largest_figure_passes(tmp_path, value, failed):
 
 
 def test_error_line_between_good_candidates(tmp_path, ngspice):
-    # A DAC current of 10 A drives the op of the headroom bench into failure, and ngspice
+    # A DAC current of 30 A drives the op of the headroom bench into failure, and ngspice
     # still leaves plot op1 with every figure of it
-    first, bad, third = batch.run("sky130", "headroom", ["tt"], [{}, {"bench.idac_set": 10.0}, {"M2.mult": 100}],
+    first, bad, third = batch.run("sky130", "headroom", ["tt"], [{}, {"bench.idac_set": 30.0}, {"M2.mult": 100}],
                                   tmp_path)["tt"]
     assert not first.failed and not third.failed
     assert set(first.figures) == set(third.figures) == set(check.FIGURES)
