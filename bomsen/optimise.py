@@ -28,10 +28,13 @@ ROUND = 8                     # candidates asked of the sampler before the batch
 
 # Margins towards the inside of each held row's limit, by figure. A held row whose figure
 # has none stops the search. The headroom figures already hold 50 mV over v(DSAT) with the
-# supply 30 mV low, so their margin only covers the metal that extraction adds.
+# supply 30 mV low, so their margin only covers the metal that extraction adds. Extraction
+# takes f high down by 31.5 % at slow_hot and raises the noise by up to 15 % (the
+# hand-sized block and candidate 362 of the moonshot search at commit 507cd2f, each from
+# the schematic to its whole sign-off run), so those two margins cover that.
 MARGINS = {
-    "gain_db": ("db", 0.5), "f_high_mhz": ("relative", 0.10), "f_low_khz": ("relative", 0.10),
-    "input_uv": ("relative", 0.10), "psrr_10meg_db": ("db", 2.0), "bias_error_pct": ("absolute", 1.0),
+    "gain_db": ("db", 0.5), "f_high_mhz": ("relative", 0.50), "f_low_khz": ("relative", 0.10),
+    "input_uv": ("relative", 0.20), "psrr_10meg_db": ("db", 2.0), "bias_error_pct": ("absolute", 1.0),
     "supply_ma": ("relative", 0.10), "idac_margin_mv": ("absolute", 10.0), "idac_pin_mv": ("absolute", 10.0),
     "dac_compliance_mv": ("absolute", 10.0), "dac_headroom_mv": ("absolute", 5.0),
     "settle_us": ("relative", 0.10), "peak_pct": ("absolute", 2.0),

@@ -47,8 +47,8 @@ def test_rows_take_the_margins():
     rows = {row.name: row for row in ROWS}
     assert rows["datasheet_gain"].low == pytest.approx(8.464 + 0.5)
     assert rows["gain"].low == pytest.approx(6.5)
-    assert rows["datasheet_bandwidth"].low == pytest.approx(321.7 * 1.1)
-    assert rows["datasheet_noise"].high == pytest.approx(16.49 * 0.9)
+    assert rows["datasheet_bandwidth"].low == pytest.approx(321.7 * 1.5)
+    assert rows["datasheet_noise"].high == pytest.approx(16.49 * 0.8)
     assert rows["datasheet_psrr"].low == pytest.approx(24.52 + 2)
     assert (rows["bias_error"].low, rows["bias_error"].high) == (pytest.approx(-4), pytest.approx(4))
     # stretch rows are goals at their own limit
@@ -110,8 +110,8 @@ def test_garbled_rows_fail(tmp_path, text, message):
 # CONSTRAINTS
 @pytest.mark.parametrize("key, corner, limit, sign", [
     ("ac.gain_db", "fast_cold", 8.964, -1),               # datasheet gain with 0.5 dB
-    ("ac.f_high_mhz", "slow_hot", 321.7 * 1.1, -1),        # datasheet f high with 10 %
-    ("noise.input_uv", "tt", 16.49 * 0.9, 1),              # datasheet noise with 10 %
+    ("ac.f_high_mhz", "slow_hot", 321.7 * 1.5, -1),        # datasheet f high with 50 %
+    ("noise.input_uv", "tt", 16.49 * 0.8, 1),              # datasheet noise with 20 %
     ("psrr.psrr_10meg_db", "tt", 26.52, -1),
     ("op.bias_error_pct", "fast_cold", 4.0, 1),
     ("op.bias_error_pct", "slow_hot", -4.0, -1),
@@ -150,7 +150,7 @@ def test_stretch_shortfall(value, expected):
 
 
 def test_failed_candidate_never_wins():
-    good = record_with({("tt", optimise.OBJECTIVE): 14.0})
+    good = record_with({("tt", optimise.OBJECTIVE): 12.0})
     good.number, good.check = 2, optimise.Check()
     failed = record_with({("tt", optimise.OBJECTIVE): 5.0})
     failed.error = "noise at tt: singular matrix"
@@ -185,17 +185,17 @@ def test_candidate_snaps_to_the_grid_and_whole_counts():
 
 def test_start_point_is_the_committed_block():
     sizes, values = optimise.start_point("sky130")
-    assert values["N"] == sizes["R1.count"] * sizes["R2.mult"] == 66
-    assert values["bias_ma"] == pytest.approx(3.1)
+    assert values["N"] == sizes["R1.count"] * sizes["R2.mult"] == 64
+    assert values["bias_ma"] == pytest.approx(4.0)
     assert values["M2.mult"] == sizes["M2.mult"]
 
 
 def test_ranges_spread_about_the_start():
     _, start = optimise.start_point("sky130")
     found = {variable.key: variable for variable in optimise.variables(start, optimise.SENSOR)}
-    assert (found["M2.mult"].low, found["M2.mult"].high) == (64, 576)
+    assert (found["M2.mult"].low, found["M2.mult"].high) == (50, 450)
     assert (found["bias_ma"].low, found["bias_ma"].high) == (1.0, 5.0)
-    assert found["gm.RB.L"].low == pytest.approx(46.86 / 3)
+    assert found["gm.RB.L"].low == pytest.approx(40 / 3)
 
 
 @pytest.mark.parametrize("ranges, message", [
@@ -293,7 +293,7 @@ def test_search_starts_from_the_committed_block_and_keeps_the_budget(tmp_path):
     _, start = optimise.start_point("sky130")
     assert len(result.records) + optimise.CHECK_COST * result.checks == result.evaluations == 24
     assert result.start.candidate["M2.mult"] == start["M2.mult"]
-    assert result.start.candidate["bench.idac_set"] == pytest.approx(46.9697e-6)
+    assert result.start.candidate["bench.idac_set"] == pytest.approx(62.5e-6)
     assert result.winner.objective <= result.start.objective
     crossings = tuple(kits.KITS["sky130"]["crossings"])
     assert {call[1:] for call in evaluator.calls} == {
@@ -404,7 +404,7 @@ PREDICTED = {"gain_db": 10.0, "f_high_mhz": 700.0, "f_low_khz": 140.0, "settle_u
 
 @pytest.mark.parametrize("figure, past, inside", [
     ("gain_db", 8.964 - 1.001, 8.964 - 0.999),                   # datasheet gain with its margin, less 1 dB
-    ("f_high_mhz", 321.7 * 1.1 / 1.25 - 0.01, 321.7 * 1.1 / 1.25 + 0.01),
+    ("f_high_mhz", 321.7 * 1.5 / 1.25 - 0.01, 321.7 * 1.5 / 1.25 + 0.01),
     ("f_low_khz", 185.8 * 0.9 * 1.5 + 0.01, 185.8 * 0.9 * 1.5 - 0.01),     # datasheet f low with 10 %, less 50 %
     ("settle_us", 18 * 1.5 + 0.01, 18 * 1.5 - 0.01),
 ])
@@ -631,7 +631,7 @@ def test_start_point_moves_into_the_ranges():
                                                         "gm.RB.L": (10, 30)})
     moved, moves = optimise.start_inside(start, found)
     assert (moved["M2.mult"], moved["bias_ma"], moved["gm.RB.L"]) == (200, 2.5, 30)
-    assert moves == [("W2", 192, 200), ("GM bias", 46.86, 30), ("sensor bias", pytest.approx(3.1), 2.5)]
+    assert moves == [("W2", 150, 200), ("GM bias", 40.0, 30), ("sensor bias", pytest.approx(4.0), 2.5)]
     assert optimise.start_inside(start, optimise.variables(start, optimise.SENSOR))[1] == []
     low, _ = optimise.start_inside({**start, "bias_ma": 0.2}, found)
     assert low["bias_ma"] == 1.01
@@ -665,7 +665,7 @@ def test_another_sensor_takes_the_specification_rows(tmp_path):
     assert "| sensor | 100 ohm, 5 pF, bias 0.5 to 2 mA, not the block's |" in text
     assert ("| rows | signoff/read_stage_sky130.limits.toml, the specification's rows alone because the sensor "
             "is not the block's |") in text
-    assert "sensor bias 3.1 to 2" in text and "| ranges | W1 8 to 72," in text
+    assert "sensor bias 4 to 2" in text and "| ranges | W1 14 to 120," in text
 
     own = optimise.search(settings(tmp_path / "own", budget=6), evaluate=Evaluator(), screener=NoScreen())
     assert own.rows_path == optimise.ROWS["sky130"]
@@ -806,7 +806,7 @@ def test_search_for_a_100_ohm_sensor(tmp_path, ngspice):
                             "--range", "R2.mult=1:8", "--report", str(report), "--workdir", str(tmp_path / "work")])
     text = report.read_text()
     assert "| sensor | 100 ohm, 5 pF, bias 0.5 to 2 mA, not the block's |" in text
-    assert "R2 units 1 to 8" in text and "sensor bias 3.1 to 2" in text
+    assert "R2 units 1 to 8" in text and "sensor bias 4 to 2" in text
     if status == 0:
         assert "The best is candidate" in text
     else:

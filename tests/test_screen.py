@@ -18,7 +18,6 @@ SENSOR = {"resistance": 30.0, "capacitance": 2e-12}
 SETTLE_US = 12.5              # any positive time: no test here looks at settle_us
 ROWS = [*optimise.load_rows(optimise.ROWS["sky130"]), *optimise.headroom_rows()]
 NARROW_M2 = {"M2.mult": 50, "bench.nominal_n": 64, "bench.idac_set": 4e-3 / 64}
-NARROWER_M2 = {**NARROW_M2, "M2.mult": 38}
 
 
 @pytest.fixture(scope="module")
@@ -256,8 +255,8 @@ def test_tables_cover_the_default_ranges(start):
 
 # NON-PHYSICAL CANDIDATES
 def test_non_physical_candidate_is_rejected(screened):
-    # A narrow M2 and a sensor of about 30 fF take the screen's C_p3 through zero
-    candidate = NARROWER_M2
+    # A narrow M2 and a sensor of about 20 fF take the screen's C_p3 through zero
+    candidate = NARROW_M2
     at_bench = predicted(screen, screened, candidate).values["C_p3"]
     zero = SENSOR["capacitance"] - at_bench
     assert 0 < zero < SENSOR["capacitance"]

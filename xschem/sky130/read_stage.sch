@@ -35,17 +35,11 @@ N 420 -350 420 -340 {lab=r1f}
 N 420 -340 420 -330 {lab=r1f}
 N 420 -270 420 -260 {lab=r1g}
 N 420 -260 420 -250 {lab=r1g}
-N 420 -190 420 -180 {lab=r1h}
-N 420 -180 420 -170 {lab=r1h}
-N 420 -110 420 -100 {lab=r1i}
-N 420 -100 420 -90 {lab=r1i}
-N 420 -30 420 -20 {lab=r1j}
-N 420 -20 420 -10 {lab=r1j}
-N 420 170 420 190 {lab=IDAC}
-N 420 140 510 140 {lab=VSS}
-N 420 50 420 80 {lab=OUTP}
-N 420 80 420 110 {lab=OUTP}
-N 420 80 460 80 {lab=OUTP}
+N 420 -70 420 -50 {lab=IDAC}
+N 420 -100 510 -100 {lab=VSS}
+N 420 -190 420 -160 {lab=OUTP}
+N 420 -160 420 -130 {lab=OUTP}
+N 420 -160 460 -160 {lab=OUTP}
 N 880 -780 880 -800 {lab=VDD}
 N 880 -620 880 -600 {lab=VSS}
 N 780 -720 760 -720 {lab=OUTN}
@@ -75,14 +69,14 @@ W=5.73
 L=20
 model=res_high_po
 spiceprefix=X
-mult=6}
+mult=8}
 C {devices/lab_pin.sym} 0 -750 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -700 0 1 {name=l9 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -580 0 0 {name=M1
 L=0.15
 W=10
 nf=1
-mult=24
+mult=40
 ad=0 as=0 pd=0 ps=0
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
@@ -95,7 +89,7 @@ C {sky130_fd_pr/nfet_01v8.sym} -20 -460 0 0 {name=M2
 L=0.5
 W=10
 nf=1
-mult=192
+mult=150
 ad=0 as=0 pd=0 ps=0
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
@@ -171,31 +165,7 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 440 -220 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 -260 0 0 {name=l32 sig_type=std_logic lab=r1g}
-C {sky130_fd_pr/res_high_po.sym} 420 -140 2 0 {name=R1i
-W=5.73
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 440 -140 0 1 {name=l54 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 -180 0 0 {name=l55 sig_type=std_logic lab=r1h}
-C {sky130_fd_pr/res_high_po.sym} 420 -60 2 0 {name=R1j
-W=5.73
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 440 -60 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 -100 0 0 {name=l57 sig_type=std_logic lab=r1i}
-C {sky130_fd_pr/res_high_po.sym} 420 20 2 0 {name=R1k
-W=5.73
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 440 20 0 1 {name=l58 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 -20 0 0 {name=l59 sig_type=std_logic lab=r1j}
-C {sky130_fd_pr/nfet_01v8.sym} 400 140 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=M3
 L=0.15
 W=6
 nf=1
@@ -206,10 +176,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 140 0 0 {name=l33 sig_type=std_logic lab=CAS}
-C {devices/lab_pin.sym} 420 190 0 1 {name=l34 sig_type=std_logic lab=IDAC}
-C {devices/lab_pin.sym} 510 140 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 460 80 0 1 {name=l36 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 380 -100 0 0 {name=l33 sig_type=std_logic lab=CAS}
+C {devices/lab_pin.sym} 420 -50 0 1 {name=l34 sig_type=std_logic lab=IDAC}
+C {devices/lab_pin.sym} 510 -100 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 460 -160 0 1 {name=l36 sig_type=std_logic lab=OUTP}
 C {sky130/gm.sym} 880 -700 0 0 {name=xgm}
 C {devices/lab_pin.sym} 880 -800 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 880 -600 0 1 {name=l38 sig_type=std_logic lab=VSS}
@@ -221,10 +191,10 @@ C {devices/lab_pin.sym} 880 -500 0 1 {name=l42 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 880 -340 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 760 -420 0 0 {name=l44 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 1000 -420 0 1 {name=l45 sig_type=std_logic lab=CAS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -700 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=31 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -700 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=24 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -750 0 1 {name=l46 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1200 -650 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -700 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=58 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -700 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=30 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 -750 0 1 {name=l48 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1360 -650 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -700 0 0 {name=CCAS model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}

@@ -39,6 +39,14 @@ signoff/read_stage_sky130.limits.toml is the locked specification and is never e
 
 GM biases itself from its own constant-gm reference with a start-up circuit, so its transconductance holds over temperature whatever IBIAS does. The CAS stack takes IBIAS because its two diodes must track v(GS) of M1, whose current is N·I_DAC.
 
+The layout scripts take every count from the schematic netlist, so a re-sized block is drawn with no hand edit.
+
+- R1 and R2 share one common-centroid row for any pair of unit counts. The kind with fewer units takes evenly spaced places, so the row reads the same from both ends. When both counts are odd, the pair at the centre leaves R1's centroid half a pitch over its count off the centre. Every unit carries its current from top to bottom, and a dummy closes each end of the row.
+- OUTN's Kelvin sense leaves the R2 bus at its centre rather than one unit's terminal.
+- C2's bottom plate, the one that faces the substrate, is on VDD and its top plate on OUTP. In extracted runs of candidate 139's sizes at commit a8c60cc, PSRR at 10 MHz was 45.21, 43.94 and 45.84 dB at tt, slow_hot and fast_cold this way, against 44.94, 44.02 and 44.99 dB with the bottom plate on OUTP.
+- GM's input pair, its load mirrors and its NMOS output mirror have an off dummy at each end of their rows, in the schematic and the layout. Each dummy shares its inner diffusion with the end of its row, and its gate and outer diffusion sit on the rail.
+- The VDD port label sits alone at the west end of the VDD band, clear of the VSS return on metal 5 and of every riser.
+
 | File | Contents |
 |---|---|
 | xschem/sky130/ | read_stage, gm and cas_stack schematics and symbols |
@@ -63,6 +71,7 @@ GM biases itself from its own constant-gm reference with a start-up circuit, so 
 | bomsen/optimise.py | `bomsen size`, the optuna search over the read stage's sizes |
 | doc/sizing_sky130.md | the report of the last full search on SKY130, written by `bomsen size` |
 | doc/sizing_sky130_100ohm.md | the report of a search for a 100 Ω sensor on SKY130 |
+| sizing/read_stage_sky130_moonshot.toml | the search's rows aimed at the bipolar first stage: every sign-off row, and gain and noise goals |
 
 ## Equations against ngspice
 
@@ -77,19 +86,19 @@ We depart from the thesis in these places, and equations.py says so where each i
 - The noise is held against the M1, M2 and R2 shares alone.
 - Gm is GM's input pair times its mirror ratio, plus the small devices of the start-up pairs, which conduct at balance.
 
-The figures below come from `bomsen crosscheck --kit sky130 --corner tt --corner slow_hot` on the schematic netlist of the re-sized block at commit f24050a. Noise is in µV² over 1 to 100 MHz, and the ratio is the prediction over ngspice's figure.
+The figures below come from `bomsen crosscheck --kit sky130 --corner tt --corner slow_hot` on the schematic netlist at commit 75dbe22. Noise is in µV² over 1 to 100 MHz, and the ratio is the prediction over ngspice's figure.
 
 | Figure | Tolerance | tt predicted | tt ngspice | tt ratio | slow_hot predicted | slow_hot ngspice | slow_hot ratio |
 |---|---|---|---|---|---|---|---|
-| ac.gain_db | 1 dB | 12.40 | 12.73 | −0.33 dB | 13.30 | 13.71 | −0.41 dB |
-| ac.f_low_khz | 25 % | 123.2 | 122.7 | 1.004 | 104.5 | 101.9 | 1.025 |
-| ac.f_high_mhz | 25 % | 643.7 | 619.4 | 1.039 | 485.2 | 467.3 | 1.038 |
-| M1 noise | 30 % | 0.0337 | 0.1053 | 0.321 | 0.0460 | 0.1196 | 0.384 |
-| M2 noise | 30 % | 67.60 | 52.45 | 1.289 | 109.3 | 82.94 | 1.317 |
-| R2 noise | 30 % | 18.98 | 17.54 | 1.082 | 24.61 | 22.30 | 1.104 |
-| M1, M2 and R2 | 20 % | 86.61 | 70.09 | 1.236 | 133.9 | 105.4 | 1.271 |
+| ac.gain_db | 1 dB | 10.32 | 10.61 | −0.29 dB | 11.30 | 11.66 | −0.36 dB |
+| ac.f_low_khz | 25 % | 140.1 | 140.2 | 1.000 | 119.8 | 117.2 | 1.022 |
+| ac.f_high_mhz | 25 % | 808.8 | 777.2 | 1.041 | 609.3 | 586.0 | 1.040 |
+| M1 noise | 30 % | 0.0230 | 0.0675 | 0.340 | 0.0344 | 0.0794 | 0.433 |
+| M2 noise | 30 % | 67.72 | 53.21 | 1.273 | 106.0 | 81.48 | 1.301 |
+| R2 noise | 30 % | 22.96 | 21.42 | 1.072 | 29.25 | 26.81 | 1.091 |
+| M1, M2 and R2 | 20 % | 90.71 | 74.70 | 1.214 | 135.3 | 108.4 | 1.248 |
 
-M1 and the sum of the three miss at both corners, and M2 misses at slow_hot (1.317 against 1.30). Each stands in signoff/pending. Equation 14 has no capacitance at the drain of M2, which shunts the degeneration of M1 in the upper part of the band. Equation 11 and the referral take gm2 alone at the source of M2, while the body effect adds gmb2 there, so M2 reads high. M1 carries about 0.1 % of the noise power.
+M1 and the sum of the three miss at both corners, and M2 misses at slow_hot (1.301 against 1.30). Each stands in signoff/pending. Equation 14 has no capacitance at the drain of M2, which shunts the degeneration of M1 in the upper part of the band. Equation 11 and the referral take gm2 alone at the source of M2, while the body effect adds gmb2 there, so M2 reads high. M1 carries less than 0.1 % of the noise power.
 
 ## Noise
 
@@ -99,22 +108,21 @@ The integrator takes each step between two log-spaced points as a power law, whi
 
 `bomsen noise` runs the same bench with ngspice's per-device list kept. Each device's output-referred vectors are summed in power and integrated over the band, and its share of the output noise power is printed. The shares must add up to the integrated output spectrum within 1 %, or the command fails. The input-referred entries of the per-device list are never read. The plot (build/noise/sky130/spectrum_CORNER.png) shows the input-referred spectrum and its five largest contributors, each referred to the input by the simulated gain.
 
-The shares below come from `bomsen noise --kit sky130 --corner tt --corner slow_hot --corner fast_cold` on the schematic netlist of the re-sized block at commit f24050a, in percent of the output noise power over 1 to 100 MHz. The command prints the largest devices one by one and sums the rest, which the last share row holds.
+The shares below come from `bomsen noise --kit sky130 --corner tt --corner slow_hot --corner fast_cold` on the schematic netlist at commit 75dbe22, in percent of the output noise power over 1 to 100 MHz.
 
 | Contributor | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| M2 | 60.6 | 69.3 | 51.1 |
-| R2 | 20.2 | 18.6 | 20.7 |
-| GM, every device | 10.6 | 7.8 | 12.8 |
-| the bench's devices outside the block (DAC stand-in and IBIAS mirror) | 8.0 | 4.0 | 14.2 |
-| CAS stack | 0.3 | 0.1 | 0.7 |
-| R1, eleven units | 0.2 | in the rest | 0.3 |
-| M1 | 0.12 | 0.10 | 0.16 |
-| the rest | 0.02 | 0.14 | 0.01 |
-| noise.input_uv, µV | 9.30 | 10.94 | 8.48 |
-| noise.ngspice_uv, µV | 9.30 | 10.94 | 8.48 |
+| DAC stand-in, its two lower mirror devices (mr, mo) and cascodes | 37.3 | 23.2 | 51.0 |
+| M2 | 36.3 | 50.3 | 24.7 |
+| R2 | 14.6 | 16.5 | 11.7 |
+| GM, every device | 10.8 | 9.3 | 11.0 |
+| R1, eight units | 0.8 | 0.5 | 1.2 |
+| CAS stack | 0.2 | 0.1 | 0.4 |
+| M1 | 0.05 | 0.05 | 0.04 |
+| noise.input_uv, µV | 12.11 | 12.72 | 12.52 |
+| noise.ngspice_uv, µV | 12.11 | 12.72 | 12.52 |
 
-M2 leads at every corner. The re-sized block programs 3.1 mA through a mirror of 66 against the hand-sized block's 4 mA and 64, so the bench's devices outside the block give 8.0 % at tt, where the hand-sized block's stand-in alone gave 37.3 % in the run at commit 75dbe22.
+At tt the DAC stand-in's flicker noise leads below about 5 MHz and M2 above it. At fast_cold the stand-in gives half of the noise power.
 
 ## Batch
 
@@ -196,14 +204,14 @@ Two kinds of device outside the rule sit low. The tail sinks of GM's start-up pa
 Each candidate is first screened by the thesis equations (bomsen/screen.py). The screen takes gm/Id, gmb/Id, gds/Id, v(DSAT) and the capacitances per width of M1 and M2 from tables that bomsen/tables.py builds once per kit and corner from one ngspice sweep of unit devices at v(DS) = 0.45 V, and it starts from one op of the start point per corner. It predicts the gain, both poles, the M1 and M2 stack less their v(DSAT) and 50 mV each, a settling time that scales the start point's own from the startup bench by the ratio of the low poles, and the input noise. The noise starts from the start point's own noise run at each corner: the shares of M1, M2 and R2 move by the ratio of the thesis equations at the candidate and at the start point, the DAC stand-in's by a power of its current fitted from a second run at half the current, R1's through R1 and the capacitance at OUTP, GM's as G_m over the square of C1 and M2's gate capacitance, and the rest by the gain. A candidate is rejected only when a prediction misses a row by more than the screen's tolerance. That is the crosscheck's 1 dB on gain, 25 % on f high and 20 % in power on noise, 50 % on f low and on the settling time, whose scaling from the start point holds to first order only, and 30 mV on the stack. A prediction that is not physical (a pole capacitance at or below zero, say) rejects the candidate with its reason. A missing table, a failed calibration run or a point outside a table stops the search and names the corner. Otherwise the batch runs it at tt, slow_hot and fast_cold through op, ac, noise, psrr and a headroom bench, which is the op bench with the supply 30 mV low and the figures of `bomsen check`.
 
 - The objective is the worst corner's noise.input_uv.
-- The constraints are every row of signoff/read_stage_sky130.toml and the limits file it includes, and the headroom rule at the three corners. Each held row is moved inside its limit by a margin: 0.5 dB on gain, 10 % on f high, f low, noise, supply current and settling time, 2 dB on PSRR, 1 % on the bias error, 2 percentage points on the start-up peak, 10 mV on the IDAC rows and the stand-in's compliance, 5 mV on the stand-in's headroom and 5 mV on every transistor's headroom. A rows file with a held figure that has no margin stops the search with an error that names the row.
+- The constraints are every row of signoff/read_stage_sky130.toml and the limits file it includes, and the headroom rule at the three corners. Each held row is moved inside its limit by a margin: 0.5 dB on gain, 50 % on f high, 20 % on noise, 10 % on f low, supply current and settling time, 2 dB on PSRR, 1 % on the bias error, 2 percentage points on the start-up peak, 10 mV on the IDAC rows and the stand-in's compliance, 5 mV on the stand-in's headroom and 5 mV on every transistor's headroom. A rows file with a held figure that has no margin stops the search with an error that names the row. The margins on f high and noise cover what extraction costs. A re-sized block (candidate 362 below) lost 31.5 % of its f high at slow_hot from the schematic to its whole sign-off run, and missed the datasheet bandwidth row at 320.3 MHz against 321.7 MHz, and its noise rose by 15 %. The hand-sized block lost 31.6 % and gained 8.6 %.
 - A stretch row that is missed adds 10 µV to the score for each dB of gain or PSRR, or each 10 % of f low or noise, that it lacks.
 - A candidate that fails in ngspice (an error line, a missing, NaN or infinite figure), or that the screen rejects, is infeasible and never best.
 - A candidate that would lead the search goes through the leader check before the sampler is told its score: the startup bench at the three corners, 40 mismatch samples of the op bench at tt for the Monte Carlo row (one model load, seeds 1 to 40, as in sign-off), and op, ac, noise, psrr and the headroom bench at the four crossings. It leads only if every row of the check holds with its margin. Leaders are checked best first in each round until one holds. Each check counts as one evaluation of the budget, which is a count of evaluations, and a round always keeps room for one.
 
 The other sensor's search takes `--sensor FILE` (resistance, capacitance and the bias range in mA). For a sensor other than the block's 30 Ω and 2 pF the rows default to the specification's rows of the limits file alone, because the datasheet rows were set on the block's own sensor. The start point is moved inside the ranges before the first trial. `--range KEY=LOW:HIGH` replaces a default range. A count must be whole, the sensor bias range must lie inside the sensor's, and a W or L given to `bomsen batch` outside the kit's bins is an error that names the size and the range.
 
-The search writes every candidate's sizes and figures to records.json in its work folder after each round, and then doc/sizing_KIT.md with its settings, the ranges, the sizes, every row at every corner beside the start point, the leader checks, the counts (screen rejections by reason and the search's own moves among them) and a plot of worst-corner noise against worst-corner gain. When no candidate leads, the report names the rows that the nearest candidate misses and by how much. A report that fails leaves records.json in place. `--write` puts the winner into the schematic through schematic.py and its I_DAC and N into the benches.
+The search writes every candidate's sizes and figures to records.json in its work folder after each round, and then doc/sizing_KIT.md with its settings, the ranges, the sizes, every row at every corner beside the start point, the leader checks, the counts (screen rejections by reason and the search's own moves among them) and a plot of worst-corner noise against worst-corner gain. When no candidate leads, the report names the rows that the nearest candidate misses and by how much. When one does, it names the stretch rows that the winner misses at their worst corner and the held rows nearest their limits with the margin. A rows file may include others, as sign-off configurations do. A report that fails leaves records.json in place. `--write` puts the winner into the schematic through schematic.py and its I_DAC and N into the benches.
 
 The search below is `bomsen size --kit sky130 --budget 160 --jobs 2` at commit 9a52a62, run under `taskset -c 0,1`. Its report gives 746 s for the search, of which the leader checks took 163 s, and the whole command took 750 s. doc/sizing_sky130.md holds its whole report. The block in the schematic still holds the committed sizes, and the sign-off figures below are theirs.
 
@@ -232,6 +240,11 @@ The search below is `bomsen size --kit sky130 --budget 160 --jobs 2` at commit 9
 The best candidate, number 139, meets every held row with its margin at the three corners, and the gain stretch row there too. Its 40 mismatch samples of the bias error at tt have a mean of −0.164 % and a 3σ band of −2.53 to 2.20 %. At the crossings its gain falls to 10.90 dB at ss_res_low, below the 11 dB stretch row, and it meets every held row. It keeps the committed block's trade of a lower sensor bias for a larger R2. Of the 150 candidates the equations rejected 52, mostly on gain, and ngspice evaluated 98 with no failure. Of these, 29 met every row at the three corners and 10 went through the leader check, and 4 held it. Two candidates that would have led (73 and 93) were turned away by their bias error bands (−4.01 and −4.25 % against −4 % with the margin), three (52, 91 and 147) by the settling row and one (42) by the datasheet gain at ss_res_low. These are schematic figures.
 
 A search for a 100 Ω, 5 pF sensor biased at 0.5 to 2 mA (tests/cases/sensor_100ohm.toml) is `bomsen size --kit sky130 --budget 48 --jobs 2 --sensor tests/cases/sensor_100ohm.toml --range R2.mult=1:8`, run at commit 9a52a62 under `taskset -c 2,3` beside the search above. R2's range was taken down to one unit, because the start point's 8 units gave 1.64 dB across 100 Ω at tt. The search held the specification's rows alone, and its report gives 250 s. Candidate 35 leads with a worst-corner noise of 19.2 µV at slow_hot, and its score of 230.5 is mostly the stretch rows that it misses. doc/sizing_sky130_100ohm.md holds its report.
+
+The search aimed at the bipolar first stage is `bomsen size --kit sky130 --budget 400 --jobs 6 --rows sizing/read_stage_sky130_moonshot.toml`. Its rows file adds two goals to every sign-off row at every corner: a gain of at least 12.9 dB, that of the bipolar first stage in "Development of a CMOS Preamplifier for Single Ended Magnetoresistive Heads" (sections 1.2 and 8), and a noise of at most 10 µV. The block keeps its hand sizes for now, for these reasons.
+
+- At commit 507cd2f, with margins of 10 % on f high and noise, the search chose candidate 362 (M1 24, M2 192, R2 6 and R1 11 units, C1 31, C2 58, gm.RB.L 46.86 µm, 3.1 mA). On the schematic it reached 11.54 to 13.71 dB and 8.48 to 10.94 µV at tt, slow_hot and fast_cold, and at the crossings its gain fell to 11.31 dB at ss_res_low. Written into the schematic with the layout above, it passed DRC, LVS and extraction, and its whole sign-off run held every row but the datasheet bandwidth, 320.3 MHz at slow_hot against 321.7 MHz. Its noise there was 12.63 µV at slow_hot and its gain 11.61 dB at fast_cold.
+- With the margins above, on the working tree that followed commit f24050a, only 2 of the 400 evaluations met every row at the three corners, and the search chose candidate 90. Its gain of 9.71 to 11.76 dB and noise of 9.60 to 12.31 µV are little better than the hand-sized block's.
 
 `make benchmark` also runs the same search with optuna's random sampler at the same seed and count. The run at commit 5e9fa35, under `taskset -c 2-7` with six ngspice processes at most, gave these figures.
 
