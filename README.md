@@ -213,7 +213,7 @@ The other sensor's search takes `--sensor FILE` (resistance, capacitance and the
 
 The search writes every candidate's sizes and figures to records.json in its work folder after each round, and then doc/sizing_KIT.md with its settings, the ranges, the sizes, every row at every corner beside the start point, the leader checks, the counts (screen rejections by reason and the search's own moves among them) and a plot of worst-corner noise against worst-corner gain. When no candidate leads, the report names the rows that the nearest candidate misses and by how much. When one does, it names the stretch rows that the winner misses at their worst corner and the held rows nearest their limits with the margin. A rows file may include others, as sign-off configurations do. A report that fails leaves records.json in place. `--write` puts the winner into the schematic through schematic.py and its I_DAC and N into the benches.
 
-The search below is `bomsen size --kit sky130 --budget 160 --jobs 2` at commit 9a52a62, run under `taskset -c 0,1`. Its report gives 746 s for the search, of which the leader checks took 163 s, and the whole command took 750 s. doc/sizing_sky130.md holds its whole report. The block in the schematic still holds the committed sizes, and the sign-off figures below are theirs.
+The search below is `bomsen size --kit sky130 --budget 160 --jobs 2` at commit 9a52a62, run under `taskset -c 0,1` with the margins of that commit (10 % on f high and noise). Its report gives 746 s for the search, of which the leader checks took 163 s, and the whole command took 750 s. doc/sizing_sky130.md holds its whole report. The block in the schematic still holds the committed sizes, and the sign-off figures below are theirs.
 
 | Size | Committed | Best of the search |
 |---|---|---|
