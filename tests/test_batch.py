@@ -63,7 +63,7 @@ def test_every_size_becomes_a_parameter(ngspice):
     text, defaults, models = batch.parameterise((DECKS / "op.spice").read_text(), schematic.instances())
     drawn = schematic.read_sizes()
     assert set(defaults) == set(drawn) - set(batch.DRAWN) | set(batch.BENCH_VALUES)
-    assert defaults["bench.idac_set"] == "62.5u" and defaults["sensor.R"] == "30"
+    assert defaults["bench.idac_set"] == "6.47917e-05" and defaults["sensor.R"] == "30"
     assert "rsensor sig sense {size_sensor_r} noisy=0" in text
     for size, value in ((size, value) for size, value in defaults.items() if size not in batch.BENCH_VALUES):
         assert float(value) == pytest.approx(drawn[size]), size
@@ -230,9 +230,9 @@ def test_largest_figure_passes(tmp_path, value, failed):
 
 
 def test_error_line_between_good_candidates(tmp_path, ngspice):
-    # A DAC current of 10 A drives the op of the headroom bench into failure, and ngspice
+    # A DAC current of 30 A drives the op of the headroom bench into failure, and ngspice
     # still leaves plot op1 with every figure of it
-    first, bad, third = batch.run("sky130", "headroom", ["tt"], [{}, {"bench.idac_set": 10.0}, {"M2.mult": 100}],
+    first, bad, third = batch.run("sky130", "headroom", ["tt"], [{}, {"bench.idac_set": 30.0}, {"M2.mult": 100}],
                                   tmp_path)["tt"]
     assert not first.failed and not third.failed
     assert set(first.figures) == set(third.figures) == set(check.FIGURES)
@@ -432,11 +432,11 @@ def test_bench_that_lacks_a_parameter_leaves_it_out(ngspice):
 
 
 def test_bench_values_reach_the_bench(tmp_path, ngspice):
-    # N given as 80 against the drawn 64 reads as a bias error of 64/80 - 1, and a 40 ohm
+    # N given as 80 against the drawn 48 reads as a bias error of 48/80 - 1, and a 40 ohm
     # sensor takes the gain down by about 20 log10(46/56)
     candidates = [{}, {"bench.idac_set": 50e-6, "bench.nominal_n": 80}, {"sensor.R": 40}]
     op = batch.run("sky130", "op", ["tt"], candidates, tmp_path / "op")["tt"]
-    assert op[1].figures["bias_error_pct"] == pytest.approx((1 + op[0].figures["bias_error_pct"] / 100) * 0.8 * 100 - 100,
+    assert op[1].figures["bias_error_pct"] == pytest.approx((1 + op[0].figures["bias_error_pct"] / 100) * 0.6 * 100 - 100,
                                                             abs=0.05)
     ac = batch.run("sky130", "ac", ["tt"], candidates, tmp_path / "ac")["tt"]
     assert ac[2].figures["gain_db"] - ac[0].figures["gain_db"] == pytest.approx(-1.75, abs=0.3)

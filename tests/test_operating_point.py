@@ -105,8 +105,8 @@ def tt_point(tmp_path_factory):
 
 def test_op_bench_at_tt(tt_point):
     m1, m2 = tt_point.device("xdut.xm1"), tt_point.device("xdut.xm2")
-    # The sensor carries N = 64 times the programmed 62.5 uA, as the op bench reports
-    assert m2["id"] == pytest.approx(64 * 62.5e-6, rel=0.01)
+    # The sensor carries N = 48 times the programmed 64.79 uA, as the op bench reports
+    assert m2["id"] == pytest.approx(48 * 64.7917e-6, rel=0.01)
     # R2 from the resistor elements against its drop over the current of M1
     drop = tt_point.voltages["vdd"] - tt_point.voltages["outn"]
     assert tt_point.device("xdut.xr2")["r"] == pytest.approx(drop / m1["id"], rel=1e-3)

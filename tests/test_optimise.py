@@ -185,17 +185,17 @@ def test_candidate_snaps_to_the_grid_and_whole_counts():
 
 def test_start_point_is_the_committed_block():
     sizes, values = optimise.start_point("sky130")
-    assert values["N"] == sizes["R1.count"] * sizes["R2.mult"] == 64
-    assert values["bias_ma"] == pytest.approx(4.0)
+    assert values["N"] == sizes["R1.count"] * sizes["R2.mult"] == 48
+    assert values["bias_ma"] == pytest.approx(3.11)
     assert values["M2.mult"] == sizes["M2.mult"]
 
 
 def test_ranges_spread_about_the_start():
     _, start = optimise.start_point("sky130")
     found = {variable.key: variable for variable in optimise.variables(start, optimise.SENSOR)}
-    assert (found["M2.mult"].low, found["M2.mult"].high) == (50, 450)
+    assert (found["M2.mult"].low, found["M2.mult"].high) == (48, 429)
     assert (found["bias_ma"].low, found["bias_ma"].high) == (1.0, 5.0)
-    assert found["gm.RB.L"].low == pytest.approx(40 / 3)
+    assert found["gm.RB.L"].low == pytest.approx(63.32 / 3)
 
 
 @pytest.mark.parametrize("ranges, message", [
@@ -293,7 +293,7 @@ def test_search_starts_from_the_committed_block_and_keeps_the_budget(tmp_path):
     _, start = optimise.start_point("sky130")
     assert len(result.records) + optimise.CHECK_COST * result.checks == result.evaluations == 24
     assert result.start.candidate["M2.mult"] == start["M2.mult"]
-    assert result.start.candidate["bench.idac_set"] == pytest.approx(62.5e-6)
+    assert result.start.candidate["bench.idac_set"] == pytest.approx(6.47917e-05)
     assert result.winner.objective <= result.start.objective
     crossings = tuple(kits.KITS["sky130"]["crossings"])
     assert {call[1:] for call in evaluator.calls} == {
@@ -631,7 +631,7 @@ def test_start_point_moves_into_the_ranges():
                                                         "gm.RB.L": (10, 30)})
     moved, moves = optimise.start_inside(start, found)
     assert (moved["M2.mult"], moved["bias_ma"], moved["gm.RB.L"]) == (200, 2.5, 30)
-    assert moves == [("W2", 150, 200), ("GM bias", 40.0, 30), ("sensor bias", pytest.approx(4.0), 2.5)]
+    assert moves == [("W2", 143, 200), ("GM bias", 63.32, 30), ("sensor bias", pytest.approx(3.11), 2.5)]
     assert optimise.start_inside(start, optimise.variables(start, optimise.SENSOR))[1] == []
     low, _ = optimise.start_inside({**start, "bias_ma": 0.2}, found)
     assert low["bias_ma"] == 1.01
@@ -665,7 +665,7 @@ def test_another_sensor_takes_the_specification_rows(tmp_path):
     assert "| sensor | 100 ohm, 5 pF, bias 0.5 to 2 mA, not the block's |" in text
     assert ("| rows | signoff/read_stage_sky130.limits.toml, the specification's rows alone because the sensor "
             "is not the block's |") in text
-    assert "sensor bias 4 to 2" in text and "| ranges | W1 14 to 120," in text
+    assert "sensor bias 3.11 to 2" in text and "| ranges | W1 9 to 78," in text
 
     own = optimise.search(settings(tmp_path / "own", budget=6), evaluate=Evaluator(), screener=NoScreen())
     assert own.rows_path == optimise.ROWS["sky130"]
@@ -806,7 +806,7 @@ def test_search_for_a_100_ohm_sensor(tmp_path, ngspice):
                             "--range", "R2.mult=1:8", "--report", str(report), "--workdir", str(tmp_path / "work")])
     text = report.read_text()
     assert "| sensor | 100 ohm, 5 pF, bias 0.5 to 2 mA, not the block's |" in text
-    assert "R2 units 1 to 8" in text and "sensor bias 4 to 2" in text
+    assert "R2 units 1 to 8" in text and "sensor bias 3.11 to 2" in text
     if status == 0:
         assert "The best is candidate" in text
     else:

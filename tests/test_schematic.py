@@ -45,9 +45,9 @@ def subckt(lines, name):
 # READING
 def test_drawn_sizes():
     sizes = read_sizes()
-    drawn = {"M1.W": 10, "M1.L": 0.15, "M1.mult": 40, "M2.mult": 150, "M3.W": 6, "R2.W": 5.73,
-             "R2.mult": 8, "R1.W": 5.73, "R1.L": 20, "R1.count": 8, "C1.MF": 24, "CDEC.MF": 40,
-             "gm.MA.L": 4, "gm.MKPB.mult": 31, "gm.RB.L": 40, "cas_stack.MC1.W": 1.5, "cas_stack.RF.L": 20}
+    drawn = {"M1.W": 10, "M1.L": 0.15, "M1.mult": 26, "M2.mult": 143, "M3.W": 6, "R2.W": 5.73,
+             "R2.mult": 6, "R1.W": 5.73, "R1.L": 20, "R1.count": 8, "C1.MF": 26, "CDEC.MF": 40,
+             "gm.MA.L": 4, "gm.MKPB.mult": 31, "gm.RB.L": 63.32, "cas_stack.MC1.W": 1.5, "cas_stack.RF.L": 20}
     assert {name: sizes[name] for name in drawn} == pytest.approx(drawn)
     assert isinstance(sizes["M1.mult"], int) and isinstance(sizes["R1.count"], int)
 
@@ -116,11 +116,12 @@ def test_chain_count_redraws_the_chain(xschem, cells, tmp_path, count):
 
 def test_chain_count_round_trip(cells):
     before = snapshot(cells)
+    drawn = read_sizes(cells)
     for count in [11, 1, 5]:
         write_sizes({"R1.count": count, "R1.W": 4}, cells)
         assert read_sizes(cells)["R1.count"] == count
         assert read_sizes(cells)["R1.W"] == 4
-    write_sizes({"R1.count": 8, "R1.W": 5.73}, cells)
+    write_sizes({"R1.count": drawn["R1.count"], "R1.W": drawn["R1.W"]}, cells)
     assert snapshot(cells) == before
 
 
@@ -154,7 +155,8 @@ def test_bad_size_fails(cells, sizes, cause):
     ("gm.sch", "name=MA\nL=4\nW=2\n", "name=MA\nL=4\nW=abc\n", "instance MA has W=abc, not a number"),
     ("gm.sch", "name=MA\nL=4\nW=2\n", "name=MA\nL=4\n", "instance MA has no W"),
     ("cas_stack.sch", "name=MC2\nL=1\n", "name=MC2\nL=0\n", "instance MC2 has L=0, not above zero"),
-    ("read_stage.sch", "W=30 L=30 MF=24", "W=30 L=30 MF=2.5", "instance C1 has MF=2.5, not a whole number"),
+    ("read_stage.sch", "name=CCAS model=cap_mim_m3_1 W=30 L=30 MF=4 ", "name=CCAS model=cap_mim_m3_1 W=30 L=30 MF=2.5 ",
+     "instance CCAS has MF=2.5, not a whole number"),
     ("read_stage.sch", "name=R1c\nW=5.73\nL=20", "name=R1c\nW=5.73\nL=25", "units of R1 differ in L"),
     ("read_stage.sch", "name=R1d\nW=5.73\nL=20\nmodel=res_high_po\nspiceprefix=X\nmult=1",
      "name=R1d\nW=5.73\nL=20\nmodel=res_high_po\nspiceprefix=X\nmult=2", "R1 unit R1d must have mult=1"),
@@ -197,7 +199,7 @@ def benches(tmp_path):
 
 
 def test_bench_parameters_read_and_written(benches):
-    assert schematic.read_bench_parameters(benches) == {"idac_set": "62.5u", "nominal_n": "64"}
+    assert schematic.read_bench_parameters(benches) == {"idac_set": "6.47917e-05", "nominal_n": "48"}
     schematic.write_bench_parameters({"idac_set": 4.16667e-05, "nominal_n": 72}, benches)
     assert schematic.read_bench_parameters(benches) == {"idac_set": "4.16667e-05", "nominal_n": "72"}
     # the programmed reference, the cascode bias and IBIAS still take the parameter
@@ -207,7 +209,7 @@ def test_bench_parameters_read_and_written(benches):
 
 def test_benches_that_disagree_fail(benches):
     path = benches / "ac.sch"
-    path.write_text(path.read_text().replace(".param idac_set=62.5u", ".param idac_set=60u"))
+    path.write_text(re.sub(r"\.param idac_set=\S+", ".param idac_set=60u", path.read_text(), count=1))
     with pytest.raises(SchematicError, match=r"the benches disagree on idac_set \(ac.sch 60u"):
         schematic.read_bench_parameters(benches)
 
@@ -225,7 +227,7 @@ def test_bad_bench_parameters_fail(benches, values, cause):
 
 def test_missing_bench_parameters_fail(tmp_path, benches):
     for path in benches.glob("*.sch"):
-        path.write_text(path.read_text().replace(" nominal_n=64", ""))
+        path.write_text(re.sub(r" nominal_n=\d+", "", path.read_text()))
     with pytest.raises(SchematicError, match="sets nominal_n"):
         schematic.read_bench_parameters(benches)
     with pytest.raises(SchematicError, match="no bench schematics"):

@@ -18,6 +18,7 @@ SENSOR = {"resistance": 30.0, "capacitance": 2e-12}
 SETTLE_US = 12.5              # any positive time: no test here looks at settle_us
 ROWS = [*optimise.load_rows(optimise.ROWS["sky130"]), *optimise.headroom_rows()]
 NARROW_M2 = {"M2.mult": 50, "bench.nominal_n": 64, "bench.idac_set": 4e-3 / 64}
+NARROWER_M2 = {**NARROW_M2, "M2.mult": 38}
 
 
 @pytest.fixture(scope="module")
@@ -105,9 +106,9 @@ CAPACITANCE_CASES = [
     pytest.param({"R2.mult": 240, "bench.nominal_n": 1920, "bench.idac_set": 4e-3 / 1920}, id="many_r2_units"),
     pytest.param(NARROW_M2, id="narrow_m2",
                  marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "C_p3 0.653 and C_p2 0.579 of the op's: the screen moves C_p3 by the tables' Cgs and Csb of M2 (-dQg/dVs, "
-        "-dQs/dVb at v(DS) = 0.45 V), while the op's node capacitance at SENSE is dQs/dVs, whose change was 0.64 "
-        "of the screen's"))),
+        "C_p3 0.694 and C_p2 0.532 of the op's from candidate 323's start point: the screen moves C_p3 by the "
+        "tables' Cgs and Csb of M2 (-dQg/dVs, -dQs/dVb at v(DS) = 0.45 V), while the op's node capacitance at "
+        "SENSE is dQs/dVs, whose change was 0.64 of the screen's from the hand-sized start point"))),
 ]
 
 
@@ -255,8 +256,8 @@ def test_tables_cover_the_default_ranges(start):
 
 # NON-PHYSICAL CANDIDATES
 def test_non_physical_candidate_is_rejected(screened):
-    # A narrow M2 and a sensor of about 20 fF take the screen's C_p3 through zero
-    candidate = NARROW_M2
+    # A narrow M2 and a sensor of about 30 fF take the screen's C_p3 through zero
+    candidate = NARROWER_M2
     at_bench = predicted(screen, screened, candidate).values["C_p3"]
     zero = SENSOR["capacitance"] - at_bench
     assert 0 < zero < SENSOR["capacitance"]

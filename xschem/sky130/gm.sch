@@ -179,7 +179,7 @@ C {devices/lab_pin.sym} 340 -480 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 290 -540 0 1 {name=l18 sig_type=std_logic lab=pb}
 C {sky130_fd_pr/res_high_po.sym} 250 -360 2 0 {name=RB
 W=0.35
-L=40
+L=63.32
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -69,14 +69,14 @@ W=5.73
 L=20
 model=res_high_po
 spiceprefix=X
-mult=8}
+mult=6}
 C {devices/lab_pin.sym} 0 -750 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -700 0 1 {name=l9 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -580 0 0 {name=M1
 L=0.15
 W=10
 nf=1
-mult=40
+mult=26
 ad=0 as=0 pd=0 ps=0
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
@@ -89,7 +89,7 @@ C {sky130_fd_pr/nfet_01v8.sym} -20 -460 0 0 {name=M2
 L=0.5
 W=10
 nf=1
-mult=150
+mult=143
 ad=0 as=0 pd=0 ps=0
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
@@ -191,10 +191,10 @@ C {devices/lab_pin.sym} 880 -500 0 1 {name=l42 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 880 -340 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 760 -420 0 0 {name=l44 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 1000 -420 0 1 {name=l45 sig_type=std_logic lab=CAS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -700 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=24 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -700 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=26 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -750 0 1 {name=l46 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1200 -650 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -700 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=30 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -700 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=48 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 -750 0 1 {name=l48 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1360 -650 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -700 0 0 {name=CCAS model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}

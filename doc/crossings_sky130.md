@@ -2,7 +2,7 @@
 
 # sky130 read stage with plain ngspice
 
-The benches ran on build/extracted/read_stage.spice with one ngspice thread per run, on 2026-12-22 21:21 UTC.
+The benches ran on build/extracted/read_stage.spice with one ngspice thread per run, on 2026-12-23 19:20 UTC.
 
 | Corner | Transistors | Resistors | Capacitors | VDD (V) | Temperature (C) |
 |---|---|---|---|---|---|
@@ -13,15 +13,15 @@ The benches ran on build/extracted/read_stage.spice with one ngspice thread per 
 
 | Figure | ss_cold_low | ff_hot_low | ff_res_high | ss_res_low |
 |---|---|---|---|---|
-| op.bias_error_pct | -0.4189 | -0.4508 | -0.3518 | -0.4518 |
-| op.ratio_error_pct | -0.4084 | -0.4646 | -0.3672 | -0.464 |
-| op.supply_ma | 0.1512 | 0.1897 | 0.1607 | 0.2064 |
-| op.idac_pin_mv | 632.4 | 617.9 | 687.9 | 703.6 |
-| op.idac_margin_mv | 417.2 | 287 | 424.6 | 438.8 |
-| op.dac_compliance_mv | 215.2 | 330.9 | 263.3 | 264.8 |
-| op.dac_headroom_mv | 74.64 | 104.3 | 87.91 | 87.85 |
-| ac.gain_db | 10.78 | 10.6 | 11.81 | 9.241 |
-| ac.f_high_mhz | 527.4 | 471 | 460.5 | 608.5 |
-| ac.f_low_khz | 129.6 | 120.9 | 121.2 | 144.3 |
-| startup.settle_us | 15.27 | 13.14 | 13.67 | 12.79 |
+| op.bias_error_pct | -0.1535 | -0.1886 | -0.1186 | -0.1441 |
+| op.ratio_error_pct | -0.1424 | -0.2013 | -0.1332 | -0.1553 |
+| op.supply_ma | 0.1185 | 0.1461 | 0.1301 | 0.1532 |
+| op.idac_pin_mv | 629.8 | 615.1 | 686.6 | 702.6 |
+| op.idac_margin_mv | 411.1 | 278.8 | 419 | 433.3 |
+| op.dac_compliance_mv | 218.7 | 336.3 | 267.6 | 269.4 |
+| op.dac_headroom_mv | 76.4 | 106.8 | 89.96 | 90.21 |
+| ac.gain_db | 12.76 | 12.44 | 13.73 | 11.18 |
+| ac.f_high_mhz | 440.5 | 395.6 | 382.4 | 509.2 |
+| ac.f_low_khz | 103.3 | 98.36 | 97.47 | 118.4 |
+| startup.settle_us | 18.81 | 16.05 | 16.8 | 15.82 |
 | startup.peak_pct | 100 | 100 | 100 | 100 |
