@@ -69,7 +69,7 @@ The layout scripts take every count from the schematic netlist, so a re-sized bl
 | bomsen/tables.py | gm/Id, gds/Id, v(DSAT) and capacitance per width against current density and L, one sweep per kit and corner |
 | bomsen/screen.py | the thesis equations on a candidate's sizes from the tables, ahead of simulation |
 | bomsen/optimise.py | `bomsen size`, the optuna search over the read stage's sizes |
-| doc/sizing_sky130.md | the report of the last full search on SKY130, written by `bomsen size` |
+| doc/sizing_sky130.md | the report of the search that sized the SKY130 block, written by `bomsen size` |
 | doc/sizing_sky130_100ohm.md | the report of a search for a 100 Ω sensor on SKY130 |
 | sizing/read_stage_sky130_moonshot.toml | the search's rows aimed at the bipolar first stage: every sign-off row, and gain and noise goals |
 
@@ -86,19 +86,19 @@ We depart from the thesis in these places, and equations.py says so where each i
 - The noise is held against the M1, M2 and R2 shares alone.
 - Gm is GM's input pair times its mirror ratio, plus the small devices of the start-up pairs, which conduct at balance.
 
-The figures below come from `bomsen crosscheck --kit sky130 --corner tt --corner slow_hot` on the schematic netlist at commit 75dbe22. Noise is in µV² over 1 to 100 MHz, and the ratio is the prediction over ngspice's figure.
+The figures below come from `bomsen crosscheck --kit sky130 --corner tt --corner slow_hot` on the schematic netlist at commit abfaaa2, which holds candidate 323 of the search (section Sizing). Noise is in µV² over 1 to 100 MHz, and the ratio is the prediction over ngspice's figure.
 
 | Figure | Tolerance | tt predicted | tt ngspice | tt ratio | slow_hot predicted | slow_hot ngspice | slow_hot ratio |
 |---|---|---|---|---|---|---|---|
-| ac.gain_db | 1 dB | 10.32 | 10.61 | −0.29 dB | 11.30 | 11.66 | −0.36 dB |
-| ac.f_low_khz | 25 % | 140.1 | 140.2 | 1.000 | 119.8 | 117.2 | 1.022 |
-| ac.f_high_mhz | 25 % | 808.8 | 777.2 | 1.041 | 609.3 | 586.0 | 1.040 |
-| M1 noise | 30 % | 0.0230 | 0.0675 | 0.340 | 0.0344 | 0.0794 | 0.433 |
-| M2 noise | 30 % | 67.72 | 53.21 | 1.273 | 106.0 | 81.48 | 1.301 |
-| R2 noise | 30 % | 22.96 | 21.42 | 1.072 | 29.25 | 26.81 | 1.091 |
-| M1, M2 and R2 | 20 % | 90.71 | 74.70 | 1.214 | 135.3 | 108.4 | 1.248 |
+| ac.gain_db | 1 dB | 12.18 | 12.55 | −0.37 dB | 13.07 | 13.52 | −0.45 dB |
+| ac.f_low_khz | 25 % | 114.6 | 113.9 | 1.006 | 97.69 | 95.88 | 1.019 |
+| ac.f_high_mhz | 25 % | 653.6 | 629.2 | 1.039 | 503.4 | 485.1 | 1.038 |
+| M1 noise | 30 % | 0.0306 | 0.0798 | 0.384 | 0.0438 | 0.0917 | 0.478 |
+| M2 noise | 30 % | 78.17 | 60.07 | 1.301 | 124.0 | 93.49 | 1.327 |
+| R2 noise | 30 % | 19.94 | 18.28 | 1.091 | 25.93 | 23.32 | 1.112 |
+| M1, M2 and R2 | 20 % | 98.14 | 78.43 | 1.251 | 150.0 | 116.9 | 1.283 |
 
-M1 and the sum of the three miss at both corners, and M2 misses at slow_hot (1.301 against 1.30). Each stands in signoff/pending. Equation 14 has no capacitance at the drain of M2, which shunts the degeneration of M1 in the upper part of the band. Equation 11 and the referral take gm2 alone at the source of M2, while the body effect adds gmb2 there, so M2 reads high. M1 carries less than 0.1 % of the noise power.
+M1, M2 and the sum of the three miss at both corners. Each stands in signoff/pending. Equation 14 has no capacitance at the drain of M2, which shunts the degeneration of M1 in the upper part of the band. Equation 11 and the referral take gm2 alone at the source of M2, while the body effect adds gmb2 there, so M2 reads high. M1 carries less than 0.1 % of the noise power.
 
 ## Noise
 
@@ -108,21 +108,22 @@ The integrator takes each step between two log-spaced points as a power law, whi
 
 `bomsen noise` runs the same bench with ngspice's per-device list kept. Each device's output-referred vectors are summed in power and integrated over the band, and its share of the output noise power is printed. The shares must add up to the integrated output spectrum within 1 %, or the command fails. The input-referred entries of the per-device list are never read. The plot (build/noise/sky130/spectrum_CORNER.png) shows the input-referred spectrum and its five largest contributors, each referred to the input by the simulated gain.
 
-The shares below come from `bomsen noise --kit sky130 --corner tt --corner slow_hot --corner fast_cold` on the schematic netlist at commit 75dbe22, in percent of the output noise power over 1 to 100 MHz.
+The shares below come from `bomsen noise --kit sky130 --corner tt --corner slow_hot --corner fast_cold` on the schematic netlist at commit abfaaa2 (candidate 323), in percent of the output noise power over 1 to 100 MHz.
 
 | Contributor | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| DAC stand-in, its two lower mirror devices (mr, mo) and cascodes | 37.3 | 23.2 | 51.0 |
-| M2 | 36.3 | 50.3 | 24.7 |
-| R2 | 14.6 | 16.5 | 11.7 |
-| GM, every device | 10.8 | 9.3 | 11.0 |
-| R1, eight units | 0.8 | 0.5 | 1.2 |
-| CAS stack | 0.2 | 0.1 | 0.4 |
-| M1 | 0.05 | 0.05 | 0.04 |
-| noise.input_uv, µV | 12.11 | 12.72 | 12.52 |
-| noise.ngspice_uv, µV | 12.11 | 12.72 | 12.52 |
+| M2 | 58.4 | 68.0 | 47.5 |
+| R2 | 17.7 | 17.0 | 17.1 |
+| DAC stand-in, its two lower mirror devices (mr, mo) and cascodes | 14.3 | 7.5 | 24.0 |
+| GM, every device | 8.9 | 7.2 | 10.2 |
+| R1, eight units | 0.3 | 0.2 | 0.6 |
+| CAS stack | 0.2 | 0.1 | 0.6 |
+| M1 | 0.08 | 0.07 | 0.09 |
+| devices below the command's list, together | 0.04 | 0.06 | 0.01 |
+| noise.input_uv, µV | 10.14 | 11.72 | 9.50 |
+| noise.ngspice_uv, µV | 10.14 | 11.72 | 9.50 |
 
-At tt the DAC stand-in's flicker noise leads below about 5 MHz and M2 above it. At fast_cold the stand-in gives half of the noise power.
+M2 leads at every corner. The DAC stand-in's share at tt was 37.3 % in the hand-sized block (bomsen noise at commit 75dbe22). The loop passes the stand-in's current to the sensor N times over, and N is now 48 in place of 64.
 
 ## Batch
 
@@ -173,19 +174,19 @@ ngspice's bin search takes a size within 1 nm of a bin edge as inside both bins 
 
 `bomsen check` runs the op bench on the schematic with the corner's supply lowered by 30 mV, the dip that the supply bench allows at the block's VDD pin, and prints the region and v(DS) − v(DSAT) of every transistor of the block and of the DAC stand-in. It fails when M1, M2, M3, GM's input pair or tail, a device of the CAS stack or a device of the stand-in has less than 50 mV, and it names the worst of these and its corner. GM's mirrors, bias and start-up devices are printed but not judged. `--corner crossings` runs the kit's four crossings.
 
-The table below comes from `bomsen check --kit sky130 --corner tt --corner slow_hot --corner fast_cold --corner crossings` on the schematic at commit bbcb72e. Every named device holds 50 mV at every corner.
+The table below comes from `bomsen check --kit sky130 --corner tt --corner slow_hot --corner fast_cold --corner crossings` on the schematic at commit abfaaa2 (candidate 323). Every named device holds 50 mV at every corner.
 
 | Corner | Worst named device | v(DS) − v(DSAT) |
 |---|---|---|
-| tt | DAC.MR | 87.4 mV |
-| slow_hot | GM.MT | 53.8 mV |
-| fast_cold | DAC.MR | 74.7 mV |
-| ss_cold_low | DAC.MO | 74.5 mV |
-| ff_hot_low | DAC.MR | 103.5 mV |
-| ff_res_high | DAC.MR | 87.3 mV |
-| ss_res_low | DAC.MR | 87.6 mV |
+| tt | DAC.MR | 89.6 mV |
+| slow_hot | GM.MT | 89.9 mV |
+| fast_cold | DAC.MR | 76.4 mV |
+| ss_cold_low | DAC.MO | 76.3 mV |
+| ff_hot_low | DAC.MR | 106.3 mV |
+| ff_res_high | DAC.MR | 89.5 mV |
+| ss_res_low | DAC.MR | 89.8 mV |
 
-Two kinds of device outside the rule sit low. The tail sinks of GM's start-up pairs (xmkp, xmkn) keep only 7.4 and 9.4 mV at slow_hot, and the start-up switch xms2 is in triode at every corner with about 10 to 20 mV across it, which is where it is parked once GM has started.
+Two kinds of device outside the rule sit low. The tail sinks of GM's start-up pairs (xmkp, xmkn) keep 49.0 and 50.8 mV at slow_hot, and the start-up switch xms2 is in triode at every corner with 11 to 42 mV across it, which is where it is parked once GM has started.
 
 ## Sizing
 
@@ -204,7 +205,7 @@ Two kinds of device outside the rule sit low. The tail sinks of GM's start-up pa
 Each candidate is first screened by the thesis equations (bomsen/screen.py). The screen takes gm/Id, gmb/Id, gds/Id, v(DSAT) and the capacitances per width of M1 and M2 from tables that bomsen/tables.py builds once per kit and corner from one ngspice sweep of unit devices at v(DS) = 0.45 V, and it starts from one op of the start point per corner. It predicts the gain, both poles, the M1 and M2 stack less their v(DSAT) and 50 mV each, a settling time that scales the start point's own from the startup bench by the ratio of the low poles, and the input noise. The noise starts from the start point's own noise run at each corner: the shares of M1, M2 and R2 move by the ratio of the thesis equations at the candidate and at the start point, the DAC stand-in's by a power of its current fitted from a second run at half the current, R1's through R1 and the capacitance at OUTP, GM's as G_m over the square of C1 and M2's gate capacitance, and the rest by the gain. A candidate is rejected only when a prediction misses a row by more than the screen's tolerance. That is the crosscheck's 1 dB on gain, 25 % on f high and 20 % in power on noise, 50 % on f low and on the settling time, whose scaling from the start point holds to first order only, and 30 mV on the stack. A prediction that is not physical (a pole capacitance at or below zero, say) rejects the candidate with its reason. A missing table, a failed calibration run or a point outside a table stops the search and names the corner. Otherwise the batch runs it at tt, slow_hot and fast_cold through op, ac, noise, psrr and a headroom bench, which is the op bench with the supply 30 mV low and the figures of `bomsen check`.
 
 - The objective is the worst corner's noise.input_uv.
-- The constraints are every row of signoff/read_stage_sky130.toml and the limits file it includes, and the headroom rule at the three corners. Each held row is moved inside its limit by a margin: 0.5 dB on gain, 50 % on f high, 20 % on noise, 10 % on f low, supply current and settling time, 2 dB on PSRR, 1 % on the bias error, 2 percentage points on the start-up peak, 10 mV on the IDAC rows and the stand-in's compliance, 5 mV on the stand-in's headroom and 5 mV on every transistor's headroom. A rows file with a held figure that has no margin stops the search with an error that names the row. The margins on f high and noise cover what extraction costs. A re-sized block (candidate 362 below) lost 31.5 % of its f high at slow_hot from the schematic to its whole sign-off run, and missed the datasheet bandwidth row at 320.3 MHz against 321.7 MHz, and its noise rose by 15 %. The hand-sized block lost 31.6 % and gained 8.6 %.
+- The constraints are every row of signoff/read_stage_sky130.toml and the limits file it includes, and the headroom rule at the three corners. Each held row is moved inside its limit by a margin: 0.5 dB on gain, 50 % on f high, 20 % on noise, 10 % on f low, supply current and settling time, 2 dB on PSRR, 1 % on the bias error, 2 percentage points on the start-up peak, 10 mV on the IDAC rows and the stand-in's compliance, 5 mV on the stand-in's headroom and 5 mV on every transistor's headroom. A rows file with a held figure that has no margin stops the search with an error that names the row. The margins on f high and noise cover what extraction costs. A re-sized block (candidate 362 below) lost 31.5 % of its f high at slow_hot from the schematic to its whole sign-off run, and missed the datasheet bandwidth row at 320.3 MHz against 321.7 MHz, and its noise rose by 15 %. The hand-sized block lost 31.6 % and gained 8.6 %, and candidate 323, the block now, lost 30.0 % (485.1 to 339.7 MHz) and gained 12.2 % (11.72 to 13.15 µV) at slow_hot, by its report and the whole run of section SKY130 results.
 - A stretch row that is missed adds 10 µV to the score for each dB of gain or PSRR, or each 10 % of f low or noise, that it lacks.
 - A candidate that fails in ngspice (an error line, a missing, NaN or infinite figure), or that the screen rejects, is infeasible and never best.
 - A candidate that would lead the search goes through the leader check before the sampler is told its score: the startup bench at the three corners, 40 mismatch samples of the op bench at tt for the Monte Carlo row (one model load, seeds 1 to 40, as in sign-off), and op, ac, noise, psrr and the headroom bench at the four crossings. It leads only if every row of the check holds with its margin. Leaders are checked best first in each round until one holds. Each check counts as one evaluation of the budget, which is a count of evaluations, and a round always keeps room for one.
@@ -213,38 +214,48 @@ The other sensor's search takes `--sensor FILE` (resistance, capacitance and the
 
 The search writes every candidate's sizes and figures to records.json in its work folder after each round, and then doc/sizing_KIT.md with its settings, the ranges, the sizes, every row at every corner beside the start point, the leader checks, the counts (screen rejections by reason and the search's own moves among them) and a plot of worst-corner noise against worst-corner gain. When no candidate leads, the report names the rows that the nearest candidate misses and by how much. When one does, it names the stretch rows that the winner misses at their worst corner and the held rows nearest their limits with the margin. A rows file may include others, as sign-off configurations do. A report that fails leaves records.json in place. `--write` puts the winner into the schematic through schematic.py and its I_DAC and N into the benches.
 
-The search below is `bomsen size --kit sky130 --budget 160 --jobs 2` at commit 9a52a62, run under `taskset -c 0,1` with the margins of that commit (10 % on f high and noise). Its report gives 746 s for the search, of which the leader checks took 163 s, and the whole command took 750 s. doc/sizing_sky130.md holds its whole report. The block in the schematic still holds the committed sizes, and the sign-off figures below are theirs.
+The block's sizes come from this search, run with the code of commit abfaaa2 from candidate 139 of an earlier search as the committed sizes (its run is below):
 
-| Size | Committed | Best of the search |
-|---|---|---|
-| M1 | 40 units | 25 units |
-| M2 | 150 units | 119 units |
-| R2 | 8 units | 6 units |
-| R1 | 8 units | 10 units |
-| N | 64 | 60 |
-| C1 | 24 units | 26 units |
-| C2 | 30 units | 57 units |
-| gm.RB.L | 40 µm | 47.24 µm |
-| sensor bias | 4.00 mA | 2.97 mA |
+    bomsen size --kit sky130 --budget 400 --jobs 6 --rows sizing/read_stage_sky130_moonshot.toml \
+      --range M1.mult=17:38 --range M2.mult=80:180 --range R2.mult=4:9 --range N=40:90 \
+      --range C1.MF=18:40 --range C2.MF=38:86 --range gm.RB.L=32:70 --range bias_ma=2:4.5 \
+      --workdir build/size_final --write
 
-| Figure | Committed, worst corner | Best, tt | Best, slow_hot | Best, fast_cold | Best, worst crossing |
-|---|---|---|---|---|---|
-| ac.gain_db | 9.40 | 12.32 | 13.26 | 11.20 | 10.90 |
-| ac.f_high_mhz | 586 | 638 | 492 | 784 | 555 |
-| ac.f_low_khz | 164 | 140 | 117 | 165 | 154 |
-| noise.input_uv | 12.72 | 10.32 | 12.09 | 9.45 | 12.53 |
-| psrr.psrr_10meg_db | 45.1 | 49.4 | 48.0 | 49.5 | 48.5 |
-| startup.settle_us | not run | 14.3 | 15.8 | 13.5 | not run |
-| least transistor headroom, mV | 53.8 (GM.MT, slow_hot) | 74.7 (DAC.MR) | 81.9 (GM.MT) | 64.7 (DAC.MR) | 64.4 (DAC.MO) |
+Its rows file adds two goals to every sign-off row at every corner: a gain of at least 12.9 dB, that of the bipolar first stage in "Development of a CMOS Preamplifier for Single Ended Magnetoresistive Heads" (sections 1.2 and 8), and a noise of at most 10 µV. Its report, doc/sizing_sky130.md, gives 590 s for the search on six ngspice processes at most, of which the 43 leader checks took 275 s, and `--write` put the best candidate, number 323, into the schematic and its I_DAC and N into the benches. The same command with the default ranges (a third to three times the start point) and `--jobs 7`, at the same code, took 328 s and found nothing better than its start point: the equations rejected 268 of the 399 candidates asked, 219 of them on noise, and of the 131 that ngspice ran only the start point met every row. The ranges above run from about two thirds to one and a half times candidate 139's sizes. Of the narrower search's 357 candidates, the equations rejected 41 (40 on the settling time), ngspice ran 316 with no failure, 245 met every row at the three corners, and 12 of the 43 leader checks held. The other 31 were lost on the settling row at slow_hot, 9 of them at tt too.
 
-The best candidate, number 139, meets every held row with its margin at the three corners, and the gain stretch row there too. Its 40 mismatch samples of the bias error at tt have a mean of −0.164 % and a 3σ band of −2.53 to 2.20 %. At the crossings its gain falls to 10.90 dB at ss_res_low, below the 11 dB stretch row, and it meets every held row. It keeps the committed block's trade of a lower sensor bias for a larger R2. Of the 150 candidates the equations rejected 52, mostly on gain, and ngspice evaluated 98 with no failure. Of these, 29 met every row at the three corners and 10 went through the leader check, and 4 held it. Two candidates that would have led (73 and 93) were turned away by their bias error bands (−4.01 and −4.25 % against −4 % with the margin), three (52, 91 and 147) by the settling row and one (42) by the datasheet gain at ss_res_low. These are schematic figures.
+| Size | Hand-sized | Candidate 139 | Candidate 323, the block |
+|---|---|---|---|
+| M1 | 40 units | 25 units | 26 units |
+| M2 | 150 units | 119 units | 143 units |
+| R2 | 8 units | 6 units | 6 units |
+| R1 | 8 units | 10 units | 8 units |
+| N | 64 | 60 | 48 |
+| C1 | 24 units | 26 units | 26 units |
+| C2 | 30 units | 57 units | 48 units |
+| gm.RB.L | 40 µm | 47.24 µm | 63.32 µm |
+| sensor bias | 4.00 mA | 2.97 mA | 3.11 mA |
+| I_DAC | 62.5 µA | 49.5 µA | 64.79 µA |
 
-A search for a 100 Ω, 5 pF sensor biased at 0.5 to 2 mA (tests/cases/sensor_100ohm.toml) is `bomsen size --kit sky130 --budget 48 --jobs 2 --sensor tests/cases/sensor_100ohm.toml --range R2.mult=1:8`, run at commit 9a52a62 under `taskset -c 2,3` beside the search above. R2's range was taken down to one unit, because the start point's 8 units gave 1.64 dB across 100 Ω at tt. The search held the specification's rows alone, and its report gives 250 s. Candidate 35 leads with a worst-corner noise of 19.2 µV at slow_hot, and its score of 230.5 is mostly the stretch rows that it misses. doc/sizing_sky130_100ohm.md holds its report.
+These are schematic figures. The hand-sized and candidate 139 columns give the worst of tt, slow_hot and fast_cold from the report of the 160-evaluation search below, with the hand-sized block's headroom from `bomsen check` at commit bbcb72e. Candidate 323's come from its report, with its headroom from `bomsen check` at commit abfaaa2 (section Headroom).
 
-The search aimed at the bipolar first stage is `bomsen size --kit sky130 --budget 400 --jobs 6 --rows sizing/read_stage_sky130_moonshot.toml`. Its rows file adds two goals to every sign-off row at every corner: a gain of at least 12.9 dB, that of the bipolar first stage in "Development of a CMOS Preamplifier for Single Ended Magnetoresistive Heads" (sections 1.2 and 8), and a noise of at most 10 µV. The block keeps its hand sizes for now, for these reasons.
+| Figure | Hand-sized, worst corner | 139, worst corner | 323, tt | 323, slow_hot | 323, fast_cold | 323, worst crossing |
+|---|---|---|---|---|---|---|
+| ac.gain_db | 9.40 | 11.20 | 12.55 | 13.51 | 11.40 | 11.13 (ss_res_low) |
+| ac.f_high_mhz | 586 | 492 | 629 | 485 | 773 | 546 (ff_res_high) |
+| ac.f_low_khz | 164 | 165 | 114 | 96 | 134 | 126 (ss_res_low) |
+| noise.input_uv | 12.72 | 12.09 | 10.14 | 11.72 | 9.50 | 12.24 (ff_hot_low) |
+| psrr.psrr_10meg_db | 45.1 | 48.0 | 49.3 | 48.2 | 49.2 | 48.2 (ss_res_low) |
+| startup.settle_us | not run | 15.8 | 15.4 | 16.9 | 14.5 | not run |
+| least transistor headroom, mV | 53.8 (GM.MT) | 64.7 (DAC.MR) | 89.6 (DAC.MR) | 89.9 (GM.MT) | 76.4 (DAC.MR) | 76.3 (DAC.MO, ss_cold_low) |
 
-- At commit 507cd2f, with margins of 10 % on f high and noise, the search chose candidate 362 (M1 24, M2 192, R2 6 and R1 11 units, C1 31, C2 58, gm.RB.L 46.86 µm, 3.1 mA). On the schematic it reached 11.54 to 13.71 dB and 8.48 to 10.94 µV at tt, slow_hot and fast_cold, and at the crossings its gain fell to 11.31 dB at ss_res_low. Written into the schematic with the layout above, it passed DRC, LVS and extraction, and its whole sign-off run held every row but the datasheet bandwidth, 320.3 MHz at slow_hot against 321.7 MHz. Its noise there was 12.63 µV at slow_hot and its gain 11.61 dB at fast_cold.
-- With the margins above, on the working tree that followed commit f24050a, only 2 of the 400 evaluations met every row at the three corners, and the search chose candidate 90. Its gain of 9.71 to 11.76 dB and noise of 9.60 to 12.31 µV are little better than the hand-sized block's.
+Candidate 323 meets every held row with its margin at the three corners and in the leader check: its 40 mismatch samples of the bias error at tt have a mean of −0.154 % and a 3σ band of −2.68 to 2.38 %, and its settling time at slow_hot is 16.85 µs against 18 µs with the margin. It misses both goals of the bipolar first stage. Its least gain is 11.13 dB at ss_res_low, 1.77 dB short of 12.9 dB, and its largest noise 12.24 µV at ff_hot_low, 2.24 µV over 10 µV. The report names the rows that bind it, each with its margin: the DAC stand-in's compliance at slow_hot, 338.5 mV against 340 mV (1.45 mV to spare), and the datasheet bandwidth at slow_hot, 485.1 MHz against 482.5 MHz (2.5 MHz to spare). By the thesis equations a larger R2 raises the gain and lowers the pole at OUTN, and a larger sensor bias at the same N takes a larger I_DAC, which raises the stand-in's compliance. PSRR, the third figure of the moonshot, is 48.2 dB or more on the schematic and 44.1 dB or more after extraction, against 40 dB.
+
+Earlier searches, whose reports stand in the history of doc/sizing_sky130.md:
+
+- Candidate 139 came from `bomsen size --kit sky130 --budget 160 --jobs 2` at commit 9a52a62, under `taskset -c 0,1` with the margins of that commit (10 % on f high and noise). Its report gave 746 s, of which the leader checks took 163 s. Written into the schematic with the layout above (commit f9aa4b4), it passed every row after extraction: gain 11.26 to 13.29 dB, f high 345.5 to 542.3 MHz and noise 10.55 to 13.69 µV.
+- At commit 507cd2f, with margins of 10 % on f high and noise, `bomsen size --kit sky130 --budget 400 --jobs 6 --rows sizing/read_stage_sky130_moonshot.toml` chose candidate 362 (M1 24, M2 192, R2 6 and R1 11 units, C1 31, C2 58, gm.RB.L 46.86 µm, 3.1 mA). On the schematic it reached 11.54 to 13.71 dB and 8.48 to 10.94 µV at tt, slow_hot and fast_cold. With the layout above it passed DRC, LVS and extraction, and its whole sign-off run held every row but the datasheet bandwidth, 320.3 MHz at slow_hot against 321.7 MHz. Its noise there was 12.63 µV at slow_hot and its gain 11.61 dB at fast_cold. This run set the margins above.
+
+A search for a 100 Ω, 5 pF sensor biased at 0.5 to 2 mA (tests/cases/sensor_100ohm.toml) is `bomsen size --kit sky130 --budget 48 --jobs 2 --sensor tests/cases/sensor_100ohm.toml --range R2.mult=1:8`, run at commit 9a52a62 from the hand-sized block under `taskset -c 2,3`. R2's range was taken down to one unit, because the start point's 8 units gave 1.64 dB across 100 Ω at tt. The search held the specification's rows alone, and its report gives 250 s. Candidate 35 leads with a worst-corner noise of 19.2 µV at slow_hot, and its score of 230.5 is mostly the stretch rows that it misses. doc/sizing_sky130_100ohm.md holds its report.
 
 `make benchmark` also runs the same search with optuna's random sampler at the same seed and count. The run at commit 5e9fa35, under `taskset -c 2-7` with six ngspice processes at most, gave these figures.
 
@@ -257,21 +268,25 @@ Both searches begin at the committed block, so TPE reached random's least noise 
 
 ## SKY130 results
 
-Figures after extraction with resistance, from the whole sign-off run of `make test` on a clean clone at commit 03ddbe3 (2026-12-22, SIGNOFF PASS). The Monte Carlo row took 40 mismatch samples at tt.
+Figures after extraction with resistance, from the whole sign-off run of `.ci/run` (`make test`) on a clean clone at commit abfaaa2 under `taskset -c 2-7` (2026-12-23, SIGNOFF PASS), for candidate 323 of the search. The Monte Carlo row took 40 mismatch samples at tt. The last column gives the hand-sized block's worst corner from the run at commit 03ddbe3 with the earlier layout.
 
-| Figure | Limit | tt | slow_hot | fast_cold |
-|---|---|---|---|---|
-| op.bias_error_pct | ±5 % | −0.39 | −0.39 | −0.44 |
-| op.bias_error_pct, mean and 3σ of 40 samples | ±5 % | −3.34 to 3.07 | | |
-| ac.gain_db | ≥ 6 dB (datasheet ≥ 8.464) | 10.66 | 11.68 | 9.46 |
-| ac.f_high_mhz | ≥ 150 MHz (datasheet ≥ 321.7) | 524 | 401 | 646 |
-| ac.f_low_khz | stretch ≤ 200 kHz (datasheet ≤ 185.8) | 133 | 110 | 155 |
-| noise.input_uv | ≤ 30 µV (datasheet ≤ 16.49) | 12.8 | 13.8 | 12.8 |
-| psrr.psrr_10meg_db | ≥ 20 dB (datasheet ≥ 24.52) | 42.6 | 42.7 | 41.4 |
-| op.supply_ma | ≤ 1.5 mA | 0.179 | 0.175 | 0.183 |
-| startup.settle_us | ≤ 20 µs | 13.2 | 14.5 | 12.5 |
-| startup.peak_pct | ≤ 110 % | 100 | 100 | 100 |
-| op.idac_pin_mv | ≥ 400 mV | 696 | 607 | 750 |
-| op.idac_margin_mv | ≥ 50 mV | 432 | 274 | 535 |
+| Figure | Limit | tt | slow_hot | fast_cold | Hand-sized, worst |
+|---|---|---|---|---|---|
+| op.bias_error_pct | ±5 % | −0.13 | −0.17 | −0.12 | −0.44 |
+| op.bias_error_pct, mean and 3σ of 40 samples | ±5 % | −2.79 to 2.71 | | | −3.34 to 3.07 |
+| ac.gain_db | ≥ 6 dB (datasheet ≥ 8.464) | 12.59 | 13.53 | 11.45 | 9.46 |
+| ac.f_high_mhz | ≥ 150 MHz (datasheet ≥ 321.7) | 437 | 340 | 536 | 401 |
+| ac.f_low_khz | stretch ≤ 200 kHz (datasheet ≤ 185.8) | 108 | 91 | 126 | 155 |
+| noise.input_uv | ≤ 30 µV (datasheet ≤ 16.49) | 11.3 | 13.2 | 10.4 | 13.8 |
+| psrr.psrr_10meg_db | ≥ 20 dB (datasheet ≥ 24.52) | 45.3 | 44.1 | 45.8 | 41.4 |
+| op.supply_ma | ≤ 1.5 mA | 0.139 | 0.137 | 0.143 | 0.183 |
+| startup.settle_us | ≤ 20 µs | 16.2 | 17.6 | 15.4 | 14.5 |
+| startup.peak_pct | ≤ 110 % | 100 | 100 | 100 | 100 |
+| op.idac_pin_mv | ≥ 400 mV | 695 | 604 | 750 | 607 |
+| op.idac_margin_mv | ≥ 50 mV | 427 | 266 | 532 | 274 |
+| op.dac_compliance_mv | ≤ 350 mV | 268 | 339 | 218 | not given |
+| op.dac_headroom_mv | ≥ 50 mV | 90.1 | 106.9 | 77.0 | not given |
 
-The gain stretch row (≥ 11 dB) is missed at tt and fast_cold. The datasheet rows were set once from the block's first whole sign-off run after extraction. That run had the decoupling array's return current in the VSS metal that references C1 and the CAS capacitor, which held PSRR to 27.5 dB. The decoupling now returns on its own metal 5 strap to the VSS port, so the PSRR row was set well below what the block now reaches. The crossings ran once outside CI on the extracted netlist (`make crossings`, doc/crossings_sky130.md).
+Every stretch row is met: gain ≥ 11 dB (least 11.45 dB at fast_cold), noise ≤ 15 µV (most 13.15 µV at slow_hot), PSRR ≥ 40 dB (least 44.11 dB at slow_hot) and f low ≤ 200 kHz (most 125.8 kHz at fast_cold). The goals of the bipolar first stage are missed: the gain reaches 12.9 dB at slow_hot only, and the noise stays above 10 µV at every corner. The crossings ran outside CI on the netlist that the sign-off extraction wrote (`make crossings` at commit abfaaa2, doc/crossings_sky130.md): gain 11.18 to 13.73 dB, f high 382.4 to 509.2 MHz, f low 97.5 to 118.4 kHz and settling 15.8 to 18.8 µs.
+
+The datasheet rows were set once from the block's first whole sign-off run after extraction. That run had the decoupling array's return current in the VSS metal that references C1 and the CAS capacitor, which held PSRR to 27.5 dB. The decoupling now returns on its own metal 5 strap to the VSS port, so the PSRR row was set well below what the block now reaches.
