@@ -205,7 +205,7 @@ Two kinds of device outside the rule sit low. The tail sinks of GM's start-up pa
 Each candidate is first screened by the thesis equations (bomsen/screen.py). The screen takes gm/Id, gmb/Id, gds/Id, v(DSAT) and the capacitances per width of M1 and M2 from tables that bomsen/tables.py builds once per kit and corner from one ngspice sweep of unit devices at v(DS) = 0.45 V, and it starts from one op of the start point per corner. It predicts the gain, both poles, the M1 and M2 stack less their v(DSAT) and 50 mV each, a settling time that scales the start point's own from the startup bench by the ratio of the low poles, and the input noise. The noise starts from the start point's own noise run at each corner: the shares of M1, M2 and R2 move by the ratio of the thesis equations at the candidate and at the start point, the DAC stand-in's by a power of its current fitted from a second run at half the current, R1's through R1 and the capacitance at OUTP, GM's as G_m over the square of C1 and M2's gate capacitance, and the rest by the gain. A candidate is rejected only when a prediction misses a row by more than the screen's tolerance. That is the crosscheck's 1 dB on gain, 25 % on f high and 20 % in power on noise, 50 % on f low and on the settling time, whose scaling from the start point holds to first order only, and 30 mV on the stack. A prediction that is not physical (a pole capacitance at or below zero, say) rejects the candidate with its reason. A missing table, a failed calibration run or a point outside a table stops the search and names the corner. Otherwise the batch runs it at tt, slow_hot and fast_cold through op, ac, noise, psrr and a headroom bench, which is the op bench with the supply 30 mV low and the figures of `bomsen check`.
 
 - The objective is the worst corner's noise.input_uv.
-- The constraints are every row of signoff/read_stage_sky130.toml and the limits file it includes, and the headroom rule at the three corners. Each held row is moved inside its limit by a margin: 0.5 dB on gain, 50 % on f high, 20 % on noise, 10 % on f low, supply current and settling time, 2 dB on PSRR, 1 % on the bias error, 2 percentage points on the start-up peak, 10 mV on the IDAC rows and the stand-in's compliance, 5 mV on the stand-in's headroom and 5 mV on every transistor's headroom. A rows file with a held figure that has no margin stops the search with an error that names the row. The margins on f high and noise cover what extraction costs. A re-sized block (candidate 362 below) lost 31.5 % of its f high at slow_hot from the schematic to its whole sign-off run, and missed the datasheet bandwidth row at 320.3 MHz against 321.7 MHz, and its noise rose by 15 %. The hand-sized block lost 31.6 % and gained 8.6 %, and candidate 323, the block now, lost 30.0 % (485.1 to 339.7 MHz) and gained 12.2 % (11.72 to 13.15 µV) at slow_hot, by its report and the whole run of section SKY130 results.
+- The constraints are every row of signoff/read_stage_sky130.toml and the limits file it includes, and the headroom rule at the three corners. Each held row is moved inside its limit by a margin: 0.5 dB on gain, 50 % on f high, 20 % on noise, 10 % on f low, supply current and settling time, 2 dB on PSRR, 1 % on the bias error, 2 percentage points on the start-up peak, 10 mV on the IDAC rows and the stand-in's compliance, 5 mV on the stand-in's headroom and 5 mV on every transistor's headroom. A rows file with a held figure that has no margin stops the search with an error that names the row. The margins on f high and noise cover what extraction costs. A re-sized block (candidate 362 below) lost 31.5 % of its f high at slow_hot from the schematic to its whole sign-off run, and missed the datasheet bandwidth row at 320.3 MHz against 321.7 MHz, and its noise rose by 15 %. The hand-sized block lost 31.6 % and gained 8.6 %, and candidate 323, the block now, lost 30.0 % (485.1 to 339.6 MHz) and gained 12.2 % (11.72 to 13.15 µV) at slow_hot, by its report and the whole run of section SKY130 results.
 - A stretch row that is missed adds 10 µV to the score for each dB of gain or PSRR, or each 10 % of f low or noise, that it lacks.
 - A candidate that fails in ngspice (an error line, a missing, NaN or infinite figure), or that the screen rejects, is infeasible and never best.
 - A candidate that would lead the search goes through the leader check before the sampler is told its score: the startup bench at the three corners, 40 mismatch samples of the op bench at tt for the Monte Carlo row (one model load, seeds 1 to 40, as in sign-off), and op, ac, noise, psrr and the headroom bench at the four crossings. It leads only if every row of the check holds with its margin. Leaders are checked best first in each round until one holds. Each check counts as one evaluation of the budget, which is a count of evaluations, and a round always keeps room for one.
@@ -252,7 +252,7 @@ Candidate 323 meets every held row with its margin at the three corners and in t
 
 Earlier searches, whose reports stand in the history of doc/sizing_sky130.md:
 
-- Candidate 139 came from `bomsen size --kit sky130 --budget 160 --jobs 2` at commit 9a52a62, under `taskset -c 0,1` with the margins of that commit (10 % on f high and noise). Its report gave 746 s, of which the leader checks took 163 s. Written into the schematic with the layout above (commit f9aa4b4), it passed every row after extraction: gain 11.26 to 13.29 dB, f high 345.5 to 542.3 MHz and noise 10.55 to 13.69 µV.
+- Candidate 139 came from `bomsen size --kit sky130 --budget 160 --jobs 2` at commit 9a52a62, under `taskset -c 0,1` with the margins of that commit (10 % on f high and noise). Its report gave 746 s, of which the leader checks took 163 s. Written into the schematic with the layout above (commit f9aa4b4), it met all 19 spec rows after extraction: gain 11.26 to 13.29 dB, f high 345.5 to 542.3 MHz and noise 10.55 to 13.69 µV.
 - At commit 507cd2f, with margins of 10 % on f high and noise, `bomsen size --kit sky130 --budget 400 --jobs 6 --rows sizing/read_stage_sky130_moonshot.toml` chose candidate 362 (M1 24, M2 192, R2 6 and R1 11 units, C1 31, C2 58, gm.RB.L 46.86 µm, 3.1 mA). On the schematic it reached 11.54 to 13.71 dB and 8.48 to 10.94 µV at tt, slow_hot and fast_cold. With the layout above it passed DRC, LVS and extraction, and its whole sign-off run held every row but the datasheet bandwidth, 320.3 MHz at slow_hot against 321.7 MHz. Its noise there was 12.63 µV at slow_hot and its gain 11.61 dB at fast_cold. This run set the margins above.
 
 A search for a 100 Ω, 5 pF sensor biased at 0.5 to 2 mA (tests/cases/sensor_100ohm.toml) is `bomsen size --kit sky130 --budget 48 --jobs 2 --sensor tests/cases/sensor_100ohm.toml --range R2.mult=1:8`, run at commit 9a52a62 from the hand-sized block under `taskset -c 2,3`. R2's range was taken down to one unit, because the start point's 8 units gave 1.64 dB across 100 Ω at tt. The search held the specification's rows alone, and its report gives 250 s. Candidate 35 leads with a worst-corner noise of 19.2 µV at slow_hot, and its score of 230.5 is mostly the stretch rows that it misses. doc/sizing_sky130_100ohm.md holds its report.
