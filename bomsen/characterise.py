@@ -113,9 +113,10 @@ def replace_control(text, lines):
     return text
 
 
-def bench_deck(kit, bench, corner, netlist=None, supply_drop=0.0):
+def bench_deck(kit, bench, corner, netlist=None, supply_drop=0.0, benches=None):
+    """A bench deck at a corner, from the built benches or from another folder of them."""
     facts = kit_facts(kit)
-    deck = facts["benches"] / f"{bench}.spice"
+    deck = Path(benches or facts["benches"]) / f"{bench}.spice"
     if not deck.is_file():
         raise CharacteriseError(f"bench deck {deck} not found: run make build first")
     text = deck.read_text()
@@ -124,11 +125,11 @@ def bench_deck(kit, bench, corner, netlist=None, supply_drop=0.0):
     return wrap_deck(text, corner_header(kit, corner, supply_drop))
 
 
-def run_bench(kit, bench, corner, workdir, netlist=None):
+def run_bench(kit, bench, corner, workdir, netlist=None, benches=None):
     if bench not in FIGURES:
         raise CharacteriseError(f"unknown bench {bench}")
     rundir = Path(workdir) / f"{bench}_{corner}"
-    log = run_deck(bench_deck(kit, bench, corner, netlist), rundir, f"{bench} at {corner}", kit)
+    log = run_deck(bench_deck(kit, bench, corner, netlist, benches=benches), rundir, f"{bench} at {corner}", kit)
     try:
         figures = parse_figures(log, FIGURES[bench])
     except CharacteriseError as error:

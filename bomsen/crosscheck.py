@@ -1,14 +1,19 @@
 """Hold the read stage equations against ngspice at one corner."""
 
 import argparse
+import shlex
+import shutil
+import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass
+from datetime import datetime, timezone
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
-from bomsen import characterise, equations, noise, operating_point, shares
+from bomsen import characterise, equations, noise, operating_point, schematic, shares
 from bomsen.kits import ROOT, BomsenError, corner_header, expand_corners, kit_facts
 
 GAIN_TOLERANCE_DB = 1.0
@@ -19,7 +24,7 @@ LONE_SWEEP = "dec 10 1e3 1e9"
 
 # The read stage's instances and nets, by role, as the op bench names them
 ROLES = {"M1": "xdut.xm1", "M2": "xdut.xm2", "R2": "xdut.xr2", "C1": "xdut.xc1", "sensor": "rsensor"}
-NODES = {"Cp1": "outn", "Cp2": "xdut.d2", "Cp3": "sense"}
+NODES = {"Cp1": "outn", "Cp2": "xdut.d2", "Cp3": "sense", "gate": "xdut.gate"}
 GM_INSTANCE = "xdut.xgm"
 GM_ROLES = {
     "g_ma": "xma", "g_mb": "xmb", "g_mkpa": "xmkpa", "g_mkpb": "xmkpb", "g_mkna": "xmkna", "g_mknb": "xmknb",
@@ -28,6 +33,10 @@ GM_ROLES = {
 # The equations hold the noise of M1, M2 and R2 alone, so the total is compared with
 # those three shares and the DAC stand-in, R1, M3 and GM stay out of it.
 NOISY = ["M1", "M2", "R2"]
+BLOCK = "block"
+BENCHES = ("op", "ac", "noise")
+SIZING_KEYS = ("M1.mult", "M2.mult", "R2.mult", "R1.count", "C1.MF", "C2.MF", "gm.RB.L",
+               "bench.idac_set", "bench.nominal_n")
 
 
 class CrosscheckError(BomsenError):
@@ -41,6 +50,7 @@ class Row:
     simulated: float
     tolerance: str
     ok: bool
+    thesis: float | None = None         # the thesis form on the same values, not held
 
     @property
     def comparison(self):
@@ -103,9 +113,10 @@ def circuit_values(op):
     values = {
         "R_mr": op.device(ROLES["sensor"])["r"],
         "R_2": op.device(ROLES["R2"])["r"],
-        "g_m1": m1["gm"], "g_m2": m2["gm"], "g_mb2": m2["gmb"], "g_ds2": m2["gds"],
+        "g_m1": m1["gm"], "g_mb1": m1["gmb"], "g_ds1": m1["gds"],
+        "g_m2": m2["gm"], "g_mb2": m2["gmb"], "g_ds2": m2["gds"],
         "C_1": op.device(ROLES["C1"]).charge("c0", "c0"),
-        "C_gs2": -m2.charge("g", "s"),
+        "C_gs2": -m2.charge("g", "s"), "C_gd2": -m2.charge("g", "d"),
         "k": operating_point.BOLTZMANN, "T": op.kelvin,
     }
     for name, instance in GM_ROLES.items():
@@ -115,6 +126,7 @@ def circuit_values(op):
     values["C_p1"] = node_capacitance(op, NODES["Cp1"], floating)
     values["C_p2"] = node_capacitance(op, NODES["Cp2"])
     values["C_p3"] = node_capacitance(op, NODES["Cp3"])
+    values["C_g"] = node_capacitance(op, NODES["gate"])
     return values
 
 
@@ -209,10 +221,10 @@ def device_elements(kit, op, role):
     return [element.format(path=device.path) for element in facts["resistors"]]
 
 
-def simulated_noise(kit, corner, op, workdir):
+def simulated_noise(kit, corner, op, workdir, benches=None):
     """Input-referred power density of M1, M2 and R2 from ngspice's output-referred list."""
     rundir = Path(workdir) / f"noise_{corner}"
-    characterise.run_deck(shares.noise_deck(kit, corner), rundir, f"noise at {corner}", kit)
+    characterise.run_deck(shares.noise_deck(kit, corner, benches=benches), rundir, f"noise at {corner}", kit)
     elements = {role: device_elements(kit, op, role) for role in NOISY}
     traces = noise_traces(rundir / "noise.raw", [name for names in elements.values() for name in names])
     gain = traces["onoise_spectrum"] / traces["inoise_spectrum"]
@@ -222,61 +234,177 @@ def simulated_noise(kit, corner, op, workdir):
 
 
 # CROSSCHECK
-def run(kit, corner, workdir):
+def run(kit, corner, workdir, benches=None):
+    """Rows of every figure at one corner, on the built benches or on another folder of them."""
     workdir = Path(workdir)
-    op = operating_point.run(kit, corner, workdir)
+    op = operating_point.run(kit, corner, workdir, benches=benches)
     values = circuit_values(op)
-    ac = characterise.run_bench(kit, "ac", corner, workdir)
+    ac = characterise.run_bench(kit, "ac", corner, workdir, benches=benches)
     for role, fit in lone_noise(kit, corner, op, workdir).items():
         number = role[1:]
         values[f"Gamma_{number}"] = fit["gamma"]
         values[f"K_{number}"] = fit["flicker"]
         values[f"b_{number}"] = fit["slope"]
-    frequencies, simulated = simulated_noise(kit, corner, op, workdir)
+    frequencies, simulated = simulated_noise(kit, corner, op, workdir, benches)
+
+    def gain_db(expression):
+        return 20 * np.log10(equations.evaluate(expression, values))
+
+    def khz(expression):
+        return equations.evaluate(expression, values) / (2 * np.pi) / 1e3
 
     rows = [
-        gain_row(20 * np.log10(equations.evaluate(equations.midband_gain, values)), ac["gain_db"]),
-        ratio_row("f_low_khz", equations.evaluate(equations.low_pole, values) / (2 * np.pi) / 1e3,
-                  ac["f_low_khz"], POLE_TOLERANCE),
+        gain_row(gain_db(equations.midband_gain), ac["gain_db"]),
+        ratio_row("f_low_khz", khz(equations.low_pole), ac["f_low_khz"], POLE_TOLERANCE),
         ratio_row("f_high_mhz", equations.high_cutoff(values) / 1e6, ac["f_high_mhz"], POLE_TOLERANCE),
     ]
-    predicted_total = simulated_total = 0.0
+    thesis = [gain_db(equations.THESIS["midband_gain"]), khz(equations.THESIS["low_pole"]),
+              equations.high_cutoff(values, thesis=True) / 1e6]
+    for row, value in zip(rows, thesis):
+        row.thesis = value
+
+    def power(expression):
+        return noise.integrate_power(frequencies, equations.spectrum(expression, values, frequencies),
+                                     *noise.BAND_HZ) * 1e12
+
+    totals = {"predicted": 0.0, "simulated": 0.0, "thesis": 0.0}
     for role in NOISY:
-        predicted = noise.integrate_power(frequencies, equations.spectrum(equations.input_noise[role], values, frequencies),
-                                          *noise.BAND_HZ)
-        simulated_power = noise.integrate_power(frequencies, simulated[role], *noise.BAND_HZ)
-        rows.append(ratio_row(f"noise_{role}_uv2", predicted * 1e12, simulated_power * 1e12, DEVICE_TOLERANCE))
-        predicted_total += predicted
-        simulated_total += simulated_power
-    rows.append(ratio_row("noise_M1_M2_R2_uv2", predicted_total * 1e12, simulated_total * 1e12, TOTAL_TOLERANCE))
+        predicted = power(equations.input_noise[role])
+        simulated_power = noise.integrate_power(frequencies, simulated[role], *noise.BAND_HZ) * 1e12
+        row = ratio_row(f"noise_{role}_uv2", predicted, simulated_power, DEVICE_TOLERANCE)
+        row.thesis = power(equations.THESIS["input_noise"][role])
+        rows.append(row)
+        totals["predicted"] += predicted
+        totals["simulated"] += simulated_power
+        totals["thesis"] += row.thesis
+    rows.append(ratio_row("noise_M1_M2_R2_uv2", totals["predicted"], totals["simulated"], TOTAL_TOLERANCE))
+    rows[-1].thesis = totals["thesis"]
+
+    # The equations hold a saturated cascode, so the report gives each device's margin
+    for role in ("M1", "M2"):
+        device = op.device(ROLES[role])
+        values[f"vds_{role}"], values[f"vdsat_{role}"] = device["vds"], device["vdsat"]
     return rows, values
 
 
-def table(kit, corner, rows):
-    lines = [f"{'figure':<22}{'predicted':>12}{'ngspice':>12}{'ratio':>11}{'tolerance':>11}  verdict"]
+# SIZINGS
+def read_sizings(path):
+    """Named sizings of the read stage from a TOML file, each with every searched size."""
+    path = Path(path)
+    try:
+        found = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise CrosscheckError(f"no sizings file {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CrosscheckError(f"{path} is not TOML: {error}") from None
+    sizings = found.get("sizing")
+    if not isinstance(sizings, dict) or not sizings:
+        raise CrosscheckError(f"{path} holds no [sizing.NAME] tables")
+    for name, sizes in sizings.items():
+        if name == BLOCK:
+            raise CrosscheckError(f"{path}: the name {BLOCK} is the committed block's")
+        missing = [key for key in SIZING_KEYS if key not in sizes]
+        unknown = sorted(set(sizes) - set(SIZING_KEYS) - {"origin"})
+        if missing or unknown:
+            raise CrosscheckError(f"{path}: sizing {name} lacks {', '.join(missing) or 'nothing'}"
+                                  f" and has unknown {', '.join(unknown) or 'nothing'}")
+    return sizings
+
+
+def sized_benches(sizes, folder):
+    """The op, ac and noise benches netlisted from a copy of the schematics with these sizes."""
+    folder = Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    shutil.copytree(ROOT / "xschem", folder / "xschem")
+    shutil.copytree(ROOT / "tb", folder / "tb")
+    schematic.write_sizes({key: sizes[key] for key in SIZING_KEYS if not key.startswith("bench.")},
+                          folder / "xschem" / "sky130")
+    schematic.write_bench_parameters({"idac_set": sizes["bench.idac_set"], "nominal_n": sizes["bench.nominal_n"]},
+                                     folder / "tb" / "sky130")
+    benches = folder / "benches"
+    for bench in BENCHES:
+        schematic.netlist(folder / "tb" / "sky130" / f"{bench}.sch", benches / f"{bench}.spice")
+    return benches
+
+
+# REPORT
+def _commit():
+    found = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"], capture_output=True, text=True)
+    return found.stdout.strip() if found.returncode == 0 and found.stdout.strip() else "unknown"
+
+
+def _shown(value):
+    return "" if value is None else f"{value:.4g}"
+
+
+def table(kit, corner, rows, sizing=BLOCK):
+    lines = [f"{'figure':<22}{'predicted':>12}{'thesis':>12}{'ngspice':>12}{'ratio':>11}{'tolerance':>11}  verdict"]
     for row in rows:
         verdict = "ok" if row.ok else "outside tolerance"
-        lines.append(f"{row.figure:<22}{row.predicted:>12.4g}{row.simulated:>12.4g}{row.comparison:>11}"
-                     f"{row.tolerance:>11}  {verdict}")
-    return "\n".join(f"{kit} {corner} {line}" for line in lines)
+        lines.append(f"{row.figure:<22}{row.predicted:>12.4g}{_shown(row.thesis):>12}{row.simulated:>12.4g}"
+                     f"{row.comparison:>11}{row.tolerance:>11}  {verdict}")
+    return "\n".join(f"{kit} {sizing} {corner} {line}" for line in lines)
+
+
+def report(kit, results, sizings, command):
+    """Markdown of every sizing at every corner, as the command that wrote it ran."""
+    stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    lines = [f"# Equations against ngspice on {kit.upper()}", "",
+             f"Written by `{command}` at commit {_commit()} on {stamp}, on the schematic netlists, "
+             "with one ngspice thread per run.",
+             "The predicted column is the tool's form of each equation and the only one held to the tolerance.",
+             "The thesis column evaluates the thesis's own expression on the same operating-point values.", ""]
+    for sizing, corners in results.items():
+        sizes = sizings.get(sizing)
+        lines += [f"## {sizing}", ""]
+        if sizes is None:
+            lines += ["The committed block (xschem/sky130).", ""]
+        else:
+            lines += [sizes.get("origin", ""), "",
+                      "| " + " | ".join(SIZING_KEYS) + " |", "|" + "---|" * len(SIZING_KEYS),
+                      "| " + " | ".join(f"{sizes[key]:g}" for key in SIZING_KEYS) + " |", ""]
+        for corner, (rows, values) in corners.items():
+            stack = [f"{role} v(DS) {values[f'vds_{role}']:.3f} V against v(DSAT) {values[f'vdsat_{role}']:.3f} V"
+                     for role in ("M1", "M2") if f"vds_{role}" in values]
+            lines += [f"{corner}: {', '.join(stack)}." if stack else f"{corner}:", "",
+                      "| Figure | Predicted | Thesis form | ngspice | Ratio | Tolerance | Verdict |",
+                      "|---|---|---|---|---|---|---|"]
+            lines += [f"| {row.figure} | {row.predicted:.4g} | {_shown(row.thesis)} | {row.simulated:.4g} | "
+                      f"{row.comparison} | {row.tolerance} | {'ok' if row.ok else 'outside tolerance'} |"
+                      for row in rows]
+            lines.append("")
+    return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bomsen crosscheck", description=__doc__)
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--corner", action="append", help="default tt; 'crossings' runs the kit's crossings")
+    parser.add_argument("--sizings", help="TOML of [sizing.NAME] tables to run beside the block")
+    parser.add_argument("--report", help="Markdown report of every sizing and corner")
     parser.add_argument("--workdir", default=str(ROOT / "build" / "crosscheck"))
     args = parser.parse_args(argv)
 
-    misses = []
+    misses, results = [], {}
+    workdir = Path(args.workdir) / args.kit
     try:
-        for corner in expand_corners(args.kit, args.corner or ["tt"]):
-            rows, _ = run(args.kit, corner, Path(args.workdir) / args.kit)
-            print(table(args.kit, corner, rows))
-            misses += [f"{corner} {row.figure}" for row in rows if not row.ok]
+        corners = expand_corners(args.kit, args.corner or ["tt"])
+        sizings = read_sizings(args.sizings) if args.sizings else {}
+        folders = {BLOCK: None}
+        folders.update({name: sized_benches(sizes, workdir / name) for name, sizes in sizings.items()})
+        for sizing, benches in folders.items():
+            results[sizing] = {}
+            for corner in corners:
+                results[sizing][corner] = run(args.kit, corner, workdir / sizing, benches)
+                rows = results[sizing][corner][0]
+                print(table(args.kit, corner, rows, sizing))
+                misses += [f"{sizing} {corner} {row.figure}" for row in rows if not row.ok]
     except BomsenError as error:
         print(f"crosscheck: {error}", file=sys.stderr)
         return 1
+    if args.report:
+        command = shlex.join(["bomsen", "crosscheck", *(argv if argv is not None else sys.argv[1:])])
+        Path(args.report).write_text(report(args.kit, results, sizings, command) + "\n")
     if misses:
         print(f"crosscheck: outside tolerance: {', '.join(misses)}")
         return 1

@@ -162,9 +162,9 @@ def map_leaf(kit, leaf, printed):
     return device
 
 
-def op_deck(kit, corner, netlist_path=None, supply_drop=0.0):
+def op_deck(kit, corner, netlist_path=None, supply_drop=0.0, benches=None):
     """The op bench with its control block replaced by an op and the prints."""
-    text = characterise.bench_deck(kit, "op", corner, netlist_path, supply_drop)
+    text = characterise.bench_deck(kit, "op", corner, netlist_path, supply_drop, benches)
     leaves = netlist.flatten(text, kit)
     wanted = [name for leaf in leaves for name in requests(kit, leaf)]
     nodes = sorted({node for leaf in leaves for node in leaf.nodes.values()} - {"0"})
@@ -174,10 +174,10 @@ def op_deck(kit, corner, netlist_path=None, supply_drop=0.0):
     return characterise.replace_control(text, control), leaves, wanted
 
 
-def run(kit, corner, workdir, netlist_path=None, supply_drop=0.0):
+def run(kit, corner, workdir, netlist_path=None, supply_drop=0.0, benches=None):
     """Operating point of every device at one corner, from the op bench, the supply lowered by supply_drop volts."""
     point = corner_point(kit, corner)
-    text, leaves, wanted = op_deck(kit, corner, netlist_path, supply_drop)
+    text, leaves, wanted = op_deck(kit, corner, netlist_path, supply_drop, benches)
     rundir = Path(workdir) / f"op_{corner}"
     log = characterise.run_deck(text, rundir, f"op at {corner}", kit)
     try:

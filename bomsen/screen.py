@@ -25,8 +25,9 @@ HEADROOM_V = 0.050
 SUPPLY_DROP_V = 0.030
 NON_PHYSICAL = 10.0           # as large a miss as a candidate that fails in ngspice
 # Symbol values that must be finite and above zero, with their units
-POSITIVE = {"C_p1": "F", "C_p2": "F", "C_p3": "F", "C_1": "F", "C_gs2": "F", "g_m1": "S", "g_m2": "S",
-            "g_mb2": "S", "g_ds2": "S", "G_m": "S", "R_2": "ohm", "R_mr": "ohm"}
+POSITIVE = {"C_p1": "F", "C_p2": "F", "C_p3": "F", "C_1": "F", "C_gs2": "F", "C_gd2": "F", "C_g": "F",
+            "g_m1": "S", "g_mb1": "S", "g_ds1": "S", "g_m2": "S", "g_mb2": "S", "g_ds2": "S", "G_m": "S",
+            "R_2": "ohm", "R_mr": "ohm"}
 
 RESISTOR = "R2"
 TRANSISTORS = ("M1", "M2")
@@ -130,9 +131,12 @@ def circuit(table, base, models, sizes, bias, sensor):
     values.update({
         "R_mr": sensor["resistance"],
         "R_2": resistor["r"] / sizes[f"{RESISTOR}.mult"],
-        "g_m1": new["M1"]["gm"], "g_m2": new["M2"]["gm"], "g_mb2": new["M2"]["gmb"], "g_ds2": new["M2"]["gds"],
+        "g_m1": new["M1"]["gm"], "g_mb1": new["M1"]["gmb"], "g_ds1": new["M1"]["gds"],
+        "g_m2": new["M2"]["gm"], "g_mb2": new["M2"]["gmb"], "g_ds2": new["M2"]["gds"],
         "C_1": capacitor["c"] * sizes["C1.MF"],
-        "C_gs2": new["M2"]["cgs"],
+        "C_gs2": new["M2"]["cgs"], "C_gd2": new["M2"]["cgd"],
+        "C_g": base.values["C_g"] + capacitor["c"] * (sizes["C1.MF"] - base.sizes["C1.MF"])
+        + change("M2", "cgs", "cgd"),
         "G_m": base.values["G_m"] * base.sizes[f"{BIAS_RESISTOR}.L"] / sizes[f"{BIAS_RESISTOR}.L"],
         "C_p1": base.values["C_p1"] + change("M1", "cgd", "cdb") + outn_units * resistor["c_substrate"] / 2,
         "C_p2": base.values["C_p2"] + change("M1", "cgs", "csb") + change("M2", "cgd", "cdb"),

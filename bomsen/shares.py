@@ -34,12 +34,13 @@ class NoiseRun:
         return noise.integrate_power(self.frequencies, self.densities[device] / self.gain**2, *noise.BAND_HZ)
 
 
-def noise_deck(kit, corner, netlist=None):
+def noise_deck(kit, corner, netlist=None, benches=None):
     """The noise bench with every device's output noise kept in noise.raw."""
     control = ["set num_threads=1", "op",
                f"noise v(outp,outn) vsig dec {POINTS_PER_DECADE} {noise.BAND_HZ[0]:g} {noise.BAND_HZ[1]:g} 1",
                "setplot noise1", "write noise.raw", "setplot noise2", "print inoise_total"]
-    return characterise.replace_control(characterise.bench_deck(kit, "noise", corner, netlist), control)
+    deck = characterise.bench_deck(kit, "noise", corner, netlist, benches=benches)
+    return characterise.replace_control(deck, control)
 
 
 def printed_total(log):

@@ -19,7 +19,7 @@ First review
      - The noise equations of "Development of a CMOS Preamplifier for Single Ended Magnetoresistive Heads" (section 6.3) refer the output noise by Rmr² instead of the squared gain (Rmr + 1/gm2)², and g_do has no source in the operating point. R2 alone came out at 3.14 µV against ngspice's 4.69 µV.
      - breaks the crosscheck
      - Refer noise by the gain squared, fit each device's thermal and flicker factor from a lone-device run, and compare the equations with the M1, M2 and R2 shares only.
-     - tests/test_crosscheck.py runs `bomsen crosscheck` on the SKY130 schematic at tt and slow_hot. R2 alone now reads 1.07 and 1.09 of ngspice in power. M1 misses its 30 % at both corners, and the three together miss their 20 %, each listed in signoff/pending with its figures (miss:crosscheck_sky130_*). SG13G2 is not covered yet (bomsen:prediction_sg13g2).
+     - tests/test_crosscheck.py runs `bomsen crosscheck` on the SKY130 schematic at tt and slow_hot, on the block and on two candidates of the search (doc/crosscheck_sky130.md). On the block R2 alone reads 0.950 and 0.952 of ngspice in power, and every row holds at both corners since the changes of R10. SG13G2 is not covered yet (bomsen:prediction_sg13g2).
    * - O2
      - The bias row took its set value at the IDAC probe, while the block sets the DAC's pin voltage. At slow_hot the sensor got 11.6 % less than programmed and the row still read met.
      - a binding row reads met while missed
@@ -34,7 +34,7 @@ First review
      - Operating-point capacitances alone put f high at 3.9 GHz against ngspice's 1.28 GHz, because the bench loads set the poles, and the low pole misses gmb2 and the gate capacitance of M2.
      - breaks the crosscheck
      - The pole equations include the bench loads, gm2 + gmb2 and the gate capacitance of M2.
-     - tests/test_crosscheck.py at tt and slow_hot on the SKY130 schematic. f high is predicted within 4 % at both corners with GM's input capacitance taken with its inner nets floating, and f low within 3 %.
+     - tests/test_crosscheck.py at tt and slow_hot on the SKY130 schematic. On the block f high is predicted within 5 % at both corners with GM's input capacitance taken with its inner nets floating, and f low within 2 %.
    * - O5
      - On PSP the operating point has no vdsat, the intrinsic cgs is less than half the total, and the input-referred device entries of .noise hold output-referred totals.
      - breaks SG13G2 headroom, poles and shares
@@ -184,3 +184,65 @@ Review of the optimiser
      - an under-budgeted or silently steered search
      - User sizes outside the kit are errors, another sensor takes the specification's rows, the start point is moved into the ranges, paths work either way, and every candidate is written to records.json after each round.
      - tests/test_batch.py and tests/test_optimise.py, with a search for a 100 Ω sensor at tt.
+
+Review of the equations
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R10
+     - The changed equation 14 takes only Cdb2 at M2's drain. M1's predicted share was 0.60 of ngspice's, and adding gmb does not close it (about 0.56).
+     - M1 stays a listed miss while the plan claims the fix
+     - Equation 14 takes the node's whole capacitance (Cdb2, Cgd2, Cgs1, Csb1) in parallel with M2's output resistance, and M2's source presents gm2 + gmb2. On the block that gave 0.617 at tt, still outside 30 %. An ac run with a current across M1 showed the rest: above the low pole M2's gate is held only by C1, follows the drain through Cgd2, and adds 0.70 times the conductance of the degenerated r_ds2. Equation 14 takes that term and gmb1 and gds1 of the short M1 as well (doc/equations.md).
+     - tests/test_crosscheck.py, M1 row, on the block and two candidates at tt and slow_hot (`bomsen crosscheck --sizings tests/cases/crosscheck_sizings.toml`). On the block M1 reads 0.787 and 0.796, M2 0.897 and 0.915, and the three together 0.909 and 0.922. Candidate 138 puts M1 in triode at slow_hot, where M1, gain and both poles miss (miss:crosscheck_sky130_candidate138_*). The fault m1_gate_held drops the gate term and must fail the M1 row.
+
+Figures held at one point
+-------------------------
+
+Each kind of figure that the tool reports and sign-off does not simulate is compared with a hand calculation or a second simulation at one point, tightly enough to catch a factor of two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - Figure
+     - Test
+     - Against
+   * - midband gain
+     - tests/test_equations.py::test_midband_gain_by_hand, tests/test_crosscheck.py::test_crosscheck_holds
+     - the block's op at tt by hand, within 1e-5, and the ac bench, within 1 dB
+   * - low pole
+     - tests/test_equations.py::test_low_pole_by_hand, tests/test_crosscheck.py::test_crosscheck_holds
+     - by hand within 1e-4, and the ac bench within 25 %
+   * - f high
+     - tests/test_equations.py::test_three_equal_poles and test_one_pole_dominates, tests/test_crosscheck.py::test_crosscheck_holds
+     - closed forms within 1e-4, and the ac bench within 25 %
+   * - M1 noise
+     - tests/test_equations.py::test_m1_input_noise_by_hand_below_the_drain_pole, test_m1_input_noise_by_hand_at_100_mhz and test_m1_gate_term_by_hand
+     - by hand within 1e-4, and ngspice's M1 share within 30 % in power in test_crosscheck_holds
+   * - M2 noise
+     - tests/test_equations.py::test_m2_input_noise_by_hand and test_m2_flicker_by_hand
+     - by hand within 1e-4, and ngspice's M2 share within 30 % in power
+   * - R2 noise
+     - tests/test_equations.py::test_r2_input_noise_by_hand
+     - by hand within 1e-4, and ngspice's R2 share within 30 % in power
+   * - noise shares
+     - tests/test_shares.py::test_r2_density_by_hand, tests/test_noise.py::test_divider_shares_by_hand
+     - 4kT·R2 through the simulated gain, and a resistor divider by hand
+   * - gm/Id table
+     - tests/test_tables.py::test_table_against_lone_op
+     - the op of a lone device between grid points, gm within 5 %
+   * - screen's prediction
+     - tests/test_screen.py::test_screen_against_ngspice and test_pole_capacitances_against_the_op
+     - ngspice at a re-sized candidate and the op's node capacitances, within the crosscheck's tolerances
+   * - Monte Carlo band, mean and 3σ
+     - tests/test_optimise.py::test_band_off_zero_by_hand and test_band_takes_three_sigma_about_the_mean, tests/test_batch.py::test_samples_against_separate_runs
+     - by hand, and the band of the batch's mismatch samples against that of separate ngspice runs with the same seeds, within 0.1 %
+

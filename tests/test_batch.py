@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from bomsen import batch, characterise, check, kits, schematic
+from bomsen import batch, characterise, check, kits, optimise, schematic
 from bomsen.batch import BatchError, Outcome
 
 DECKS = kits.KITS["sky130"]["benches"]
@@ -469,7 +469,7 @@ def test_samples_against_separate_runs(tmp_path, ngspice):
     nominal = batch.run("sky130", "op", ["tt"], candidates, tmp_path / "nominal")["tt"]
     for number, candidate in enumerate(candidates):
         deck = separate_deck("sky130", "op", candidate, tmp_path / f"copy_{number}")
-        values = []
+        values, separate = [], []
         for seed, batched in zip(seeds, results[number]):
             assert not batched.failed, batched.error
             header = kits.corner_header("sky130", "tt", mismatch=True) + f"\n.option seed={seed}"
@@ -480,6 +480,13 @@ def test_samples_against_separate_runs(tmp_path, ngspice):
                 assert batched.figures[figure] == pytest.approx(value, rel=SECOND_TOLERANCE, abs=1e-6), \
                     f"{figure}, candidate {number + 1}, seed {seed}"
             values.append(batched.figures["bias_error_pct"])
+            separate.append(alone["bias_error_pct"])
+        # the search's Monte Carlo band on the batch's samples is the band of the separate runs
+        row = optimise.Row("bias_error_mc", "op", "bias_error_pct", -4.0, 4.0, False, ["tt"], samples=3,
+                           statistic="3sigma")
+        batched_band, separate_band = optimise.band(row, "tt", values), optimise.band(row, "tt", separate)
+        assert batched_band.mean == pytest.approx(separate_band.mean, rel=1e-3, abs=1e-5)
+        assert batched_band.sigma == pytest.approx(separate_band.sigma, rel=1e-3)
         # the samples differ from each other and from the nominal run
         assert len(set(values)) == len(seeds)
         assert all(abs(value - nominal[number].figures["bias_error_pct"]) > 1e-3 for value in values)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bomsen import characterise, crosscheck, kits
+from bomsen import characterise, crosscheck, kits, schematic
 from bomsen.crosscheck import CrosscheckError
 from bomsen.noise import NoiseError
 from bomsen.operating_point import Device, OperatingPoint
@@ -122,32 +122,128 @@ def test_unknown_kit_fails():
 
 
 # CROSSCHECK ON THE SCHEMATIC
-def listed_misses(corner):
-    pattern = re.compile(rf"^miss:crosscheck_sky130_{corner}_(\S+)")
+SIZINGS = Path(__file__).parent / "cases" / "crosscheck_sizings.toml"
+
+
+def listed_misses(sizing, corner):
+    name = "" if sizing == crosscheck.BLOCK else f"{sizing}_"
+    pattern = re.compile(rf"^miss:crosscheck_sky130_{name}{corner}_(\S+)")
     return {match.group(1) for line in PENDING.read_text().splitlines() if (match := pattern.match(line))}
 
 
+@pytest.fixture(scope="module")
+def benches(tmp_path_factory):
+    """The block's built benches and each sizing's, netlisted once."""
+    folder = tmp_path_factory.mktemp("sizings")
+    found = {crosscheck.BLOCK: None}
+    for name, sizes in crosscheck.read_sizings(SIZINGS).items():
+        found[name] = crosscheck.sized_benches(sizes, folder / name)
+    return found
+
+
+@pytest.mark.parametrize("sizing", [crosscheck.BLOCK, "candidate51", "candidate138"])
 @pytest.mark.parametrize("corner", ["tt", "slow_hot"])
-def test_crosscheck_holds(corner, tmp_path, ngspice):
-    rows, _ = crosscheck.run("sky130", corner, tmp_path)
-    print(crosscheck.table("sky130", corner, rows))
+def test_crosscheck_holds(sizing, corner, benches, tmp_path, ngspice):
+    rows, _ = crosscheck.run("sky130", corner, tmp_path, benches[sizing])
+    print(crosscheck.table("sky130", corner, rows, sizing))
     outside = {row.figure for row in rows if not row.ok}
-    listed = listed_misses(corner)
-    assert not outside - listed, f"outside tolerance at {corner} and not listed in signoff/pending: {sorted(outside - listed)}"
-    assert not listed - outside, f"listed in signoff/pending but within tolerance at {corner}: {sorted(listed - outside)}"
+    listed = listed_misses(sizing, corner)
+    assert not outside - listed, f"outside tolerance on {sizing} at {corner} and not listed in signoff/pending: " \
+                                 f"{sorted(outside - listed)}"
+    assert not listed - outside, f"listed in signoff/pending but within tolerance on {sizing} at {corner}: " \
+                                 f"{sorted(listed - outside)}"
+
+
+def test_sizings_differ_from_the_block_by_two(benches):
+    drawn = schematic.read_sizes()
+    for name, sizes in crosscheck.read_sizings(SIZINGS).items():
+        for key in ("M2.mult", "R2.mult"):
+            ratio = sizes[key] / drawn[key]
+            assert ratio >= 2 or ratio <= 0.5, f"{name}: {key} is {ratio:.2f} of the block's"
+
+
+def test_sized_benches_hold_the_sizes(benches):
+    text = (benches["candidate51"] / "op.spice").read_text()
+    assert re.search(r"^XM2 d2 gate SENSE VSS .* mult=66", text, re.M)
+    assert re.search(r"^XR2 VDD OUTN VSS .* mult=12", text, re.M)
+    assert ".param idac_set=5.03125e-05" in text
+
+
+# SIZINGS FILE
+def write_sizings(path, **changes):
+    sizes = {key: 1 for key in crosscheck.SIZING_KEYS}
+    sizes.update(changes)
+    body = "\n".join(f'"{key}" = {value}' for key, value in sizes.items() if value is not None)
+    path.write_text(f"[sizing.one]\n{body}\n")
+    return path
+
+
+def test_sizings_file_reads(tmp_path):
+    assert crosscheck.read_sizings(write_sizings(tmp_path / "s.toml"))["one"]["M2.mult"] == 1
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"M2.mult": None}, "lacks M2.mult"),
+    ({"M3.mult": 2}, "unknown M3.mult"),
+])
+def test_sizing_with_wrong_keys_fails(tmp_path, changes, message):
+    with pytest.raises(CrosscheckError, match=message):
+        crosscheck.read_sizings(write_sizings(tmp_path / "s.toml", **changes))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[sizing.one\n", "is not TOML"),
+    ("[other]\nx = 1\n", "holds no"),
+    ("[sizing.block]\nx = 1\n", "the committed block's"),
+])
+def test_garbled_sizings_fail(tmp_path, text, message):
+    (tmp_path / "s.toml").write_text(text)
+    with pytest.raises(CrosscheckError, match=message):
+        crosscheck.read_sizings(tmp_path / "s.toml")
+
+
+def test_missing_sizings_file_fails(tmp_path):
+    assert crosscheck.main(["--sizings", str(tmp_path / "none.toml")]) == 1
+
+
+def rows_with_thesis(high_mhz):
+    rows = [crosscheck.gain_row(10.0, 10.5), crosscheck.ratio_row("f_high_mhz", high_mhz, 1000.0, 0.25)]
+    rows[0].thesis, rows[1].thesis = 9.5, 990.0
+    return rows
 
 
 def test_main_fails_and_names_each_miss(monkeypatch, capsys):
-    rows = [crosscheck.gain_row(10.0, 10.5), crosscheck.ratio_row("f_high_mhz", 1300.0, 1000.0, 0.25)]
-    monkeypatch.setattr(crosscheck, "run", lambda kit, corner, workdir: (rows, {}))
+    rows = rows_with_thesis(1300.0)
+    monkeypatch.setattr(crosscheck, "run", lambda kit, corner, workdir, benches: (rows, {}))
     assert crosscheck.main(["--corner", "tt"]) == 1
     out = capsys.readouterr().out
-    assert "sky130 tt gain_db" in out and "-0.50 dB" in out
-    assert "crosscheck: outside tolerance: tt f_high_mhz" in out
+    assert "sky130 block tt gain_db" in out and "-0.50 dB" in out
+    assert "crosscheck: outside tolerance: block tt f_high_mhz" in out
 
 
 def test_main_passes_within_tolerance(monkeypatch, capsys):
-    rows = [crosscheck.gain_row(10.0, 10.5), crosscheck.ratio_row("f_high_mhz", 1200.0, 1000.0, 0.25)]
-    monkeypatch.setattr(crosscheck, "run", lambda kit, corner, workdir: (rows, {}))
+    rows = rows_with_thesis(1200.0)
+    monkeypatch.setattr(crosscheck, "run", lambda kit, corner, workdir, benches: (rows, {}))
     assert crosscheck.main(["--corner", "tt", "--corner", "slow_hot"]) == 0
     assert "every prediction within tolerance" in capsys.readouterr().out
+
+
+def test_report_holds_every_sizing_and_corner(monkeypatch, tmp_path):
+    seen = []
+
+    def run(kit, corner, workdir, benches):
+        seen.append((benches, corner))
+        return rows_with_thesis(1200.0), {"vds_M1": 0.5, "vdsat_M1": 0.1, "vds_M2": 0.02, "vdsat_M2": 0.2}
+
+    monkeypatch.setattr(crosscheck, "run", run)
+    monkeypatch.setattr(crosscheck, "sized_benches", lambda sizes, folder: Path(folder) / "benches")
+    sizings = write_sizings(tmp_path / "s.toml")
+    report = tmp_path / "report.md"
+    assert crosscheck.main(["--corner", "tt", "--corner", "slow_hot", "--sizings", str(sizings),
+                            "--report", str(report), "--workdir", str(tmp_path / "runs")]) == 0
+    assert [corner for _, corner in seen] == ["tt", "slow_hot"] * 2
+    assert seen[0][0] is None and seen[2][0] == tmp_path / "runs" / "sky130" / "one" / "benches"
+    text = report.read_text()
+    assert "## block" in text and "## one" in text and text.count("| f_high_mhz | 1200 | 990 | 1000 | 1.200 |") == 4
+    assert "Written by `bomsen crosscheck --corner tt" in text
+    assert "slow_hot: M1 v(DS) 0.500 V against v(DSAT) 0.100 V, M2 v(DS) 0.020 V against v(DSAT) 0.200 V." in text

@@ -491,6 +491,14 @@ def test_band_takes_three_sigma_about_the_mean(values):
     assert found.slack == pytest.approx((4 - 3 * sigma) / 4)
 
 
+def test_band_off_zero_by_hand():
+    # mean 3, deviations -2, -1, 1, 2: sigma = sqrt(10 / 3) = 1.82574, band 3 -+ 5.47723
+    for values in ([1.0, 2.0, 4.0, 5.0], [5.0, 4.0, 2.0, 1.0]):
+        found = optimise.band(MONTE_CARLO, "tt", values)
+        assert (found.mean, found.sigma) == (pytest.approx(3.0), pytest.approx(1.82574, rel=1e-5))
+        assert (found.low, found.high) == (pytest.approx(-2.47723, rel=1e-5), pytest.approx(8.47723, rel=1e-5))
+
+
 def test_band_of_every_sample_takes_the_extremes():
     row = optimise.Row("every", "op", "bias_error_pct", -4.0, 4.0, False, ["tt"], samples=3)
     for values in ([1.0, -3.0, 2.0], [2.0, -3.0, 1.0]):

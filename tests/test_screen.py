@@ -121,7 +121,7 @@ def capacitance_rows(module, screened, candidate, folder, monkeypatch):
     prediction = predicted(module, screened, candidate)
     assert not prediction.unphysical, prediction.unphysical
     return [crosscheck.ratio_row(name, prediction.values[name], values[name], crosscheck.POLE_TOLERANCE)
-            for name in ("C_p1", "C_p2", "C_p3")]
+            for name in ("C_p1", "C_p2", "C_p3", "C_g", "C_gd2")]
 
 
 @pytest.mark.parametrize("candidate", CAPACITANCE_CASES)

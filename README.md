@@ -55,6 +55,8 @@ The layout scripts take every count from the schematic netlist, so a re-sized bl
 | layout/guard_ring.py | proves a closed VSS tap ring around M2 and SENSE |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/design_review.rst | the design review findings and what covers each |
+| doc/equations.md | the read stage equations in the tool's form beside the thesis's, with a worked example |
+| doc/crosscheck_sky130.md | the equations against ngspice on the block and two other sizings, written by `bomsen crosscheck --report` |
 | bomsen/kits.py | model files, corners, device names and the operating-point mapping of each kit |
 | bomsen/operating_point.py | runs the op bench and returns gm, gmb, gds, id, v(DSAT) and the capacitances of every device |
 | bomsen/equations.py | the thesis equations in sympy |
@@ -75,30 +77,34 @@ The layout scripts take every count from the schematic netlist, so a re-sized bl
 
 ## Equations against ngspice
 
-`bomsen crosscheck` takes the operating point of every device from the op bench and evaluates the read stage equations of "Development of a CMOS Preamplifier for Single Ended Magnetoresistive Heads" (sections 4, 6.2 and 6.3) on it. It holds them against the ac bench and against ngspice's output-referred noise of M1, M2 and R2, referred to the input by the simulated gain and integrated over 1 to 100 MHz. It fails when a figure falls outside its tolerance, and tests/test_crosscheck.py accepts only the misses listed in signoff/pending.
+`bomsen crosscheck` takes the operating point of every device from the op bench and evaluates the read stage equations of "Development of a CMOS Preamplifier for Single Ended Magnetoresistive Heads" (sections 4, 6.2 and 6.3) on it. It holds them against the ac bench and against ngspice's output-referred noise of M1, M2 and R2, referred to the input by the simulated gain and integrated over 1 to 100 MHz. Each row also prints the thesis's own form of the equation on the same values, which is not held. The command fails when a figure falls outside its tolerance, and tests/test_crosscheck.py accepts only the misses listed in signoff/pending. With `--sizings FILE` it runs each named sizing too, on benches netlisted from a copy of the schematics, and `--report` writes the tables as Markdown.
 
-We depart from the thesis in these places, and equations.py says so where each is made:
+doc/equations.md gives each equation in the tool's form with the thesis form beside it, the reason for each change and a worked example at tt. In short, we depart from the thesis in these places, and equations.py says so where each is made:
 
-- Noise is referred to the input by (Rmr + 1/gm2)², the square of the equation 5 gain, and not by Rmr².
+- M2's source presents gm2 + gmb2 in the gain, the low pole, the SENSE pole, equation 11 and the referral.
+- Noise is referred to the input by (Rmr + 1/(gm2 + gmb2))², the square of the equation 5 gain, and not by Rmr².
+- Equation 14 takes the whole node at the drain of M2: its capacitance (C_p2) in parallel with the degenerated output resistance of M2, the current that M2 adds when its gate follows the drain through Cgd2 (GM holds the gate only through C1 above the low pole), and gmb1 and gds1 of the short M1.
 - The thermal factor and the flicker coefficient and slope of M1 and M2 are fitted from a noise run of each device alone at its operating point.
 - The pole capacitances hold the bench's loads and GM's input. They are the capacitances at OUTN, at the drain of M2 and at SENSE, with the other nets at AC ground and GM's inner nets floating, and f high is the −3 dB point of equation 7 as a whole.
-- The low pole takes gm2 + gmb2 at the source and the gate capacitance of M2 beside C1.
+- The low pole takes the gate capacitance of M2 beside C1.
 - The noise is held against the M1, M2 and R2 shares alone.
 - Gm is GM's input pair times its mirror ratio, plus the small devices of the start-up pairs, which conduct at balance.
 
-The figures below come from `bomsen crosscheck --kit sky130 --corner tt --corner slow_hot` on the schematic netlist at commit abfaaa2, which holds candidate 323 of the search (section Sizing). Noise is in µV² over 1 to 100 MHz, and the ratio is the prediction over ngspice's figure.
+The figures below come from `bomsen crosscheck --kit sky130 --corner tt --corner slow_hot --sizings tests/cases/crosscheck_sizings.toml --report doc/crosscheck_sky130.md` on the schematic netlists, whose report names its commit. Noise is in µV² over 1 to 100 MHz, and the ratio is the prediction over ngspice's figure. On the block (candidate 323):
 
 | Figure | Tolerance | tt predicted | tt ngspice | tt ratio | slow_hot predicted | slow_hot ngspice | slow_hot ratio |
 |---|---|---|---|---|---|---|---|
-| ac.gain_db | 1 dB | 12.18 | 12.55 | −0.37 dB | 13.07 | 13.52 | −0.45 dB |
+| ac.gain_db | 1 dB | 12.78 | 12.55 | +0.23 dB | 13.74 | 13.52 | +0.23 dB |
 | ac.f_low_khz | 25 % | 114.6 | 113.9 | 1.006 | 97.69 | 95.88 | 1.019 |
-| ac.f_high_mhz | 25 % | 653.6 | 629.2 | 1.039 | 503.4 | 485.1 | 1.038 |
-| M1 noise | 30 % | 0.0306 | 0.0798 | 0.384 | 0.0438 | 0.0917 | 0.478 |
-| M2 noise | 30 % | 78.17 | 60.07 | 1.301 | 124.0 | 93.49 | 1.327 |
-| R2 noise | 30 % | 19.94 | 18.28 | 1.091 | 25.93 | 23.32 | 1.112 |
-| M1, M2 and R2 | 20 % | 98.14 | 78.43 | 1.251 | 150.0 | 116.9 | 1.283 |
+| ac.f_high_mhz | 25 % | 660.2 | 629.2 | 1.049 | 507.0 | 485.1 | 1.045 |
+| M1 noise | 30 % | 0.0627 | 0.0798 | 0.787 | 0.0729 | 0.0917 | 0.796 |
+| M2 noise | 30 % | 53.89 | 60.07 | 0.897 | 85.54 | 93.49 | 0.915 |
+| R2 noise | 30 % | 17.37 | 18.28 | 0.950 | 22.20 | 23.32 | 0.952 |
+| M1, M2 and R2 | 20 % | 71.32 | 78.43 | 0.909 | 107.8 | 116.9 | 0.922 |
 
-M1, M2 and the sum of the three miss at both corners. Each stands in signoff/pending. Equation 14 has no capacitance at the drain of M2, which shunts the degeneration of M1 in the upper part of the band. Equation 11 and the referral take gm2 alone at the source of M2, while the body effect adds gmb2 there, so M2 reads high. M1 carries less than 0.1 % of the noise power.
+Every row holds at both corners. The same command at commit 557f6d3, with the thesis's gm2 alone at M2's source and only r_ds2 at its drain, gave M1 0.384 and 0.478, M2 1.301 and 1.327, and the three together 1.251 and 1.283. M1 carries less than 0.1 % of the noise power.
+
+The report also runs two candidates of a random-sampler search (tests/cases/crosscheck_sizings.toml), whose M2 width and R2 each differ from the block's by a factor of two or more. Candidate 51 (M2.mult 66, R2.mult 12) holds every row at both corners. Candidate 138 (M2.mult 299, R2.mult 3) holds at tt, but at slow_hot its 2.5 mA through R2 leaves M1 in triode (v(DS) 23 mV against v(DSAT) 200 mV), and gain, both poles and M1's noise miss. Those four rows stand in signoff/pending.
 
 ## Noise
 
