@@ -1,6 +1,6 @@
 # Equations against ngspice on SKY130
 
-Written by `bomsen crosscheck --kit sky130 --corner tt --corner slow_hot --sizings tests/cases/crosscheck_sizings.toml --report doc/crosscheck_sky130.md` on 2026-12-23 21:51 UTC, on the schematic netlists, with one ngspice thread per run.
+Written by `bomsen crosscheck --kit sky130 --corner tt --corner slow_hot --sizings tests/cases/crosscheck_sizings.toml --report doc/crosscheck_sky130.md` at commit cd6f98f on 2026-12-23 22:20 UTC, on the schematic netlists, with one ngspice thread per run.
 The predicted column is the tool's form of each equation and the only one held to the tolerance.
 The thesis column evaluates the thesis's own expression on the same operating-point values.
 
@@ -8,7 +8,7 @@ The thesis column evaluates the thesis's own expression on the same operating-po
 
 The committed block (xschem/sky130).
 
-tt:
+tt: M1 v(DS) 0.487 V against v(DSAT) 0.090 V, M2 v(DS) 0.595 V against v(DSAT) 0.093 V.
 
 | Figure | Predicted | Thesis form | ngspice | Ratio | Tolerance | Verdict |
 |---|---|---|---|---|---|---|
@@ -20,7 +20,7 @@ tt:
 | noise_R2_uv2 | 17.37 | 7.35 | 18.28 | 0.950 | 30% | ok |
 | noise_M1_M2_R2_uv2 | 71.32 | 36.17 | 78.43 | 0.909 | 20% | ok |
 
-slow_hot:
+slow_hot: M1 v(DS) 0.266 V against v(DSAT) 0.132 V, M2 v(DS) 0.510 V against v(DSAT) 0.124 V.
 
 | Figure | Predicted | Thesis form | ngspice | Ratio | Tolerance | Verdict |
 |---|---|---|---|---|---|---|
@@ -40,7 +40,7 @@ Candidate 51 of the random-sampler search: M2 at 0.46 and R2 at 0.5 times the bl
 |---|---|---|---|---|---|---|---|---|
 | 24 | 66 | 12 | 8 | 11 | 22 | 87.435 | 5.03125e-05 | 96 |
 
-tt:
+tt: M1 v(DS) 0.680 V against v(DSAT) 0.103 V, M2 v(DS) 0.491 V against v(DSAT) 0.148 V.
 
 | Figure | Predicted | Thesis form | ngspice | Ratio | Tolerance | Verdict |
 |---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ tt:
 | noise_R2_uv2 | 34.37 | 14.7 | 36.43 | 0.943 | 30% | ok |
 | noise_M1_M2_R2_uv2 | 108 | 54.27 | 119.9 | 0.901 | 20% | ok |
 
-slow_hot:
+slow_hot: M1 v(DS) 0.481 V against v(DSAT) 0.151 V, M2 v(DS) 0.412 V against v(DSAT) 0.199 V.
 
 | Figure | Predicted | Thesis form | ngspice | Ratio | Tolerance | Verdict |
 |---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ Candidate 138 of the random-sampler search: M2 at 2.09 and R2 at twice the block
 |---|---|---|---|---|---|---|---|---|
 | 39 | 299 | 3 | 38 | 30 | 18 | 72.17 | 2.19298e-05 | 114 |
 
-tt:
+tt: M1 v(DS) 0.206 V against v(DSAT) 0.081 V, M2 v(DS) 0.515 V against v(DSAT) 0.069 V.
 
 | Figure | Predicted | Thesis form | ngspice | Ratio | Tolerance | Verdict |
 |---|---|---|---|---|---|---|
@@ -84,7 +84,7 @@ tt:
 | noise_R2_uv2 | 8.902 | 3.675 | 9.662 | 0.921 | 30% | ok |
 | noise_M1_M2_R2_uv2 | 52.32 | 26.31 | 61.7 | 0.848 | 20% | ok |
 
-slow_hot:
+slow_hot: M1 v(DS) 0.023 V against v(DSAT) 0.200 V, M2 v(DS) 0.319 V against v(DSAT) 0.092 V.
 
 | Figure | Predicted | Thesis form | ngspice | Ratio | Tolerance | Verdict |
 |---|---|---|---|---|---|---|
