@@ -8,11 +8,13 @@ import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from functools import partial
+from pathlib import Path
 
 from spicelib import SimRunner, SpiceEditor
 
-from bomsen import batch, characterise, optimise, schematic
-from bomsen.kits import CLEARANCE_UM, ROOT, BomsenError, corner_header, write_spiceinit
+from bomsen import batch, characterise, crosscheck, optimise, schematic
+from bomsen.kits import CLEARANCE_UM, ROOT, BomsenError, corner_header, size_ranges, write_spiceinit
 
 KIT = "sky130"
 CORNER = "tt"
@@ -33,24 +35,41 @@ WORKDIR = ROOT / "build" / "benchmark"
 MET = "met every row at the search's corners"
 SEARCH_BUDGET = optimise.BUDGET   # candidates of each sampler, the start point included
 
+# SG13G2 FIRST CUT
+SG13G2 = "sg13g2"
+SG13G2_DECK = ROOT / "tests" / "fixtures" / "sg13g2_first_cut.sp"
+SG13G2_WIDTHS = ("w1", "w2")
+SG13G2_BENCHES = ["op", "ac", "noise"]
+SG13G2_VARIED = ["w2", "m2", "w1", "m1", "r2", "c1", "c2"]    # the deck's own .param names
+SG13G2_COUNTS = ("m1", "m2")
+SG13G2_DIGITS = 4             # significant digits of a drawn value
+# The ac bench keeps the control block that flat_benches gives it
+SG13G2_BODIES = {
+    "op": ["op", "let isensor_ma = i(vsig)*1e3", "let d2_mv = v(d2)*1e3",
+           'echo "isensor_ma = $&isensor_ma"', 'echo "d2_mv = $&d2_mv"'],
+    "noise": ["noise v(outn,outp) vsig dec 50 1e6 100e6", "setplot noise2",
+              "let input_uv = inoise_total*1e6", 'echo "input_uv = $&input_uv"'],
+}
+SG13G2_FIGURES = {"op": ["isensor_ma", "d2_mv"], "ac": characterise.FIGURES["ac"], "noise": ["input_uv"]}
+
 
 class BenchmarkError(BomsenError):
     pass
 
 
 # CANDIDATES
-def draw_candidates(count):
-    drawn = schematic.read_sizes()
+def draw(drawn, names, count, rounded):
+    """Candidates with each named value drawn within SPREAD of the drawn one, by the seed."""
     generator = random.Random(SEED)
-    candidates = []
-    for _ in range(count):
-        candidate = {}
-        for size in VARIED:
-            value = drawn[size] * generator.uniform(1 - SPREAD, 1 + SPREAD)
-            whole = size.rsplit(".", 1)[1] in batch.COUNTS
-            candidate[size] = max(1, round(value)) if whole else round(value, 2)
-        candidates.append(candidate)
-    return candidates
+    return [{name: rounded(name, drawn[name] * generator.uniform(1 - SPREAD, 1 + SPREAD)) for name in names}
+            for _ in range(count)]
+
+
+def draw_candidates(count):
+    def rounded(size, value):
+        return max(1, round(value)) if size.rsplit(".", 1)[1] in batch.COUNTS else round(value, 2)
+
+    return draw(schematic.read_sizes(), VARIED, count, rounded)
 
 
 # BATCH
@@ -124,9 +143,9 @@ def agree(first, second):
     return abs(first - second) <= max(RELATIVE * max(abs(first), abs(second)), ABSOLUTE)
 
 
-def compare(candidates, batch_results, runner_results):
+def compare(candidates, batch_results, runner_results, benches=None):
     problems = []
-    for bench in BENCHES:
+    for bench in benches or BENCHES:
         for number, candidate in enumerate(candidates, start=1):
             where = f"{bench} candidate {number}"
             ours, theirs = batch_results[bench][number - 1], runner_results[bench][number - 1]
@@ -152,23 +171,31 @@ def compare(candidates, batch_results, runner_results):
 
 
 # COST PER CANDIDATE
-def batch_time(bench, candidates, workdir):
-    """Wall time of one batch.run with jobs=1 over the candidates."""
+def sky130_batch(bench, candidates, workdir):
+    return batch.run(KIT, bench, [CORNER], candidates, workdir, 1)[CORNER]
+
+
+def timed(call, *args):
     start = time.perf_counter()
-    outcomes = batch.run(KIT, bench, [CORNER], candidates, workdir, 1)[CORNER]
-    elapsed = time.perf_counter() - start
+    result = call(*args)
+    return result, time.perf_counter() - start
+
+
+def batch_time(label, run, candidates, workdir):
+    """Wall time of one batch process, run(candidates, workdir), over the candidates."""
+    outcomes, elapsed = timed(run, candidates, workdir)
     failed = [f"candidate {number}: {result.error}" for number, result in enumerate(outcomes, start=1)
               if result.failed]
     if failed:
-        raise BenchmarkError(f"{bench} batch run failed: " + "; ".join(failed))
+        raise BenchmarkError(f"{label} batch run failed: " + "; ".join(failed))
     return elapsed
 
 
-def marginal_cost(bench, candidates, workdir):
+def marginal_cost(label, run, candidates, workdir):
     """The batch's time per further candidate and the time it pays once, from two batch sizes."""
     times = {}
     for count in COST_COUNTS:
-        times[count] = min(batch_time(bench, candidates[:count], workdir / f"batch_{count}_{repeat}")
+        times[count] = min(batch_time(label, run, candidates[:count], workdir / f"batch_{count}_{repeat}")
                            for repeat in range(BATCH_REPEATS))
     few, many = COST_COUNTS
     per_candidate = (times[many] - times[few]) / (many - few)
@@ -187,8 +214,20 @@ def read_stamps(path, count):
     return stamps
 
 
-def analysis_time(bench, workdir):
-    """Wall time of the bench's control block alone, inside one ngspice process.
+def stamped_time(kit, label, deck, body, figures, rundir, stamp):
+    """Wall time of the control lines in body, between two clock stamps of one ngspice run."""
+    stamps = rundir / "stamps"
+    rundir.mkdir(parents=True, exist_ok=True)
+    stamps.unlink(missing_ok=True)
+    control = ["set num_threads=1", f"shell {stamp} {stamps}", *body, f"shell {stamp} {stamps}"]
+    log = characterise.run_deck(characterise.replace_control(deck, control), rundir, label, kit)
+    characterise.parse_figures(log, figures)
+    first, last = read_stamps(stamps, 2)
+    return last - first
+
+
+def analysis_time(kit, label, deck, body, figures, workdir):
+    """Wall time of a bench's control block alone, inside one ngspice process.
 
     ngspice's shell command writes the clock into a file just before and just after the
     block, so the model load, which varies by a few tenths of a second, is left out."""
@@ -197,21 +236,214 @@ def analysis_time(bench, workdir):
     # The format stays in the script: ngspice's control lines do not pass % through.
     stamp.write_text('#!/bin/sh\ndate +%s.%N >> "$1"\n')
     stamp.chmod(0o755)
+    return min(stamped_time(kit, label, deck, body, figures, workdir / f"analysis_{repeat}", stamp)
+               for repeat in range(REPEATS))
+
+
+def sky130_analysis_time(bench, workdir):
     deck = characterise.bench_deck(KIT, bench, CORNER)
-    body = batch.bench_body(deck)
-    times = []
-    for repeat in range(REPEATS):
-        rundir = workdir / f"analysis_{repeat}"
-        stamps = rundir / "stamps"
-        rundir.mkdir(parents=True, exist_ok=True)
-        stamps.unlink(missing_ok=True)
-        control = ["set num_threads=1", f"shell {stamp} {stamps}", *body, f"shell {stamp} {stamps}"]
-        log = characterise.run_deck(characterise.replace_control(deck, control), rundir,
-                                    f"{bench} at {CORNER}", KIT)
-        characterise.parse_figures(log, characterise.FIGURES[bench])
-        first, last = read_stamps(stamps, 2)
-        times.append(last - first)
-    return min(times)
+    return analysis_time(KIT, f"{bench} at {CORNER}", deck, batch.bench_body(deck), characterise.FIGURES[bench],
+                         workdir)
+
+
+def within(per_candidate, analysis):
+    return per_candidate <= analysis + MARGIN_S
+
+
+def cost_heading():
+    return f"{'bench':<10}{'batch (s)':>11}{'once (s)':>10}{'analysis (s)':>14}{'limit (s)':>11}  within"
+
+
+def cost_row(bench, per_candidate, once, analysis):
+    verdict = "met" if within(per_candidate, analysis) else "missed"
+    return f"{bench:<10}{per_candidate:>11.3f}{once:>10.2f}{analysis:>14.3f}{analysis + MARGIN_S:>11.3f}  {verdict}"
+
+
+def ways_table(runs, evaluations, batch_s, runner_s):
+    return [f"{'way':<8}{'ngspice runs':>14}{'wall (s)':>12}{'evaluations/s':>16}",
+            f"{'batch':<8}{runs:>14}{batch_s:>12.1f}{evaluations / batch_s:>16.2f}",
+            f"{'runner':<8}{evaluations:>14}{runner_s:>12.1f}{evaluations / runner_s:>16.2f}"]
+
+
+# SG13G2 CANDIDATES
+def is_param(line):
+    words = line.split()
+    return bool(words) and words[0].lower() == ".param"
+
+
+def sg13g2_values(path):
+    """The deck's own values of the varied parameters, from its .param lines."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchmarkError(f"SG13G2 deck {path} not readable: {error}") from None
+    values = {}
+    for line in text.splitlines():
+        if not is_param(line):
+            continue
+        for name, value in re.findall(r"(\w+)=(\S+)", line):
+            if name not in SG13G2_VARIED:
+                continue
+            if name in values:
+                raise BenchmarkError(f"{path} sets {name} twice")
+            try:
+                values[name] = batch.spice_number(value)
+            except BomsenError as error:
+                raise BenchmarkError(f"{path}: {name}: {error}") from None
+            if not values[name] > 0:
+                raise BenchmarkError(f"{path}: {name} = {value} must be above zero")
+    missing = [name for name in SG13G2_VARIED if name not in values]
+    if missing:
+        raise BenchmarkError(f"{path} has no .param {', '.join(missing)}")
+    return values
+
+
+def draw_sg13g2_candidates(drawn, count):
+    # The first cut's widths sit at the top of the kit's W per finger, so a draw above it is
+    # taken back to it
+    widest = size_ranges("sg13g2", "sg13_lv_nmos")[0][1] * 1e-6
+
+    def rounded(name, value):
+        if name in SG13G2_COUNTS:
+            return max(1, round(value))
+        return float(f"{min(value, widest) if name in SG13G2_WIDTHS else value:.{SG13G2_DIGITS}g}")
+
+    return draw(drawn, SG13G2_VARIED, count, rounded)
+
+
+def assignments(candidate):
+    return {name: f"{value:.9g}" for name, value in candidate.items()}
+
+
+def with_parameters(text, values):
+    """The deck with these values written into its .param lines."""
+    lines, missing = [], set(values)
+    for line in text.splitlines():
+        if is_param(line):
+            for name, value in values.items():
+                line, count = re.subn(rf"(?<=\s){name}=\S+", f"{name}={value}", line)
+                if count:
+                    missing.discard(name)
+        lines.append(line)
+    if missing:
+        raise BenchmarkError(f"the deck has no .param {', '.join(sorted(missing))}")
+    return "\n".join(lines) + "\n"
+
+
+def sg13g2_benches(workdir):
+    """(deck without models, control lines, figures) of each bench of the first cut."""
+    folder = crosscheck.flat_benches(SG13G2_DECK, workdir)
+    benches = {}
+    for bench in SG13G2_BENCHES:
+        text = (folder / f"{bench}.spice").read_text()
+        body = SG13G2_BODIES[bench] if bench in SG13G2_BODIES else batch.bench_body(text)
+        benches[bench] = (text, body, SG13G2_FIGURES[bench])
+    return benches
+
+
+# SG13G2 BATCH
+def sg13g2_batch(bench, text, body, figures, candidates, workdir):
+    """Every candidate in one ngspice process at tt, each an alterparam and a reset, with the
+    batch's own control script and log reading."""
+    # The process is started here and not through batch.run_processes, because spicelib's
+    # wait for it polls once a second and would round every batch up to whole seconds.
+    folder = Path(workdir).resolve()
+    numbers = list(range(1, len(candidates) + 1))
+    for number in numbers:
+        outputs = folder / f"candidate_{number}"
+        shutil.rmtree(outputs, ignore_errors=True)
+        outputs.mkdir(parents=True)
+    runs = [(number, assignments(candidate), None) for number, candidate in zip(numbers, candidates)]
+    deck = characterise.wrap_deck(text, corner_header(SG13G2, CORNER))
+    script = batch.control_script(body, figures, runs, folder)
+    log = characterise.run_deck(characterise.replace_control(deck, script), folder, f"{SG13G2} {bench} batch", SG13G2)
+
+    # The kit goes into the bench's label so that the SKY130 noise bench's post script,
+    # which batch.outcome runs for a bench named noise, stays out.
+    outcomes, rest = batch.settle(batch.log_sections(log, numbers), numbers, folder, figures, f"{SG13G2}_{bench}")
+    if rest:
+        raise BenchmarkError(f"the {SG13G2} {bench} batch stopped before candidate {rest[0]}, see {folder}/ngspice.log")
+    for number, candidate in zip(numbers, candidates):
+        outcomes[number].sizes = dict(candidate)
+    return [outcomes[number] for number in numbers]
+
+
+def run_sg13g2_batch(benches, candidates, processes, workdir):
+    with ThreadPoolExecutor(max_workers=processes) as pool:
+        futures = {bench: pool.submit(sg13g2_batch, bench, *benches[bench], candidates, workdir / bench)
+                   for bench in SG13G2_BENCHES}
+        return {bench: future.result() for bench, future in futures.items()}
+
+
+# SG13G2 RUNNER
+def sg13g2_candidate(bench, deck, figures, outputs):
+    try:
+        log = characterise.run_deck(deck, outputs, f"{SG13G2} {outputs.name}", SG13G2)
+    except BomsenError as error:
+        return batch.Outcome(error=str(error))
+    return batch.outcome(log.splitlines(), outputs, figures, f"{SG13G2}_{bench}")
+
+
+def run_sg13g2_runner(benches, candidates, processes, workdir):
+    """One ngspice -b per bench and candidate, the candidate's values written into the deck."""
+    header = corner_header(SG13G2, CORNER)
+    workdir = Path(workdir).resolve()
+    runs = []
+    for bench in SG13G2_BENCHES:
+        text, body, figures = benches[bench]
+        for number, candidate in enumerate(candidates, start=1):
+            outputs = workdir / f"{bench}_{number}"
+            deck = characterise.wrap_deck(with_parameters(text, assignments(candidate)), header)
+            control = ["set num_threads=1", *batch.candidate_lines(body, figures, outputs)]
+            runs.append((bench, characterise.replace_control(deck, control), figures, outputs))
+    with ThreadPoolExecutor(max_workers=processes) as pool:
+        found = list(pool.map(lambda run: sg13g2_candidate(*run), runs))
+    results = {bench: [] for bench in SG13G2_BENCHES}
+    for (bench, *_), result in zip(runs, found):
+        results[bench].append(result)
+    return results
+
+
+# SG13G2 REPORT
+def sg13g2_section(processes, workdir):
+    """Print the first cut's part of the benchmark and return the problems found."""
+    drawn = sg13g2_values(SG13G2_DECK)
+    benches = sg13g2_benches(workdir)
+    candidates = draw_sg13g2_candidates(drawn, CANDIDATES)
+    evaluations = len(candidates) * len(SG13G2_BENCHES)
+    print(f"{SG13G2}: {len(candidates)} candidates of the first cut {SG13G2_DECK.name} at {CORNER} x "
+          f"{len(SG13G2_BENCHES)} benches ({', '.join(SG13G2_BENCHES)}) = {evaluations} evaluations, seed {SEED}")
+    print(f"{', '.join(SG13G2_VARIED)} drawn within {SPREAD:.0%} either way of the deck's values")
+
+    batch_results, batch_s = timed(run_sg13g2_batch, benches, candidates, processes, workdir / "batch")
+    runner_results, runner_s = timed(run_sg13g2_runner, benches, candidates, processes, workdir / "runner")
+    print()
+    for line in ways_table(len(SG13G2_BENCHES), evaluations, batch_s, runner_s):
+        print(line)
+    print(f"batch over runner: {runner_s / batch_s:.1f} (measured only, the goal of {GOAL} is held on {KIT} alone)")
+    print("batch: one ngspice process per bench over every candidate with alterparam and reset, P benches at once")
+    print("runner: one ngspice -b per bench deck and candidate with the values written in, P at once")
+
+    problems = compare(candidates, batch_results, runner_results, SG13G2_BENCHES)
+    if problems:
+        return problems
+    print(f"figures agree for all {evaluations} evaluations (relative {RELATIVE:g}, absolute floor {ABSOLUTE:g})")
+
+    print()
+    print(f"{SG13G2} cost per candidate at {CORNER}, one ngspice process at a time")
+    print(f"  batch and analysis as for {KIT}, the batch's process started directly rather than through spicelib")
+    print(cost_heading())
+    header = corner_header(SG13G2, CORNER)
+    for bench in SG13G2_BENCHES:
+        text, body, figures = benches[bench]
+        folder = workdir / "cost" / bench
+        per_candidate, once = marginal_cost(f"{SG13G2} {bench}", partial(sg13g2_batch, bench, text, body, figures),
+                                            candidates, folder)
+        analysis = analysis_time(SG13G2, f"{SG13G2} {bench} at {CORNER}", characterise.wrap_deck(text, header), body,
+                                 figures, folder)
+        print(cost_row(bench, per_candidate, once, analysis))
+    return []
 
 
 # SAMPLERS
@@ -271,7 +503,7 @@ def main():
         evaluations = len(candidates) * len(BENCHES)
         print(f"cores {cores}, ngspice processes at once P = {processes}, one thread each, "
               f"load average {os.getloadavg()[0]:.1f} at the start")
-        print(f"{len(candidates)} candidates at {CORNER} x {len(BENCHES)} benches ({', '.join(BENCHES)}) "
+        print(f"{KIT}: {len(candidates)} candidates at {CORNER} x {len(BENCHES)} benches ({', '.join(BENCHES)}) "
               f"= {evaluations} evaluations, seed {SEED}")
 
         start = time.perf_counter()
@@ -285,9 +517,8 @@ def main():
 
         ratio = runner_s / batch_s
         print()
-        print(f"{'way':<8}{'ngspice runs':>14}{'wall (s)':>12}{'evaluations/s':>16}")
-        print(f"{'batch':<8}{len(BENCHES):>14}{batch_s:>12.1f}{evaluations / batch_s:>16.2f}")
-        print(f"{'runner':<8}{evaluations:>14}{runner_s:>12.1f}{evaluations / runner_s:>16.2f}")
+        for line in ways_table(len(BENCHES), evaluations, batch_s, runner_s):
+            print(line)
         print(f"batch over runner: {ratio:.1f} (goal {GOAL}: {'met' if ratio >= GOAL else 'missed'})")
         print("batch: one batch.run per bench with jobs=1, P benches at once")
         print("runner: spicelib SimRunner, one ngspice run per bench deck and candidate, P at once")
@@ -302,20 +533,25 @@ def main():
 
         print()
         few, many = COST_COUNTS
-        print(f"cost per candidate at {CORNER}, one ngspice process at a time")
+        print(f"{KIT} cost per candidate at {CORNER}, one ngspice process at a time")
         print(f"  batch: extra wall time per candidate of one batch.run with jobs=1 over {many} candidates")
         print(f"  against one over the first {few}, each the faster of {BATCH_REPEATS} runs; once: the rest of")
         print(f"  the {few}-candidate run, which holds the model load")
         print("  analysis: wall time of the bench's control block alone in one ngspice run, between two")
         print(f"  clock stamps written by ngspice's shell command, the fastest of {REPEATS}")
-        print(f"{'bench':<10}{'batch (s)':>11}{'once (s)':>10}{'analysis (s)':>14}{'limit (s)':>11}  within")
+        print(cost_heading())
         for bench in COST_BENCHES:
             workdir = WORKDIR / "cost" / bench
-            per_candidate, once = marginal_cost(bench, candidates, workdir)
-            analysis = analysis_time(bench, workdir)
-            limit = analysis + MARGIN_S
-            verdict = "met" if per_candidate <= limit else "missed"
-            print(f"{bench:<10}{per_candidate:>11.3f}{once:>10.2f}{analysis:>14.3f}{limit:>11.3f}  {verdict}")
+            per_candidate, once = marginal_cost(bench, partial(sky130_batch, bench), candidates, workdir)
+            print(cost_row(bench, per_candidate, once, sky130_analysis_time(bench, workdir)))
+
+        print()
+        problems = sg13g2_section(processes, WORKDIR / SG13G2)
+        if problems:
+            for problem in problems:
+                print(f"benchmark: {SG13G2} {problem}", file=sys.stderr)
+            print(f"benchmark: {len(problems)} problems on {SG13G2}, see above", file=sys.stderr)
+            return 1
 
         print()
         print(f"sampler comparison: bomsen size at {', '.join(optimise.CORNERS)}, seed {SEED}, "

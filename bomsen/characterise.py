@@ -58,6 +58,34 @@ def replace_cells(text, cells, netlist):
     return wrap_deck("\n".join(kept), f".include {netlist.resolve()}")
 
 
+def foreign_deck(path):
+    """A flat deck from elsewhere, its models, temperature, supply value and control block
+    taken out, so that a corner header and a control block can go in."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"deck {path} not found")
+    kept, control = [], False
+    for line in path.read_text().splitlines():
+        keyword = line.split()[0].lower() if line.split() else ""
+        if keyword == ".control":
+            control = True
+        if control:
+            control = keyword != ".endc"
+            continue
+        if keyword in (".lib", ".include", ".inc", ".temp", ".end"):
+            continue
+        if keyword == ".param":
+            line = re.sub(r"\s+vdd\s*=\s*\S+", "", line, flags=re.I)
+            if not line.split()[1:]:
+                continue
+        kept.append(line)
+    if control:
+        raise CharacteriseError(f"{path}: .control has no .endc")
+    if len(kept) < 2:
+        raise CharacteriseError(f"{path} holds no circuit")
+    return "\n".join([*kept, ".control", ".endc", ".end"]) + "\n"
+
+
 def wrap_deck(text, header):
     lines = text.splitlines()
     if not lines:

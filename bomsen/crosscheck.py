@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from bomsen import characterise, equations, noise, operating_point, schematic, shares
+from bomsen import characterise, equations, netlist, noise, operating_point, schematic, shares
 from bomsen.kits import ROOT, BomsenError, corner_header, expand_corners, kit_facts
 
 GAIN_TOLERANCE_DB = 1.0
@@ -41,6 +41,22 @@ SIZING_KEYS = ("M1.mult", "M2.mult", "R2.mult", "R1.count", "C1.MF", "C2.MF", "g
 
 class CrosscheckError(BomsenError):
     pass
+
+
+@dataclass
+class Design:
+    """Where the equations' devices and nets sit in a deck, and what stands for GM: its
+    devices under an instance, or an ideal G element."""
+    roles: dict
+    nodes: dict
+    gm_instance: str | None = None
+    gm_element: str | None = None
+
+
+BLOCK_DESIGN = Design(ROLES, NODES, gm_instance=GM_INSTANCE)
+# A flat feasibility deck (the SG13G2 first cut) names the same parts at its top level
+FLAT_DESIGN = Design({"M1": "xm1", "M2": "xm2", "R2": "r2", "C1": "c1", "sensor": "rsensor"},
+                     {"Cp1": "outn", "Cp2": "d2", "Cp3": "sense", "gate": "gate"}, gm_element="gloop")
 
 
 @dataclass
@@ -99,46 +115,59 @@ def node_capacitance(op, node, floating=()):
     return float(matrix[kept, kept] - matrix[kept, inner] @ np.linalg.solve(coupling, matrix[inner, kept]))
 
 
-def gm_inner_nodes(op):
+def gm_inner_nodes(op, design=BLOCK_DESIGN):
     # GM's own nets float at f high, because its bias currents of a few uA give
     # conductances far below the admittance of their capacitance there.
-    prefix = f"{GM_INSTANCE}."
+    if design.gm_instance is None:
+        return []
+    prefix = f"{design.gm_instance}."
     return sorted({name for device in op.devices.values() for name in device.nodes.values()
                    if name.startswith(prefix)})
 
 
-def circuit_values(op):
+def gm_prints(design):
+    """What the op must print besides the devices: the transconductance of an ideal GM."""
+    return [f"@{design.gm_element}[gain]"] if design.gm_element else []
+
+
+def circuit_values(op, design=BLOCK_DESIGN):
     """Symbol values of the transfer equations from one operating point."""
-    m1, m2 = op.device(ROLES["M1"]), op.device(ROLES["M2"])
+    roles, nodes = design.roles, design.nodes
+    m1, m2 = op.device(roles["M1"]), op.device(roles["M2"])
+    c1 = op.device(roles["C1"])
+    plate = next(iter(c1.nodes))
     values = {
-        "R_mr": op.device(ROLES["sensor"])["r"],
-        "R_2": op.device(ROLES["R2"])["r"],
+        "R_mr": op.device(roles["sensor"])["r"],
+        "R_2": op.device(roles["R2"])["r"],
         "g_m1": m1["gm"], "g_mb1": m1["gmb"], "g_ds1": m1["gds"],
         "g_m2": m2["gm"], "g_mb2": m2["gmb"], "g_ds2": m2["gds"],
-        "C_1": op.device(ROLES["C1"]).charge("c0", "c0"),
+        "C_1": c1.charge(plate, plate),
         "C_gs2": -m2.charge("g", "s"), "C_gd2": -m2.charge("g", "d"),
         "k": operating_point.BOLTZMANN, "T": op.kelvin,
     }
-    for name, instance in GM_ROLES.items():
-        values[name] = op.device(f"{GM_INSTANCE}.{instance}")["gm"]
-    values["G_m"] = equations.evaluate(equations.transconductance, values)
-    floating = gm_inner_nodes(op)
-    values["C_p1"] = node_capacitance(op, NODES["Cp1"], floating)
-    values["C_p2"] = node_capacitance(op, NODES["Cp2"])
-    values["C_p3"] = node_capacitance(op, NODES["Cp3"])
-    values["C_g"] = node_capacitance(op, NODES["gate"])
+    if design.gm_element:
+        values["G_m"] = op.printed[f"@{design.gm_element}[gain]"]
+    else:
+        for name, instance in GM_ROLES.items():
+            values[name] = op.device(f"{design.gm_instance}.{instance}")["gm"]
+        values["G_m"] = equations.evaluate(equations.transconductance, values)
+    floating = gm_inner_nodes(op, design)
+    values["C_p1"] = node_capacitance(op, nodes["Cp1"], floating)
+    values["C_p2"] = node_capacitance(op, nodes["Cp2"])
+    values["C_p3"] = node_capacitance(op, nodes["Cp3"])
+    values["C_g"] = node_capacitance(op, nodes["gate"])
     return values
 
 
 # LONE DEVICES
-def lone_deck(kit, corner, op, roles):
+def lone_deck(kit, corner, op, roles, design=BLOCK_DESIGN):
     """Each device alone at its terminal voltages, the drain currents summed into one voltage by a chain of 1 ohm
-    transresistances."""
+    transresistances. The deck's own parameters come along, for sizes given by name."""
     facts = kit_facts(kit)
-    lines = ["* lone devices", corner_header(kit, corner), characterise.LIMITS]
+    lines = ["* lone devices", corner_header(kit, corner), characterise.LIMITS, *op.parameters]
     previous = "0"
     for number, role in enumerate(roles):
-        device = op.device(ROLES[role])
+        device = op.device(design.roles[role])
         params = " ".join(f"{name}={value}" for name, value in device.params.items())
         lines += [
             f"vg{number} g{number} 0 {op.terminal_voltage(device, 'g', 's'):.9g} ac 1",
@@ -149,10 +178,10 @@ def lone_deck(kit, corner, op, roles):
             f"h{number} s{number} {previous} vm{number} 1",
         ]
         previous = f"s{number}"
-    elements = [facts["devices"][op.device(ROLES[role]).model]["element"].format(path=f"xl{number}")
+    elements = [facts["devices"][op.device(design.roles[role]).model]["element"].format(path=f"xl{number}")
                 for number, role in enumerate(roles)]
     control = ["set num_threads=1", f"option {operating_point.TIGHT}", "op"]
-    control += [f"print @{element}[{facts['operating_point']['gm']}]" for element in elements]
+    control += [f"print @{element}[gm]" for element in elements]
     control += [f"noise v({previous}) vg0 {LONE_SWEEP} 1", "setplot noise1", "write lone.raw"]
     return "\n".join([*lines, ".control", *control, ".endc", ".end"]) + "\n", elements
 
@@ -189,20 +218,19 @@ def noise_traces(path, elements):
     return traces
 
 
-def lone_noise(kit, corner, op, workdir):
+def lone_noise(kit, corner, op, workdir, design=BLOCK_DESIGN):
     """Fitted thermal factor, flicker coefficient and slope of M1 and M2 at their operating points."""
     roles = [role for role in NOISY if role.startswith("M")]
-    text, elements = lone_deck(kit, corner, op, roles)
+    text, elements = lone_deck(kit, corner, op, roles, design)
     rundir = Path(workdir) / f"lone_{corner}"
     log = characterise.run_deck(text, rundir, f"lone devices at {corner}", kit)
-    gm_name = kit_facts(kit)["operating_point"]["gm"]
-    printed = operating_point.parse_prints(log, [f"@{element}[{gm_name}]" for element in elements])
+    printed = operating_point.parse_prints(log, [f"@{element}[gm]" for element in elements])
     traces = noise_traces(rundir / "lone.raw", elements)
 
     fitted = {}
     for role, element in zip(roles, elements):
-        gm = op.device(ROLES[role])["gm"]
-        alone = printed[f"@{element}[{gm_name}]"]
+        gm = op.device(design.roles[role])["gm"]
+        alone = printed[f"@{element}[gm]"]
         if abs(alone / gm - 1) > 0.01:
             raise CrosscheckError(f"{role} alone has gm {alone:.4g} S against {gm:.4g} S in the circuit")
         density = traces[element] ** 2
@@ -213,19 +241,22 @@ def lone_noise(kit, corner, op, workdir):
 
 
 # CIRCUIT NOISE
-def device_elements(kit, op, role):
-    device = op.device(ROLES[role])
+def device_elements(kit, op, path):
+    device = op.device(path)
+    if device.model in ("r", "c"):
+        return [netlist.ngspice_name(device.path)]
     facts = kit_facts(kit)["devices"][device.model]
     if "element" in facts:
         return [facts["element"].format(path=device.path)]
-    return [element.format(path=device.path) for element in facts["resistors"]]
+    return [element.format(path=device.path) for element in [*facts.get("resistors", []),
+                                                              *facts.get("osdi_resistors", [])]]
 
 
-def simulated_noise(kit, corner, op, workdir, benches=None):
+def simulated_noise(kit, corner, op, workdir, benches=None, design=BLOCK_DESIGN):
     """Input-referred power density of M1, M2 and R2 from ngspice's output-referred list."""
     rundir = Path(workdir) / f"noise_{corner}"
     characterise.run_deck(shares.noise_deck(kit, corner, benches=benches), rundir, f"noise at {corner}", kit)
-    elements = {role: device_elements(kit, op, role) for role in NOISY}
+    elements = {role: device_elements(kit, op, design.roles[role]) for role in NOISY}
     traces = noise_traces(rundir / "noise.raw", [name for names in elements.values() for name in names])
     gain = traces["onoise_spectrum"] / traces["inoise_spectrum"]
     densities = {role: sum(traces[element] ** 2 for element in names) / gain**2
@@ -234,18 +265,18 @@ def simulated_noise(kit, corner, op, workdir, benches=None):
 
 
 # CROSSCHECK
-def run(kit, corner, workdir, benches=None):
+def run(kit, corner, workdir, benches=None, design=BLOCK_DESIGN):
     """Rows of every figure at one corner, on the built benches or on another folder of them."""
     workdir = Path(workdir)
-    op = operating_point.run(kit, corner, workdir, benches=benches)
-    values = circuit_values(op)
+    op = operating_point.run(kit, corner, workdir, benches=benches, extra=gm_prints(design))
+    values = circuit_values(op, design)
     ac = characterise.run_bench(kit, "ac", corner, workdir, benches=benches)
-    for role, fit in lone_noise(kit, corner, op, workdir).items():
+    for role, fit in lone_noise(kit, corner, op, workdir, design).items():
         number = role[1:]
         values[f"Gamma_{number}"] = fit["gamma"]
         values[f"K_{number}"] = fit["flicker"]
         values[f"b_{number}"] = fit["slope"]
-    frequencies, simulated = simulated_noise(kit, corner, op, workdir, benches)
+    frequencies, simulated = simulated_noise(kit, corner, op, workdir, benches, design)
 
     def gain_db(expression):
         return 20 * np.log10(equations.evaluate(expression, values))
@@ -282,7 +313,7 @@ def run(kit, corner, workdir, benches=None):
 
     # The equations hold a saturated cascode, so the report gives each device's margin
     for role in ("M1", "M2"):
-        device = op.device(ROLES[role])
+        device = op.device(design.roles[role])
         values[f"vds_{role}"], values[f"vdsat_{role}"] = device["vds"], device["vdsat"]
     return rows, values
 
@@ -327,6 +358,23 @@ def sized_benches(sizes, folder):
     return benches
 
 
+def flat_benches(path, folder):
+    """The op, ac and noise benches of a flat deck from elsewhere, in the op bench's terms:
+    its own control block gives way to the sign-off ac bench's figures."""
+    text = characterise.foreign_deck(path)
+    benches = Path(folder) / "benches"
+    benches.mkdir(parents=True, exist_ok=True)
+    ac = ["set num_threads=1", "ac dec 50 1e3 3e9", "let vdiff = db(v(outp)-v(outn))",
+          "meas ac gain_db find vdiff at=10e6", "let edge = gain_db-3",
+          "meas ac f_high_hz when vdiff=edge fall=last", "meas ac f_low_hz when vdiff=edge rise=1",
+          "let f_high_mhz = f_high_hz/1e6", "let f_low_khz = f_low_hz/1e3",
+          *[f'echo "{name} = $&{name}"' for name in characterise.FIGURES["ac"]]]
+    for bench in BENCHES:
+        lines = ac if bench == "ac" else ["set num_threads=1", "op"]
+        (benches / f"{bench}.spice").write_text(characterise.replace_control(text, lines))
+    return benches
+
+
 # REPORT
 def _commit():
     found = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"], capture_output=True, text=True)
@@ -357,8 +405,10 @@ def report(kit, results, sizings, command):
     for sizing, corners in results.items():
         sizes = sizings.get(sizing)
         lines += [f"## {sizing}", ""]
-        if sizes is None:
+        if sizing == BLOCK:
             lines += ["The committed block (xschem/sky130).", ""]
+        elif sizes is None:
+            lines += ["A flat deck from elsewhere, its models, temperature, supply and control block replaced.", ""]
         else:
             lines += [sizes.get("origin", ""), "",
                       "| " + " | ".join(SIZING_KEYS) + " |", "|" + "---|" * len(SIZING_KEYS),
@@ -381,6 +431,7 @@ def main(argv=None):
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--corner", action="append", help="default tt; 'crossings' runs the kit's crossings")
     parser.add_argument("--sizings", help="TOML of [sizing.NAME] tables to run beside the block")
+    parser.add_argument("--deck", help="a flat deck from elsewhere (the SG13G2 first cut) in place of the block")
     parser.add_argument("--report", help="Markdown report of every sizing and corner")
     parser.add_argument("--workdir", default=str(ROOT / "build" / "crosscheck"))
     args = parser.parse_args(argv)
@@ -389,13 +440,19 @@ def main(argv=None):
     workdir = Path(args.workdir) / args.kit
     try:
         corners = expand_corners(args.kit, args.corner or ["tt"])
+        if args.deck and args.sizings:
+            raise CrosscheckError("--sizings sizes the block's schematics, so it does not go with --deck")
         sizings = read_sizings(args.sizings) if args.sizings else {}
-        folders = {BLOCK: None}
+        if args.deck:
+            name = Path(args.deck).stem
+            folders, design = {name: flat_benches(args.deck, workdir / name)}, FLAT_DESIGN
+        else:
+            folders, design = {BLOCK: None}, BLOCK_DESIGN
         folders.update({name: sized_benches(sizes, workdir / name) for name, sizes in sizings.items()})
         for sizing, benches in folders.items():
             results[sizing] = {}
             for corner in corners:
-                results[sizing][corner] = run(args.kit, corner, workdir / sizing, benches)
+                results[sizing][corner] = run(args.kit, corner, workdir / sizing, benches, design)
                 rows = results[sizing][corner][0]
                 print(table(args.kit, corner, rows, sizing))
                 misses += [f"{sizing} {corner} {row.figure}" for row in rows if not row.ok]

@@ -17,6 +17,7 @@ class KitError(BomsenError):
 
 
 SKY130_MODELS = "$PDK_ROOT/sky130A/libs.tech/combined"
+SG13G2_MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 
 # BSIM4 in ngspice reports the intrinsic charge derivatives c<x><y> = dQx/dVy and
 # keeps overlap and junction capacitances apart, all with the instance's m included.
@@ -33,6 +34,26 @@ BSIM4_OPERATING_POINT = {
     "intrinsic": {f"{row}{column}": f"c{row}{column}" for row in "dgsb" for column in "dgsb"},
     "overlap": {"gs": "cgso", "gd": "cgdo", "gb": "cgbo"},
     "junction": {"db": "capbd", "sb": "capbs"},
+    "offdiagonal": 1,
+}
+
+# PSP through OSDI reports the intrinsic c<x><y> as -dQx/dVy off the diagonal and dQx/dVx
+# on it, the overlap (cgsol, cgdol) and junction (cjs, cjd) parts apart, and v(SB) in
+# place of v(BS). A leading minus takes the negative of the printed quantity.
+PSP_OPERATING_POINT = {
+    "gm": "gm",
+    "gmb": "gmb",
+    "gds": "gds",
+    "id": "ids",
+    "vdsat": "vdss",
+    "vth": "vth",
+    "vds": "vds",
+    "vgs": "vgs",
+    "vbs": "-vsb",
+    "intrinsic": {f"{row}{column}": f"c{row}{column}" for row in "dgsb" for column in "dgsb"},
+    "overlap": {"gs": "cgsol", "gd": "cgdol"},
+    "junction": {"db": "cjd", "sb": "cjs"},
+    "offdiagonal": -1,
 }
 
 KITS = {
@@ -77,6 +98,63 @@ KITS = {
             },
         },
         "operating_point": BSIM4_OPERATING_POINT,
+        "corner_lines": "sky130",
+        "units": {"resistor": ("sky130_fd_pr__res_high_po", "W=5.73 L=20 mult=1 m=1"),
+                  "capacitor": ("sky130_fd_pr__cap_mim_m3_1", "W=30 L=30 MF=1 m=1")},
+    },
+    "sg13g2": {
+        "models": SG13G2_MODELS,
+        "corners": {
+            "tt": {"fet": "tt", "res": "typ", "cap": "typ", "vdd": 1.2, "temp": 27},
+            "slow_hot": {"fet": "ss", "res": "wcs", "cap": "wcs", "vdd": 1.08, "temp": 125},
+            "fast_cold": {"fet": "ff", "res": "bcs", "cap": "bcs", "vdd": 1.32, "temp": -40},
+            "ss_cold_low": {"fet": "ss", "res": "typ", "cap": "typ", "vdd": 1.08, "temp": -40},
+            "ff_hot_low": {"fet": "ff", "res": "typ", "cap": "typ", "vdd": 1.08, "temp": 125},
+            "ff_res_high": {"fet": "ff", "res": "wcs", "cap": "wcs", "vdd": 1.2, "temp": 27},
+            "ss_res_low": {"fet": "ss", "res": "bcs", "cap": "bcs", "vdd": 1.2, "temp": 27},
+        },
+        "crossings": ["ss_cold_low", "ff_hot_low", "ff_res_high", "ss_res_low"],
+        "benches": ROOT / "build" / "sg13g2" / "tb",
+        "cells": ["read_stage", "gm", "cas_stack"],
+        "grid_um": 0.005,
+        # The kit's start-up file loads the PSP and R3 models from $PDK_ROOT/$PDK, so
+        # write_spiceinit puts the kit's own folder in their place.
+        "spiceinit": "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit",
+        "pdk": "ihp-sg13g2",
+        "libraries": {"fet": ("cornerMOSlv.lib", "mos_{}"), "res": ("cornerRES.lib", "res_{}"),
+                      "cap": ("cornerCAP.lib", "cap_{}")},
+        "devices": {
+            # One scalable PSP model per device: W per finger and L as the kit's PCells allow
+            "sg13_lv_nmos": {
+                "kind": "nmos", "terminals": ["d", "g", "s", "b"],
+                "element": "n.{path}.nsg13_lv_nmos", "size_um": (0.13, 10.0, 0.15, 10.0),
+            },
+            "sg13_lv_pmos": {
+                "kind": "pmos", "terminals": ["d", "g", "s", "b"],
+                "element": "n.{path}.nsg13_lv_pmos", "size_um": (0.13, 10.0, 0.15, 10.0),
+            },
+            # An R3 model with its substrate capacitance inside, ca·a + cp·p at each end, of
+            # which the op prints a and p alone. ca and cp are resistors_mod.lib's 90 aF/um²
+            # and 25 aF/um: an ac run of a 2 x 10 um unit gave 1.299 fF at one end.
+            "rppd": {
+                "kind": "resistor", "terminals": ["r0", "r1", "b"],
+                "osdi_resistors": ["n.{path}.nr1"],
+                "substrate": {"ca": 90e-18 / 1e-12, "cp": 25e-18 / 1e-6,
+                              "ends": {"r0": ("a1", "p1"), "r1": ("a2", "p2")}},
+            },
+            # C1 is the MIM core and R1 its 55 mOhm feed
+            "cap_cmim": {
+                "kind": "capacitor", "terminals": ["c0", "c1"],
+                "capacitors": {"c.{path}.c1": ["c0", "c1"]},
+                "resistors": ["r.{path}.r1"],
+            },
+        },
+        "operating_point": PSP_OPERATING_POINT,
+        "corner_lines": "sg13g2",
+        # The units that R1, R2 and the MIM arrays are drawn from, as the layout places them.
+        # A 2 x 10 um rppd is 1327 ohm at tt (R2 near 150 ohm is nine in parallel), and a
+        # 25 x 25 um cap_cmim 0.94 pF.
+        "units": {"resistor": ("rppd", "w=2u l=10u m=1"), "capacitor": ("cap_cmim", "w=25u l=25u m=1")},
     },
 }
 
@@ -115,13 +193,26 @@ def corner_header(kit, corner, supply_drop=0.0, mismatch=False):
     if "$" in models or not Path(models).is_dir():
         raise KitError(f"model folder {models} not found (is PDK_ROOT set?)")
     supply = round(point["vdd"] - supply_drop, 9)
-    return "\n".join([*_composed_corner(models, point, mismatch), f".param vdd={supply:g}", f".temp {point['temp']}"])
+    lines = CORNER_LINES[facts["corner_lines"]](facts, models, point, mismatch)
+    return "\n".join([*lines, f".param vdd={supply:g}", f".temp {point['temp']}"])
+
+
+def _library_corner(facts, models, point, mismatch=False):
+    # The kit's corner libraries take one section each for transistors, resistors and
+    # capacitors, and a _mismatch section of each switches its mismatch models on.
+    lines = []
+    for part, (library, section) in facts["libraries"].items():
+        path = Path(models, library)
+        if not path.is_file():
+            raise KitError(f"model file {path} not found")
+        lines.append(f".lib {path} {section.format(point[part])}{'_mismatch' if mismatch else ''}")
+    return lines
 
 
 RESCAP = {"nom": "typical", "low": "low", "high": "high"}      # names of the kit's rescap files
 
 
-def _composed_corner(models, point, mismatch=False):
+def _composed_corner(facts, models, point, mismatch=False):
     # Every corner is composed from the parts that the combined library's sections
     # include. The library has no section for mixed transistor and passive corners, and
     # ngspice spends about 5 s reading it through .lib against 0.3 s for the parts.
@@ -148,6 +239,9 @@ def _composed_corner(models, point, mismatch=False):
     return [f".param {switch}" for switch in switches] + [f".include {models}/{part}" for part in parts]
 
 
+CORNER_LINES = {"sky130": _composed_corner, "sg13g2": _library_corner}
+
+
 # An ngspice run that finds no .spiceinit in its folder reads the user's ~/.spiceinit
 NO_KIT_INIT = "* no kit: this file keeps a user's ~/.spiceinit out of the run\n"
 
@@ -156,10 +250,13 @@ def write_spiceinit(kit, folder):
     """Put the kit's start-up file as .spiceinit into the folder that ngspice runs in."""
     text = NO_KIT_INIT
     if kit is not None:
-        path = os.path.expandvars(kit_facts(kit)["spiceinit"])
+        facts = kit_facts(kit)
+        path = os.path.expandvars(facts["spiceinit"])
         if "$" in path or not Path(path).is_file():
             raise KitError(f"ngspice start-up file {path} of {kit} not found (is PDK_ROOT set?)")
         text = Path(path).read_text()
+        if "pdk" in facts:
+            text = text.replace("$PDK_ROOT", os.path.expandvars("$PDK_ROOT")).replace("$PDK", facts["pdk"])
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(text)
@@ -168,8 +265,14 @@ def write_spiceinit(kit, folder):
 # MODEL BINS
 @lru_cache(maxsize=None)
 def model_bins(kit, subcircuit):
-    """(lmin, lmax, wmin, wmax) in um of every bin of a MOS subcircuit, W per finger."""
+    """(lmin, lmax, wmin, wmax) in um of every bin of a MOS subcircuit, W per finger. A kit
+    with one scalable model per device gives its size range as the one bin."""
     facts = kit_facts(kit)
+    device = facts["devices"].get(subcircuit, {})
+    if "size_um" in device:
+        return (tuple(device["size_um"]),)
+    if "binned" not in facts:
+        raise KitError(f"{subcircuit} is not a MOS device of {kit}")
     path = Path(os.path.expandvars(facts["models"]), facts["binned"])
     if not path.is_file():
         raise KitError(f"model file {path} not found")

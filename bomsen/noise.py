@@ -4,7 +4,6 @@ import re
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
 
 from bomsen.kits import BomsenError
 
@@ -113,13 +112,41 @@ def bench_figures(rundir):
 
 # DEVICE SHARES
 def read_noise_raw(path):
-    """Every vector of ngspice's noise spectrum plot, as magnitudes by lower-case name."""
+    """Every vector of ngspice's noise spectrum plot, as magnitudes by lower-case name.
+
+    PSP devices list their _flicker vector twice, which spicelib refuses, so the binary
+    raw file is read here. A name that comes again gets #2, #3 and so on."""
     path = Path(path)
     if not path.is_file():
         raise NoiseError(f"ngspice wrote no {path}")
-    raw = RawRead(str(path))
-    vectors = {name.lower(): np.abs(np.asarray(raw.get_trace(name).get_wave()))
-               for name in raw.get_trace_names()}
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise NoiseError(f"{path} is not a binary raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+    fields = {line.split(":", 1)[0].strip().lower(): line.split(":", 1)[1].strip() for line in header if ":" in line}
+    try:
+        count, points = int(fields["no. variables"]), int(fields["no. points"])
+        start = next(number for number, line in enumerate(header) if line.strip().lower() == "variables:") + 1
+    except (KeyError, ValueError, StopIteration):
+        raise NoiseError(f"{path} has a garbled header") from None
+    # Each variable line is index, name and type between tabs, and an R3 source name holds spaces
+    names = [(line.strip().split("\t") + ["", ""])[1].strip().lower() for line in header[start:start + count]]
+    if len(names) != count or "" in names:
+        raise NoiseError(f"{path} lists {len(names)} variables, not {count}")
+    width = 2 if "complex" in fields.get("flags", "").lower() else 1
+    body = np.frombuffer(data, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if body.size != points * count * width:
+        raise NoiseError(f"{path} holds {body.size} numbers, not {points} points of {count} vectors")
+    table = body.reshape(points, count, width)
+    columns = np.hypot(table[..., 0], table[..., 1]) if width == 2 else np.abs(table[..., 0])
+    vectors = {}
+    for position, name in enumerate(names):
+        key, repeat = name, 1
+        while key in vectors:
+            repeat += 1
+            key = f"{name}#{repeat}"
+        vectors[key] = columns[:, position]
     missing = [name for name in ("frequency", "onoise_spectrum", "inoise_spectrum") if name not in vectors]
     if missing:
         raise NoiseError(f"{path} lacks {', '.join(missing)}")
@@ -150,7 +177,7 @@ def group_devices(elements, devices):
     """Power densities (V^2/Hz) of the elements, summed by the kit device that holds them."""
     patterns = []
     for facts in devices.values():
-        for template in [facts.get("element"), *facts.get("resistors", [])]:
+        for template in [facts.get("element"), *facts.get("resistors", []), *facts.get("osdi_resistors", [])]:
             if template:
                 head, tail = template.split("{path}")
                 patterns.append(re.compile(re.escape(head) + r"(.+)" + re.escape(tail) + "$"))

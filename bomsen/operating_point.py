@@ -43,6 +43,8 @@ class OperatingPoint:
     temp: float
     devices: dict
     voltages: dict                                   # flat node -> V
+    printed: dict = field(default_factory=dict)      # other quantities asked of the op
+    parameters: list = field(default_factory=list)   # the deck's .param lines
 
     def terminal_voltage(self, device, first, second):
         """Voltage between two terminals of a device at its nodes, outside any series resistance."""
@@ -65,13 +67,19 @@ def _stamp(matrix, first, second, value):
     matrix[(second, first)] = matrix.get((second, first), 0.0) - value
 
 
+def printed_name(name):
+    """The quantity that ngspice prints for a mapped name, and the sign that it takes."""
+    return (name[1:], -1.0) if name.startswith("-") else (name, 1.0)
+
+
 def mos_charges(mapping, values):
     """dQrow/dVcol of a MOS device by terminal pair: the intrinsic parts in values, with the
     overlap and junction capacitors stamped in. Values may be numbers or arrays of a sweep."""
     matrix = {}
     for pair, name in mapping["intrinsic"].items():
         if name in values:
-            matrix[(pair[0], pair[1])] = values[name]
+            sign = 1 if pair[0] == pair[1] else mapping["offdiagonal"]
+            matrix[(pair[0], pair[1])] = sign * values[name]
     for pair, name in [*mapping["overlap"].items(), *mapping["junction"].items()]:
         _stamp(matrix, pair[0], pair[1], values[name])
     return matrix
@@ -87,12 +95,14 @@ def requests(kit, leaf):
     if device["kind"] in ("nmos", "pmos"):
         mapping = facts["operating_point"]
         element = device["element"].format(path=leaf.path)
-        names = [mapping[key] for key in SMALL_SIGNAL]
+        names = [printed_name(mapping[key])[0] for key in SMALL_SIGNAL]
         names += [*mapping["intrinsic"].values(), *mapping["overlap"].values(), *mapping["junction"].values()]
         return [f"@{element}[{name}]" for name in names]
     wanted = []
     for resistor in device.get("resistors", []):
         wanted += _resistor_requests(resistor.format(path=leaf.path))
+    for resistor in device.get("osdi_resistors", []):
+        wanted += [f"@{resistor.format(path=leaf.path)}[{name}]" for name in osdi_names(device)]
     for capacitor in device.get("capacitors", {}):
         wanted.append(f"@{capacitor.format(path=leaf.path)}[capacitance]")
     return wanted
@@ -100,6 +110,23 @@ def requests(kit, leaf):
 
 def _resistor_requests(element):
     return [f"@{element}[{name}]" for name in ("r", "m", "i", "p")]
+
+
+def osdi_names(device):
+    ends = device.get("substrate", {}).get("ends", {})
+    return ["r_dc", "m", *[name for pair in ends.values() for name in pair]]
+
+
+def osdi_resistor(device, element, printed):
+    """Resistance and the substrate capacitance at each end of an R3 resistor, whose op gives
+    r_dc (contacts included, at the corner's temperature) and the end areas and perimeters
+    of one unit of m. The unit is linear: an ac run at 0.37 V across it gave r_dc exactly."""
+    units = printed[f"@{element}[m]"]
+    substrate = device.get("substrate", {})
+    ends = {terminal: units * (substrate["ca"] * printed[f"@{element}[{area}]"]
+                               + substrate["cp"] * printed[f"@{element}[{perimeter}]"])
+            for terminal, (area, perimeter) in substrate.get("ends", {}).items()}
+    return printed[f"@{element}[r_dc]"] / units, ends
 
 
 def _resistance(element, printed):
@@ -146,7 +173,8 @@ def map_leaf(kit, leaf, printed):
         mapping = facts["operating_point"]
         element = facts_device["element"].format(path=leaf.path)
         for key in SMALL_SIGNAL:
-            device.values[key] = printed[f"@{element}[{mapping[key]}]"]
+            name, sign = printed_name(mapping[key])
+            device.values[key] = sign * printed[f"@{element}[{name}]"]
         names = [*mapping["intrinsic"].values(), *mapping["overlap"].values(), *mapping["junction"].values()]
         device.capacitance = mos_charges(mapping, {name: printed[f"@{element}[{name}]"] for name in names})
         return device
@@ -154,7 +182,12 @@ def map_leaf(kit, leaf, printed):
     resistance = 0.0
     for resistor in facts_device.get("resistors", []):
         resistance += _resistance(resistor.format(path=leaf.path), printed)
-    if facts_device.get("resistors"):
+    for resistor in facts_device.get("osdi_resistors", []):
+        found, ends = osdi_resistor(facts_device, resistor.format(path=leaf.path), printed)
+        resistance += found
+        for terminal, value in ends.items():
+            _stamp(device.capacitance, terminal, facts_device["terminals"][-1], value)
+    if facts_device.get("resistors") or facts_device.get("osdi_resistors"):
         device.values["r"] = resistance
     # ngspice reports a capacitor's value with its m already applied
     for capacitor, (first, second) in facts_device.get("capacitors", {}).items():
@@ -174,10 +207,14 @@ def op_deck(kit, corner, netlist_path=None, supply_drop=0.0, benches=None):
     return characterise.replace_control(text, control), leaves, wanted
 
 
-def run(kit, corner, workdir, netlist_path=None, supply_drop=0.0, benches=None):
-    """Operating point of every device at one corner, from the op bench, the supply lowered by supply_drop volts."""
+def run(kit, corner, workdir, netlist_path=None, supply_drop=0.0, benches=None, extra=()):
+    """Operating point of every device at one corner, from the op bench, the supply lowered by supply_drop volts.
+    The extra quantities are printed too and kept as they came."""
     point = corner_point(kit, corner)
     text, leaves, wanted = op_deck(kit, corner, netlist_path, supply_drop, benches)
+    if extra:
+        text = text.replace("\n.endc", "\n" + "\n".join(f"print {name}" for name in extra) + "\n.endc", 1)
+        wanted = [*wanted, *extra]
     rundir = Path(workdir) / f"op_{corner}"
     log = characterise.run_deck(text, rundir, f"op at {corner}", kit)
     try:
@@ -187,4 +224,6 @@ def run(kit, corner, workdir, netlist_path=None, supply_drop=0.0, benches=None):
     devices = {leaf.path: map_leaf(kit, leaf, printed) for leaf in leaves}
     voltages = {"0": 0.0}
     voltages.update({name[2:-1]: value for name, value in printed.items() if name.startswith("v(")})
-    return OperatingPoint(kit, corner, point["temp"], devices, voltages)
+    parameters = [line for line in netlist.logical_lines(text) if line.lower().startswith(".param")]
+    return OperatingPoint(kit, corner, point["temp"], devices, voltages,
+                          {name: printed[name] for name in extra}, parameters)

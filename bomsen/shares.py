@@ -50,9 +50,9 @@ def printed_total(log):
     return float(match.group(1))
 
 
-def run(kit, corner, workdir, netlist=None):
+def run(kit, corner, workdir, netlist=None, benches=None):
     rundir = Path(workdir) / f"noise_{corner}"
-    log = characterise.run_deck(noise_deck(kit, corner, netlist), rundir, f"noise at {corner}", kit)
+    log = characterise.run_deck(noise_deck(kit, corner, netlist, benches), rundir, f"noise at {corner}", kit)
     vectors = noise.read_noise_raw(rundir / "noise.raw")
     densities = noise.group_devices(noise.element_totals(vectors), kit_facts(kit)["devices"])
     powers, output_power = noise.shares(vectors["frequency"], densities, vectors["onoise_spectrum"])

@@ -29,17 +29,24 @@ SWEEPS = {
         "gate_step": 0.01,
         "longest": 8.0,
         "widths": {"sky130_fd_pr__nfet_01v8": 10.0, "sky130_fd_pr__pfet_01v8": 8.0},
+        "size": "L={length:g} W={width:g}",
         # The parameters that the schematic's MOS symbols write besides L and W
         "mos_parameters": "nf=1 ad=0 as=0 pd=0 ps=0 nrd='0.14 / W' nrs='0.14 / W' sa=0 sb=0 sd=0 mult=1 m=1",
-        "passives": {
-            "sky130_fd_pr__res_high_po": "W=5.73 L=20 mult=1 m=1",      # unit of R1 and R2
-            "sky130_fd_pr__cap_mim_m3_1": "W=30 L=30 MF=1 m=1",         # unit of C1, C2, CCAS and CDEC
-        },
+        "probe_amps": 10e-6,
+    },
+    "sg13g2": {
+        "drain_volts": 0.30,          # a quarter of the 1.2 V supply, as 0.45 V is of 1.8 V on SKY130
+        "gate_step": 0.01,
+        "longest": 8.0,
+        "widths": {"sg13_lv_nmos": 5.0, "sg13_lv_pmos": 5.0},
+        "size": "w={width:g}u l={length:g}u",
+        "mos_parameters": "ng=1 m=1",
         "probe_amps": 10e-6,
     },
 }
 
 RATIOS = {"gm_id": "gm", "gmb_id": "gmb", "gds_id": "gds"}
+SMALL_SIGNAL = ("id", *RATIOS.values(), "vdsat")
 CAPACITANCES = {"cgg_w": "gg", "cgs_w": "gs", "cgd_w": "gd", "cgb_w": "gb", "cdb_w": "db", "csb_w": "sb"}
 QUANTITIES = (*RATIOS, "vdsat", "vgs", *CAPACITANCES)
 UNIT_VALUES = ({"r", "c_substrate"}, {"c"})       # of a resistor and of a capacitor unit
@@ -82,7 +89,7 @@ def capacitance(values, mapping, pair):
 
 
 def _mos_names(mapping):
-    names = [mapping[key] for key in ("id", *RATIOS.values(), "vdsat")]
+    names = [operating_point.printed_name(mapping[key])[0] for key in SMALL_SIGNAL]
     names += [mapping["intrinsic"][pair] for pair in CAPACITANCES.values()]
     return names + [*mapping["overlap"].values(), *mapping["junction"].values()]
 
@@ -93,7 +100,8 @@ def table_deck(kit, corner, passives=None):
     if kit not in SWEEPS:
         raise TableError(f"no table sweep is set up for {kit}")
     sweep = SWEEPS[kit]
-    passives = sweep["passives"] if passives is None else passives
+    if passives is None:
+        passives = dict(facts["units"].values())
     mapping = facts["operating_point"]
     supply = corner_point(kit, corner)["vdd"]
     lines = [f"* MOS curves and passive units, table format {FORMAT}", corner_header(kit, corner), characterise.LIMITS,
@@ -111,8 +119,9 @@ def table_deck(kit, corner, passives=None):
         for row, length in enumerate(lengths):
             path = f"xm{index}_{row}"
             lines.append(f"vd{index}_{row} d{index}_{row} 0 {sign * sweep['drain_volts']:g}")
+            size = sweep["size"].format(length=length, width=width)
             lines.append(f"{path} d{index}_{row} {'gate' if sign > 0 else 'gate_neg'} 0 0 {device} "
-                         f"L={length:g} W={width:g} {sweep['mos_parameters']}")
+                         f"{size} {sweep['mos_parameters']}")
             element = facts["devices"][device]["element"].format(path=path)
             elements.append(element)
             layout["wanted"] += [f"@{element}[{name}]" for name in _mos_names(mapping)]
@@ -132,12 +141,20 @@ def table_deck(kit, corner, passives=None):
         else:
             raise TableError(f"{device} is neither a resistor nor a capacitor")
         lines.append(f"{path} {' '.join(nodes)} {device} {parameters}")
-        resistors = [name.format(path=path) for name in facts_device.get("resistors", [])]
+
+        # A capacitor unit takes its capacitance alone, without the feed resistor of its element
+        resistor = facts_device["kind"] == "resistor"
+        resistors = [name.format(path=path) for name in facts_device.get("resistors", [])] if resistor else []
+        osdi_resistors = [name.format(path=path) for name in facts_device.get("osdi_resistors", [])] if resistor else []
         capacitors = {name.format(path=path): pair for name, pair in facts_device.get("capacitors", {}).items()}
-        layout["passives"][device] = {"kind": facts_device["kind"], "resistors": resistors, "capacitors": capacitors,
-                                      "body": facts_device["terminals"][-1]}
-        layout["wanted"] += [f"@{name}[{part}]" for name in resistors for part in ("i", "p")]
-        layout["wanted"] += [f"@{name}[capacitance]" for name in capacitors]
+        entry = {"kind": facts_device["kind"], "device": facts_device, "resistors": resistors,
+                 "osdi_resistors": osdi_resistors, "capacitors": capacitors, "body": facts_device["terminals"][-1]}
+        entry["wanted"] = [f"@{name}[{part}]" for name in resistors for part in ("i", "p")]
+        entry["wanted"] += [f"@{name}[{part}]" for name in osdi_resistors
+                            for part in operating_point.osdi_names(facts_device)]
+        entry["wanted"] += [f"@{name}[capacitance]" for name in capacitors]
+        layout["passives"][device] = entry
+        layout["wanted"] += entry["wanted"]
 
     # CONTROL
     lines += [".control", "set num_threads=1", *[f"save {name}" for name in layout["wanted"]],
@@ -182,7 +199,12 @@ def read_sweep(path, wanted):
 
 def _curve(gate, vectors, element, mapping, width):
     values = {name: vectors[f"@{element}[{name}]"] for name in _mos_names(mapping)}
-    current = np.abs(values[mapping["id"]])
+
+    def small_signal(key):
+        name, sign = operating_point.printed_name(mapping[key])
+        return sign * values[name]
+
+    current = np.abs(small_signal("id"))
     density = current / width
     # A curve keeps the points from which its density rises to the end of the sweep, so
     # that it can be searched by density even where leakage flattens the lowest v(GS).
@@ -192,8 +214,8 @@ def _curve(gate, vectors, element, mapping, width):
         raise TableError(f"{element} rises in drain current over fewer than {FEWEST_POINTS} points")
     curve = {"density": density}
     for quantity, key in RATIOS.items():
-        curve[quantity] = values[mapping[key]] / current
-    curve["vdsat"] = np.abs(values[mapping["vdsat"]])
+        curve[quantity] = small_signal(key) / current
+    curve["vdsat"] = np.abs(small_signal("vdsat"))
     curve["vgs"] = gate               # applied, where ngspice's vgs lies inside nrs
     for quantity, pair in CAPACITANCES.items():
         curve[quantity] = capacitance(values, mapping, pair) / width
@@ -201,19 +223,30 @@ def _curve(gate, vectors, element, mapping, width):
 
 
 def _unit(entry, vectors, probe_amps):
+    printed = {name: float(vectors[name][0]) for name in entry["wanted"]}
     if entry["kind"] == "resistor":
         # ngspice reports r at the model's nominal temperature, so the resistance is
         # taken from the power and current of the probed unit, which hold the corner's.
         resistance = 0.0
         for name in entry["resistors"]:
-            current, power = vectors[f"@{name}[i]"][0], vectors[f"@{name}[p]"][0]
+            current, power = printed[f"@{name}[i]"], printed[f"@{name}[p]"]
             if not math.isclose(current, probe_amps, rel_tol=1e-3):
                 raise TableError(f"{name} carries {current:.4g} A, not the probe's {probe_amps:.4g} A")
             resistance += power / current**2
-        substrate = sum(vectors[f"@{name}[capacitance]"][0] for name, pair in entry["capacitors"].items()
+        substrate = sum(printed[f"@{name}[capacitance]"] for name, pair in entry["capacitors"].items()
                         if entry["body"] in pair)
-        return {"r": float(resistance), "c_substrate": float(substrate)}
-    return {"c": float(sum(vectors[f"@{name}[capacitance]"][0] for name in entry["capacitors"]))}
+
+        # An R3 resistor holds its substrate capacitance inside. The unit's c_substrate takes
+        # both ends together, as it takes both plate capacitors of a SKY130 unit.
+        for name in entry["osdi_resistors"]:
+            units = printed[f"@{name}[m]"]
+            if not units > 0:
+                raise TableError(f"{name} prints m = {units:g}, not a positive count")
+            found, ends = operating_point.osdi_resistor(entry["device"], name, printed)
+            resistance += found
+            substrate += sum(ends.values())
+        return {"r": resistance, "c_substrate": substrate}
+    return {"c": sum(printed[f"@{name}[capacitance]"] for name in entry["capacitors"])}
 
 
 # TABLE
@@ -373,7 +406,7 @@ def load(path):
 def build(kit, corner, workdir=None, passives=None):
     """The table of one kit and corner, read from workdir when it was built from the same
     deck, else swept and stored there. passives maps each passive unit to its instance
-    parameters, by default those of the kit's sweep."""
+    parameters, by default the kit's own units."""
     deck, layout = table_deck(kit, corner, passives)
     fingerprint = hashlib.sha256(deck.encode()).hexdigest()
     folder = Path(workdir) if workdir is not None else ROOT / "build" / "tables" / kit

@@ -19,7 +19,7 @@ First review
      - The noise equations of "Development of a CMOS Preamplifier for Single Ended Magnetoresistive Heads" (section 6.3) refer the output noise by Rmr² instead of the squared gain (Rmr + 1/gm2)², and g_do has no source in the operating point. R2 alone came out at 3.14 µV against ngspice's 4.69 µV.
      - breaks the crosscheck
      - Refer noise by the gain squared, fit each device's thermal and flicker factor from a lone-device run, and compare the equations with the M1, M2 and R2 shares only.
-     - tests/test_crosscheck.py runs `bomsen crosscheck` on the SKY130 schematic at tt and slow_hot, on the block and on two candidates of the search (doc/crosscheck_sky130.md). On the block R2 alone reads 0.950 and 0.952 of ngspice in power, and every row holds at both corners since the changes of R10. SG13G2 is not covered yet (bomsen:prediction_sg13g2).
+     - tests/test_crosscheck.py runs `bomsen crosscheck` on the SKY130 schematic at tt and slow_hot, on the block and on two candidates of the search (doc/crosscheck_sky130.md). On the block R2 alone reads 0.950 and 0.952 of ngspice in power, and every row holds at both corners since the changes of R10. On the SG13G2 first cut of the feasibility study every row holds at tt and slow_hot too, R2 alone at 0.955 and 0.958 (doc/crosscheck_sg13g2.md).
    * - O2
      - The bias row took its set value at the IDAC probe, while the block sets the DAC's pin voltage. At slow_hot the sensor got 11.6 % less than programmed and the row still read met.
      - a binding row reads met while missed
@@ -39,7 +39,7 @@ First review
      - On PSP the operating point has no vdsat, the intrinsic cgs is less than half the total, and the input-referred device entries of .noise hold output-referred totals.
      - breaks SG13G2 headroom, poles and shares
      - A per-kit mapping in kits.py with one test per kit against a hand value.
-     - kits.py holds the SKY130 mapping, with a test of the BSIM4 sums against hand values (tests/test_operating_point.py). `bomsen noise` takes the shares from the spectral output-referred list and fails when they do not add up to the integrated output within 1 %. tests/test_shares.py holds that sum and R2's density against 4kT·R2 on the SKY130 schematic. The SG13G2 mapping and shares are not built (bomsen:block_sg13g2, bomsen:prediction_sg13g2).
+     - kits.py holds the BSIM4 mapping of SKY130 and the PSP mapping of SG13G2 (vdss, ids, minus vsb, intrinsic off-diagonals of the other sign, cgsol, cgdol, cjs, cjd), and the R3 mapping of rppd. tests/test_operating_point.py holds each mapped quantity against a hand sum of the printed parts, on the SKY130 block's M2 and on a lone sg13_lv_nmos, rppd and cap_cmim, and rppd against an ac run. `bomsen noise` takes the shares from the spectral output-referred list and fails when they do not add up to the integrated output within 1 %. tests/test_shares.py holds that sum and R2's density against 4kT·R2 in parallel with the cascode's output resistance, on the SKY130 schematic and on the SG13G2 first cut. The SG13G2 block is not built (bomsen:block_sg13g2).
    * - L1
      - M2 cut to a quarter of its width stays inside the specification's 6 dB and 30 µV rows at every corner.
      - a planted fault goes uncaught
@@ -135,7 +135,7 @@ Review of the sizing tool
      - On PSP the integrated per-device totals of .noise are wrong. For an sg13_lv_nmos with a 150 Ω load the device totals add up to 136 % of the output total, while the spectral list adds up exactly at every frequency.
      - a wrong share reported as right on SG13G2
      - Shares come from the spectral output-referred list, integrated by the project's integrator on both kits, and must add up to the integrated total within 1 % or the run fails.
-     - SKY130: `bomsen noise` and tests/test_shares.py, tests/test_noise.py. SG13G2: nothing yet (bomsen:prediction_sg13g2).
+     - `bomsen noise`, tests/test_shares.py and tests/test_noise.py on both kits; on SG13G2 on the first cut of the feasibility study (tests/fixtures/sg13g2_first_cut.sp). noise.py reads the binary raw file itself, because PSP's repeated `_flicker` vectors stop spicelib's reader.
    * - R2
      - A candidate with no model bin (SKY130 nfet W/nf ≤ 0.36 µm, or L = 30 µm) makes reset fail with "circuit not parsed", and every later candidate of that process prints the last good candidate's figures.
      - a wrong result fed to the optimiser
@@ -201,7 +201,7 @@ Review of the equations
      - The changed equation 14 takes only Cdb2 at M2's drain. M1's predicted share was 0.60 of ngspice's, and adding gmb does not close it (about 0.56).
      - M1 stays a listed miss while the plan claims the fix
      - Equation 14 takes the node's whole capacitance (Cdb2, Cgd2, Cgs1, Csb1) in parallel with M2's output resistance, and M2's source presents gm2 + gmb2. On the block that gave 0.617 at tt, still outside 30 %. An ac run with a current across M1 showed the rest: above the low pole M2's gate is held only by C1, follows the drain through Cgd2, and adds 0.70 times the conductance of the degenerated r_ds2. Equation 14 takes that term and gmb1 and gds1 of the short M1 as well (doc/equations.md).
-     - tests/test_crosscheck.py, M1 row, on the block and two candidates at tt and slow_hot (`bomsen crosscheck --sizings tests/cases/crosscheck_sizings.toml`). On the block M1 reads 0.787 and 0.796, M2 0.897 and 0.915, and the three together 0.909 and 0.922. Candidate 138 puts M1 in triode at slow_hot, where M1, gain and both poles miss (miss:crosscheck_sky130_candidate138_*). The fault m1_gate_held drops the gate term and must fail the M1 row.
+     - tests/test_crosscheck.py, M1 row, on the block and two candidates at tt and slow_hot (`bomsen crosscheck --sizings tests/cases/crosscheck_sizings.toml`). On the block M1 reads 0.787 and 0.796, M2 0.897 and 0.915, and the three together 0.909 and 0.922. Candidate 138 puts M1 in triode at slow_hot, where M1, gain and both poles miss (miss:crosscheck_sky130_candidate138_*). On the SG13G2 first cut M1 reads 0.860 and 0.864. The fault m1_gate_held drops the gate term and must fail the M1 row.
 
 Figures held at one point
 -------------------------

@@ -410,7 +410,7 @@ def test_bin_edge_candidate_selects_another_bin():
 @pytest.mark.parametrize("text, value", [("62.5u", 62.5e-6), ("2p", 2e-12), ("30", 30.0), ("1meg", 1e6),
                                          ("1.5k", 1500.0), ("4e-3", 4e-3), ("10pF", 10e-12)])
 def test_spice_numbers(text, value):
-    assert batch.spice_number(text) == pytest.approx(value)
+    assert batch.spice_number(text) == pytest.approx(value, abs=0)
 
 
 @pytest.mark.parametrize("text", ["", "u", "1..2", "twelve"])

@@ -55,12 +55,12 @@ def _series_pair():
 
 
 def test_floating_node_puts_capacitors_in_series():
-    assert crosscheck.node_capacitance(_series_pair(), "a", ["m"]) == pytest.approx(0.75e-12)
+    assert crosscheck.node_capacitance(_series_pair(), "a", ["m"]) == pytest.approx(0.75e-12, abs=0)
 
 
 def test_grounded_node_keeps_its_own_capacitance():
-    assert crosscheck.node_capacitance(_series_pair(), "a") == pytest.approx(1e-12)
-    assert crosscheck.node_capacitance(_series_pair(), "m") == pytest.approx(4e-12)
+    assert crosscheck.node_capacitance(_series_pair(), "a") == pytest.approx(1e-12, abs=0)
+    assert crosscheck.node_capacitance(_series_pair(), "m") == pytest.approx(4e-12, abs=0)
 
 
 def test_unknown_net_fails():
@@ -72,8 +72,8 @@ def test_unknown_net_fails():
 def test_fit_recovers_thermal_and_flicker():
     frequencies = np.logspace(3, 9, 61)
     thermal, flicker, slope = crosscheck.fit_drain_noise(frequencies, 2e-22 + 3e-16 / frequencies**0.89)
-    assert thermal == pytest.approx(2e-22, rel=1e-4)
-    assert flicker == pytest.approx(3e-16, rel=1e-3)
+    assert thermal == pytest.approx(2e-22, rel=1e-4, abs=0)
+    assert flicker == pytest.approx(3e-16, rel=1e-3, abs=0)
     assert slope == pytest.approx(0.89, rel=1e-4)
 
 
@@ -106,7 +106,7 @@ def test_raw_without_the_device_fails(tmp_path, ngspice):
     characterise.run_deck(deck, tmp_path, "divider noise")
     traces = crosscheck.noise_traces(tmp_path / "noise.raw", ["r1"])
     # Each resistor gives half of the 2 kT R of the divider's output: 4kT * 500 ohm / 2
-    assert traces["r1"][0] ** 2 == pytest.approx(4 * 1.380649e-23 * 300.15 * 500 / 2, rel=1e-3)
+    assert traces["r1"][0] ** 2 == pytest.approx(4 * 1.380649e-23 * 300.15 * 500 / 2, rel=1e-3, abs=0)
     with pytest.raises(CrosscheckError, match="lists no output noise of r9"):
         crosscheck.noise_traces(tmp_path / "noise.raw", ["r9"])
 
@@ -214,7 +214,7 @@ def rows_with_thesis(high_mhz):
 
 def test_main_fails_and_names_each_miss(monkeypatch, capsys):
     rows = rows_with_thesis(1300.0)
-    monkeypatch.setattr(crosscheck, "run", lambda kit, corner, workdir, benches: (rows, {}))
+    monkeypatch.setattr(crosscheck, "run", lambda kit, corner, workdir, benches, design: (rows, {}))
     assert crosscheck.main(["--corner", "tt"]) == 1
     out = capsys.readouterr().out
     assert "sky130 block tt gain_db" in out and "-0.50 dB" in out
@@ -223,7 +223,7 @@ def test_main_fails_and_names_each_miss(monkeypatch, capsys):
 
 def test_main_passes_within_tolerance(monkeypatch, capsys):
     rows = rows_with_thesis(1200.0)
-    monkeypatch.setattr(crosscheck, "run", lambda kit, corner, workdir, benches: (rows, {}))
+    monkeypatch.setattr(crosscheck, "run", lambda kit, corner, workdir, benches, design: (rows, {}))
     assert crosscheck.main(["--corner", "tt", "--corner", "slow_hot"]) == 0
     assert "every prediction within tolerance" in capsys.readouterr().out
 
@@ -231,7 +231,7 @@ def test_main_passes_within_tolerance(monkeypatch, capsys):
 def test_report_holds_every_sizing_and_corner(monkeypatch, tmp_path):
     seen = []
 
-    def run(kit, corner, workdir, benches):
+    def run(kit, corner, workdir, benches, design):
         seen.append((benches, corner))
         return rows_with_thesis(1200.0), {"vds_M1": 0.5, "vdsat_M1": 0.1, "vds_M2": 0.02, "vdsat_M2": 0.2}
 
@@ -247,3 +247,54 @@ def test_report_holds_every_sizing_and_corner(monkeypatch, tmp_path):
     assert "## block" in text and "## one" in text and text.count("| f_high_mhz | 1200 | 990 | 1000 | 1.200 |") == 4
     assert "Written by `bomsen crosscheck --corner tt" in text
     assert "slow_hot: M1 v(DS) 0.500 V against v(DSAT) 0.100 V, M2 v(DS) 0.020 V against v(DSAT) 0.200 V." in text
+
+
+# SG13G2 FIRST CUT
+FIRST_CUT = Path(__file__).parent / "fixtures" / "sg13g2_first_cut.sp"
+
+
+@pytest.fixture(scope="module")
+def first_cut(tmp_path_factory):
+    return crosscheck.flat_benches(FIRST_CUT, tmp_path_factory.mktemp("first_cut"))
+
+
+def listed_sg13g2_misses(corner):
+    pattern = re.compile(rf"^miss:crosscheck_sg13g2_first_cut_{corner}_(\S+)")
+    return {match.group(1) for line in PENDING.read_text().splitlines() if (match := pattern.match(line))}
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow_hot"])
+def test_crosscheck_holds_on_the_sg13g2_first_cut(corner, first_cut, tmp_path, ngspice):
+    rows, values = crosscheck.run("sg13g2", corner, tmp_path, first_cut, crosscheck.FLAT_DESIGN)
+    print(crosscheck.table("sg13g2", corner, rows, "first_cut"))
+    # the ideal G element stands for GM
+    assert values["G_m"] == pytest.approx(20e-6)
+    outside = {row.figure for row in rows if not row.ok}
+    listed = listed_sg13g2_misses(corner)
+    assert outside == listed, f"outside tolerance {sorted(outside)}, listed in signoff/pending {sorted(listed)}"
+
+
+def test_flat_benches_replace_models_and_control(first_cut):
+    text = (first_cut / "ac.spice").read_text()
+    assert "cornerMOSlv" not in text and ".temp" not in text
+    assert re.search(r"^\.param r2=150 ratio=64", text, re.M) and "vdd=" not in text
+    assert text.count(".control") == 1 and "meas ac gain_db find vdiff at=10e6" in text
+    assert "noise v(outn,outp)" not in (first_cut / "noise.spice").read_text()
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* deck\n.control\nop\n", "has no .endc"),
+    ("* deck\n.lib models.lib tt\n.end\n", "holds no circuit"),
+])
+def test_garbled_flat_deck_fails(tmp_path, text, message):
+    (tmp_path / "deck.sp").write_text(text)
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        crosscheck.flat_benches(tmp_path / "deck.sp", tmp_path / "out")
+
+
+def test_missing_flat_deck_fails(tmp_path):
+    assert crosscheck.main(["--kit", "sg13g2", "--deck", str(tmp_path / "none.sp")]) == 1
+
+
+def test_deck_does_not_go_with_sizings(tmp_path):
+    assert crosscheck.main(["--kit", "sg13g2", "--deck", str(FIRST_CUT), "--sizings", str(SIZINGS)]) == 1

@@ -9,7 +9,7 @@ from bomsen.kits import KitError
 
 
 def test_unknown_kit_names_known_kits():
-    with pytest.raises(KitError, match="unknown kit nokit: the kits known are sky130"):
+    with pytest.raises(KitError, match="unknown kit nokit: the kits known are sg13g2, sky130"):
         kits.kit_facts("nokit")
 
 
@@ -118,3 +118,57 @@ def test_missing_start_up_file_fails(monkeypatch, tmp_path):
 def test_start_up_file_of_an_unknown_kit_fails(tmp_path):
     with pytest.raises(KitError, match="unknown kit nokit"):
         kits.write_spiceinit("nokit", tmp_path)
+
+
+# SG13G2
+@pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold", "ss_cold_low", "ff_hot_low", "ff_res_high",
+                                    "ss_res_low"])
+def test_sg13g2_corner_takes_the_libraries_sections(corner):
+    point = kits.corner_point("sg13g2", corner)
+    header = kits.corner_header("sg13g2", corner).splitlines()
+    models = Path(os.path.expandvars(kits.KITS["sg13g2"]["models"]))
+    sections = [f"mos_{point['fet']}", f"res_{point['res']}", f"cap_{point['cap']}"]
+    for line, (library, section) in zip(header, zip(["cornerMOSlv.lib", "cornerRES.lib", "cornerCAP.lib"], sections)):
+        assert line == f".lib {models / library} {section}"
+        assert re.search(rf"^\.lib {section}$", (models / library).read_text(), re.M | re.I)
+    assert header[3:] == [f".param vdd={point['vdd']:g}", f".temp {point['temp']}"]
+
+
+def test_sg13g2_extremes_as_the_limits_give_them():
+    assert kits.corner_point("sg13g2", "slow_hot") == {"fet": "ss", "res": "wcs", "cap": "wcs", "vdd": 1.08,
+                                                       "temp": 125}
+    assert kits.corner_point("sg13g2", "fast_cold") == {"fet": "ff", "res": "bcs", "cap": "bcs", "vdd": 1.32,
+                                                        "temp": -40}
+    assert kits.expand_corners("sg13g2", ["crossings"]) == ["ss_cold_low", "ff_hot_low", "ff_res_high", "ss_res_low"]
+
+
+def test_sg13g2_mismatch_takes_the_mismatch_sections():
+    header = kits.corner_header("sg13g2", "tt", mismatch=True)
+    assert " mos_tt_mismatch" in header and " res_typ_mismatch" in header and " cap_typ_mismatch" in header
+
+
+def test_sg13g2_missing_library_fails(monkeypatch, tmp_path):
+    monkeypatch.setitem(kits.KITS["sg13g2"], "models", str(tmp_path))
+    with pytest.raises(KitError, match="cornerMOSlv.lib not found"):
+        kits.corner_header("sg13g2", "tt")
+
+
+def test_sg13g2_start_up_file_names_the_kit_folder(tmp_path):
+    kits.write_spiceinit("sg13g2", tmp_path)
+    text = (tmp_path / ".spiceinit").read_text()
+    assert "$PDK" not in text
+    osdi = re.findall(r"^osdi\s+'([^']+)'", text, re.M)
+    assert osdi and all(Path(path).is_file() for path in osdi)
+    assert any(path.endswith("psp103.osdi") for path in osdi)
+
+
+@pytest.mark.parametrize("device", ["sg13_lv_nmos", "sg13_lv_pmos"])
+def test_sg13g2_size_range_is_one_bin(device):
+    assert kits.model_bins("sg13g2", device) == ((0.13, 10.0, 0.15, 10.0),)
+    assert kits.clamp_size("sg13g2", device, 20.0, 0.1, fingers=1) == (pytest.approx(9.998), pytest.approx(0.13))
+    assert kits.clamp_size("sg13g2", device, 20.0, 0.3, fingers=4) == (pytest.approx(20.0), pytest.approx(0.3))
+
+
+def test_sg13g2_unknown_device_has_no_range():
+    with pytest.raises(KitError, match="nofet is not a MOS device of sg13g2"):
+        kits.model_bins("sg13g2", "nofet")

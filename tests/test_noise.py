@@ -41,12 +41,12 @@ def test_band_inside_the_data():
     # 1/f from 2 to 50 MHz on points of 1 to 100 MHz: K ln 25
     frequencies = log_points(10)
     power = noise.integrate_power(frequencies, 1e-10 / frequencies, 2e6, 50e6)
-    assert power == pytest.approx(1e-10 * math.log(25), rel=1e-9)
+    assert power == pytest.approx(1e-10 * math.log(25), rel=1e-9, abs=0)
 
 
 def test_trapezoid_where_density_is_zero():
     power = noise.integrate_power([1e6, 3e6], [0.0, 2e-18], 1e6, 3e6)
-    assert power == pytest.approx(0.5 * 2e-18 * 2e6)
+    assert power == pytest.approx(0.5 * 2e-18 * 2e6, abs=0)
 
 
 def test_reversed_frequencies_fail():
@@ -98,7 +98,7 @@ WHITE = " frequency inoise_spectrum\n" + "".join(f" {frequency:.12e} 1.0e-09\n" 
 
 def test_bench_figures_from_the_written_spectrum(tmp_path):
     figures = noise.bench_figures(write_spectrum(tmp_path, WHITE))
-    assert figures["input_uv"] == pytest.approx(math.sqrt(1e-18 * 99e6) * 1e6, rel=1e-9)
+    assert figures["input_uv"] == pytest.approx(math.sqrt(1e-18 * 99e6) * 1e6, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -179,7 +179,7 @@ def test_shares_largest_first(first, second):
     densities = {"a": np.full(len(frequencies), first * 1e-18), "b": np.full(len(frequencies), second * 1e-18)}
     powers, total = noise.shares(frequencies, densities, np.full(len(frequencies), 2e-9))
     assert list(powers) == (["b", "a"] if second > first else ["a", "b"])
-    assert total == pytest.approx(4e-18 * 99e6)
+    assert total == pytest.approx(4e-18 * 99e6, abs=0)
     assert powers["a"] / total == pytest.approx(first / 4)
 
 
@@ -206,6 +206,6 @@ def test_divider_shares_by_hand(tmp_path):
     powers, total = noise.shares(vectors["frequency"], noise.group_devices(noise.element_totals(vectors), {}),
                                  vectors["onoise_spectrum"])
     kt4 = 4 * BOLTZMANN * 300.15
-    assert powers["ra"] == pytest.approx(kt4 * 1e3 * (3 / 4) ** 2 * 99e6, rel=1e-3)
+    assert powers["ra"] == pytest.approx(kt4 * 1e3 * (3 / 4) ** 2 * 99e6, rel=1e-3, abs=0)
     assert powers["rb"] / total == pytest.approx(0.25, rel=1e-3)
     assert list(powers) == ["ra", "rb"]

@@ -67,13 +67,13 @@ def test_bsim4_mapping_against_hand_values():
     assert device["vdsat"] == 1.001173e-1
     assert device["vth"] == 6.512879e-1
     # source: css + cgso + capbs = 2.212703 + 0.3694702 + 0.3251599 pF
-    assert device.charge("s", "s") == pytest.approx(2.9073331e-12, rel=1e-6)
+    assert device.charge("s", "s") == pytest.approx(2.9073331e-12, rel=1e-6, abs=0)
     # drain: cdd + cgdo + capbd = 0.002769128 + 0.3694702 + 0.2304722 pF
-    assert device.charge("d", "d") == pytest.approx(6.02711528e-13, rel=1e-6)
+    assert device.charge("d", "d") == pytest.approx(6.02711528e-13, rel=1e-6, abs=0)
     # gate charge against the source: cgs - cgso = -3.38231 - 0.3694702 pF
-    assert device.charge("g", "s") == pytest.approx(-3.7517802e-12, rel=1e-6)
+    assert device.charge("g", "s") == pytest.approx(-3.7517802e-12, rel=1e-6, abs=0)
     # junction only between source and bulk: csb - capbs
-    assert device.charge("s", "b") == pytest.approx(-7.387339e-13, rel=1e-6)
+    assert device.charge("s", "b") == pytest.approx(-7.387339e-13, rel=1e-6, abs=0)
 
 
 def _m2_leaf():
@@ -87,7 +87,7 @@ def test_resistor_from_power_and_current():
     printed.update({"@r.xdut.xr2.rhead[i]": 3.98442e-3, "@r.xdut.xr2.rhead[p]": 1.1662e-4,
                     "@r.xdut.xr2.rbody[i]": 3.98442e-3, "@r.xdut.xr2.rbody[p]": 2.27583e-3})
     # (0.11662 + 2.27583) mW / (3.98442 mA)^2
-    assert operating_point.map_leaf("sky130", leaf, printed)["r"] == pytest.approx(150.6998, rel=1e-5)
+    assert operating_point.map_leaf("sky130", leaf, printed)["r"] == pytest.approx(150.6998, rel=1e-5, abs=0)
 
 
 def test_resistor_without_current_divides_by_m():
@@ -106,12 +106,12 @@ def tt_point(tmp_path_factory):
 def test_op_bench_at_tt(tt_point):
     m1, m2 = tt_point.device("xdut.xm1"), tt_point.device("xdut.xm2")
     # The sensor carries N = 48 times the programmed 64.79 uA, as the op bench reports
-    assert m2["id"] == pytest.approx(48 * 64.7917e-6, rel=0.01)
+    assert m2["id"] == pytest.approx(48 * 64.7917e-6, rel=0.01, abs=0)
     # R2 from the resistor elements against its drop over the current of M1
     drop = tt_point.voltages["vdd"] - tt_point.voltages["outn"]
-    assert tt_point.device("xdut.xr2")["r"] == pytest.approx(drop / m1["id"], rel=1e-3)
-    assert tt_point.device("cloadn").charge("a", "a") == pytest.approx(0.5e-12)
-    assert tt_point.kelvin == pytest.approx(300.15)
+    assert tt_point.device("xdut.xr2")["r"] == pytest.approx(drop / m1["id"], rel=1e-3, abs=0)
+    assert tt_point.device("cloadn").charge("a", "a") == pytest.approx(0.5e-12, abs=0)
+    assert tt_point.kelvin == pytest.approx(300.15, abs=0)
 
 
 def test_missing_device_fails(tt_point):
@@ -142,3 +142,91 @@ def test_unflattened_deck_fails(tmp_path, monkeypatch):
     monkeypatch.setitem(kits.KITS["sky130"], "benches", benches)
     with pytest.raises(NetlistError, match="subcircuit read_stage is neither"):
         operating_point.run("sky130", "tt", tmp_path / "runs")
+
+
+# PSP AND R3 MAPPING (SG13G2)
+LONE = CASES / "lone_sg13g2.spice"
+LONE_PRINTS = CASES / "op_lone_sg13g2_tt.txt"
+
+
+def lone_prints(folder):
+    """What ngspice prints for every mapped quantity of the lone devices at tt."""
+    text = LONE.read_text()
+    leaves = netlist.flatten(text, "sg13g2")
+    wanted = [name for leaf in leaves for name in operating_point.requests("sg13g2", leaf)]
+    control = ["set num_threads=1", f"option {operating_point.TIGHT}", "op", *[f"print {name}" for name in wanted]]
+    deck = characterise.wrap_deck(text.replace(".end\n", ".control\n" + "\n".join(control) + "\n.endc\n.end\n"),
+                                  kits.corner_header("sg13g2", "tt"))
+    log = characterise.run_deck(deck, folder, "lone devices", "sg13g2")
+    return leaves, wanted, log
+
+
+@pytest.fixture(scope="module")
+def lone():
+    leaves = netlist.flatten(LONE.read_text(), "sg13g2")
+    wanted = [name for leaf in leaves for name in operating_point.requests("sg13g2", leaf)]
+    printed = operating_point.parse_prints(LONE_PRINTS.read_text(), wanted)
+    return {leaf.path: operating_point.map_leaf("sg13g2", leaf, printed) for leaf in leaves}
+
+
+@pytest.mark.parametrize("quantity, value", [
+    ("vdsat", 1.952688e-01),          # vdss
+    ("vbs", -2.0e-01),                # minus vsb
+    ("id", 6.886269e-04),             # ids
+    ("gm", 6.534334e-03),
+    ("gmb", 7.329354e-04),
+    ("gds", 3.714079e-04),
+])
+def test_psp_small_signal_against_hand_values(lone, quantity, value):
+    assert lone["xm2"][quantity] == value
+
+
+@pytest.mark.parametrize("pair, value", [
+    (("g", "g"), 114.92938e-15),      # cgg + cgsol + cgdol = 65.38588 + 25.12742 + 24.41608 fF
+    (("g", "s"), -85.03475e-15),      # -(cgs + cgsol) = -(59.90733 + 25.12742) fF
+    (("g", "d"), -25.1060497e-15),    # -(cgd + cgdol) = -(0.6899697 + 24.41608) fF
+    (("s", "s"), 78.99343e-15),       # css + cgsol + cjs = 39.20424 + 25.12742 + 14.66177 fF
+    (("s", "b"), -18.553811e-15),     # -(csb + cjs) = -(3.892041 + 14.66177) fF
+    (("d", "b"), -15.659278e-15),     # -(cdb + cjd) = -(2.618138 + 13.04114) fF
+])
+def test_psp_capacitances_against_hand_values(lone, pair, value):
+    assert lone["xm2"].charge(*pair) == pytest.approx(value, rel=1e-6, abs=0)
+
+
+def test_psp_charges_are_conserved(lone):
+    # Moving every terminal together moves no charge, so each row of dQ/dV adds up to zero
+    for row in "dgsb":
+        assert abs(sum(lone["xm2"].charge(row, column) for column in "dgsb")) < 1e-19
+
+
+def test_rppd_against_hand_values(lone):
+    # r_dc over m: 1327.249 / 3 ohm. Each end: 3 * (90 aF/um² * 10.86 um² + 25 aF/um * 12.86 um)
+    assert lone["xr2"]["r"] == pytest.approx(442.4163, rel=1e-6, abs=0)
+    assert lone["xr2"].charge("r0", "b") == pytest.approx(-3.8967e-15, rel=1e-4, abs=0)
+    assert lone["xr2"].charge("r1", "r1") == pytest.approx(3.8967e-15, rel=1e-4, abs=0)
+
+
+def test_cmim_against_hand_value(lone):
+    # 2 units of 20 x 20 um at 1.508 fF/um²
+    assert lone["xc1"].charge("c0", "c1") == pytest.approx(-1.2064e-12, rel=1e-6, abs=0)
+
+
+def test_lone_prints_are_the_decks(tmp_path):
+    assert shutil.which("ngspice"), "ngspice not found on PATH"
+    _, wanted, log = lone_prints(tmp_path)
+    printed = operating_point.parse_prints(log, wanted)
+    committed = operating_point.parse_prints(LONE_PRINTS.read_text(), wanted)
+    for name in wanted:
+        assert printed[name] == pytest.approx(committed[name], rel=1e-5, abs=1e-21), name
+
+
+def test_rppd_against_an_ac_run(tmp_path):
+    # A second simulation: the unit's resistance and the capacitance at one end from the
+    # current of an ac source, the far end and the body held at ground by sources
+    deck = "\n".join(["* rppd unit by ac", kits.corner_header("sg13g2", "tt"), "va a 0 dc 0 ac 1", "vb b 0 0",
+                      "vbody bn 0 0", "xr a b bn rppd w=2u l=10u m=1", ".control", "set num_threads=1",
+                      "ac lin 1 1e6 1e6", "let ohm = 1/real(i(vb))", "let farad = imag(i(vbody))/(2*pi*1e6)",
+                      'echo "ohm = $&ohm"', 'echo "farad = $&farad"', ".endc", ".end"]) + "\n"
+    found = characterise.parse_figures(characterise.run_deck(deck, tmp_path, "rppd ac", "sg13g2"), ["ohm", "farad"])
+    assert found["ohm"] == pytest.approx(1327.25, rel=1e-4, abs=0)
+    assert found["farad"] == pytest.approx(1.2989e-15, rel=1e-3, abs=0)

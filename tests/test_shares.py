@@ -1,8 +1,9 @@
 import shutil
+from pathlib import Path
 
 import pytest
 
-from bomsen import operating_point, shares
+from bomsen import crosscheck, operating_point, shares
 
 BOLTZMANN = 1.380649e-23
 
@@ -17,17 +18,29 @@ def tt(tmp_path_factory):
 def test_shares_add_up_to_the_total(tt):
     result, _ = tt
     assert sum(result.powers.values()) / result.output_power == pytest.approx(1, abs=0.01)
-    assert result.input_uv == pytest.approx(result.ngspice_uv, rel=0.02)
+    assert result.input_uv == pytest.approx(result.ngspice_uv, rel=0.02, abs=0)
+
+
+def r2_density(op, design):
+    """4kT R2 at OUTN, with R2 in parallel with the cascode's output resistance r_out =
+    Z + (1 + (gm1 + gmb1) Z) / gds1, where Z is the degenerated M2 at its drain with its
+    gate following through Cgd2. At 10 MHz the loop is open and C at OUTN small against 1/R2."""
+    values = crosscheck.circuit_values(op, design)
+    source = values["g_m2"] + values["g_mb2"]
+    drain = (values["g_ds2"] + values["g_m2"] * values["C_gd2"] / values["C_g"]) \
+        / (1 + (source + values["g_ds2"]) * values["R_mr"])
+    output = 1 / drain + (1 + (values["g_m1"] + values["g_mb1"]) / drain) / values["g_ds1"]
+    load = values["R_2"]
+    return 4 * BOLTZMANN * op.kelvin * load * (output / (load + output)) ** 2
 
 
 def test_r2_density_by_hand(tt):
-    # At 10 MHz the loop is open and C at OUTN is small against 1/R2, so the
-    # cascode's output leaves R2 alone there and its density is 4kT R2.
+    # 48.8 kOhm of cascode against 200.9 Ohm: 0.8 % below 4kT R2
     result, op = tt
     index = abs(result.frequencies - 10e6).argmin()
-    assert result.frequencies[index] == pytest.approx(10e6)
-    hand = 4 * BOLTZMANN * op.kelvin * op.device("xdut.xr2")["r"]
-    assert result.densities["xdut.xr2"][index] == pytest.approx(hand, rel=0.02)
+    assert result.frequencies[index] == pytest.approx(10e6, rel=1e-9)
+    hand = r2_density(op, crosscheck.BLOCK_DESIGN)
+    assert result.densities["xdut.xr2"][index] == pytest.approx(hand, rel=0.02, abs=0)
 
 
 def test_largest_shares_first(tt):
@@ -40,7 +53,7 @@ def test_largest_shares_first(tt):
 def test_input_powers_add_up_to_input_uv(tt):
     result, _ = tt
     summed = sum(result.input_power(device) for device in result.powers)
-    assert summed * 1e12 == pytest.approx(result.input_uv**2, rel=0.01)
+    assert summed * 1e12 == pytest.approx(result.input_uv**2, rel=0.01, abs=0)
 
 
 def test_main_prints_table_and_writes_plot(tmp_path, capsys):
@@ -60,7 +73,7 @@ def test_run_without_device_noise_fails(tmp_path, monkeypatch):
     # A deck that drops pts_per_summary leaves ngspice's per-device list out
     deck = shares.noise_deck("sky130", "tt")
     assert " 1e+08 1\n" in deck
-    monkeypatch.setattr(shares, "noise_deck", lambda kit, corner, netlist=None: deck.replace(" 1e+08 1\n", " 1e+08\n"))
+    monkeypatch.setattr(shares, "noise_deck", lambda kit, corner, netlist=None, benches=None: deck.replace(" 1e+08 1\n", " 1e+08\n"))
     with pytest.raises(shares.noise.NoiseError, match="no output noise of any device"):
         shares.run("sky130", "tt", tmp_path)
 
@@ -69,3 +82,31 @@ def test_run_without_device_noise_fails(tmp_path, monkeypatch):
 def test_missing_or_garbled_ngspice_total_fails(log):
     with pytest.raises(shares.noise.NoiseError, match="no inoise_total"):
         shares.printed_total(log)
+
+
+# SG13G2 FIRST CUT
+@pytest.fixture(scope="module")
+def first_cut(tmp_path_factory):
+    assert shutil.which("ngspice"), "ngspice not found on PATH"
+    workdir = tmp_path_factory.mktemp("first_cut")
+    benches = crosscheck.flat_benches(Path(__file__).parent / "fixtures" / "sg13g2_first_cut.sp", workdir)
+    op = operating_point.run("sg13g2", "tt", workdir, benches=benches, extra=crosscheck.gm_prints(crosscheck.FLAT_DESIGN))
+    return shares.run("sg13g2", "tt", workdir, benches=benches), op
+
+
+def test_sg13g2_shares_add_up_to_the_total(first_cut):
+    # PSP devices list many sources and their _flicker twice, and ngspice's integrated
+    # per-device totals read high there, so the shares come from the spectral list
+    result, _ = first_cut
+    assert sum(result.powers.values()) / result.output_power == pytest.approx(1, abs=0.01)
+    assert result.input_uv == pytest.approx(result.ngspice_uv, rel=0.02, abs=0)
+    assert {"xm1", "xm2", "r2"} <= set(result.powers)
+
+
+def test_sg13g2_r2_density_by_hand(first_cut):
+    # The first cut's short M2 (gds2 3.9 mS) leaves 10.6 kOhm of cascode against 150 Ohm,
+    # which takes the density 3.3 % below 4kT R2
+    result, op = first_cut
+    index = abs(result.frequencies - 10e6).argmin()
+    hand = r2_density(op, crosscheck.FLAT_DESIGN)
+    assert result.densities["r2"][index] == pytest.approx(hand, rel=0.02, abs=0)

@@ -1,6 +1,6 @@
 # bomsen
 
-bomsen sizes the bias-and-read front end of a low-ohm resistive sensor and proves the sizing by building the front end on open PDKs. The block is the read stage of a magnetoresistive preamplifier: a Gm-C loop that forces N times a DAC current through a 30 Ω sensor, with a replica branch that sets the zero of the differential output. The SKY130 block (1.8 V) is built, and the tool holds the thesis equations against ngspice on it, reports each device's share of its noise, checks every transistor's headroom and searches its sizes with optuna and batch ngspice. The SG13G2 block (1.2 V) is not built yet.
+bomsen sizes the bias-and-read front end of a low-ohm resistive sensor and proves the sizing by building the front end on open PDKs. The block is the read stage of a magnetoresistive preamplifier: a Gm-C loop that forces N times a DAC current through a 30 Ω sensor, with a replica branch that sets the zero of the differential output. The SKY130 block (1.8 V) is built, and the tool holds the thesis equations against ngspice on it, reports each device's share of its noise, checks every transistor's headroom and searches its sizes with optuna and batch ngspice. The SG13G2 block (1.2 V) is not built yet, but the tool serves its kit (section SG13G2 in the tool).
 
 ## Set-up
 
@@ -10,6 +10,7 @@ make test   # pytest, the SKY130 build from source, the guard ring check, the si
 .venv/bin/bomsen check --kit sky130 --corner tt        # region and v(DS) - v(DSAT) of every transistor, supply 30 mV low
 .venv/bin/bomsen size --kit sky130 --budget 160        # the sizing search at tt, slow_hot and fast_cold, report in doc/
 .venv/bin/bomsen crosscheck --kit sky130 --corner tt   # the thesis equations against ngspice, on the schematic
+.venv/bin/bomsen crosscheck --kit sg13g2 --corner tt --deck tests/fixtures/sg13g2_first_cut.sp   # on the SG13G2 first cut
 .venv/bin/bomsen noise --kit sky130 --corner tt        # integrated input noise and each device's share, with a plot
 .venv/bin/bomsen batch --corner tt --corner fast_cold --candidates FILE.json   # candidates of sizes against the benches
 make benchmark                                          # the batch's speed against one process per candidate
@@ -17,7 +18,7 @@ make benchmark                                          # the batch's speed agai
 
 `make build` netlists the schematics and benches with xschem and draws the layout with Magic into build/. Nothing under build/ is committed.
 
-The machine must provide ngspice, xschem, Magic, netgen, KLayout, the sky130A PDK under `$PDK_ROOT` (default /opt/pdk) and the sign-off command. Python packages (numpy, scipy, sympy, spicelib, optuna, matplotlib, klayout, pytest) come from PyPI into .venv inside the clone. Every ngspice run uses one thread and runs beside a copy of the kit's own start-up file as .spiceinit (for SKY130 libs.tech/ngspice/spinit, which sets ngbehavior=hsa), as sign-off's runs do. Without it the op bench settled at −3.76 % bias error at fast_cold on the schematic, where sign-off reads −0.44 %, and f high at tt read 749 MHz instead of 777 MHz.
+The machine must provide ngspice, xschem, Magic, netgen, KLayout, the sky130A and ihp-sg13g2 PDKs under `$PDK_ROOT` (default /opt/pdk) and the sign-off command. Python packages (numpy, scipy, sympy, spicelib, optuna, matplotlib, klayout, pytest) come from PyPI into .venv inside the clone. Every ngspice run uses one thread and runs beside a copy of the kit's own start-up file as .spiceinit (for SKY130 libs.tech/ngspice/spinit, which sets ngbehavior=hsa), as sign-off's runs do. For SG13G2 that is libs.tech/ngspice/.spiceinit, which loads the PSP and R3 models through OSDI from $PDK_ROOT/$PDK, so the copy names the kit's folder in their place and a run needs no PDK variable. Without the SKY130 file the op bench settled at −3.76 % bias error at fast_cold on the schematic, where sign-off reads −0.44 %, and f high at tt read 749 MHz instead of 777 MHz.
 
 ## Sign-off
 
@@ -57,7 +58,8 @@ The layout scripts take every count from the schematic netlist, so a re-sized bl
 | doc/design_review.rst | the design review findings and what covers each |
 | doc/equations.md | the read stage equations in the tool's form beside the thesis's, with a worked example |
 | doc/crosscheck_sky130.md | the equations against ngspice on the block and two other sizings, written by `bomsen crosscheck --report` |
-| bomsen/kits.py | model files, corners, device names and the operating-point mapping of each kit |
+| bomsen/kits.py | model files, corners, device names, size ranges, units and the operating-point mapping of each kit |
+| tests/fixtures/ | files from elsewhere, with their origin: the SG13G2 first cut of the feasibility study |
 | bomsen/operating_point.py | runs the op bench and returns gm, gmb, gds, id, v(DSAT) and the capacitances of every device |
 | bomsen/equations.py | the thesis equations in sympy |
 | bomsen/crosscheck.py | `bomsen crosscheck`, the equations against ngspice's ac and noise runs |
@@ -105,6 +107,46 @@ The figures below come from `bomsen crosscheck --kit sky130 --corner tt --corner
 Every row holds at both corners. The same command at commit 557f6d3, with the thesis's gm2 alone at M2's source and only r_ds2 at its drain, gave M1 0.384 and 0.478, M2 1.301 and 1.327, and the three together 1.251 and 1.283. M1 carries less than 0.1 % of the noise power.
 
 The report also runs two candidates of a random-sampler search (tests/cases/crosscheck_sizings.toml), whose M2 width and R2 each differ from the block's by a factor of two or more. Candidate 51 (M2.mult 66, R2.mult 12) holds every row at both corners. Candidate 138 (M2.mult 299, R2.mult 3) holds at tt, but at slow_hot its 2.5 mA through R2 leaves M1 in triode (v(DS) 23 mV against v(DSAT) 200 mV), and gain, both poles and M1's noise miss. Those four rows stand in signoff/pending.
+
+## SG13G2 in the tool
+
+The SG13G2 block is not drawn yet, but the tool serves the kit so that the block can be sized by it. kits.py holds these facts of the kit:
+
+| Fact | SG13G2 |
+|---|---|
+| models | libs.tech/ngspice/models, one `.lib` section each of cornerMOSlv.lib, cornerRES.lib and cornerCAP.lib, and their `_mismatch` sections for Monte Carlo |
+| corners | tt (mos_tt, res_typ, cap_typ, 1.2 V, 27 °C), slow_hot (ss, wcs, wcs, 1.08 V, 125 °C), fast_cold (ff, bcs, bcs, 1.32 V, −40 °C), as signoff/read_stage_sg13g2.limits.toml gives them |
+| crossings | ss_cold_low (1.08 V, −40 °C), ff_hot_low (1.08 V, 125 °C), ff_res_high (wcs passives, 1.2 V), ss_res_low (bcs passives, 1.2 V) |
+| devices | sg13_lv_nmos, sg13_lv_pmos (PSP 103), rppd (R3), cap_cmim |
+| MOS sizes | one scalable model each, L 0.13 to 10 µm and W 0.15 to 10 µm per finger, as the kit's PCells allow |
+| resistor unit | rppd w=2u l=10u, 1327 Ω at tt (1189 Ω at fast_cold, 1482 Ω at slow_hot) and 1.30 fF to the substrate at each end |
+| capacitor unit | cap_cmim w=25u l=25u, 0.94 pF at tt |
+
+PSP reports the operating point in its own terms, and kits.py maps each quantity:
+
+- v(DSAT) is `vdss`, the drain current `ids`, and v(BS) the negative of `vsb`.
+- The intrinsic capacitances are −dQx/dVy off the diagonal (BSIM4 gives dQx/dVy), and the overlap (cgsol, cgdol) and junction (cjs, cjd) parts come apart. A terminal capacitance is their sum, so the gate-source one is cgs + cgsol, of which the intrinsic part is 40 % on a 10 × 0.13 µm device at v(GS) = 0.7 V.
+- rppd prints its resistance as r_dc (contacts included, at the corner's temperature) and only the end areas and perimeters of its substrate capacitance, which kits.py turns into farads with the model card's 90 aF/µm² and 25 aF/µm. An ac run of one unit gave the same resistance and 1.299 fF at one end.
+
+tests/test_operating_point.py holds each mapped quantity of a lone sg13_lv_nmos, rppd and cap_cmim against a hand sum of the printed parts (tests/cases/lone_sg13g2.spice).
+
+Noise shares come from the spectral output-referred list on both kits, integrated by the project's integrator. ngspice's integrated per-device totals are never read, because on PSP they read high (row R1 of doc/design_review.rst). PSP lists each device's `_flicker` vector twice, which spicelib's raw reader refuses, so noise.py reads the binary raw file itself and names a repeated vector with #2. On the first cut at tt the shares add up to the output within 1 % (tests/test_shares.py).
+
+bomsen/tables.py builds the SG13G2 tables at every SG13G2 corner, with 5 µm wide units at v(DS) = 0.30 V, and the table-against-op test runs on both kits.
+
+`bomsen crosscheck --kit sg13g2 --deck tests/fixtures/sg13g2_first_cut.sp` runs the equations on the SG13G2 first cut of the feasibility study, a flat deck with an ideal G element for GM. The tool takes out its models, temperature, supply and control block and writes op, ac and noise benches from it. doc/crosscheck_sg13g2.md is its report at tt and slow_hot, and every row holds:
+
+| Figure | Tolerance | tt predicted | tt ngspice | tt ratio | slow_hot predicted | slow_hot ngspice | slow_hot ratio |
+|---|---|---|---|---|---|---|---|
+| ac.gain_db | 1 dB | 10.27 | 9.922 | +0.34 dB | 9.366 | 9.001 | +0.37 dB |
+| ac.f_low_khz | 25 % | 149.1 | 136.0 | 1.096 | 133.4 | 119.4 | 1.117 |
+| ac.f_high_mhz | 25 % | 1017 | 914.0 | 1.113 | 957.0 | 854.3 | 1.120 |
+| M1 noise | 30 % | 0.1753 | 0.2038 | 0.860 | 0.342 | 0.3959 | 0.864 |
+| M2 noise | 30 % | 18.06 | 16.84 | 1.073 | 31.75 | 28.66 | 1.108 |
+| R2 noise | 30 % | 23.15 | 24.25 | 0.955 | 37.78 | 39.43 | 0.958 |
+| M1, M2 and R2 | 20 % | 41.39 | 41.29 | 1.002 | 69.88 | 68.48 | 1.020 |
+
+The fitted thermal factor Γ of M2 is 0.71 at tt on SG13G2, against 1.83 on SKY130.
 
 ## Noise
 
