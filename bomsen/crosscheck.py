@@ -394,11 +394,11 @@ def table(kit, corner, rows, sizing=BLOCK):
     return "\n".join(f"{kit} {sizing} {corner} {line}" for line in lines)
 
 
-def report(kit, results, sizings, command):
+def report(kit, results, sizings, command, source="the schematic netlists"):
     """Markdown of every sizing at every corner, as the command that wrote it ran."""
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     lines = [f"# Equations against ngspice on {kit.upper()}", "",
-             f"Written by `{command}` at commit {_commit()} on {stamp}, on the schematic netlists, "
+             f"Written by `{command}` at commit {_commit()} on {stamp}, on {source}, "
              "with one ngspice thread per run.",
              "The predicted column is the tool's form of each equation and the only one held to the tolerance.",
              "The thesis column evaluates the thesis's own expression on the same operating-point values.", ""]
@@ -461,7 +461,8 @@ def main(argv=None):
         return 1
     if args.report:
         command = shlex.join(["bomsen", "crosscheck", *(argv if argv is not None else sys.argv[1:])])
-        Path(args.report).write_text(report(args.kit, results, sizings, command) + "\n")
+        source = f"benches written from {args.deck}" if args.deck else "the schematic netlists"
+        Path(args.report).write_text(report(args.kit, results, sizings, command, source) + "\n")
     if misses:
         print(f"crosscheck: outside tolerance: {', '.join(misses)}")
         return 1
