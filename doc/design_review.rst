@@ -150,7 +150,7 @@ Review of the sizing tool
      - The SG13G2 models load in 0.11 s and the SKY130 startup bench spends about 1 s in analysis, so a tenfold speed-up cannot hold for every kit and bench.
      - an acceptance figure that fails for no design fault
      - The batch pays the model load once per corner (time per candidate at most the analysis time plus 0.1 s on each kit and bench), and the tenfold ratio is taken on SKY130 for op, ac, noise and psrr.
-     - `make benchmark` on SKY130, which gates nothing in CI. In the run at commit 4f9b6e3 the batch's time per candidate stayed within the analysis time plus 0.1 s on op, ac, noise, psrr and startup, and the ratio was 4.4 against 10 (miss:benchmark_ratio_sky130), because the models now load in 0.3 s. SG13G2 is not in the tool yet.
+     - `make benchmark` on SKY130, which gates nothing in CI. In the run at commit 4f9b6e3 the batch's time per candidate stayed within the analysis time plus 0.1 s on op, ac, noise, psrr and startup, and the ratio was 4.4 against 10 (miss:benchmark_ratio_sky130), because the models now load in 0.3 s. `make benchmark` at commit 1252270 under `taskset -c 6,7` gave 5.1 on SKY130, and on SG13G2 (the first cut, op, ac and noise) a ratio of 6.9, printed and not held, with the batch's time per candidate at 0.012 to 0.019 s against limits of 0.105 to 0.106 s.
    * - R5
      - At slow_hot the bench supply is already at the bottom of its range, so the shared 0.5 Ω alone takes the block's VDD pin below it before any logic switches.
      - the supply bench's dip row fails by construction

@@ -214,6 +214,21 @@ The model load is paid once per corner. For each bench, the batch's time per fur
 | psrr | 0.051 s | 0.84 s | 0.010 s | 0.110 s |
 | startup | 0.368 s | 1.57 s | 0.333 s | 0.433 s |
 
+On SG13G2 the benchmark runs the first cut of the feasibility study, with its own parameters w2, m2, w1, m1, r2, c1 and c2 drawn within ±30 % (widths kept at or below the kit's 10 µm per finger), through op, ac and noise benches written from it. The batch there is a process of ngspice per bench that loops with alterparam and reset, started directly, because spicelib's wait polls once a second. The SG13G2 models load in about 0.11 s, so the ratio is printed and not held to 10. `make benchmark` at commit 1252270 under `taskset -c 6,7` (two processes at once) gave these figures, with the SKY130 ratio at 5.1 in the same run:
+
+| Way | ngspice runs | Wall time | Evaluations per second |
+|---|---|---|---|
+| batch | 3 | 1.9 s | 98.5 |
+| runner | 192 | 13.5 s | 14.3 |
+
+| Bench | Batch per candidate | Paid once | Analysis alone | Limit |
+|---|---|---|---|---|
+| op | 0.019 s | 0.15 s | 0.005 s | 0.105 s |
+| ac | 0.013 s | 0.16 s | 0.006 s | 0.106 s |
+| noise | 0.012 s | 0.11 s | 0.006 s | 0.106 s |
+
+The batch is 6.9 times as fast on SG13G2, the figures of both ways agree within 1e-4 for all 192 evaluations, and the time per candidate stays within the limit on every bench.
+
 The analysis time is taken inside one ngspice run, between two clock stamps that ngspice's shell command writes before and after the bench's control block.
 
 ngspice's bin search takes a size within 1 nm of a bin edge as inside both bins and uses the first it meets, while an instance with numbers for W and L keeps the bin above the edge, as sign-off's netlists do. The clamp therefore moves a W per finger or L that a candidate turns into a parameter 2 nm into the bin above an edge, and 2 nm below the top edge. The drawn M2 (L = 0.5 µm) and gm.MA (L = 4 µm) sit on edges, so a candidate that sets their W simulates L = 0.502 and 4.002 µm, and the batch reports the sizes as simulated.
