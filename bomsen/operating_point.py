@@ -122,6 +122,8 @@ def osdi_resistor(device, element, printed):
     r_dc (contacts included, at the corner's temperature) and the end areas and perimeters
     of one unit of m. The unit is linear: an ac run at 0.37 V across it gave r_dc exactly."""
     units = printed[f"@{element}[m]"]
+    if not units > 0:
+        raise OperatingPointError(f"{element} prints m = {units:g}, not a positive count")
     substrate = device.get("substrate", {})
     ends = {terminal: units * (substrate["ca"] * printed[f"@{element}[{area}]"]
                                + substrate["cp"] * printed[f"@{element}[{perimeter}]"])
@@ -195,13 +197,15 @@ def map_leaf(kit, leaf, printed):
     return device
 
 
-def op_deck(kit, corner, netlist_path=None, supply_drop=0.0, benches=None):
-    """The op bench with its control block replaced by an op and the prints."""
+def op_deck(kit, corner, netlist_path=None, supply_drop=0.0, benches=None, extra=()):
+    """The op bench with its control block replaced by an op and the prints, the extra
+    quantities among them."""
     text = characterise.bench_deck(kit, "op", corner, netlist_path, supply_drop, benches)
     leaves = netlist.flatten(text, kit)
     wanted = [name for leaf in leaves for name in requests(kit, leaf)]
     nodes = sorted({node for leaf in leaves for node in leaf.nodes.values()} - {"0"})
     wanted += [f"v({node})" for node in nodes]
+    wanted += list(extra)
     # Tight tolerances, so that the small-signal values belong to the printed voltages
     control = ["set num_threads=1", f"option {TIGHT}", "op", *[f"print {name}" for name in wanted]]
     return characterise.replace_control(text, control), leaves, wanted
@@ -211,10 +215,7 @@ def run(kit, corner, workdir, netlist_path=None, supply_drop=0.0, benches=None, 
     """Operating point of every device at one corner, from the op bench, the supply lowered by supply_drop volts.
     The extra quantities are printed too and kept as they came."""
     point = corner_point(kit, corner)
-    text, leaves, wanted = op_deck(kit, corner, netlist_path, supply_drop, benches)
-    if extra:
-        text = text.replace("\n.endc", "\n" + "\n".join(f"print {name}" for name in extra) + "\n.endc", 1)
-        wanted = [*wanted, *extra]
+    text, leaves, wanted = op_deck(kit, corner, netlist_path, supply_drop, benches, extra)
     rundir = Path(workdir) / f"op_{corner}"
     log = characterise.run_deck(text, rundir, f"op at {corner}", kit)
     try:

@@ -239,10 +239,10 @@ def _unit(entry, vectors, probe_amps):
         # An R3 resistor holds its substrate capacitance inside. The unit's c_substrate takes
         # both ends together, as it takes both plate capacitors of a SKY130 unit.
         for name in entry["osdi_resistors"]:
-            units = printed[f"@{name}[m]"]
-            if not units > 0:
-                raise TableError(f"{name} prints m = {units:g}, not a positive count")
-            found, ends = operating_point.osdi_resistor(entry["device"], name, printed)
+            try:
+                found, ends = operating_point.osdi_resistor(entry["device"], name, printed)
+            except operating_point.OperatingPointError as error:
+                raise TableError(str(error)) from None
             resistance += found
             substrate += sum(ends.values())
         return {"r": resistance, "c_substrate": substrate}

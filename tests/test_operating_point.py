@@ -230,3 +230,11 @@ def test_rppd_against_an_ac_run(tmp_path):
     found = characterise.parse_figures(characterise.run_deck(deck, tmp_path, "rppd ac", "sg13g2"), ["ohm", "farad"])
     assert found["ohm"] == pytest.approx(1327.25, rel=1e-4, abs=0)
     assert found["farad"] == pytest.approx(1.2989e-15, rel=1e-3, abs=0)
+
+
+def test_rppd_without_units_fails():
+    leaf = netlist.Leaf("xr2", "rppd", {"r0": "a", "r1": "0", "b": "0"})
+    printed = {name: 1e-11 for name in operating_point.requests("sg13g2", leaf)}
+    printed.update({"@n.xr2.nr1[r_dc]": 1327.0, "@n.xr2.nr1[m]": 0.0})
+    with pytest.raises(OperatingPointError, match=r"n.xr2.nr1 prints m = 0, not a positive count"):
+        operating_point.map_leaf("sg13g2", leaf, printed)
