@@ -40,7 +40,6 @@ REPLICA_COLUMN = (340, 760)  # x span of the replica branch, M3 sits below the c
 
 XSCHEM_LOG_ERRORS = ["symbol not found", "not found:", "error"]
 MISSING_SYMBOL = "IS MISSING"        # netlist comment xschem writes for an unknown symbol
-KIT_XSCHEMRC = "sky130A/libs.tech/xschem/xschemrc"
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 INSTANCE = re.compile(r"C \{([^}]*)\} (\S+) (\S+) (\S+) (\S+) \{")
@@ -524,11 +523,23 @@ def _redrawn_chain(sheet, count):
 
 # NETLIST
 def _rc_file(schematic):
-    cells = schematic.parent.parent
-    for rc in [cells / "xschemrc", cells.parent / "xschem" / "xschemrc"]:
+    # A kit folder may hold its own xschemrc (xschem/sg13g2), which its benches share
+    kit_folder = schematic.parent
+    cells = kit_folder.parent
+    places = [kit_folder / "xschemrc", cells.parent / "xschem" / kit_folder.name / "xschemrc",
+              cells / "xschemrc", cells.parent / "xschem" / "xschemrc"]
+    for rc in places:
         if rc.is_file():
             return rc
-    raise SchematicError(f"no xschemrc for {schematic} (looked in {cells} and {cells.parent / 'xschem'})")
+    raise SchematicError(f"no xschemrc for {schematic} (looked in {', '.join(str(place.parent) for place in places)})")
+
+
+def _kit_xschemrc(rc):
+    """The kit's own xschemrc, which the project's rc sources from $PDK_ROOT."""
+    match = re.search(r"^\s*source\s+\$env\(PDK_ROOT\)/(\S+)", Path(rc).read_text(), re.M)
+    if not match:
+        raise SchematicError(f"{rc} sources no kit xschemrc under $env(PDK_ROOT)")
+    return match.group(1)
 
 
 def netlist(schematic, output, top_is_subckt=False, rc=None):
@@ -540,8 +551,9 @@ def netlist(schematic, output, top_is_subckt=False, rc=None):
     if not rc.is_file():
         raise SchematicError(f"missing xschemrc {rc}")
     pdk_root = os.environ.get("PDK_ROOT") or "/opt/pdk"
-    if not (Path(pdk_root) / KIT_XSCHEMRC).is_file():
-        raise SchematicError(f"missing {Path(pdk_root) / KIT_XSCHEMRC}, check PDK_ROOT")
+    kit_rc = Path(pdk_root) / _kit_xschemrc(rc)
+    if not kit_rc.is_file():
+        raise SchematicError(f"missing {kit_rc}, check PDK_ROOT")
     xschem = shutil.which("xschem")
     if not xschem:
         raise SchematicError("xschem is not on the PATH")
