@@ -30,7 +30,8 @@ build/sky130/read_stage.gds: layout/sky130/read_stage.tcl $(SKY130_LAYOUT) build
 
 layout-sky130: build/sky130/read_stage.gds
 
-build: netlists-sky130 layout-sky130
+# SG13G2 has no layout yet
+build: netlists layout-sky130
 
 # MAIN JOB
 # A short search at tt from the committed sizes, printed beside them; it writes nothing
@@ -44,11 +45,23 @@ characterise: $(VENV)/.installed netlists-sky130
 	$(PYTHON) -m bomsen.characterise --kit sky130 --corner tt
 
 # TESTS AND SIGN-OFF
+# The two kits run side by side, each on half of the cores (one each on two). The SG13G2 log is
+# printed as soon as its run ends, ahead of the longer SKY130 run, and each exit status is kept.
 test: $(VENV)/.installed build
 	$(PYTHON) -m pytest -q
 	$(PYTHON) layout/guard_ring.py build/sky130/read_stage.gds --top read_stage
-	signoff run signoff/read_stage_sky130.toml; status=$$?; \
-	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	@mkdir -p build/signoff
+	@cores=$$(( $$(nproc) / 2 )); [ $$cores -ge 1 ] || cores=1; \
+	echo "signoff run on both kits, $$cores core(s) each"; \
+	signoff run -j $$cores signoff/read_stage_sky130.toml >build/signoff/read_stage_sky130.log 2>&1 & sky130=$$!; \
+	signoff run -j $$cores signoff/read_stage_sg13g2.toml >build/signoff/read_stage_sg13g2.log 2>&1 & sg13g2=$$!; \
+	wait $$sg13g2; sg13g2_status=$$?; \
+	echo; cat build/signoff/read_stage_sg13g2.log; \
+	wait $$sky130; sky130_status=$$?; \
+	echo; cat build/signoff/read_stage_sky130.log; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	echo; echo "signoff exit status: sky130 $$sky130_status, sg13g2 $$sg13g2_status"; \
+	[ $$sky130_status -eq 0 ] && [ $$sg13g2_status -eq 0 ]
 
 # CROSSINGS, OUTSIDE CI
 # Runs on the netlist that the last sign-off extraction wrote.
