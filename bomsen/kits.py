@@ -101,6 +101,17 @@ KITS = {
         "corner_lines": "sky130",
         "units": {"resistor": ("sky130_fd_pr__res_high_po", "W=5.73 L=20 mult=1 m=1"),
                   "capacitor": ("sky130_fd_pr__cap_mim_m3_1", "W=30 L=30 MF=1 m=1")},
+        # Symbols of the schematics and the attribute that holds each size of the tool.
+        # Lengths are plain numbers in um, and xschem writes a unit count as mult and m.
+        "drawing": {
+            "library": "sky130_fd_pr/",
+            "symbols": {"fet": r"sky130_fd_pr/[np]fet_\w+\.sym", "resistor": r"sky130_fd_pr/res_\w+\.sym",
+                        "capacitor": r"sky130_fd_pr/cap_\w+\.sym"},
+            "attributes": {"W": "W", "L": "L", "nf": "nf", "mult": "mult", "MF": "MF"},
+            "netlist_keys": {"W": ["W"], "L": ["L"], "nf": ["nf"], "mult": ["mult", "m"], "MF": ["MF", "m"]},
+            "lengths": "um",
+            "body_pin": True,
+        },
     },
     "sg13g2": {
         "models": SG13G2_MODELS,
@@ -155,6 +166,17 @@ KITS = {
         # A 2 x 10 um rppd is 1327 ohm at tt (R2 near 150 ohm is nine in parallel), and a
         # 25 x 25 um cap_cmim 0.94 pF.
         "units": {"resistor": ("rppd", "w=2u l=10u m=1"), "capacitor": ("cap_cmim", "w=25u l=25u m=1")},
+        # Lengths carry an SI suffix (10u, 0.13u) and are read in um. rppd has no body pin,
+        # its body is the attribute body=VSS, and cap_cmim is sized by m alone.
+        "drawing": {
+            "library": "sg13g2_pr/",
+            "symbols": {"fet": r"sg13g2_pr/sg13_lv_[np]mos\.sym", "resistor": r"sg13g2_pr/rppd\.sym",
+                        "capacitor": r"sg13g2_pr/cap_cmim\.sym"},
+            "attributes": {"W": "w", "L": "l", "nf": "ng", "mult": "m", "MF": "m"},
+            "netlist_keys": {"W": ["w"], "L": ["l"], "nf": ["ng"], "mult": ["m"], "MF": ["m"]},
+            "lengths": "si",
+            "body_pin": False,
+        },
     },
 }
 

@@ -91,8 +91,8 @@ SEARCHED = [
 def start_point(kit):
     """The committed sizes and bench settings, as the search's first candidate."""
     kit_facts(kit)
-    sizes = schematic.read_sizes()
-    bench = schematic.read_bench_parameters()
+    sizes = schematic.read_sizes(kit=kit)
+    bench = schematic.read_bench_parameters(kit=kit)
     nominal_n = int(batch.spice_number(bench["nominal_n"]))
     if sizes["R1.count"] * sizes["R2.mult"] != nominal_n:
         raise OptimiseError(f"the benches take N = {nominal_n}, the schematic draws R1.count x R2.mult = "
@@ -1195,17 +1195,19 @@ def _sensor_file(path):
     return {**SENSOR, **found}
 
 
-def write(result, cells=schematic.SCHEMATICS, benches=schematic.BENCHES):
-    """The best candidate's sizes into the schematic and its bias into the benches."""
+def write(result, cells=None, benches=None):
+    """The best candidate's sizes into the schematic and its bias into the benches, by
+    default the kit's own."""
+    kit = result.settings.kit
     winner = result.winner
     if winner is None:
         raise OptimiseError("no candidate to write")
     if any(key.startswith("sensor.") for key in winner.candidate):
         raise OptimiseError("the benches hold another sensor than the search's, so the sizes are not written")
     schematic.write_sizes({key: value for key, value in winner.candidate.items() if not key.startswith("bench.")},
-                          cells)
+                          cells, kit=kit)
     schematic.write_bench_parameters({"idac_set": winner.candidate["bench.idac_set"],
-                                      "nominal_n": winner.candidate["bench.nominal_n"]}, benches)
+                                      "nominal_n": winner.candidate["bench.nominal_n"]}, benches, kit=kit)
 
 
 PATH_OPTIONS = ("--sensor", "--rows", "--report", "--workdir")

@@ -1,4 +1,4 @@
-"""Device sizes of the SKY130 read stage, read from and written to its xschem schematics."""
+"""Device sizes of the read stage, read from and written to its xschem schematics on each kit."""
 
 import argparse
 import math
@@ -12,29 +12,28 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from bomsen.kits import ROOT, BomsenError
+from bomsen.kits import KITS, ROOT, BomsenError, kit_facts
 
-SCHEMATICS = ROOT / "xschem" / "sky130"
-BENCHES = ROOT / "tb" / "sky130"
+DEFAULT_KIT = "sky130"
 TOP = "read_stage"
 CELLS = ["read_stage", "gm", "cas_stack"]
 
+# The tool's size names on every kit; kits.py gives the attribute that holds each
 PROPERTIES = {"fet": ["W", "L", "nf", "mult"], "resistor": ["W", "L", "mult"], "capacitor": ["MF"]}
 WHOLE = {"nf", "mult", "MF", "count"}
-KIND_OF_SYMBOL = [
-    (re.compile(r"sky130_fd_pr/[np]fet_\w+\.sym"), "fet"),
-    (re.compile(r"sky130_fd_pr/res_\w+\.sym"), "resistor"),
-    (re.compile(r"sky130_fd_pr/cap_\w+\.sym"), "capacitor"),
-]
-KIT_SYMBOL = re.compile(r"sky130_fd_pr/")
+LENGTHS = {"W", "L"}
 LABEL_SYMBOL = "devices/lab_pin.sym"
+
+# SI suffixes of a length, as powers of ten over one um
+SI_POWERS = {"f": -9, "p": -6, "n": -3, "u": 0, "m": 3}
+SI_LENGTH = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([fpnum]?)")
 
 # R1 chain as drawn in read_stage.sch
 CHAIN = "R1"
 CHAIN_UNIT = re.compile(r"R1([a-z]+)")
 CHAIN_PITCH = 80
-RESISTOR_PIN = 30            # pin offset of the rotated res_high_po from its origin
-BODY_PIN = 20
+RESISTOR_PIN = 30            # pin offset of the rotated res_high_po and rppd from their origin
+BODY_PIN = 20                # res_high_po only, rppd takes its body from an attribute
 SUPPLY_STUB = 20
 REPLICA_COLUMN = (340, 760)  # x span of the replica branch, M3 sits below the chain
 
@@ -89,14 +88,64 @@ class Sheet:
     records: list
     instances: list
     wires: list
+    kit: str = DEFAULT_KIT
 
 
-# PARSING
+# KITS
+def cells_folder(kit=DEFAULT_KIT):
+    kit_facts(kit)
+    return ROOT / "xschem" / kit
+
+
+def benches_folder(kit=DEFAULT_KIT):
+    kit_facts(kit)
+    return ROOT / "tb" / kit
+
+
+def drawing(kit):
+    return kit_facts(kit)["drawing"]
+
+
+def attribute(kit, prop):
+    """The instance attribute that holds one of the tool's size names on a kit."""
+    return drawing(kit)["attributes"][prop]
+
+
+# NUMBERS
 def _number(value):
     value = float(value)
     if value.is_integer():
         return str(int(value))
     return f"{value:.12g}"
+
+
+def length_um(text):
+    """A length written with an SI suffix (10u, 130n) in um; a bare number is in metres."""
+    match = SI_LENGTH.fullmatch(text.strip())
+    if not match:
+        return None
+    power = SI_POWERS[match.group(2)] if match.group(2) else 6
+    mantissa = float(match.group(1))
+    value = mantissa * 10**power if power >= 0 else mantissa / 10**-power
+    return float(f"{value:.12g}")
+
+
+def length_text(value, like):
+    """A length in um written in the notation of like, the text it replaces."""
+    match = SI_LENGTH.fullmatch(like.strip())
+    suffix = match.group(2) if match and match.group(2) else "u"
+    power = SI_POWERS[suffix]
+    scaled = value / 10**power if power >= 0 else value * 10**-power
+    return _number(float(f"{scaled:.12g}")) + suffix
+
+
+def _written(kit, prop, value, like):
+    if prop in LENGTHS and drawing(kit)["lengths"] == "si":
+        return length_text(value, like)
+    return _number(value)
+
+
+# PARSING
 
 
 def _records(text, path):
@@ -155,39 +204,49 @@ def _wire(record, path):
     return Wire(record, points, label.group(1) if label else "")
 
 
-def _parse(cell, path, text):
+def _parse(cell, path, text, kit=DEFAULT_KIT):
     records = _records(text, path)
     instances = [_instance(record, path) for record in records if record.text.startswith("C ")]
     wires = [_wire(record, path) for record in records if record.text.startswith("N ")]
-    return Sheet(cell, path, text, records, instances, wires)
+    return Sheet(cell, path, text, records, instances, wires, kit)
 
 
-def _load(folder, cell):
+def _load(folder, cell, kit=DEFAULT_KIT):
     path = Path(folder) / f"{cell}.sch"
     if not path.is_file():
         raise SchematicError(f"missing schematic {path}")
-    return _parse(cell, path, path.read_bytes().decode())
+    return _parse(cell, path, path.read_bytes().decode(), kit)
 
 
-def _kind(instance):
-    for pattern, kind in KIND_OF_SYMBOL:
-        if pattern.fullmatch(instance.symbol):
+def _kind(sheet, instance):
+    for kind, pattern in drawing(sheet.kit)["symbols"].items():
+        if re.fullmatch(pattern, instance.symbol):
             return kind
-    if KIT_SYMBOL.match(instance.symbol):
+    if instance.symbol.startswith(drawing(sheet.kit)["library"]):
         raise SchematicError(f"{instance.name}: no sizes known for kit symbol {instance.symbol}")
+    for other, facts in KITS.items():
+        if other != sheet.kit and "drawing" in facts and instance.symbol.startswith(facts["drawing"]["library"]):
+            raise SchematicError(f"{sheet.path.name}: {instance.name or 'an instance'} is {instance.symbol}, "
+                                 f"a symbol of {other}, not of {sheet.kit}")
     return None
 
 
-def _value(sheet, instance, key):
+def _value(sheet, instance, prop):
+    key = attribute(sheet.kit, prop)
     if key not in instance.attributes:
         raise SchematicError(f"{sheet.path.name}: instance {instance.name} has no {key}")
     text = instance.attributes[key][0]
-    if not NUMBER.fullmatch(text):
+    if prop in LENGTHS and drawing(sheet.kit)["lengths"] == "si":
+        value = length_um(text)
+        if value is None:
+            raise SchematicError(f"{sheet.path.name}: instance {instance.name} has {key}={text}, not a length")
+    elif NUMBER.fullmatch(text):
+        value = float(text)
+    else:
         raise SchematicError(f"{sheet.path.name}: instance {instance.name} has {key}={text}, not a number")
-    value = float(text)
     if value <= 0:
         raise SchematicError(f"{sheet.path.name}: instance {instance.name} has {key}={text}, not above zero")
-    if key in WHOLE:
+    if prop in WHOLE:
         if not value.is_integer():
             raise SchematicError(f"{sheet.path.name}: instance {instance.name} has {key}={text}, not a whole number")
         return int(value)
@@ -215,7 +274,7 @@ def _chain_units(sheet):
     units = []
     for instance in sheet.instances:
         match = CHAIN_UNIT.fullmatch(instance.name)
-        if match and _kind(instance) == "resistor":
+        if match and _kind(sheet, instance) == "resistor":
             units.append((_suffix_index(match.group(1)), instance))
     units.sort(key=lambda unit: unit[0])
     if not units:
@@ -225,7 +284,8 @@ def _chain_units(sheet):
         raise SchematicError(f"{sheet.path.name}: {CHAIN} units are not lettered a, b, c, ... ({names})")
     for _, instance in units:
         if _value(sheet, instance, "mult") != 1:
-            raise SchematicError(f"{sheet.path.name}: {CHAIN} unit {instance.name} must have mult=1")
+            key = attribute(sheet.kit, "mult")
+            raise SchematicError(f"{sheet.path.name}: {CHAIN} unit {instance.name} must have {key}=1")
     return [instance for _, instance in units]
 
 
@@ -235,7 +295,7 @@ def _catalogue(sheet):
     chain = _chain_units(sheet) if sheet.cell == TOP else []
     catalogue = {}
     for instance in sheet.instances:
-        kind = _kind(instance)
+        kind = _kind(sheet, instance)
         if kind is None:
             continue
         if instance in chain:
@@ -250,12 +310,17 @@ def _catalogue(sheet):
     return catalogue
 
 
-def instances(folder=SCHEMATICS):
+def _sheets(folder, kit):
+    folder = cells_folder(kit) if folder is None else folder
+    return [_load(folder, cell, kit) for cell in CELLS]
+
+
+def instances(folder=None, kit=DEFAULT_KIT):
     """Size name -> (cell, instance, property). The R1 chain is listed as instance R1, whose
     units R1a, R1b, ... all carry its W and L, and its count is the number of units."""
-    return {name: (cell, instance, key)
-            for cell in CELLS
-            for name, (instance, _, key) in _catalogue(_load(folder, cell)).items()}
+    return {name: (sheet.cell, instance, key)
+            for sheet in _sheets(folder, kit)
+            for name, (instance, _, key) in _catalogue(sheet).items()}
 
 
 # READING
@@ -268,14 +333,16 @@ def _read(sheets):
                 continue
             values = {_value(sheet, device, key) for device in devices}
             if len(values) > 1:
-                listing = ", ".join(f"{device.name} {key}={device.attributes[key][0]}" for device in devices)
+                held = attribute(sheet.kit, key)
+                listing = ", ".join(f"{device.name} {held}={device.attributes[held][0]}" for device in devices)
                 raise SchematicError(f"{sheet.path.name}: units of {CHAIN} differ in {key} ({listing})")
             sizes[name] = values.pop()
     return sizes
 
 
-def read_sizes(folder=SCHEMATICS):
-    return _read([_load(folder, cell) for cell in CELLS])
+def read_sizes(folder=None, kit=DEFAULT_KIT):
+    """Every size of the read stage on a kit, lengths in um."""
+    return _read(_sheets(folder, kit))
 
 
 # WRITING
@@ -297,8 +364,8 @@ def _edited(text, edits):
     return text
 
 
-def write_sizes(sizes, folder=SCHEMATICS):
-    sheets = [_load(folder, cell) for cell in CELLS]
+def write_sizes(sizes, folder=None, kit=DEFAULT_KIT):
+    sheets = _sheets(folder, kit)
     current = _read(sheets)
     for name in sizes:
         if name not in current:
@@ -309,14 +376,14 @@ def write_sizes(sizes, folder=SCHEMATICS):
     for sheet in sheets:
         count = f"{CHAIN}.count"
         if sheet.cell == TOP and count in wanted and wanted[count] != current[count]:
-            sheet = _parse(sheet.cell, sheet.path, _redrawn_chain(sheet, wanted[count]))
+            sheet = _parse(sheet.cell, sheet.path, _redrawn_chain(sheet, wanted[count]), sheet.kit)
         edits = []
         for name, (_, devices, key) in _catalogue(sheet).items():
             if key == "count" or name not in wanted or wanted[name] == current[name]:
                 continue
             for device in devices:
-                _, start, end = device.attributes[key]
-                edits.append((start, end, _number(wanted[name])))
+                old, start, end = device.attributes[attribute(sheet.kit, key)]
+                edits.append((start, end, _written(sheet.kit, key, wanted[name], old)))
         texts[sheet.path] = _edited(sheet.text, edits)
 
     for sheet in sheets:
@@ -334,8 +401,9 @@ def _parameter_lines(text):
     return [(match.start(), match.end()) for match in re.finditer(r"(?<![\w.])\.param\s[^\n]*", text)]
 
 
-def read_bench_parameters(folder=BENCHES):
+def read_bench_parameters(folder=None, kit=DEFAULT_KIT):
     """idac_set and nominal_n as the benches set them; every bench that sets one must agree."""
+    folder = benches_folder(kit) if folder is None else folder
     benches = sorted(Path(folder).glob("*.sch"))
     if not benches:
         raise SchematicError(f"no bench schematics in {folder}")
@@ -355,8 +423,9 @@ def read_bench_parameters(folder=BENCHES):
     return {name: next(iter(values.values())) for name, values in found.items()}
 
 
-def write_bench_parameters(values, folder=BENCHES):
+def write_bench_parameters(values, folder=None, kit=DEFAULT_KIT):
     """Set idac_set and nominal_n wherever a bench's .param line holds them."""
+    folder = benches_folder(kit) if folder is None else folder
     unknown = sorted(set(values) - {"idac_set", "nominal_n"})
     if unknown:
         raise SchematicError(f"unknown bench parameter {', '.join(unknown)}")
@@ -418,11 +487,13 @@ def _redrawn_chain(sheet, count):
         if (unit.x, unit.y, unit.rotation, unit.flip) != (x, top + index * CHAIN_PITCH, first.rotation, first.flip):
             raise SchematicError(f"{sheet.path.name}: {unit.name} is off the {CHAIN} chain's column, "
                                  "so the chain cannot be redrawn")
+    body_pin = drawing(sheet.kit)["body_pin"]
     labels = {(x, top - RESISTOR_PIN - SUPPLY_STUB): "VDD"}
     segments = {(x, top - RESISTOR_PIN, x, top - RESISTOR_PIN - SUPPLY_STUB): "VDD"}
     for index in range(len(units)):
         y = top + index * CHAIN_PITCH
-        labels[(x + BODY_PIN, y)] = "VSS"
+        if body_pin:
+            labels[(x + BODY_PIN, y)] = "VSS"
         if index < len(units) - 1:
             junction = f"{net}{_suffix(index)}"
             middle = y + CHAIN_PITCH / 2
@@ -478,7 +549,7 @@ def _redrawn_chain(sheet, count):
     taken = {instance.name for instance in sheet.instances}
     numbers_held = [int(name[1:]) for name in label_names if re.fullmatch(r"l\d+", name)]
     number = min(numbers_held, default=1)
-    while len(label_names) < 2 * count:
+    while len(label_names) < (2 if body_pin else 1) * count:
         if f"l{number}" not in taken:
             label_names.append(f"l{number}")
         number += 1
@@ -495,7 +566,8 @@ def _redrawn_chain(sheet, count):
         drawn_units.append(f"C {{{first.symbol}}} {_number(x)} {_number(y)} {first.rotation} {first.flip} {{{block}")
         if index == 0:
             drawn_units.append(_lab_pin(next(names), x, top - RESISTOR_PIN - SUPPLY_STUB, 1, "VDD"))
-        drawn_units.append(_lab_pin(next(names), x + BODY_PIN, y, 1, "VSS"))
+        if body_pin:
+            drawn_units.append(_lab_pin(next(names), x + BODY_PIN, y, 1, "VSS"))
         if index > 0:
             junction = f"{net}{_suffix(index - 1)}"
             middle = y - CHAIN_PITCH / 2

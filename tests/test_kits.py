@@ -172,3 +172,18 @@ def test_sg13g2_size_range_is_one_bin(device):
 def test_sg13g2_unknown_device_has_no_range():
     with pytest.raises(KitError, match="nofet is not a MOS device of sg13g2"):
         kits.model_bins("sg13g2", "nofet")
+
+
+# DRAWING
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_drawn_kit_symbols_are_known_and_exist(kit):
+    drawing = kits.kit_facts(kit)["drawing"]
+    library = Path(os.path.expandvars(kits.kit_facts(kit)["spiceinit"])).parents[1] / "xschem"
+    used = set()
+    for sheet in (kits.ROOT / "xschem" / kit).glob("*.sch"):
+        used |= set(re.findall(r"^C \{(" + re.escape(drawing["library"]) + r"[^}]+)\}", sheet.read_text(), re.M))
+    assert used
+    for symbol in used:
+        assert any(re.fullmatch(pattern, symbol) for pattern in drawing["symbols"].values()), symbol
+        assert (library / symbol).is_file(), symbol
+    assert set(drawing["attributes"]) == set(drawing["netlist_keys"]) == {"W", "L", "nf", "mult", "MF"}
