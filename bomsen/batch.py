@@ -22,8 +22,6 @@ DEFAULT_BENCHES = ["op", "ac", "noise", "psrr"]
 # The headroom bench is the op bench with the supply lowered and check's figures
 DERIVED = {"headroom": ("op", check.SUPPLY_DROP_V)}
 
-# Netlist keys that carry each schematic property; xschem writes a unit count twice
-NETLIST_KEYS = {"W": ["W"], "L": ["L"], "nf": ["nf"], "mult": ["mult", "m"], "MF": ["MF", "m"]}
 COUNTS = ("nf", "mult", "MF", "count", "nominal_n")
 DRAWN = ("R1.count",)            # sizes that change the drawing rather than a value
 
@@ -148,9 +146,11 @@ def binned_prefixes(sizes):
     return {size.rsplit(".", 1)[0] for size in sizes if size.rsplit(".", 1)[1] in ("W", "L", "nf")}
 
 
-def parameterise(text, catalogue, keep=None):
+def parameterise(text, catalogue, keep=None, kit=schematic.DEFAULT_KIT):
     """The bench netlist with the sized values in keep (default every one) as parameters,
-    the drawn value of every sized value, and the kit subcircuit of each sized device."""
+    the drawn value of every sized value, and the kit subcircuit of each sized device.
+    Parameters and drawn values of lengths are in um on every kit."""
+    drawing = schematic.drawing(kit)
     wanted, names = {}, {}
     for size, (cell, instance, prop) in catalogue.items():
         if size in DRAWN:
@@ -183,14 +183,20 @@ def parameterise(text, catalogue, keep=None):
             for prop, size in wanted[target]:
                 models[size.rsplit(".", 1)[0]] = next((word for word in line.split() if "=" not in word
                                                        and word in kit_devices()), "")
-                for netlist_key in NETLIST_KEYS[prop]:
+                for netlist_key in drawing["netlist_keys"][prop]:
                     pattern = re.compile(rf"(?<=\s){netlist_key}=(\S+)")
                     match = pattern.search(line)
                     if not match:
                         raise BatchError(f"{words[0]} in {cell} has no {netlist_key}=")
-                    defaults.setdefault(size, match.group(1))
+                    value, scale = match.group(1), ""
+                    if prop in schematic.LENGTHS and drawing["lengths"] == "si":
+                        um = schematic.length_um(value)
+                        if um is None:
+                            raise BatchError(f"{words[0]} in {cell} has {netlist_key}={value}, not a length")
+                        value, scale = f"{um:.12g}", "*1e-6"
+                    defaults.setdefault(size, value)
                     if keep is None or size in keep:
-                        line = pattern.sub(f"{netlist_key}={{{parameter(size)}}}", line)
+                        line = pattern.sub(f"{netlist_key}={{{parameter(size)}{scale}}}", line)
             found.add(target)
         lines.append(line)
     missing = sorted(names[target] for target in set(wanted) - found)
@@ -368,7 +374,7 @@ def deck_source(kit, bench, drawn_counts, workdir):
     if not copy.exists():
         shutil.copytree(ROOT / "xschem", copy / "xschem")
         shutil.copytree(ROOT / "tb", copy / "tb")
-        schematic.write_sizes(drawn_counts, copy / "xschem" / kit)
+        schematic.write_sizes(drawn_counts, copy / "xschem" / kit, kit=kit)
     output = copy / "netlists" / f"{bench}.spice"
     if not output.is_file():
         schematic.netlist(copy / "tb" / kit / f"{bench}.sch", output)
@@ -435,9 +441,9 @@ def _run(kit, bench, corners, candidates, seeds, workdir, jobs):
     if bench not in BENCHES:
         raise BatchError(f"unknown bench {bench}: the benches are {', '.join(BENCHES)}")
     corners = expand_corners(kit, corners)
-    catalogue = schematic.instances()
+    catalogue = schematic.instances(kit=kit)
     candidates = check_candidates(candidates, catalogue)
-    drawn = schematic.read_sizes()
+    drawn = schematic.read_sizes(kit=kit)
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
 
@@ -452,7 +458,7 @@ def _run(kit, bench, corners, candidates, seeds, workdir, jobs):
     first = 1
     for drawing, numbers in groups.items():
         source = deck_source(kit, DERIVED.get(bench, (bench, 0.0))[0], dict(drawing), workdir)
-        _, defaults, models = parameterise(source, catalogue)
+        _, defaults, models = parameterise(source, catalogue, kit=kit)
         requested = {size for number in numbers for size in candidates[number - 1] if size not in DRAWN}
         for number in numbers:
             try:
@@ -465,7 +471,7 @@ def _run(kit, bench, corners, candidates, seeds, workdir, jobs):
         # Sizes that no candidate sets stay numbers. In ngspice's HSPICE mode an instance
         # of a binned kit subcircuit with numbers for W and L keeps only its own bin, and
         # a reset expands it in about 1.5 ms against 5 ms with a parameter there.
-        text, _, _ = parameterise(source, catalogue, keep=set(changed))
+        text, _, _ = parameterise(source, catalogue, keep=set(changed), kit=kit)
         body = ["op", *check.control_lines(kit, text)] if bench == "headroom" else bench_body(text)
         # Runs are numbered across the groups, each candidate once per seed
         steps = {}

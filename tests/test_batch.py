@@ -356,7 +356,7 @@ def separate_deck(kit, bench, candidate, folder):
     shutil.copytree(batch.ROOT / "xschem", folder / "xschem")
     shutil.copytree(batch.ROOT / "tb", folder / "tb")
     if candidate:
-        schematic.write_sizes(candidate, folder / "xschem" / kit)
+        schematic.write_sizes(candidate, folder / "xschem" / kit, kit=kit)
     return schematic.netlist(folder / "tb" / kit / f"{bench}.sch", folder / f"{bench}.spice").read_text()
 
 
@@ -490,3 +490,59 @@ def test_samples_against_separate_runs(tmp_path, ngspice):
         # the samples differ from each other and from the nominal run
         assert len(set(values)) == len(seeds)
         assert all(abs(value - nominal[number].figures["bias_error_pct"]) > 1e-3 for value in values)
+
+
+# SG13G2 AGAINST SEPARATE RUNS
+SG13G2_CANDIDATES = [
+    {"M2.W": 8, "M2.L": 0.35, "C1.MF": 40, "gm.RB.L": 80},
+    {"M1.mult": 60, "R2.mult": 8, "R1.count": 10, "M2.nf": 2, "gm.MA.W": 3, "gm.MA.L": 2.5, "cas_stack.RF.L": 25},
+]
+
+
+@pytest.fixture
+def sg13g2_decks(tmp_path, monkeypatch):
+    """The SG13G2 benches netlisted from the schematics as they stand, in place of the build."""
+    assert shutil.which("ngspice"), "ngspice not found on PATH"
+    assert shutil.which("xschem"), "xschem not found on PATH"
+    folder = tmp_path / "decks"
+    for bench in ("op", "ac"):
+        schematic.netlist(batch.ROOT / "tb" / "sg13g2" / f"{bench}.sch", folder / f"{bench}.spice")
+    monkeypatch.setitem(kits.KITS["sg13g2"], "benches", folder)
+    return folder
+
+
+def test_sg13g2_lengths_become_parameters_in_um(sg13g2_decks):
+    text, defaults, models = batch.parameterise((sg13g2_decks / "op.spice").read_text(),
+                                                schematic.instances(kit="sg13g2"), kit="sg13g2")
+    drawn = schematic.read_sizes(kit="sg13g2")
+    assert set(defaults) == set(drawn) - set(batch.DRAWN) | set(batch.BENCH_VALUES)
+    for size, value in ((size, value) for size, value in defaults.items() if size not in batch.BENCH_VALUES):
+        assert float(value) == pytest.approx(drawn[size], rel=1e-12, abs=0), size
+    assert "w={size_m2_w*1e-6} l={size_m2_l*1e-6} ng={size_m2_nf} m={size_m2_mult}" in text
+    assert text.count("w={size_r1_w*1e-6} l={size_r1_l*1e-6} m=1") == drawn["R1.count"]
+    assert "w=25u l=25u m={size_c1_mf}" in text
+    assert models["M2"] == "sg13_lv_nmos" and models["R2"] == "rppd" and models["C1"] == "cap_cmim"
+
+
+def test_sg13g2_garbled_netlist_length_fails(sg13g2_decks):
+    text = (sg13g2_decks / "op.spice").read_text()
+    text = re.sub(r"^(XM2 .* w=)\S+", r"\g<1>wide", text, count=1, flags=re.M)
+    with pytest.raises(BatchError, match="XM2 in read_stage has w=wide, not a length"):
+        batch.parameterise(text, schematic.instances(kit="sg13g2"), kit="sg13g2")
+
+
+@pytest.mark.parametrize("bench", ["op", "ac"])
+def test_sg13g2_batch_against_separate_runs(bench, tmp_path, sg13g2_decks):
+    results = batch.run("sg13g2", bench, ["tt"], SG13G2_CANDIDATES, tmp_path / "batch", jobs=2)["tt"]
+    assert "psp103.osdi" in (tmp_path / "batch" / "decks" / ".spiceinit").read_text()
+    assert len(list((tmp_path / "batch").glob("drawing_*"))) == 1      # R1.count of the second candidate
+    for number, (candidate, batched) in enumerate(zip(SG13G2_CANDIDATES, results)):
+        assert not batched.failed, batched.error
+        assert batched.sizes == candidate
+        deck = separate_deck("sg13g2", bench, candidate, tmp_path / f"copy_{number}")
+        alone = separate_run("sg13g2", bench, "tt", deck, tmp_path / f"run_{number}")
+        for figure, value in alone.items():
+            assert batched.figures[figure] == pytest.approx(value, rel=SECOND_TOLERANCE, abs=1e-6), \
+                f"{bench} {figure}, candidate {number + 1}"
+    # the candidates differ, so the parameters reached the circuit
+    assert results[0].figures != pytest.approx(results[1].figures, rel=1e-3)
