@@ -8,7 +8,7 @@ T {SUPPLIES} -60 -780 0 0 0.5 0.5 {}
 T {SENSOR} -60 -520 0 0 0.5 0.5 {}
 T {DUT} 480 -780 0 0 0.5 0.5 {}
 T {DAC STAND-IN} -60 -200 0 0 0.5 0.5 {}
-T {Diffusion areas stay at the model defaults (ad = as = pd = ps = 0, nrd = nrs = 0.14 / W), as in the design netlist. Extraction supplies the drawn ones.} -60 -160 0 0 0.3 0.3 {}
+T {Diffusion areas are left to the kit's MOS subcircuits, which compute them from w and ng (as = ad = 0 in the design netlist). Extraction supplies the drawn ones.} -60 -160 0 0 0.3 0.3 {}
 T {IBIAS MIRROR} 1180 -780 0 0 0.5 0.5 {}
 T {CONTROL} 1700 -780 0 0 0.5 0.5 {}
 N 0 -690 0 -710 {lab=vdd}
@@ -43,7 +43,7 @@ N 200 0 200 30 {lab=drefm}
 N 200 0 240 0 {lab=drefm}
 N 420 -90 420 -110 {lab=vb}
 N 420 -30 420 -10 {lab=dcas}
-N 520 -10 520 -30 {lab=dcas}
+N 520 -10 520 -30 {lab=dcd}
 N 520 50 520 70 {lab=0}
 N 520 20 610 20 {lab=0}
 N 820 -130 820 -150 {lab=idac}
@@ -104,7 +104,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 180 -60 0 0 {name=mrc
 l=1u
 w=10u
 ng=1
-m=8
+m=32
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -112,30 +112,30 @@ C {devices/lab_pin.sym} 200 -110 0 1 {name=l24 sig_type=std_logic lab=dref}
 C {devices/lab_pin.sym} 160 -60 0 0 {name=l25 sig_type=std_logic lab=dcas}
 C {devices/lab_pin.sym} 290 -60 0 1 {name=l26 sig_type=std_logic lab=0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 60 0 0 {name=mr
-l=2u
-w=10u
-ng=1
-m=16
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 160 60 0 0 {name=l27 sig_type=std_logic lab=dref}
-C {devices/lab_pin.sym} 200 110 0 1 {name=l28 sig_type=std_logic lab=0}
-C {devices/lab_pin.sym} 290 60 0 1 {name=l29 sig_type=std_logic lab=0}
-C {devices/lab_pin.sym} 240 0 0 1 {name=l30 sig_type=std_logic lab=drefm}
-C {devices/isource.sym} 420 -60 0 0 {name=icasd value="\{idac_set\}"}
-C {devices/lab_pin.sym} 420 -110 0 1 {name=l31 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 420 -10 0 1 {name=l32 sig_type=std_logic lab=dcas}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 20 0 0 {name=mcd
 l=4u
 w=10u
 ng=1
-m=2
+m=32
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -30 0 1 {name=l33 sig_type=std_logic lab=dcas}
-C {devices/lab_pin.sym} 480 20 0 0 {name=l34 sig_type=std_logic lab=dcas}
+C {devices/lab_pin.sym} 160 60 0 0 {name=l27 sig_type=std_logic lab=mg}
+C {devices/lab_pin.sym} 200 110 0 1 {name=l28 sig_type=std_logic lab=0}
+C {devices/lab_pin.sym} 290 60 0 1 {name=l29 sig_type=std_logic lab=0}
+C {devices/lab_pin.sym} 240 0 0 1 {name=l30 sig_type=std_logic lab=drefm}
+C {devices/isource.sym} 420 -60 0 0 {name=icasd value="30u"}
+C {devices/lab_pin.sym} 420 -110 0 1 {name=l31 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 420 -10 0 1 {name=l32 sig_type=std_logic lab=dcas}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 20 0 0 {name=mcd
+l=1u
+w=10u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -30 0 1 {name=l33 sig_type=std_logic lab=dcd}
+C {devices/lab_pin.sym} 480 20 0 0 {name=l34 sig_type=std_logic lab=dcd}
 C {devices/lab_pin.sym} 520 70 0 1 {name=l35 sig_type=std_logic lab=0}
 C {devices/lab_pin.sym} 610 20 0 1 {name=l36 sig_type=std_logic lab=0}
 C {devices/vsource.sym} 820 -100 0 0 {name=vprobe value=0 savecurrent=false}
@@ -144,30 +144,30 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 800 20 0 0 {name=moc
 l=1u
 w=10u
 ng=1
-m=8
+m=32
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 780 20 0 0 {name=l38 sig_type=std_logic lab=dcas}
 C {devices/lab_pin.sym} 910 20 0 1 {name=l39 sig_type=std_logic lab=0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 140 0 0 {name=mo
-l=2u
+l=4u
 w=10u
 ng=1
-m=16
+m=32
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 780 140 0 0 {name=l40 sig_type=std_logic lab=dref}
+C {devices/lab_pin.sym} 780 140 0 0 {name=l40 sig_type=std_logic lab=mg}
 C {devices/lab_pin.sym} 820 190 0 1 {name=l41 sig_type=std_logic lab=0}
 C {devices/lab_pin.sym} 910 140 0 1 {name=l42 sig_type=std_logic lab=0}
 C {devices/lab_pin.sym} 860 -40 0 1 {name=l43 sig_type=std_logic lab=dpin}
 C {devices/lab_pin.sym} 860 80 0 1 {name=l44 sig_type=std_logic lab=dos}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -660 0 0 {name=mbr
-l=2u
-w=8u
+l=1u
+w=10u
 ng=1
-m=1
+m=2
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -178,10 +178,10 @@ C {devices/isource.sym} 1200 -540 0 0 {name=ibref value="\{idac_set/4\}"}
 C {devices/lab_pin.sym} 1200 -490 0 1 {name=l48 sig_type=std_logic lab=0}
 C {devices/lab_pin.sym} 1240 -600 0 1 {name=l49 sig_type=std_logic lab=bref}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -660 0 0 {name=mbo
-l=2u
-w=8u
+l=1u
+w=10u
 ng=1
-m=1
+m=2
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -191,13 +191,13 @@ C {devices/lab_pin.sym} 1550 -660 0 1 {name=l52 sig_type=std_logic lab=vb}
 C {devices/vsource.sym} 1460 -540 0 0 {name=vbprobe value=0 savecurrent=false}
 C {devices/lab_pin.sym} 1460 -490 0 1 {name=l53 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1500 -600 0 1 {name=l54 sig_type=std_logic lab=bo}
-C {devices/code_shown.sym} 1700 -740 0 0 {name=control only_toplevel=false value=".param idac_set=6.47917e-05 nominal_n=48
+C {devices/code_shown.sym} 1700 -740 0 0 {name=control only_toplevel=false value=".param idac_set=2.5e-05 nominal_n=80
 * Iteration limits by count, so a run that cannot converge stops on its own. gmin and
 * source stepping stay dynamic (the default): ten fixed gmin steps fail at fast_cold
 .options itl1=100 itl2=50 itl4=10
 * KLU factors the extracted netlist several times faster; ngspice has no .noise with it
 .options klu
-.nodeset v(xdut.gate)=0.85 v(xdut.cas)=1.55 v(xdut.d2)=0.7 v(outn)=1.2 v(outp)=1.2
+.nodeset v(xdut.gate)=0.43 v(xdut.cas)=0.87 v(xdut.d2)=0.34 v(outn)=0.85 v(outp)=0.85
 .csparam idac_set=\{idac_set\}
 .csparam nominal_n=\{nominal_n\}
 .control
@@ -221,3 +221,34 @@ echo \\"dac_compliance_mv = $&dac_compliance_mv\\"
 echo \\"dac_headroom_mv = $&dac_headroom_mv\\"
 .endc
 "}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 20 0 0 {name=mf
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1080 -10 0 1 {name=l60 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 1040 20 0 0 {name=l61 sig_type=std_logic lab=dref}
+C {devices/lab_pin.sym} 1080 20 0 1 {name=l62 sig_type=std_logic lab=0}
+C {devices/lab_pin.sym} 1080 50 0 1 {name=l63 sig_type=std_logic lab=mg}
+C {devices/isource.sym} 1220 60 0 0 {name=imf value="\{idac_set\}"}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l64 sig_type=std_logic lab=mg}
+C {devices/lab_pin.sym} 1220 90 0 1 {name=l65 sig_type=std_logic lab=0}
+C {sg13g2_pr/rppd.sym} 1340 60 0 0 {name=rcd
+w=1u
+l=4u
+model=rppd
+body=0
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1340 30 0 1 {name=l66 sig_type=std_logic lab=dcas}
+C {devices/lab_pin.sym} 1340 90 0 1 {name=l67 sig_type=std_logic lab=dcd}
+T {The cascode gates sit one resistor drop above a diode matched to the cascodes, so the mirror keeps a drop of about 0.2 V at every corner.} -60 260 0 0 0.3 0.3 {}
+C {devices/capa.sym} 1460 60 0 0 {name=cdref value=50p m=1}
+C {devices/lab_pin.sym} 1460 30 0 1 {name=l68 sig_type=std_logic lab=dref}
+C {devices/lab_pin.sym} 1460 90 0 1 {name=l69 sig_type=std_logic lab=0}
+T {The mirror gates hang on a follower, so the reference's cascode stays in saturation at 1.08 V.} -60 230 0 0 0.3 0.3 {}

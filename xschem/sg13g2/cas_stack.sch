@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Diffusion areas stay at the model defaults (ad = as = pd = ps = 0, nrd = nrs = 0.14 / W), as in the design netlist. Extraction supplies the drawn ones.} -420 -540 0 0 0.3 0.3 {}
+T {Diffusion areas are left to the kit's MOS subcircuits, which compute them from w and ng (as = ad = 0 in the design netlist). Extraction supplies the drawn ones.} -420 -540 0 0 0.3 0.3 {}
 T {PORTS} -420 -460 0 0 0.5 0.5 {}
 T {CAS BIAS STACK} -80 -460 0 0 0.5 0.5 {}
 N 0 -350 0 -370 {lab=IBIAS}
@@ -21,7 +21,7 @@ C {devices/iopin.sym} -340 -350 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -340 -320 0 0 {name=p3 lab=IBIAS}
 C {devices/opin.sym} -340 -290 0 1 {name=p4 lab=CAS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -320 0 0 {name=MC1
-l=0.15u
+l=0.13u
 w=1.5u
 ng=1
 m=1
@@ -33,9 +33,9 @@ C {devices/lab_pin.sym} -40 -320 0 0 {name=l6 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 90 -320 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -200 0 0 {name=MC2
 l=1u
-w=4u
+w=2.5u
 ng=1
-m=2
+m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -44,8 +44,8 @@ C {devices/lab_pin.sym} 0 -150 0 1 {name=l9 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 90 -200 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 40 -260 0 1 {name=l11 sig_type=std_logic lab=mid}
 C {sg13g2_pr/rppd.sym} 300 -300 2 0 {name=RF
-w=2u
-l=10u
+w=0.5u
+l=20u
 model=rppd
 body=VSS
 spiceprefix=X

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Diffusion areas stay at the model defaults (ad = as = pd = ps = 0, nrd = nrs = 0.14 / W), as in the design netlist. Extraction supplies the drawn ones.} -420 -840 0 0 0.3 0.3 {}
+T {Diffusion areas are left to the kit's MOS subcircuits, which compute them from w and ng (as = ad = 0 in the design netlist). Extraction supplies the drawn ones.} -420 -840 0 0 0.3 0.3 {}
 T {PORTS} -420 -760 0 0 0.5 0.5 {}
 T {CONSTANT-GM BIAS} -80 -760 0 0 0.5 0.5 {}
 T {START-UP} 440 -760 0 0 0.5 0.5 {}
@@ -121,8 +121,8 @@ C {devices/ipin.sym} -340 -620 0 0 {name=p3 lab=INP}
 C {devices/ipin.sym} -340 -590 0 0 {name=p4 lab=INN}
 C {devices/opin.sym} -340 -560 0 1 {name=p5 lab=OUT}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 -600 0 0 {name=MB3
-l=4u
-w=2u
+l=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 0 -650 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 90 -600 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -480 0 0 {name=MB1
 l=2u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -144,8 +144,8 @@ C {devices/lab_pin.sym} 0 -430 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 90 -480 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 40 -540 0 1 {name=l12 sig_type=std_logic lab=nb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 230 -600 0 0 {name=MB4
-l=4u
-w=2u
+l=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 250 -650 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 340 -600 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 230 -480 0 0 {name=MB2
 l=2u
-w=2u
+w=4u
 ng=1
 m=4
 model=sg13_lv_nmos
@@ -166,8 +166,8 @@ C {devices/lab_pin.sym} 210 -480 0 0 {name=l16 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 340 -480 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 290 -540 0 1 {name=l18 sig_type=std_logic lab=pb}
 C {sg13g2_pr/rppd.sym} 250 -360 2 0 {name=RB
-w=2u
-l=10u
+w=0.5u
+l=90u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -189,7 +189,7 @@ C {devices/lab_pin.sym} 500 -650 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 590 -600 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 -480 0 0 {name=MS2
 l=2u
-w=2u
+w=4u
 ng=1
 m=4
 model=sg13_lv_nmos
@@ -213,7 +213,7 @@ C {devices/lab_pin.sym} 750 -430 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 840 -480 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -580 0 0 {name=MA
 l=4u
-w=2u
+w=4u
 ng=1
 m=2
 model=sg13_lv_nmos
@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 980 -580 0 0 {name=l34 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 1110 -580 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -580 0 1 {name=MB
 l=4u
-w=2u
+w=4u
 ng=1
 m=2
 model=sg13_lv_nmos
@@ -235,9 +235,9 @@ C {devices/lab_pin.sym} 1380 -580 0 1 {name=l37 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 1250 -580 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -440 0 0 {name=MT
 l=2u
-w=2u
+w=4u
 ng=1
-m=2
+m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -246,8 +246,8 @@ C {devices/lab_pin.sym} 1180 -390 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1270 -440 0 1 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1180 -490 0 1 {name=l42 sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 -580 0 0 {name=MKPA
-l=4u
-w=2u
+l=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -257,10 +257,10 @@ C {devices/lab_pin.sym} 1600 -630 0 1 {name=l43 sig_type=std_logic lab=la}
 C {devices/lab_pin.sym} 1560 -580 0 0 {name=l44 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 1690 -580 0 1 {name=l45 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -580 0 1 {name=MKPB
-l=4u
-w=2u
+l=2u
+w=4u
 ng=1
-m=31
+m=15
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -269,9 +269,9 @@ C {devices/lab_pin.sym} 1960 -580 0 1 {name=l47 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 1830 -580 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1740 -440 0 0 {name=MKP
 l=2u
-w=2u
+w=4u
 ng=1
-m=32
+m=16
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -280,10 +280,10 @@ C {devices/lab_pin.sym} 1760 -390 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1850 -440 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1760 -490 0 1 {name=l52 sig_type=std_logic lab=kp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2120 -580 0 0 {name=MKNA
-l=4u
-w=2u
+l=2u
+w=4u
 ng=1
-m=31
+m=15
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -291,8 +291,8 @@ C {devices/lab_pin.sym} 2140 -630 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2100 -580 0 0 {name=l54 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 2230 -580 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2480 -580 0 1 {name=MKNB
-l=4u
-w=2u
+l=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -303,9 +303,9 @@ C {devices/lab_pin.sym} 2500 -580 0 1 {name=l57 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 2370 -580 0 0 {name=l58 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -440 0 0 {name=MKN
 l=2u
-w=2u
+w=4u
 ng=1
-m=32
+m=16
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -314,10 +314,10 @@ C {devices/lab_pin.sym} 2300 -390 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2390 -440 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2300 -490 0 1 {name=l62 sig_type=std_logic lab=kn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -580 0 0 {name=PA
-l=0.5u
+l=4u
 w=8u
 ng=1
-m=4
+m=16
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -326,10 +326,10 @@ C {devices/lab_pin.sym} 2780 -580 0 0 {name=l64 sig_type=std_logic lab=la}
 C {devices/lab_pin.sym} 2820 -630 0 1 {name=l65 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2910 -580 0 1 {name=l66 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3020 -580 0 0 {name=PAO
-l=0.5u
+l=4u
 w=8u
 ng=1
-m=1
+m=4
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -337,10 +337,10 @@ C {devices/lab_pin.sym} 3000 -580 0 0 {name=l67 sig_type=std_logic lab=la}
 C {devices/lab_pin.sym} 3040 -630 0 1 {name=l68 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3130 -580 0 1 {name=l69 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3240 -580 0 0 {name=PB
-l=0.5u
+l=4u
 w=8u
 ng=1
-m=4
+m=16
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -349,10 +349,10 @@ C {devices/lab_pin.sym} 3220 -580 0 0 {name=l71 sig_type=std_logic lab=lb}
 C {devices/lab_pin.sym} 3260 -630 0 1 {name=l72 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3350 -580 0 1 {name=l73 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3460 -580 0 0 {name=PBO
-l=0.5u
+l=4u
 w=8u
 ng=1
-m=1
+m=4
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -360,7 +360,7 @@ C {devices/lab_pin.sym} 3440 -580 0 0 {name=l74 sig_type=std_logic lab=lb}
 C {devices/lab_pin.sym} 3480 -630 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3570 -580 0 1 {name=l76 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3020 -420 0 0 {name=NDO
-l=2u
+l=10u
 w=2u
 ng=1
 m=1
@@ -371,7 +371,7 @@ C {devices/lab_pin.sym} 3000 -420 0 0 {name=l77 sig_type=std_logic lab=nm}
 C {devices/lab_pin.sym} 3040 -370 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3130 -420 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3460 -420 0 0 {name=ND
-l=2u
+l=10u
 w=2u
 ng=1
 m=1
@@ -385,7 +385,7 @@ C {devices/lab_pin.sym} 3080 -500 0 1 {name=l83 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 3520 -500 0 1 {name=l84 sig_type=std_logic lab=nm}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -580 0 0 {name=MDP1
 l=4u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -397,7 +397,7 @@ C {devices/lab_pin.sym} 3820 -530 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3910 -580 0 1 {name=l88 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4020 -580 0 0 {name=MDP2
 l=4u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -408,7 +408,7 @@ C {devices/lab_pin.sym} 4040 -630 0 1 {name=l90 sig_type=std_logic lab=la}
 C {devices/lab_pin.sym} 4040 -530 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 4130 -580 0 1 {name=l92 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4240 -580 0 0 {name=MDL1
-l=0.5u
+l=4u
 w=8u
 ng=1
 m=1
@@ -420,7 +420,7 @@ C {devices/lab_pin.sym} 4260 -630 0 1 {name=l94 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 4260 -530 0 1 {name=l95 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 4350 -580 0 1 {name=l96 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4460 -580 0 0 {name=MDL2
-l=0.5u
+l=4u
 w=8u
 ng=1
 m=1
@@ -432,7 +432,7 @@ C {devices/lab_pin.sym} 4480 -630 0 1 {name=l98 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 4480 -530 0 1 {name=l99 sig_type=std_logic lab=nm}
 C {devices/lab_pin.sym} 4570 -580 0 1 {name=l100 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4240 -420 0 0 {name=MDN1
-l=2u
+l=10u
 w=2u
 ng=1
 m=1
@@ -444,7 +444,7 @@ C {devices/lab_pin.sym} 4260 -470 0 1 {name=l102 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 4260 -370 0 1 {name=l103 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 4350 -420 0 1 {name=l104 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4460 -420 0 0 {name=MDN2
-l=2u
+l=10u
 w=2u
 ng=1
 m=1

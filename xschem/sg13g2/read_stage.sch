@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Diffusion areas stay at the model defaults (ad = as = pd = ps = 0, nrd = nrs = 0.14 / W), as in the design netlist. Extraction supplies the drawn ones.} -420 -960 0 0 0.3 0.3 {}
+T {Diffusion areas are left to the kit's MOS subcircuits, which compute them from w and ng (as = ad = 0 in the design netlist). Extraction supplies the drawn ones.} -420 -960 0 0 0.3 0.3 {}
 T {PORTS} -420 -880 0 0 0.5 0.5 {}
 T {SIGNAL BRANCH} -80 -880 0 0 0.5 0.5 {}
 T {REPLICA BRANCH} 340 -880 0 0 0.5 0.5 {}
@@ -71,24 +71,24 @@ model=rppd
 body=VSS
 spiceprefix=X
 b=0
-m=6
+m=10
 }
 C {devices/lab_pin.sym} 0 -750 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -580 0 0 {name=M1
-l=0.15u
+l=0.13u
 w=10u
 ng=1
-m=26
+m=80
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -40 -580 0 0 {name=l10 sig_type=std_logic lab=CAS}
 C {devices/lab_pin.sym} 90 -580 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -460 0 0 {name=M2
-l=0.5u
+l=0.3u
 w=10u
 ng=1
-m=143
+m=150
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -178,10 +178,10 @@ m=1
 }
 C {devices/lab_pin.sym} 420 -260 0 0 {name=l32 sig_type=std_logic lab=r1g}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=M3
-l=0.15u
-w=6u
+l=0.13u
+w=10u
 ng=1
-m=1
+m=24
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -204,7 +204,7 @@ C {sg13g2_pr/cap_cmim.sym} 1200 -700 0 0 {name=C1
 model=cap_cmim
 w=25u
 l=25u
-m=26
+m=64
 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -750 0 1 {name=l46 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1200 -650 0 1 {name=l47 sig_type=std_logic lab=VSS}
@@ -212,7 +212,7 @@ C {sg13g2_pr/cap_cmim.sym} 1360 -700 0 0 {name=C2
 model=cap_cmim
 w=25u
 l=25u
-m=48
+m=64
 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 -750 0 1 {name=l48 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1360 -650 0 1 {name=l49 sig_type=std_logic lab=VDD}
