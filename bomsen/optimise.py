@@ -57,8 +57,8 @@ BIAS_STEP_MA = 0.01
 SENSOR = {"resistance": 30.0, "capacitance": 2e-12, "bias_ma": (1.0, 5.0)}
 # The block's sign-off rows, datasheet rows included, hold only for the block's own
 # sensor. Another sensor is held to the specification's rows alone.
-ROWS = {"sky130": ROOT / "signoff" / "read_stage_sky130.toml"}
-LIMITS = {"sky130": ROOT / "signoff" / "read_stage_sky130.limits.toml"}
+ROWS = {kit: ROOT / "signoff" / f"read_stage_{kit}.toml" for kit in ("sky130", "sg13g2")}
+LIMITS = {kit: ROOT / "signoff" / f"read_stage_{kit}.limits.toml" for kit in ("sky130", "sg13g2")}
 
 
 class OptimiseError(BomsenError):
@@ -101,6 +101,28 @@ def start_point(kit):
     values["N"] = nominal_n
     values["bias_ma"] = batch.spice_number(bench["idac_set"]) * nominal_n * 1e3
     return sizes, values
+
+
+def check_build(kit, sizes, bench):
+    """The built bench netlists hold the schematic's sizes and bench settings. A build left
+    behind by an edit of the schematic would make the batch run another start point than
+    the one that the screen and the report take from the schematic."""
+    catalogue = schematic.instances(kit=kit)
+    folder = kit_facts(kit)["benches"]
+    drawn = {**sizes, **{f"bench.{name}": batch.spice_number(value) for name, value in bench.items()}}
+    stale = []
+    for name in dict.fromkeys([*(batch.DERIVED.get(name, (name,))[0] for name in BENCHES), STARTUP]):
+        deck = folder / f"{name}.spice"
+        if not deck.is_file():
+            raise OptimiseError(f"bench deck {deck} not found: run make build first")
+        _, defaults, _ = batch.parameterise(deck.read_text(), catalogue, kit=kit)
+        for size, value in sorted(defaults.items()):
+            built = batch.spice_number(value)
+            if size in drawn and not math.isclose(built, drawn[size], rel_tol=1e-9):
+                stale.append(f"{name}.spice {size} {value} against {drawn[size]:g}")
+    if stale:
+        raise OptimiseError(f"the bench netlists in {folder} do not hold the schematic's sizes "
+                            f"({'; '.join(stale[:4])}{'; ...' if len(stale) > 4 else ''}): run make build")
 
 
 def variables(start, sensor, ranges=None):
@@ -671,6 +693,7 @@ def search(settings, evaluate=None, screener=None, progress=None):
     simulated_rows = [row for row in rows if row.bench in BENCHES]
 
     start_sizes, committed = start_point(kit)
+    check_build(kit, start_sizes, schematic.read_bench_parameters(kit=kit))
     found_variables = variables(committed, sensor, settings.ranges)
     start_values, start_moves = start_inside(committed, found_variables)
     workdir = Path(settings.workdir) / kit
@@ -795,7 +818,7 @@ def _bench_sensor(kit):
     deck = kit_facts(kit)["benches"] / "op.spice"
     if not deck.is_file():
         raise OptimiseError(f"bench deck {deck} not found: run make build first")
-    _, defaults, _ = batch.parameterise(deck.read_text(), schematic.instances())
+    _, defaults, _ = batch.parameterise(deck.read_text(), schematic.instances(kit=kit), kit=kit)
     return {"resistance": batch.spice_number(defaults["sensor.R"]),
             "capacitance": batch.spice_number(defaults["sensor.C"])}
 

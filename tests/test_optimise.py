@@ -1,4 +1,5 @@
 import json
+import re
 import shutil
 
 import pytest
@@ -249,8 +250,8 @@ class Evaluator:
     """Figures that meet every row, with a noise that falls as M2 and C2 grow and the
     bias falls, and mismatch samples of the bias error spread by their seed; the
     candidates in fail run into an error."""
-    def __init__(self, fail=()):
-        self.fail, self.calls = set(fail), []
+    def __init__(self, fail=(), rows=ALL_ROWS):
+        self.fail, self.calls, self.rows = set(fail), [], rows
 
     def noise(self, candidate):
         return 4 + 600 / candidate["M2.mult"] + 20 / candidate["C2.MF"] + 100 * candidate["bench.idac_set"] ** 0.5
@@ -262,7 +263,7 @@ class Evaluator:
         self.calls.append((len(candidates), tuple(benches), tuple(corners), bool(seeds)))
         figures, errors = [], []
         for candidate in candidates:
-            found = passing(ALL_ROWS, corners)
+            found = passing(self.rows, corners)
             for number, corner in enumerate(corners):
                 found[corner][optimise.OBJECTIVE] = self.noise(candidate) + (0.0, 0.5, 0.2, 0.1)[number % 4]
             if seeds:
@@ -880,3 +881,81 @@ def test_best_names_its_worst_stretch_shortfall(tmp_path, gains, corner, gain):
     assert len(held) == 3
     # gain 11.5 dB against the datasheet's 8.464 dB with its margin of 0.5 dB is the least room
     assert held[0] == f"held row datasheet_gain at {corner}: 11.5 against >= 8.964, {11.5 - 8.964:.4g} to spare"
+
+
+# SG13G2
+SG13G2_ROWS = [*optimise.load_rows(optimise.ROWS["sg13g2"]), *optimise.headroom_rows()]
+
+
+@pytest.fixture
+def sg13g2_decks(tmp_path, monkeypatch):
+    """The SG13G2 benches netlisted from the schematics as they stand, in place of the build."""
+    assert shutil.which("xschem"), "xschem not found on PATH"
+    folder = tmp_path / "decks"
+    for bench in ("op", "ac", "noise", "psrr", "startup"):
+        schematic.netlist(optimise.ROOT / "tb" / "sg13g2" / f"{bench}.sch", folder / f"{bench}.spice")
+    monkeypatch.setitem(kits.KITS["sg13g2"], "benches", folder)
+    return folder
+
+
+def test_sg13g2_search_starts_from_its_schematic_and_writes_a_copy(tmp_path, sg13g2_decks):
+    result = optimise.search(settings(tmp_path / "search", kit="sg13g2"), evaluate=Evaluator(rows=SG13G2_ROWS),
+                             screener=NoScreen())
+    assert result.rows_path == optimise.ROWS["sg13g2"]
+    assert {row.name for row in result.rows} == {row.name for row in SG13G2_ROWS}
+    sizes, committed = optimise.start_point("sg13g2")
+    bench = schematic.read_bench_parameters(kit="sg13g2")
+    start = result.records[0].candidate
+    assert {key: start[key] for key in ("M1.mult", "M2.mult", "R2.mult", "C1.MF", "C2.MF", "R1.count")} == \
+        {key: sizes[key] for key in ("M1.mult", "M2.mult", "R2.mult", "C1.MF", "C2.MF", "R1.count")}
+    assert start["gm.RB.L"] == pytest.approx(sizes["gm.RB.L"], rel=1e-12, abs=0)
+    assert start["bench.nominal_n"] == int(bench["nominal_n"]) == sizes["R1.count"] * sizes["R2.mult"]
+    assert result.block_sensor == {"resistance": 30.0, "capacitance": pytest.approx(2e-12, rel=1e-9, abs=0)}
+    assert result.winner is not None and result.winner.candidate != start
+
+    shutil.copytree(optimise.ROOT / "xschem", tmp_path / "xschem")
+    shutil.copytree(optimise.ROOT / "tb", tmp_path / "tb")
+    sky130 = {path: path.read_bytes() for path in sorted((tmp_path / "xschem" / "sky130").glob("*.sch"))}
+    optimise.write(result, tmp_path / "xschem" / "sg13g2", tmp_path / "tb" / "sg13g2")
+    written = schematic.read_sizes(tmp_path / "xschem" / "sg13g2", kit="sg13g2")
+    for key, value in result.winner.candidate.items():
+        if not key.startswith("bench."):
+            assert written[key] == pytest.approx(value, rel=1e-12, abs=0), key
+    assert written["R1.count"] * written["R2.mult"] == result.winner.candidate["bench.nominal_n"]
+    parameters = schematic.read_bench_parameters(tmp_path / "tb" / "sg13g2", kit="sg13g2")
+    assert int(parameters["nominal_n"]) == result.winner.candidate["bench.nominal_n"]
+    assert float(parameters["idac_set"]) == result.winner.candidate["bench.idac_set"]
+    length = schematic.length_text(result.winner.candidate["gm.RB.L"], "1u")
+    assert re.search(rf"\{{name=RB\nw=\S+\nl={re.escape(length)}\n", (tmp_path / "xschem" / "sg13g2" / "gm.sch").read_text())
+    assert {path: path.read_bytes() for path in sky130} == sky130
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_build_that_holds_the_schematic_passes(kit, request):
+    if kit == "sg13g2":
+        request.getfixturevalue("sg13g2_decks")
+    sizes, _ = optimise.start_point(kit)
+    optimise.check_build(kit, sizes, schematic.read_bench_parameters(kit=kit))
+
+
+@pytest.mark.parametrize("change, named", [
+    (lambda text: re.sub(r"^(XM2 .* m=)(\d+)", lambda match: f"{match.group(1)}{int(match.group(2)) + 1}", text,
+                         count=1, flags=re.M), "op.spice M2.mult"),
+    (lambda text: re.sub(r"^(XRB .* l=)(\S+)", r"\g<1>1u", text, count=1, flags=re.M), "op.spice gm.RB.L 1"),
+    (lambda text: re.sub(r"idac_set=\S+", "idac_set=1u", text, count=1), "op.spice bench.idac_set 1u"),
+])
+def test_build_behind_the_schematic_fails(sg13g2_decks, change, named):
+    path = sg13g2_decks / "op.spice"
+    changed = change(path.read_text())
+    assert changed != path.read_text()
+    path.write_text(changed)
+    sizes, _ = optimise.start_point("sg13g2")
+    with pytest.raises(OptimiseError, match=rf"do not hold the schematic's sizes \({re.escape(named)}.*run make build"):
+        optimise.check_build("sg13g2", sizes, schematic.read_bench_parameters(kit="sg13g2"))
+
+
+def test_build_without_a_bench_fails(sg13g2_decks):
+    (sg13g2_decks / "startup.spice").unlink()
+    sizes, _ = optimise.start_point("sg13g2")
+    with pytest.raises(OptimiseError, match="startup.spice not found: run make build first"):
+        optimise.check_build("sg13g2", sizes, schematic.read_bench_parameters(kit="sg13g2"))

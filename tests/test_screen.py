@@ -318,3 +318,70 @@ def test_noise_is_held_in_power_on_either_side():
     edge = 10.0 * math.sqrt(1 - tolerance)
     assert kinds({"input_uv": edge * (1 - 1e-6)}, rows=[floor]) == ["input_uv"]
     assert kinds({"input_uv": edge * (1 + 1e-6)}, rows=[floor]) == []
+
+
+# SG13G2
+SG13G2_DECKS = kits.KITS["sg13g2"]["benches"]
+SG13G2_CORNERS = ["tt", "slow_hot"]
+SG13G2_CANDIDATE = optimise.candidate_of("sg13g2", {"M1.mult": 87, "M2.mult": 100, "R2.mult": 11, "N": 55, "C1.MF": 77,
+                                                    "C2.MF": 65, "gm.RB.L": 46.0, "bias_ma": 1.8}, SENSOR, SENSOR)
+
+
+@pytest.fixture(scope="module")
+def sg13g2_start():
+    assert shutil.which("ngspice"), "ngspice not found on PATH"
+    assert (SG13G2_DECKS / "op.spice").is_file(), f"{SG13G2_DECKS}/op.spice not found: run make build first"
+    sizes, values = optimise.start_point("sg13g2")
+    optimise.check_build("sg13g2", sizes, schematic.read_bench_parameters(kit="sg13g2"))
+    return sizes, values["bias_ma"] * 1e-3
+
+
+@pytest.fixture(scope="module")
+def sg13g2_screened(sg13g2_start, tmp_path_factory):
+    sizes, bias = sg13g2_start
+    return screen.Screen("sg13g2", SG13G2_CORNERS, sizes, bias, SENSOR, {corner: SETTLE_US for corner in SG13G2_CORNERS},
+                         tmp_path_factory.mktemp("sg13g2_screen"))
+
+
+def test_sg13g2_screen_takes_the_kits_devices(sg13g2_screened):
+    assert sg13g2_screened.models == {"M1": "sg13_lv_nmos", "M2": "sg13_lv_nmos", "R2": "rppd", "C1": "cap_cmim"}
+
+
+@pytest.mark.parametrize("corner", SG13G2_CORNERS)
+def test_sg13g2_screen_against_ngspice(sg13g2_start, sg13g2_screened, corner, tmp_path):
+    sizes, bias = sg13g2_start
+    assert any(sizes[size] != value for size, value in SG13G2_CANDIDATE.items() if size in sizes)
+    assert optimise.bias_of(SG13G2_CANDIDATE) != pytest.approx(bias, rel=1e-3, abs=0)
+    figures = {}
+    for bench in ("ac", "noise"):
+        result = batch.run("sg13g2", bench, [corner], [SG13G2_CANDIDATE], tmp_path / bench)[corner][0]
+        assert not result.failed, result.error
+        figures.update(result.figures)
+    merged = {**sizes, **{key: value for key, value in SG13G2_CANDIDATE.items() if key in sizes}}
+    prediction = screen.predict("sg13g2", sg13g2_screened.tables[corner], sg13g2_screened.bases[corner],
+                                sg13g2_screened.models, merged, optimise.bias_of(SG13G2_CANDIDATE), SENSOR)
+    assert not prediction.unphysical, prediction.unphysical
+    found = prediction.figures
+    # f low is held to the screen's own tolerance, which its scaling of G_m by RB takes
+    rows = [crosscheck.gain_row(found["gain_db"], figures["gain_db"]),
+            crosscheck.ratio_row("f_high_mhz", found["f_high_mhz"], figures["f_high_mhz"], crosscheck.POLE_TOLERANCE),
+            crosscheck.ratio_row("f_low_khz", found["f_low_khz"], figures["f_low_khz"], screen.TOLERANCE["f_low_khz"][1]),
+            crosscheck.ratio_row("input_uv2", found["input_uv"] ** 2, figures["input_uv"] ** 2,
+                                 crosscheck.TOTAL_TOLERANCE)]
+    assert [row.figure for row in rows if not row.ok] == [], "\n" + crosscheck.table("sg13g2", corner, rows)
+
+
+def test_sg13g2_tables_cover_the_default_ranges(sg13g2_start):
+    sizes, bias = sg13g2_start
+    _, values = optimise.start_point("sg13g2")
+    ranges = {variable.key: (variable.low, variable.high) for variable in optimise.variables(values, optimise.SENSOR)}
+    currents = [value * 1e-3 for value in ranges["bias_ma"]] + [bias]
+    for corner in optimise.CORNERS:
+        table = tables.build("sg13g2", corner)
+        for name in ("M1", "M2"):
+            length = sizes[f"{name}.L"]
+            low, high = table.density_range("sg13_lv_nmos", length)
+            for current in currents:
+                for count in [*ranges[f"{name}.mult"], sizes[f"{name}.mult"]]:
+                    density = current / (sizes[f"{name}.W"] * count)
+                    assert low <= density <= high, f"{name} at {corner}: {density:.3g} A/um for {count} units"
