@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} -40 -320 0 0 {name=l6 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 90 -320 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -200 0 0 {name=MC2
 l=1u
-w=2.5u
+w=2.7u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -181,7 +181,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=M3
 l=0.13u
 w=10u
 ng=1
-m=24
+m=20
 model=sg13_lv_nmos
 spiceprefix=X
 }
