@@ -342,19 +342,23 @@ def read_sizings(path):
     return sizings
 
 
-def sized_benches(sizes, folder):
-    """The op, ac and noise benches netlisted from a copy of the schematics with these sizes."""
+def sized_benches(kit, sizes, folder):
+    """The op, ac and noise benches of a kit netlisted from a copy of its schematics with these sizes."""
+    kit_facts(kit)
+    for views in ("xschem", "tb"):
+        if not (ROOT / views / kit).is_dir():
+            raise CrosscheckError(f"no {views}/{kit} to size")
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     shutil.copytree(ROOT / "xschem", folder / "xschem")
     shutil.copytree(ROOT / "tb", folder / "tb")
     schematic.write_sizes({key: sizes[key] for key in SIZING_KEYS if not key.startswith("bench.")},
-                          folder / "xschem" / "sky130")
+                          folder / "xschem" / kit, kit=kit)
     schematic.write_bench_parameters({"idac_set": sizes["bench.idac_set"], "nominal_n": sizes["bench.nominal_n"]},
-                                     folder / "tb" / "sky130")
+                                     folder / "tb" / kit, kit=kit)
     benches = folder / "benches"
     for bench in BENCHES:
-        schematic.netlist(folder / "tb" / "sky130" / f"{bench}.sch", benches / f"{bench}.spice")
+        schematic.netlist(folder / "tb" / kit / f"{bench}.sch", benches / f"{bench}.spice")
     return benches
 
 
@@ -406,7 +410,7 @@ def report(kit, results, sizings, command, source="the schematic netlists"):
         sizes = sizings.get(sizing)
         lines += [f"## {sizing}", ""]
         if sizing == BLOCK:
-            lines += ["The committed block (xschem/sky130).", ""]
+            lines += [f"The committed block (xschem/{kit}).", ""]
         elif sizes is None:
             lines += ["A flat deck from elsewhere, its models, temperature, supply and control block replaced.", ""]
         else:
@@ -448,7 +452,7 @@ def main(argv=None):
             folders, design = {name: flat_benches(args.deck, workdir / name)}, FLAT_DESIGN
         else:
             folders, design = {BLOCK: None}, BLOCK_DESIGN
-        folders.update({name: sized_benches(sizes, workdir / name) for name, sizes in sizings.items()})
+        folders.update({name: sized_benches(args.kit, sizes, workdir / name) for name, sizes in sizings.items()})
         for sizing, benches in folders.items():
             results[sizing] = {}
             for corner in corners:

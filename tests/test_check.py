@@ -193,3 +193,76 @@ def test_command_fails_under_limit(tmp_path, capsys, monkeypatch):
 def test_command_fails_on_unknown_kit(capsys):
     assert check.main(["--kit", "nokit"]) == 1
     assert "check: unknown kit nokit" in capsys.readouterr().err
+
+
+# SG13G2 BLOCK
+PSP_XPA = "@n.xdut.xgm.xpa.nsg13_lv_pmos"
+TABLE_LINE = re.compile(r"^sg13g2 tt (\S+)\s+(\S+)?\s+\D.*?\s(-?\d+\.\d{4})\s+(-?\d+\.\d{4})\s+(-?\d+\.\d)$")
+
+
+@pytest.fixture(scope="module")
+def sg13g2_run(tmp_path_factory):
+    assert shutil.which("ngspice"), "ngspice not found on PATH"
+    workdir = tmp_path_factory.mktemp("check_sg13g2")
+    op = operating_point.run("sg13g2", "tt", workdir, supply_drop=check.SUPPLY_DROP_V)
+    return op, (workdir / "op_tt" / "ngspice.log").read_text()
+
+
+def drain_to_source(op, device):
+    """v(DS) from the node voltages, as a magnitude on either kind."""
+    voltage = op.terminal_voltage(device, "d", "s")
+    return -voltage if device.kind == "pmos" else voltage
+
+
+def test_sg13g2_margins_are_the_ops(sg13g2_run):
+    op, _ = sg13g2_run
+    assert op.voltages["vdd"] == pytest.approx(1.2 - check.SUPPLY_DROP_V)
+    found = check.margins(op)
+    assert set(check.NAMED.values()) <= set(found)
+    for role, path in check.NAMED.items():
+        device, item = op.device(path), found[path]
+        assert item.role == role
+        assert item.vds == pytest.approx(drain_to_source(op, device), abs=1e-4), role
+        assert item.margin_mv == pytest.approx((device["vds"] - device["vdsat"]) * 1e3, abs=1e-9), role
+
+
+def test_sg13g2_pmos_reads_as_magnitude(sg13g2_run):
+    op, log = sg13g2_run
+    names = [f"{PSP_XPA}[{key}]" for key in ("vds", "vdss")]
+    printed = operating_point.parse_prints(log, names + ["v(vdd)", "v(xdut.xgm.la)"])
+    # PSP gives v(SD) of this PMOS, from its source at VDD down to its drain
+    assert printed[names[0]] == pytest.approx(printed["v(vdd)"] - printed["v(xdut.xgm.la)"], abs=1e-4)
+    item = check.margins(op)["xdut.xgm.xpa"]
+    assert item.kind == "pmos" and item.vds > 0 and item.vdsat > 0
+    assert item.margin_mv == pytest.approx((printed[names[0]] - printed[names[1]]) * 1e3, abs=1e-9)
+
+
+def test_sg13g2_control_lines_against_operating_point(sg13g2_run, tmp_path):
+    text = characterise.bench_deck("sg13g2", "op", "tt", supply_drop=check.SUPPLY_DROP_V)
+    lines = check.control_lines("sg13g2", text)
+    assert lines[0] == "let headroom_m1_mv = (@n.xdut.xm1.nsg13_lv_nmos[vds] - @n.xdut.xm1.nsg13_lv_nmos[vdss])*1e3"
+    control = ["set num_threads=1", f"option {operating_point.TIGHT}", "op", *lines,
+               *[f"print {name}" for name in check.FIGURES]]
+    log = characterise.run_deck(characterise.replace_control(text, control), tmp_path, "op with headroom", "sg13g2")
+    figures = characterise.parse_figures(log, check.FIGURES)
+    found = check.margins(sg13g2_run[0])
+    for role, path in check.NAMED.items():
+        assert figures[check.figure(role)] == pytest.approx(found[path].margin_mv, abs=0.1), role
+
+
+def test_sg13g2_command_names_every_role(sg13g2_run, tmp_path, capsys):
+    # The block is still being sized, so the verdict is printed and not held
+    check.main(["--kit", "sg13g2", "--corner", "tt", "--workdir", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert re.search(r"^check: worst named device \S+ \(\S+\) at tt, -?\d+\.\d mV", out, re.M)
+    printed = {}
+    for line in out.splitlines():
+        if (match := TABLE_LINE.match(line)):
+            path, role, vds, vdsat, margin = match.groups()
+            printed[path] = (role, float(vds), float(vdsat), float(margin))
+    op = sg13g2_run[0]
+    for role, path in check.NAMED.items():
+        assert printed[path][0] == role
+        device = op.device(path)
+        assert printed[path][3] == pytest.approx((device["vds"] - device["vdsat"]) * 1e3, abs=0.06), role
+        assert printed[path][3] == pytest.approx((printed[path][1] - printed[path][2]) * 1e3, abs=0.2), role

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bomsen import characterise, crosscheck, kits, schematic
+from bomsen import characterise, crosscheck, equations, kits, operating_point, schematic
 from bomsen.crosscheck import CrosscheckError
 from bomsen.noise import NoiseError
 from bomsen.operating_point import Device, OperatingPoint
@@ -125,10 +125,19 @@ def test_unknown_kit_fails():
 SIZINGS = Path(__file__).parent / "cases" / "crosscheck_sizings.toml"
 
 
-def listed_misses(sizing, corner):
+def listed_misses(kit, sizing, corner):
     name = "" if sizing == crosscheck.BLOCK else f"{sizing}_"
-    pattern = re.compile(rf"^miss:crosscheck_sky130_{name}{corner}_(\S+)")
+    pattern = re.compile(rf"^miss:crosscheck_{kit}_{name}{corner}_(\S+)")
     return {match.group(1) for line in PENDING.read_text().splitlines() if (match := pattern.match(line))}
+
+
+def assert_only_listed_misses(kit, sizing, corner, rows):
+    outside = {row.figure for row in rows if not row.ok}
+    listed = listed_misses(kit, sizing, corner)
+    where = f"{kit} {sizing} at {corner}"
+    assert not outside - listed, f"outside tolerance on {where} and not listed in signoff/pending: " \
+                                 f"{sorted(outside - listed)}"
+    assert not listed - outside, f"listed in signoff/pending but within tolerance on {where}: {sorted(listed - outside)}"
 
 
 @pytest.fixture(scope="module")
@@ -137,7 +146,7 @@ def benches(tmp_path_factory):
     folder = tmp_path_factory.mktemp("sizings")
     found = {crosscheck.BLOCK: None}
     for name, sizes in crosscheck.read_sizings(SIZINGS).items():
-        found[name] = crosscheck.sized_benches(sizes, folder / name)
+        found[name] = crosscheck.sized_benches("sky130", sizes, folder / name)
     return found
 
 
@@ -146,12 +155,7 @@ def benches(tmp_path_factory):
 def test_crosscheck_holds(sizing, corner, benches, tmp_path, ngspice):
     rows, _ = crosscheck.run("sky130", corner, tmp_path, benches[sizing])
     print(crosscheck.table("sky130", corner, rows, sizing))
-    outside = {row.figure for row in rows if not row.ok}
-    listed = listed_misses(sizing, corner)
-    assert not outside - listed, f"outside tolerance on {sizing} at {corner} and not listed in signoff/pending: " \
-                                 f"{sorted(outside - listed)}"
-    assert not listed - outside, f"listed in signoff/pending but within tolerance on {sizing} at {corner}: " \
-                                 f"{sorted(listed - outside)}"
+    assert_only_listed_misses("sky130", sizing, corner, rows)
 
 
 def test_sizings_differ_from_the_block_by_two(benches):
@@ -236,7 +240,7 @@ def test_report_holds_every_sizing_and_corner(monkeypatch, tmp_path):
         return rows_with_thesis(1200.0), {"vds_M1": 0.5, "vdsat_M1": 0.1, "vds_M2": 0.02, "vdsat_M2": 0.2}
 
     monkeypatch.setattr(crosscheck, "run", run)
-    monkeypatch.setattr(crosscheck, "sized_benches", lambda sizes, folder: Path(folder) / "benches")
+    monkeypatch.setattr(crosscheck, "sized_benches", lambda kit, sizes, folder: Path(folder) / "benches")
     sizings = write_sizings(tmp_path / "s.toml")
     report = tmp_path / "report.md"
     assert crosscheck.main(["--corner", "tt", "--corner", "slow_hot", "--sizings", str(sizings),
@@ -245,7 +249,7 @@ def test_report_holds_every_sizing_and_corner(monkeypatch, tmp_path):
     assert seen[0][0] is None and seen[2][0] == tmp_path / "runs" / "sky130" / "one" / "benches"
     text = report.read_text()
     assert "## block" in text and "## one" in text and text.count("| f_high_mhz | 1200 | 990 | 1000 | 1.200 |") == 4
-    assert "Written by `bomsen crosscheck --corner tt" in text
+    assert "Written by `bomsen crosscheck --corner tt" in text and "The committed block (xschem/sky130)." in text
     assert "slow_hot: M1 v(DS) 0.500 V against v(DSAT) 0.100 V, M2 v(DS) 0.020 V against v(DSAT) 0.200 V." in text
 
 
@@ -258,20 +262,13 @@ def first_cut(tmp_path_factory):
     return crosscheck.flat_benches(FIRST_CUT, tmp_path_factory.mktemp("first_cut"))
 
 
-def listed_sg13g2_misses(corner):
-    pattern = re.compile(rf"^miss:crosscheck_sg13g2_first_cut_{corner}_(\S+)")
-    return {match.group(1) for line in PENDING.read_text().splitlines() if (match := pattern.match(line))}
-
-
 @pytest.mark.parametrize("corner", ["tt", "slow_hot"])
 def test_crosscheck_holds_on_the_sg13g2_first_cut(corner, first_cut, tmp_path, ngspice):
     rows, values = crosscheck.run("sg13g2", corner, tmp_path, first_cut, crosscheck.FLAT_DESIGN)
     print(crosscheck.table("sg13g2", corner, rows, "first_cut"))
     # the ideal G element stands for GM
-    assert values["G_m"] == pytest.approx(20e-6)
-    outside = {row.figure for row in rows if not row.ok}
-    listed = listed_sg13g2_misses(corner)
-    assert outside == listed, f"outside tolerance {sorted(outside)}, listed in signoff/pending {sorted(listed)}"
+    assert values["G_m"] == pytest.approx(20e-6, abs=0)
+    assert_only_listed_misses("sg13g2", "first_cut", corner, rows)
 
 
 def test_flat_benches_replace_models_and_control(first_cut):
@@ -298,3 +295,70 @@ def test_missing_flat_deck_fails(tmp_path):
 
 def test_deck_does_not_go_with_sizings(tmp_path):
     assert crosscheck.main(["--kit", "sg13g2", "--deck", str(FIRST_CUT), "--sizings", str(SIZINGS)]) == 1
+
+
+# SG13G2 BLOCK
+@pytest.mark.parametrize("corner", ["tt", "slow_hot"])
+def test_crosscheck_holds_on_the_sg13g2_block(corner, tmp_path, ngspice):
+    rows, values = crosscheck.run("sg13g2", corner, tmp_path)
+    print(crosscheck.table("sg13g2", corner, rows))
+    # GM's own devices stand for G_m, as on SKY130
+    assert values["G_m"] == pytest.approx(equations.evaluate(equations.transconductance, values), rel=1e-12, abs=0)
+    assert values["g_ma"] > 0 and values["g_mkpa"] > 0
+    assert_only_listed_misses("sg13g2", crosscheck.BLOCK, corner, rows)
+
+
+# GM BY A SECOND SIMULATION
+def gm_alone(kit, corner, op, workdir):
+    """Real and imaginary output current at 1 kHz of a copy of GM beside the op bench, its inputs and
+    output held at the block's op voltages and 1 V ac on the input that OUTN drives."""
+    voltages = op.voltages
+    lines = characterise.bench_deck(kit, "op", corner).splitlines()
+    lines[1:1] = [f"vgmcopyp gmcopyp 0 dc {voltages['outn']:.9g} ac 1",
+                  f"vgmcopyn gmcopyn 0 dc {voltages['outp']:.9g}",
+                  f"vgmcopyo gmcopyo 0 dc {voltages['xdut.gate']:.9g}",
+                  "xgmcopy vdd 0 gmcopyp gmcopyn gmcopyo gm"]
+    control = ["set num_threads=1", f"option {operating_point.TIGHT}", "op", "ac lin 1 1e3 1e3",
+               "let gm_real = real(i(vgmcopyo))", "let gm_imag = imag(i(vgmcopyo))",
+               'echo "gm_real = $&gm_real"', 'echo "gm_imag = $&gm_imag"']
+    deck = characterise.replace_control("\n".join(lines) + "\n", control)
+    log = characterise.run_deck(deck, workdir, f"GM alone at {corner}", kit)
+    found = characterise.parse_figures(log, ["gm_real", "gm_imag"])
+    return found["gm_real"], found["gm_imag"]
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_gm_against_an_ac_run_of_gm(kit, tmp_path, ngspice):
+    # A rising OUTN must raise M2's gate, so GM sources current into a held output
+    op = operating_point.run(kit, "tt", tmp_path)
+    values = crosscheck.circuit_values(op)
+    real, imaginary = gm_alone(kit, "tt", op, tmp_path / "gm")
+    print(f"{kit} G_m {values['G_m']:.5g} S by the equation, {real:.5g} S by ac")
+    assert real > 0 and abs(imaginary) < 0.01 * real
+    assert values["G_m"] == pytest.approx(real, rel=0.10, abs=0)
+
+
+# SIZED BENCHES PER KIT
+def test_sized_benches_take_the_kits_folders(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(schematic, "write_sizes", lambda sizes, folder, kit: seen.append((folder, kit)))
+    monkeypatch.setattr(schematic, "write_bench_parameters", lambda values, folder, kit: seen.append((folder, kit)))
+    monkeypatch.setattr(schematic, "netlist", lambda source, output: seen.append(source))
+    sizes = {key: 1 for key in crosscheck.SIZING_KEYS}
+    benches = crosscheck.sized_benches("sg13g2", sizes, tmp_path / "one")
+    assert benches == tmp_path / "one" / "benches"
+    copy = tmp_path / "one"
+    assert seen[:2] == [(copy / "xschem" / "sg13g2", "sg13g2"), (copy / "tb" / "sg13g2", "sg13g2")]
+    assert seen[2:] == [copy / "tb" / "sg13g2" / f"{bench}.sch" for bench in crosscheck.BENCHES]
+
+
+def test_sized_benches_of_an_unknown_kit_fail(tmp_path):
+    with pytest.raises(kits.KitError, match="unknown kit nokit"):
+        crosscheck.sized_benches("nokit", {key: 1 for key in crosscheck.SIZING_KEYS}, tmp_path / "one")
+
+
+def test_sized_benches_without_the_kits_schematics_fail(tmp_path, monkeypatch):
+    (tmp_path / "tb" / "sg13g2").mkdir(parents=True)
+    monkeypatch.setattr(crosscheck, "ROOT", tmp_path)
+    with pytest.raises(CrosscheckError, match="no xschem/sg13g2 to size"):
+        crosscheck.sized_benches("sg13g2", {key: 1 for key in crosscheck.SIZING_KEYS}, tmp_path / "one")
