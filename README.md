@@ -28,15 +28,17 @@ signoff/read_stage_sky130.limits.toml is the locked specification and is never e
 
 ## Read stage
 
-| Port | Kind | Use |
-|---|---|---|
-| VDD | supply | 1.8 V on SKY130 |
-| VSS | ground | also the sensor return |
-| SENSE | analog | sensor top terminal |
-| IDAC | current | I_DAC drawn out of the pin by the bias DAC; the pin stays at or above 0.40 V on SKY130 at every corner |
-| IBIAS | current | bias for the CAS stack, fed into the pin: I_DAC/4 from the DAC's reference, within ±25 %, tracking I_DAC over code and temperature |
-| OUTP | analog | replica output, the zero of the differential output |
-| OUTN | analog | signal output |
+| Port | Kind | Use | SKY130 | SG13G2 |
+|---|---|---|---|---|
+| VDD | supply | | 1.8 V ±10 % | 1.2 V ±10 % |
+| VSS | ground | also the sensor return | | |
+| SENSE | analog | sensor top terminal | 30 Ω, N·I_DAC = 3.11 mA | 30 Ω, N·I_DAC = 2.0 mA |
+| IDAC | current | I_DAC drawn out of the pin by the bias DAC | 64.8 µA, pin at or above 0.40 V | 25.0 µA, pin at or above 0.45 V |
+| IBIAS | current | bias for the CAS stack, fed into the pin from the DAC's reference, tracking I_DAC over code and temperature | I_DAC/4 ±25 % (16.2 µA) | I_DAC/4 ±25 % (6.25 µA) |
+| OUTP | analog | replica output, the zero of the differential output | | |
+| OUTN | analog | signal output | | |
+
+The IDAC minimum is what a cascoded DAC needs across its two devices, plus 50 mV. On SG13G2 each device needs 0.20 V at slow_hot, a v(DSAT) of 0.15 V (the stand-in's large devices at 125 °C) and the 50 mV of the headroom rule, so the block owes 2 × 0.20 V + 50 mV = 0.45 V. The op bench prints the pin voltage (op.idac_pin_mv), the stand-in's compliance (op.dac_compliance_mv, at most 50 mV below the minimum) and its headroom (op.dac_headroom_mv).
 
 GM biases itself from its own constant-gm reference with a start-up circuit, so its transconductance holds over temperature whatever IBIAS does. The CAS stack takes IBIAS because its two diodes must track v(GS) of M1, whose current is N·I_DAC.
 
