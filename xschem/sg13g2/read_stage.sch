@@ -220,7 +220,7 @@ C {sg13g2_pr/cap_cmim.sym} 1520 -700 0 0 {name=CCAS
 model=cap_cmim
 w=25u
 l=25u
-m=4
+m=16
 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -750 0 1 {name=l50 sig_type=std_logic lab=CAS}
 C {devices/lab_pin.sym} 1520 -650 0 1 {name=l51 sig_type=std_logic lab=VSS}
