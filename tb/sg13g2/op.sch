@@ -191,7 +191,7 @@ C {devices/lab_pin.sym} 1550 -660 0 1 {name=l52 sig_type=std_logic lab=vb}
 C {devices/vsource.sym} 1460 -540 0 0 {name=vbprobe value=0 savecurrent=false}
 C {devices/lab_pin.sym} 1460 -490 0 1 {name=l53 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1500 -600 0 1 {name=l54 sig_type=std_logic lab=bo}
-C {devices/code_shown.sym} 1700 -740 0 0 {name=control only_toplevel=false value=".param idac_set=2.5e-05 nominal_n=80
+C {devices/code_shown.sym} 1700 -740 0 0 {name=control only_toplevel=false value=".param idac_set=2.68056e-05 nominal_n=72
 * Iteration limits by count, so a run that cannot converge stops on its own. gmin and
 * source stepping stay dynamic (the default): ten fixed gmin steps fail at fast_cold
 .options itl1=100 itl2=50 itl4=10

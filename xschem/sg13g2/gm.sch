@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 340 -480 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 290 -540 0 1 {name=l18 sig_type=std_logic lab=pb}
 C {sg13g2_pr/rppd.sym} 250 -360 2 0 {name=RB
 w=0.5u
-l=90u
+l=116.685u
 model=rppd
 body=VSS
 spiceprefix=X

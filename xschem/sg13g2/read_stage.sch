@@ -71,14 +71,14 @@ model=rppd
 body=VSS
 spiceprefix=X
 b=0
-m=10
+m=9
 }
 C {devices/lab_pin.sym} 0 -750 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -580 0 0 {name=M1
 l=0.13u
 w=10u
 ng=1
-m=80
+m=78
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -88,7 +88,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -20 -460 0 0 {name=M2
 l=0.3u
 w=10u
 ng=1
-m=150
+m=164
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -204,7 +204,7 @@ C {sg13g2_pr/cap_cmim.sym} 1200 -700 0 0 {name=C1
 model=cap_cmim
 w=25u
 l=25u
-m=64
+m=84
 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -750 0 1 {name=l46 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1200 -650 0 1 {name=l47 sig_type=std_logic lab=VSS}
@@ -212,7 +212,7 @@ C {sg13g2_pr/cap_cmim.sym} 1360 -700 0 0 {name=C2
 model=cap_cmim
 w=25u
 l=25u
-m=64
+m=62
 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 -750 0 1 {name=l48 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1360 -650 0 1 {name=l49 sig_type=std_logic lab=VDD}
