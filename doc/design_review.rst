@@ -203,6 +203,46 @@ Review of the equations
      - Equation 14 takes the node's whole capacitance (Cdb2, Cgd2, Cgs1, Csb1) in parallel with M2's output resistance, and M2's source presents gm2 + gmb2. On the block that gave 0.617 at tt, still outside 30 %. An ac run with a current across M1 showed the rest: above the low pole M2's gate is held only by C1, follows the drain through Cgd2, and adds 0.70 times the conductance of the degenerated r_ds2. Equation 14 takes that term and gmb1 and gds1 of the short M1 as well (doc/equations.md).
      - tests/test_crosscheck.py, M1 row, on the block and two candidates at tt and slow_hot (`bomsen crosscheck --sizings tests/cases/crosscheck_sizings.toml`). On the block M1 reads 0.787 and 0.796, M2 0.897 and 0.915, and the three together 0.909 and 0.922. Candidate 138 puts M1 in triode at slow_hot, where M1, gain and both poles miss (miss:crosscheck_sky130_candidate138_*). On the SG13G2 first cut M1 reads 0.860 and 0.864. The fault m1_gate_held drops the gate term and must fail the M1 row.
 
+SG13G2 schematic
+----------------
+
+The SG13G2 block was first drawn with the SKY130 block's topology and devices moved onto sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim (commit 3ca5615), then sized at 1.08 V. These are the cases that the drawing broke on, worked with `bomsen check` and `bomsen characterise` on the schematic at every corner and crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - The stand-in's reference side, a cascode whose lower device takes its gate from the top (SKY130's low-voltage cascode), needs v(GS) of the mirror above both saturation voltages and their margins. A weak-inversion mirror on SG13G2 has about 0.2 V of v(GS), so the reference cascode sat in triode (DAC.MRC −47.5 mV at tt on the first drawing).
+     - the stand-in's ratio, and with it the bias row, is wrong
+     - The mirror gates are driven by a source follower from the top of the reference cascode, with 50 pF at that node. Without the capacitor the follower loop rang and the startup bench read 38 µs at tt in runs on the working tree before commit 3e8fe1b.
+     - `bomsen check` at every corner and crossing, the startup bench at every corner.
+   * - G2
+     - A cascode gate bias from one long diode, as on SKY130, rose with temperature about twice as fast as the mirror's v(DSAT). The stand-in's drop went from 0.17 V cold to 0.30 V hot, so at slow_hot its compliance passed the pin voltage.
+     - the stand-in in triode at hot corners
+     - The cascode gate sits one resistor drop above a diode at 32 times the cascodes' current density, fed with a fixed 30 µA. The diode's part of the drop grows with temperature as the mirror's v(DSAT) does.
+     - op.dac_headroom_mv and op.dac_compliance_mv at every corner of the sign-off run, DAC.MO and DAC.MCD in `bomsen check`.
+   * - G3
+     - GM's NMOS output mirror had its diode at 0.29 V and its output at M2's gate, about 0.39 V, so the output mirror and the PMOS mirror feeding it carried unequal currents. The systematic offset read −0.8 to −1.7 % of ratio error in runs on the working tree before commit 3e8fe1b.
+     - eats a third of the bias budget
+     - The output mirror is long and narrow (10 × 2 µm), so its diode sits near M2's gate voltage, and GM's mirrors are 2 to 4 µm long.
+     - op.ratio_error_pct at every corner, bias_error_mc at tt.
+   * - G4
+     - With 4 MIM units on CAS, CAS followed OUTN by 0.113 at 10 MHz through M1's gate-drain capacitance, which lowered the cascode's output resistance and the supply rejection.
+     - gain, f high and PSRR low, the crosscheck's gain and M1 rows near their bounds
+     - 16 MIM units on CAS. PSRR at 10 MHz rose from 39.8 to 43.7 dB at slow_hot (commit 740b5c7 against 02f43d4).
+     - tests/test_crosscheck.py on the SG13G2 block, the psrr bench.
+   * - G5
+     - The IDAC pin is CAS less v(GS) of M3. CAS carries the process spread of the lower stack diode, so the pin sits about 60 mV lower at ff_hot_low than at slow_hot, while M3's room at slow_hot falls with the R1 drop. The window for the pin minimum of 0.45 V and M3's 50 mV is about 70 mV at 1.05 V.
+     - a row or a device at its limit at one crossing
+     - M3's width and the stack were set so that both hold at every corner and crossing with the nominal IBIAS. On the searched block (commit 2472fb3) IBIAS from −10 % to +5 % holds at every corner and crossing. At +25 % M3 keeps 30.7 mV at slow_hot and at −25 % the pin falls to 432.1 mV at ff_hot_low (miss:ibias_high_slow_hot_sg13g2, miss:ibias_low_ff_hot_low_sg13g2).
+     - `bomsen check` at every corner and crossing, the op rows in the search's leader check at the crossings.
+
 Figures held at one point
 -------------------------
 
