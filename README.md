@@ -1,30 +1,31 @@
 # bomsen
 
-bomsen sizes the bias-and-read front end of a low-ohm resistive sensor and proves the sizing by building the front end on open PDKs. The block is the read stage of a magnetoresistive preamplifier: a Gm-C loop that forces N times a DAC current through a 30 Ω sensor, with a replica branch that sets the zero of the differential output. The SKY130 block (1.8 V) is built, and the tool holds the thesis equations against ngspice on it, reports each device's share of its noise, checks every transistor's headroom and searches its sizes with optuna and batch ngspice. The SG13G2 block (1.2 V) is not built yet, but the tool serves its kit (section SG13G2 in the tool).
+bomsen sizes the bias-and-read front end of a low-ohm resistive sensor and proves the sizing by building the front end on open PDKs. The block is the read stage of a magnetoresistive preamplifier: a Gm-C loop that forces N times a DAC current through a 30 Ω sensor, with a replica branch that sets the zero of the differential output. The SKY130 block (1.8 V) is built, and the tool holds the thesis equations against ngspice on it, reports each device's share of its noise, checks every transistor's headroom and searches its sizes with optuna and batch ngspice. The SG13G2 block (1.2 V) is drawn and sized by the tool, and it meets every row of the specification on the schematic at tt, slow_hot and fast_cold (section SG13G2 block). Its layout is not drawn yet.
 
 ## Set-up
 
 ```
 make        # sets up .venv, netlists the SKY130 schematic, runs a short search at tt beside the committed sizes, then the benches at tt with plain ngspice
-make test   # pytest, the SKY130 build from source, the guard ring check, the sign-off run and the pending list
+make test   # pytest, both kits' builds from source, the guard ring check, both sign-off runs side by side and the pending list
 .venv/bin/bomsen check --kit sky130 --corner tt        # region and v(DS) - v(DSAT) of every transistor, supply 30 mV low
 .venv/bin/bomsen size --kit sky130 --budget 160        # the sizing search at tt, slow_hot and fast_cold, report in doc/
 .venv/bin/bomsen crosscheck --kit sky130 --corner tt   # the thesis equations against ngspice, on the schematic
+.venv/bin/bomsen crosscheck --kit sg13g2 --corner tt   # the same on the SG13G2 block
 .venv/bin/bomsen crosscheck --kit sg13g2 --corner tt --deck tests/fixtures/sg13g2_first_cut.sp   # on the SG13G2 first cut
 .venv/bin/bomsen noise --kit sky130 --corner tt        # integrated input noise and each device's share, with a plot
 .venv/bin/bomsen batch --corner tt --corner fast_cold --candidates FILE.json   # candidates of sizes against the benches
 make benchmark                                          # the batch's speed against one process per candidate
 ```
 
-`make build` netlists the schematics and benches with xschem and draws the layout with Magic into build/. Nothing under build/ is committed.
+`make build` netlists both kits' schematics and benches with xschem and draws the SKY130 layout with Magic into build/. Nothing under build/ is committed.
 
 The machine must provide ngspice, xschem, Magic, netgen, KLayout, the sky130A and ihp-sg13g2 PDKs under `$PDK_ROOT` (default /opt/pdk) and the sign-off command. Python packages (numpy, scipy, sympy, spicelib, optuna, matplotlib, klayout, pytest) come from PyPI into .venv inside the clone. Every ngspice run uses one thread and runs beside a copy of the kit's own start-up file as .spiceinit (for SKY130 libs.tech/ngspice/spinit, which sets ngbehavior=hsa), as sign-off's runs do. For SG13G2 that is libs.tech/ngspice/.spiceinit, which loads the PSP and R3 models through OSDI from $PDK_ROOT/$PDK, so the copy names the kit's folder in their place and a run needs no PDK variable. Without the SKY130 file the op bench settled at −3.76 % bias error at fast_cold on the schematic, where sign-off reads −0.44 %, and f high at tt read 749 MHz instead of 777 MHz.
 
 ## Sign-off
 
-The project needs the `signoff` command, installed on the machine. It runs the kit's DRC, Magic extraction with netgen LVS, parasitic extraction with resistance, and the project's benches on the extracted netlist at every corner and for the Monte Carlo rows. `make test` runs `signoff run signoff/read_stage_sky130.toml` whole and prints signoff/pending, the one list of what is not met yet. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the `signoff` command, installed on the machine. It runs the kit's DRC, Magic extraction with netgen LVS, parasitic extraction with resistance, and the project's benches on the extracted netlist at every corner and for the Monte Carlo rows. `make test` runs `signoff run signoff/read_stage_sky130.toml` and `signoff run signoff/read_stage_sg13g2.toml` whole, side by side, and prints signoff/pending, the one list of what is not met yet. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-signoff/read_stage_sky130.limits.toml is the locked specification and is never edited here. signoff/read_stage_sky130.toml includes it and adds the cell, the benches and the project's own rows.
+signoff/read_stage_sky130.limits.toml and signoff/read_stage_sg13g2.limits.toml are the locked specification and are never edited here. Each kit's signoff/read_stage_KIT.toml includes its limits file and adds the cell, the benches and the project's own rows. The SG13G2 cell has no layout yet (`layout = ""`), so sign-off holds every row on the schematic as ROW/schematic and lists the row itself as open in signoff/pending.
 
 ## Read stage
 
@@ -32,9 +33,9 @@ signoff/read_stage_sky130.limits.toml is the locked specification and is never e
 |---|---|---|---|---|
 | VDD | supply | | 1.8 V ±10 % | 1.2 V ±10 % |
 | VSS | ground | also the sensor return | | |
-| SENSE | analog | sensor top terminal | 30 Ω, N·I_DAC = 3.11 mA | 30 Ω, N·I_DAC = 2.0 mA |
-| IDAC | current | I_DAC drawn out of the pin by the bias DAC | 64.8 µA, pin at or above 0.40 V | 25.0 µA, pin at or above 0.45 V |
-| IBIAS | current | bias for the CAS stack, fed into the pin from the DAC's reference, tracking I_DAC over code and temperature | I_DAC/4 ±25 % (16.2 µA) | I_DAC/4 ±25 % (6.25 µA) |
+| SENSE | analog | sensor top terminal | 30 Ω, N·I_DAC = 3.11 mA | 30 Ω, N·I_DAC = 1.93 mA |
+| IDAC | current | I_DAC drawn out of the pin by the bias DAC | 64.8 µA, pin at or above 0.40 V | 26.8 µA, pin at or above 0.45 V |
+| IBIAS | current | bias for the CAS stack, fed into the pin from the DAC's reference, tracking I_DAC over code and temperature | I_DAC/4 ±25 % (16.2 µA) | I_DAC/4 ±25 % (6.70 µA) |
 | OUTP | analog | replica output, the zero of the differential output | | |
 | OUTN | analog | signal output | | |
 
@@ -52,13 +53,15 @@ The layout scripts take every count from the schematic netlist, so a re-sized bl
 
 | File | Contents |
 |---|---|
-| xschem/sky130/ | read_stage, gm and cas_stack schematics and symbols |
-| tb/sky130/ | op, ac, noise, psrr and startup testbenches |
+| xschem/sky130/, xschem/sg13g2/ | read_stage, gm and cas_stack schematics and symbols of each kit, and the SG13G2 xschemrc |
+| tb/sky130/, tb/sg13g2/ | op, ac, noise, psrr and startup testbenches of each kit |
 | layout/sky130/ | Magic Tcl that draws the block from the schematic netlist |
 | layout/guard_ring.py | proves a closed VSS tap ring around M2 and SENSE |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/design_review.rst | the design review findings and what covers each |
 | doc/equations.md | the read stage equations in the tool's form beside the thesis's, with a worked example |
+| doc/crosscheck_sg13g2_block.md | the equations against ngspice on the SG13G2 block, written by `bomsen crosscheck --report` |
+| doc/sizing_sg13g2.md | the report of the search that sized the SG13G2 block |
 | doc/crosscheck_sky130.md | the equations against ngspice on the block and two other sizings, written by `bomsen crosscheck --report` |
 | bomsen/kits.py | model files, corners, device names, size ranges, units and the operating-point mapping of each kit |
 | tests/fixtures/ | files from elsewhere, with their origin: the SG13G2 first cut of the feasibility study |
@@ -112,7 +115,7 @@ The report also runs two candidates of a random-sampler search (tests/cases/cros
 
 ## SG13G2 in the tool
 
-The SG13G2 block is not drawn yet, but the tool serves the kit so that the block can be sized by it. kits.py holds these facts of the kit:
+The tool serves SG13G2 as it serves SKY130, so the block of section SG13G2 block was sized by it. kits.py holds these facts of the kit:
 
 | Fact | SG13G2 |
 |---|---|
@@ -355,3 +358,80 @@ Figures after extraction with resistance, from the whole sign-off run of `.ci/ru
 Every stretch row is met: gain ≥ 11 dB (least 11.45 dB at fast_cold), noise ≤ 15 µV (most 13.15 µV at slow_hot), PSRR ≥ 40 dB (least 44.11 dB at slow_hot) and f low ≤ 200 kHz (most 125.8 kHz at fast_cold). The goals of the bipolar first stage are missed: the gain reaches 12.9 dB at slow_hot only, and the noise stays above 10 µV at every corner. The crossings ran outside CI on the netlist that the sign-off extraction wrote (`make crossings` at commit abfaaa2, doc/crossings_sky130.md): gain 11.18 to 13.73 dB, f high 382.4 to 509.2 MHz, f low 97.5 to 118.4 kHz and settling 15.8 to 18.8 µs.
 
 The datasheet rows were set once from the block's first whole sign-off run after extraction. That run had the decoupling array's return current in the VSS metal that references C1 and the CAS capacitor, which held PSRR to 27.5 dB. The decoupling now returns on its own metal 5 strap to the VSS port, so the PSRR row was set well below what the block now reaches.
+
+## SG13G2 block
+
+The SG13G2 block has the SKY130 block's topology and instance names on sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim, and its benches have the same surroundings. At 1.08 V the R2 drop leaves GM's inputs near 0.76 V at slow_hot and 0.92 V at tt, so GM keeps an NMOS input pair, and the sizes below were chosen for that window.
+
+- The input pair is 4 × 4 µm (two units a side) in moderate inversion, so that its tail sits low enough for the pair to keep 91 mV or more over v(DSAT) at every corner and crossing. The PMOS loads are 4 µm long and 16 units wide, mirrored 4:1 to the output, and the NMOS output mirror is 10 × 2 µm, so that its diode sits near M2's gate voltage and the two paths into GM's output see the same drain voltages. This keeps GM's systematic offset near zero (op.ratio_error_pct −0.07 to 0.26 % at tt, slow_hot and fast_cold).
+- GM's constant-gm bias takes its resistor from one rppd strip 0.5 µm wide (gm.RB.L, the search's GM bias). The start-up boost keeps SKY130's two offset pairs, here one unit against 15.
+- The CAS stack is a diode at M1's current density over a weak-inversion diode (1 × 2.7 µm), which puts M2's drain near 0.42 V at tt. CAS is decoupled by 16 MIM units, because with 4 it followed OUTN by 0.113 at 10 MHz through M1's gate-drain capacitance.
+- M3 runs at about a twentieth of M1's current density, so the IDAC pin sits about 0.1 V above M2's drain.
+- The DAC stand-in's mirror gates hang on a source follower from the top of its reference cascode, with 50 pF there to keep the follower loop from ringing, and the cascode gates sit one resistor drop above a diode fed with a fixed 30 µA. A low-voltage cascode of SKY130's kind put the reference cascode in triode at 1.08 V.
+- The IBIAS mirror of the benches is 1 × 10 µm PMOS, two units, so that it keeps its output in saturation at 1.08 V.
+
+### Sizing
+
+The start point took the first cut of the feasibility study (M2 150 × 10/0.3 µm, C1 and C2 about 60 pF, N near 64) and moved what 1.08 V does not allow: R2 down to ten rppd units (133 Ω), the sensor bias to 2.0 mA, M1 to 80 units and N to 80. `bomsen size --kit sg13g2 --budget 400 --jobs 6 --write` with the default ranges (a third to three times the start) found nothing better than the start point in 12 minutes at commit 740b5c7. The equations rejected 234 of 399 candidates, 209 on the settling time, and of the 165 that ngspice ran only the start point met every row. Nearly all of the others missed the DAC stand-in's headroom and M3's, because the sampler kept to small N, whose large I_DAC crowds the IDAC pin.
+
+The block's sizes come from the second search, over about two thirds to one and a half times the start:
+
+    bomsen size --kit sg13g2 --budget 320 --jobs 6 --range M1.mult=54:120 --range M2.mult=100:225 \
+      --range R2.mult=7:15 --range N=54:120 --range C1.MF=43:96 --range C2.MF=43:96 \
+      --range gm.RB.L=60:135 --range bias_ma=1.4:3 --workdir build/size_sg13g2_narrow --write
+
+It ran at commit 740b5c7 under `taskset -c 0-5` and took 1392 s (23 minutes), of which the 51 leader checks took 744 s. The equations rejected 6 of 269 candidates, 202 met every row at the three corners, and 3 held the leader check. `--write` put candidate 35 into the schematic and the benches (commit 2472fb3), and doc/sizing_sg13g2.md is that run's report.
+
+| Size | First cut | Start point | Candidate 35, the block |
+|---|---|---|---|
+| M1 | 40 × 10/0.13 µm | 80 units | 78 units |
+| M2 | 150 × 10/0.3 µm | 150 units | 164 units |
+| R2 | 150 Ω | 10 units (133 Ω) | 9 units (147 Ω) |
+| R1 | N·R2 | 8 units | 8 units |
+| N | 64 | 80 | 72 |
+| C1 | 60 pF | 64 units | 84 units |
+| C2 | 60 pF | 64 units | 62 units |
+| gm.RB.L | ideal GM | 90 µm | 116.685 µm |
+| sensor bias | 3.0 mA | 2.0 mA | 1.93 mA |
+| I_DAC | 46.9 µA | 25.0 µA | 26.8 µA |
+
+Candidate 35 misses the gain stretch row (8.14 dB at ss_res_low against 11 dB) and leads on it. Its rows nearest their limits with the search's margins are the IDAC pin at ff_hot_low (470.2 mV against 460 mV), the stand-in's compliance at slow_hot (381.3 mV against 390 mV) and M3's headroom at slow_hot (57.4 mV against 55 mV).
+
+### Figures on the schematic
+
+From `signoff run signoff/read_stage_sg13g2.toml` at commit 2472fb3 (SIGNOFF OPEN, every row met on the schematic and listed as open for want of a layout). The Monte Carlo row took 40 mismatch samples at tt.
+
+| Figure | Limit | tt | slow_hot | fast_cold |
+|---|---|---|---|---|
+| op.bias_error_pct | ±5 % | −0.41 | −0.21 | −0.40 |
+| op.bias_error_pct, mean and 3σ of 40 samples | ±5 % | −2.02 to 1.53 | | |
+| ac.gain_db | ≥ 6 dB | 8.98 | 9.05 | 8.65 |
+| ac.f_high_mhz | ≥ 150 MHz | 554 | 477 | 629 |
+| ac.f_low_khz | stretch ≤ 200 kHz | 96.4 | 68.3 | 134.2 |
+| noise.input_uv | ≤ 30 µV | 9.48 | 10.50 | 9.17 |
+| psrr.psrr_10meg_db | ≥ 20 dB | 45.7 | 43.6 | 46.2 |
+| op.supply_ma | ≤ 1.5 mA | 0.086 | 0.089 | 0.088 |
+| startup.settle_us | ≤ 20 µs | 14.0 | 17.4 | 10.8 |
+| startup.peak_pct | ≤ 110 % | 100 | 100 | 100 |
+| op.idac_pin_mv | ≥ 450 mV | 524 | 533 | 502 |
+| op.idac_margin_mv | ≥ 50 mV | 226 | 152 | 260 |
+| op.dac_compliance_mv | ≤ 400 mV | 298 | 381 | 242 |
+| op.dac_headroom_mv | ≥ 50 mV | 70.9 | 86.7 | 61.6 |
+
+Of the stretch rows, noise (10.5 µV at most), PSRR (43.6 dB at least) and the low pole (134.2 kHz at most) are met, and the gain (8.65 dB at least) is missed. These are schematic figures. Extraction will cost f high and noise, as it did on SKY130.
+
+`bomsen check --kit sg13g2 --corner tt --corner slow_hot --corner fast_cold --corner crossings` at commit 2472fb3 holds 50 mV on every named device:
+
+| Corner | Worst named device | v(DS) − v(DSAT) | Worst in the block itself |
+|---|---|---|---|
+| tt | DAC.MO | 70.8 mV | GM.MA, 129.0 mV |
+| slow_hot | M3 | 57.4 mV | M3, 57.4 mV |
+| fast_cold | DAC.MO | 61.5 mV | GM.MA, 144.0 mV |
+| ss_cold_low | DAC.MO | 63.9 mV | GM.MA, 125.4 mV |
+| ff_hot_low | DAC.MCD | 57.2 mV | CAS.MC2, 72.4 mV |
+| ff_res_high | DAC.MO | 72.5 mV | CAS.MC2, 160.1 mV |
+| ss_res_low | DAC.MO | 68.6 mV | GM.MA, 91.3 mV |
+
+IBIAS was run from 75 to 125 % of I_DAC/4 at every corner and crossing with the op bench's IBIAS reference scaled, outside the suite. From −10 to +5 % every op row and every device holds. At +25 % M3 keeps 30.7 mV at slow_hot, and at −25 % the IDAC pin falls to 432.1 mV at ff_hot_low. Both stand in signoff/pending. The CAS stack moves CAS by about 20 mV at 125 °C over the tolerance, and the window between the pin minimum and M3's headroom is about 70 mV at 1.05 V.
+
+`bomsen crosscheck --kit sg13g2 --corner tt --corner slow_hot` on the block holds every row (doc/crosscheck_sg13g2_block.md, at commit 9f9c645): gain +0.26 and +0.28 dB, f low 1.163 and 1.178, f high 1.085 and 1.101, M1 0.870 and 0.876, M2 1.062 and 1.088, R2 0.967 and 0.975, and the three together 1.006 and 1.025 at tt and slow_hot. tests/test_crosscheck.py holds the same at both corners.
