@@ -39,7 +39,7 @@ First review
      - On PSP the operating point has no vdsat, the intrinsic cgs is less than half the total, and the input-referred device entries of .noise hold output-referred totals.
      - breaks SG13G2 headroom, poles and shares
      - A per-kit mapping in kits.py with one test per kit against a hand value.
-     - kits.py holds the BSIM4 mapping of SKY130 and the PSP mapping of SG13G2 (vdss, ids, minus vsb, intrinsic off-diagonals of the other sign, cgsol, cgdol, cjs, cjd), and the R3 mapping of rppd. tests/test_operating_point.py holds each mapped quantity against a hand sum of the printed parts, on the SKY130 block's M2 and on a lone sg13_lv_nmos, rppd and cap_cmim, and rppd against an ac run. `bomsen noise` takes the shares from the spectral output-referred list and fails when they do not add up to the integrated output within 1 %. tests/test_shares.py holds that sum and R2's density against 4kT·R2 in parallel with the cascode's output resistance, on the SKY130 schematic and on the SG13G2 first cut. The SG13G2 block is not built (bomsen:block_sg13g2).
+     - kits.py holds the BSIM4 mapping of SKY130 and the PSP mapping of SG13G2 (vdss, ids, minus vsb, intrinsic off-diagonals of the other sign, cgsol, cgdol, cjs, cjd), and the R3 mapping of rppd. tests/test_operating_point.py holds each mapped quantity against a hand sum of the printed parts, on the SKY130 block's M2 and on a lone sg13_lv_nmos, rppd and cap_cmim, and rppd against an ac run. `bomsen noise` takes the shares from the spectral output-referred list and fails when they do not add up to the integrated output within 1 %. tests/test_shares.py holds that sum and R2's density against 4kT·R2 in parallel with the cascode's output resistance, on the SKY130 schematic, on the SG13G2 first cut and on the SG13G2 block at tt.
    * - L1
      - M2 cut to a quarter of its width stays inside the specification's 6 dB and 30 µV rows at every corner.
      - a planted fault goes uncaught
@@ -64,7 +64,7 @@ First review
      - At the cold slow corner M2 has less than 50 mV over v(DSAT), the stand-in is in triode, and GM's input pair cannot saturate with both inputs near VDD.
      - below the headroom rule
      - CAS tracks v(GS) of M1. GM's PMOS loads are wide so that the input pair keeps its v(DS) above v(DSAT) at the operating point.
-     - `bomsen check` on the schematic at every corner and crossing, with the supply 30 mV low, and tests/test_check.py. The optimiser holds the same 50 mV rule at tt, slow_hot and fast_cold on every candidate that it simulates. The op bench also holds the stand-in's lower device at 50 mV over v(DSAT) (op.dac_headroom_mv) in the sign-off run.
+     - `bomsen check` on the schematic at every corner and crossing, with the supply 30 mV low, and tests/test_check.py. The optimiser holds the same 50 mV rule at tt, slow_hot and fast_cold on every candidate that it simulates. The op bench also holds the stand-in's lower device at 50 mV over v(DSAT) (op.dac_headroom_mv) in the sign-off run. On the SG13G2 schematic every named device holds 50 mV at every corner and crossing (least 57.2 mV, DAC.MCD at ff_hot_low, commit 2472fb3), and GM's input pair keeps 91.3 mV or more.
    * - B1
      - Start-up and the low-pole stretch row pull against each other, and a fixed IBIAS loses a quarter of Gm at 125 °C.
      - fails the start-up row or the low-pole stretch
@@ -79,7 +79,7 @@ First review
      - No fixed CAS on SG13G2 leaves 50 mV to both M1 and M2 at the crossings.
      - headroom rule fails at a crossing
      - CAS tracks v(GS) of M1 through a stack fed from a current proportional to I_DAC.
-     - The SKY130 stack is built and runs in every op bench. SG13G2 is not built.
+     - Both kits' stacks are built and run in every op bench. On the SG13G2 schematic `bomsen check` holds 50 mV on M1, M2 and M3 at every corner and crossing with the supply 30 mV low, the least being M3 with 57.4 mV at slow_hot (commit 2472fb3).
    * - B4
      - The 3σ bias budget is thin, and 1 Ω of metal in R2's path costs 0.67 %, which an extraction without resistance never shows.
      - thin margin on a binding row
@@ -107,7 +107,7 @@ Second review
      - The pin row was relative to a stand-in that the block's designers size. A wide stand-in with a low compliance lets the pin sit where a real cascoded DAC with two 0.15 V saturation voltages goes into triode.
      - a real DAC can fail while every row passes
      - The block owes any DAC at least 0.40 V at the IDAC pin on SKY130 (op.idac_pin_mv ≥ 400), and the stand-in must work 50 mV below that (op.dac_compliance_mv ≤ 350) besides the relative row.
-     - op bench at every corner of the sign-off run: the pin sat at 607 to 750 mV and the stand-in's compliance at 214 to 333 mV.
+     - op bench at every corner of the sign-off run: the pin sat at 607 to 750 mV and the stand-in's compliance at 214 to 333 mV. SG13G2 owes 0.45 V, two saturation voltages of 0.20 V and 50 mV (op.idac_pin_mv ≥ 450, op.dac_compliance_mv ≤ 400). On its schematic the pin sat at 502 to 533 mV and the compliance at 242 to 381 mV (commit 2472fb3).
    * - S2
      - A guard-ring check that only proves a closed ring on VSS passes on a layout whose ring sits around M3 or GM and not around M2.
      - the required ring can be missing
@@ -117,7 +117,7 @@ Second review
      - One IBIAS cannot both hold GM's transconductance over temperature and make CAS track M1, whose current is N·I_DAC.
      - CAS off by about 40 mV or Gm drifting by 20 %
      - GM has its own constant-gm bias with a start-up circuit. IBIAS feeds only the CAS stack and is stated as I_DAC/4 within ±25 %, tracking I_DAC.
-     - op and startup benches at every corner. The ±25 % tolerance was run once at all corners and crossings on the schematic (below).
+     - op and startup benches at every corner. The ±25 % tolerance was run once at all corners and crossings on the schematic (below). On the SG13G2 schematic it holds from −10 to +5 % only (row G5).
 
 Review of the sizing tool
 -------------------------
