@@ -151,7 +151,7 @@ bomsen/tables.py builds the SG13G2 tables at every SG13G2 corner, with 5 µm wid
 | R2 noise | 30 % | 23.15 | 24.25 | 0.955 | 37.78 | 39.43 | 0.958 |
 | M1, M2 and R2 | 20 % | 41.39 | 41.29 | 1.002 | 69.88 | 68.48 | 1.020 |
 
-The fitted thermal factor Γ of M2 is 0.71 at tt on SG13G2, against 1.83 on SKY130. On PSP a device's share also holds its induced gate noise, about a quarter of M2's power at tt on the SG13G2 block, and the crosscheck holds M2's whole share against the equations rather than counting that part with the rest.
+The fitted thermal factor Γ of M2 is 0.71 at tt on SG13G2, against 1.83 on SKY130. On PSP a device's share also holds its induced gate noise, about a quarter of M2's power at tt on the SG13G2 block at commit 02f43d4, and the crosscheck holds M2's whole share against the equations rather than counting that part with the rest.
 
 ## Noise
 
