@@ -43,6 +43,8 @@ The IDAC minimum is what a cascoded DAC needs across its two devices, plus 50 mV
 
 GM biases itself from its own constant-gm reference with a start-up circuit, so its transconductance holds over temperature whatever IBIAS does. The CAS stack takes IBIAS because its two diodes must track v(GS) of M1, whose current is N·I_DAC.
 
+The IBIAS pin sits two v(GS) above VSS, on the CAS stack's diodes. On SKY130, with the full current, that is above VDD at ss, 1.62 V and −40 °C, so a source on VDD fails to deliver I_DAC/4 −25 % at slow corners with low supply. The benches feed IBIAS from a PMOS mirror on VDD, and every row holds with the current that it delivers.
+
 The layout scripts take every count from the schematic netlist, so a re-sized block is drawn with no hand edit.
 
 - R1 and R2 share one common-centroid row for any pair of unit counts. The kind with fewer units takes evenly spaced places, so the row reads the same from both ends. When both counts are odd, the pair at the centre leaves R1's centroid half a pitch over its count off the centre. Every unit carries its current from top to bottom, and a dummy closes each end of the row.
@@ -355,7 +357,7 @@ Figures after extraction with resistance, from the whole sign-off run of `.ci/ru
 | op.dac_compliance_mv | ≤ 350 mV | 268 | 339 | 218 | not given |
 | op.dac_headroom_mv | ≥ 50 mV | 90.1 | 106.9 | 77.0 | not given |
 
-Every stretch row is met: gain ≥ 11 dB (least 11.45 dB at fast_cold), noise ≤ 15 µV (most 13.15 µV at slow_hot), PSRR ≥ 40 dB (least 44.11 dB at slow_hot) and f low ≤ 200 kHz (most 125.8 kHz at fast_cold). The goals of the bipolar first stage are missed: the gain reaches 12.9 dB at slow_hot only, and the noise stays above 10 µV at every corner. The crossings ran outside CI on the netlist that the sign-off extraction wrote (`make crossings` at commit abfaaa2, doc/crossings_sky130.md): gain 11.18 to 13.73 dB, f high 382.4 to 509.2 MHz, f low 97.5 to 118.4 kHz and settling 15.8 to 18.8 µs.
+Every stretch row is met: gain ≥ 11 dB (least 11.45 dB at fast_cold), noise ≤ 15 µV (most 13.15 µV at slow_hot), PSRR ≥ 40 dB (least 44.11 dB at slow_hot) and f low ≤ 200 kHz (most 125.8 kHz at fast_cold). The goals of the bipolar first stage are missed: the gain reaches 12.9 dB at slow_hot only, and the noise stays above 10 µV at every corner. The crossings ran outside CI on the netlist that the sign-off extraction wrote (`make crossings` at commit abfaaa2, doc/crossings_sky130.md): gain 11.18 to 13.73 dB, f high 382.4 to 509.2 MHz, f low 97.5 to 118.4 kHz and settling 15.8 to 18.8 µs. The slow_hot column and the ss_cold_low crossing were taken with the current that the benches' IBIAS mirror on VDD delivers there, which is below I_DAC/4 −25 %.
 
 The datasheet rows were set once from the block's first whole sign-off run after extraction. That run had the decoupling array's return current in the VSS metal that references C1 and the CAS capacitor, which held PSRR to 27.5 dB. The decoupling now returns on its own metal 5 strap to the VSS port, so the PSRR row was set well below what the block now reaches.
 
