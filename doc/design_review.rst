@@ -117,7 +117,7 @@ Second review
      - One IBIAS cannot both hold GM's transconductance over temperature and make CAS track M1, whose current is N·I_DAC.
      - CAS off by about 40 mV or Gm drifting by 20 %
      - GM has its own constant-gm bias with a start-up circuit. IBIAS feeds only the CAS stack and is stated as I_DAC/4 within ±25 %, tracking I_DAC.
-     - op and startup benches at every corner, with IBIAS from the benches' PMOS mirror on VDD (row S4). The ±25 % tolerance has been run on the SG13G2 schematic alone, where it holds from −10 to +5 % only (row G5).
+     - op and startup benches at every corner (row S4 on the current that reaches the pin). The ±25 % tolerance has been run on the SG13G2 schematic alone, where it holds from −10 to +5 % only (row G5).
    * - S4
      - The IBIAS pin sits above VDD at ss, 1.62 V, −40 °C; no bench prints the current reaching it.
      - misleads the reference's designer
